@@ -1,0 +1,208 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice
+import vco
+from measure import cycle_means, fundamental, line_fit, spur_dbc, zero_crossing
+
+# SWEEP
+PERIOD = 10e-9
+F_REF = 1 / PERIOD
+PHASES = np.arange(18, 91, 9)       # fb leading ref, degrees
+LOCK_PHASE = 54
+CODE = 8
+START = 2e-9                        # first fb edge
+WARMUP = 3                          # cycles at the first phase before it settles as the others
+SETTLE = 2                          # cycles after each phase step
+WINDOW = 2                          # cycles averaged at each phase
+QUIET = 2e-9                        # windows open this long before an fb edge
+STEP = 20e-12
+
+# CLOCK SOURCES
+EDGE = 100e-12
+SOURCE_OHMS = 50
+LEVEL = 1.5                         # the clock buffers run from vcp
+
+# HOLD
+HOLD = "100u"                       # 63 kohm at 100 MHz, against 265 ohm of C1
+FINE_HOLD = 0.75
+COARSE_HOLDS = {"0v3": 0.3, "0v75": 0.75, "1v2": 1.2}
+
+# Nominal currents, used only to feed each held node what the pump will deliver at each phase.
+# The inductors then start near their final currents and the nodes stay at their hold voltages.
+FINE_CP, FINE_OS = 1.0e-3, 150e-6
+COARSE_CP, COARSE_OS = 100e-6, 15e-6
+
+# STIMULUS
+
+def _cycles():
+    return WARMUP + len(PHASES) * (SETTLE + WINDOW)
+
+
+def _phase_at(cycle):
+    step = max(0, (cycle - WARMUP) // (SETTLE + WINDOW))
+    return PHASES[min(step, len(PHASES) - 1)]
+
+
+def _pwl(points):
+    rows = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def _clock(phase_of):
+    points = ["0 0"]
+    for cycle in range(_cycles() + 1):
+        rise = START + (cycle + phase_of(cycle) / 360) * PERIOD
+        fall = rise + PERIOD / 2
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {LEVEL}", f"{fall:.6e} {LEVEL}", f"{fall + EDGE:.6e} 0"]
+    return _pwl(points)
+
+
+def _feed(cp, offset):
+    # Nothing until en rises, the offset alone until the first edge, then each phase step.
+    points = ["0 0", "0.5n 0", f"0.6n {offset:.6e}"]
+    level = offset
+    for cycle in range(_cycles()):
+        change = max(START + cycle * PERIOD - QUIET, 1e-9)
+        new = offset - cp * _phase_at(cycle) / 360
+        if new != level:
+            points += [f"{change:.6e} {level:.6e}", f"{change + 0.1e-9:.6e} {new:.6e}"]
+            level = new
+    return _pwl(points)
+
+
+def _deck(name, coarse_hold):
+    stop = START + _cycles() * PERIOD
+    bits = [(CODE >> bit) & 1 for bit in (3, 2, 1, 0)]
+    lines = [f"* pump bench, coarse node at {coarse_hold} V", spice.preamble()]
+
+    # SUPPLIES
+    lines += ["vsup vdd 0 {vdd}", "vref_bg vbg 0 {vbg}"]
+    lines.append("xldo vdd vbg vcp 0 ldo")
+
+    # BIAS
+    # The sensor and the VCO take their own 20 uA from vcp and vdd.
+    lines += ["xbias vcp vbg iref_f iref_c iref_s iref_v 0 bias",
+              "vload_s iref_s vcp 0",
+              "vload_v iref_v vdd 0"]
+
+    # CONTROLS
+    # en rises after the operating point, so the PFD starts in reset with the offsets off.
+    lines.append(f"ven en 0 pwl(0 0 0.5n 0 0.6n {LEVEL})")
+    lines += [f"vtrim{bit} trim{bit} 0 {LEVEL * value}" for bit, value in zip((3, 2, 1, 0), bits)]
+    lines.append("vpreset preset 0 0")
+
+    # CLOCKS
+    lines += [f"vfb_src fb_src 0 {_clock(lambda cycle: 0)}",
+              f"vref_src ref_src 0 {_clock(_phase_at)}",
+              f"rfb fb_src fb_in {SOURCE_OHMS}",
+              f"rref ref_src ref_in {SOURCE_OHMS}",
+              "xbuf_fb fb_in 0 0 vcp vcp fb sky130_fd_sc_hd__buf_2",
+              "xbuf_ref ref_in 0 0 vcp vcp ref sky130_fd_sc_hd__buf_2"]
+
+    # PFD AND PUMPS
+    lines += ["xpfd ref fb en up upb dn dnb vcp 0 pfd",
+              "xfine up upb dn dnb en trim3 trim2 trim1 trim0 iref_f cp_out vcp 0 cp_fine",
+              "xcoarse up upb dn dnb en trim3 trim2 trim1 trim0 iref_c cpc_out vcp 0 cp_coarse",
+              "vmeter_f cp_out cp 0",
+              "vmeter_c cpc_out cpc 0"]
+
+    # FILTERS
+    lines += ["xff cp vtune_f vcp 0 filter_fine",
+              "xfc cpc vtune_c preset vcp 0 filter_coarse"]
+
+    # HOLD
+    lines += [f"lhold_f cp hold_f {HOLD}",
+              f"vhold_f hold_f 0 {FINE_HOLD}",
+              f"ifeed_f cp 0 {_feed(FINE_CP, FINE_OS)}",
+              f"lhold_c cpc hold_c {HOLD}",
+              f"vhold_c hold_c 0 {coarse_hold}",
+              f"ifeed_c cpc 0 {_feed(COARSE_CP, COARSE_OS)}",
+              f".ic v(cp)={FINE_HOLD} v(vtune_f)={FINE_HOLD} v(cpc)={coarse_hold} v(vtune_c)={coarse_hold}"]
+
+    lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+              f"tran {STEP:.3e} {stop:.6e}",
+              f"wrdata {name}.dat i(vmeter_f) i(vmeter_c) v(cp) v(vtune_f) v(cpc) v(vtune_c)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# MEASUREMENT
+
+def _window_start(step):
+    return START + (WARMUP + step * (SETTLE + WINDOW) + SETTLE) * PERIOD - QUIET
+
+
+def _means(table, column):
+    """Cycle-mean pump current at each phase, positive into the node.
+
+    The current is read at the meter in series with the pump rather than at the hold source. The
+    coarse node has no resistor, so its 150 pF and the hold inductor ring at 1.3 MHz for
+    microseconds, and the source current settles only in the mean over many rings. The pump itself
+    settles within a cycle, and its mean is what the source carries once the ring has died out.
+    """
+    means = []
+    for step, phase in enumerate(PHASES):
+        cycles = cycle_means(table["time"], table[column], _window_start(step), PERIOD, WINDOW)
+        if abs(cycles[-1] - cycles[0]) > 0.5e-6:
+            print(f"{column} at {phase} degrees not settled: {cycles * 1e6} uA", file=sys.stderr)
+        means.append(cycles.mean())
+    return np.array(means)
+
+
+def main():
+    jobs = [(f"pump_{label}", _deck(f"pump_{label}", hold)) for label, hold in COARSE_HOLDS.items()]
+    results = spice.run_many(jobs)
+    print(f"pump sweeps: {len(jobs)} runs, {sum(cpu for _, cpu in results.values()):.1f} CPU s", file=sys.stderr)
+
+    figures, worst = {}, 0.0
+    for label in COARSE_HOLDS:
+        table = spice.read_table(spice.folder() / f"pump_{label}.dat")
+        sweeps = [(f"coarse_{label}", "i(vmeter_c)")]
+        if label == "0v75":
+            sweeps.insert(0, ("fine", "i(vmeter_f)"))
+
+        # LINEARITY
+        for name, column in sweeps:
+            current = _means(table, column)
+            slope, _, percent = line_fit(PHASES, current)
+            worst = max(worst, percent)
+            figures[f"linearity_{name}_pct"] = percent
+            figures[f"zero_phase_{name}_deg"] = zero_crossing(PHASES, current)
+            figures[f"gain_{name}_ua_per_deg"] = -slope * 1e6
+            print(f"{name} (degrees: uA) " + " ".join(f"{p}: {i * 1e6:.2f}" for p, i in zip(PHASES, current)),
+                  file=sys.stderr)
+
+        # RIPPLE IN LOCK
+        if label == "0v75":
+            start = _window_start(list(PHASES).index(LOCK_PHASE)) + (WINDOW - 1) * PERIOD
+            ripple_f = fundamental(table["time"], table["v(vtune_f)"], start, PERIOD)
+            ripple_c = fundamental(table["time"], table["v(vtune_c)"], start, PERIOD)
+
+    # REFERENCE SPUR
+    # Narrowband FM on each path, the two sidebands added in phase as the worst case.
+    # Oscillator gains of this corner, at the band nearest the middle of the range
+    k_vf, k_vc = (abs(gain) for gain in vco.gains())
+    spur_f = spur_dbc(ripple_f, k_vf, F_REF)
+    spur_c = spur_dbc(ripple_c, k_vc, F_REF)
+    spur = 20 * np.log10(10 ** (spur_f / 20) + 10 ** (spur_c / 20))
+
+    spice.figure("linearity_pct", worst)
+    for name, value in figures.items():
+        spice.figure(name, value)
+    spice.figure("ripple_fine_mv", ripple_f * 1e3)
+    spice.figure("ripple_coarse_mv", ripple_c * 1e3)
+    spice.figure("ref_spur_fine_dbc", spur_f)
+    spice.figure("ref_spur_coarse_dbc", spur_c)
+    spice.figure("ref_spur_dbc", spur)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationFailed, ValueError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

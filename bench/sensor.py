@@ -1,0 +1,144 @@
+import sys
+
+import numpy as np
+
+from spice import SimulationFailed, figure, folder, preamble, read_table, run
+
+PERIOD = 10e-9
+RESET = 200e-12    # PFD reset pulse, the width of UP in lock
+EDGE = 50e-12
+SPAN = 4.0         # deg either side of the expected threshold
+RATE = 4.0         # deg per us
+LEAD = 60          # cycles at the low end before each ramp
+LATENCY = 4e-9     # trip is read this long after the reference edge that decided it
+
+# name, (tap1, tap0), expected threshold in deg
+TAPS = (("trip_low_deg", (0, 1), 48.0), ("trip_search_deg", (0, 0), 54.0), ("trip_high_deg", (1, 0), 60.0))
+
+
+def phase_plan():
+    """Phase of every reference cycle, and the first cycle of each tap's up and down ramps."""
+    ramp = int(round(2 * SPAN / (RATE * 1e6 * PERIOD)))
+    phases, marks = [], []
+    for _, _, expected in TAPS:
+        low, high = expected - SPAN, expected + SPAN
+        start = len(phases) + LEAD
+        phases += [low] * LEAD
+        phases += list(np.linspace(low, high, ramp, endpoint=False))
+        phases += list(np.linspace(high, low, ramp, endpoint=False))
+        marks.append((start, start + ramp, start + 2 * ramp))
+    return np.array(phases), marks
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+
+
+def dn_source(phases):
+    """DN rises phase/360 of a period before each reference edge and falls with UP after the reset."""
+    points = [(0.0, 0.0)]
+    for cycle, phase in enumerate(phases):
+        edge = (cycle + 1) * PERIOD
+        rise = edge - phase / 360 * PERIOD - EDGE / 2
+        fall = edge + RESET - EDGE / 2
+        points += [(rise, 0.0), (rise + EDGE, 1.5), (fall, 1.5), (fall + EDGE, 0.0)]
+    return pwl(points)
+
+
+def tap_sources(marks, cycles):
+    """tap1 and tap0 change half a period after the last cycle of the previous tap."""
+    levels = {"tap1": [(0.0, 1.5 * TAPS[0][1][0])], "tap0": [(0.0, 1.5 * TAPS[0][1][1])]}
+    for index in range(1, len(TAPS)):
+        change = (marks[index][0] - LEAD + 0.5) * PERIOD
+        for bit, name in enumerate(("tap1", "tap0")):
+            levels[name] += [(change, levels[name][-1][1]), (change + EDGE, 1.5 * TAPS[index][1][bit])]
+    return {name: pwl(points + [((cycles + 2) * PERIOD, points[-1][1])]) for name, points in levels.items()}
+
+
+def deck(phases, marks):
+    stop = (len(phases) + 1) * PERIOD
+    taps = tap_sources(marks, len(phases))
+    return f"""static-phase sensor thresholds
+{preamble()}
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {{vdd}}
+vbg vbg 0 {{vbg}}
+xldo vdd vbg vcp 0 ldo
+xbias vcp vbg vcp vcp iref_s vdd 0 bias
+
+* DRIVERS
+* Sources with 50 ps edges drive kit cells on vcp, as the PFD outputs and the logic do.
+vref ref_source 0 pulse(0 1.5 {PERIOD - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.3e})
+vup up_source 0 pulse(0 1.5 {PERIOD - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} {RESET - EDGE:.6e} {PERIOD:.3e})
+vdn dn_source 0 pwl({dn_source(phases)})
+vtap1 tap1_source 0 pwl({taps['tap1']})
+vtap0 tap0_source 0 pwl({taps['tap0']})
+xbref ref_source 0 0 vcp vcp clk sky130_fd_sc_hd__buf_4
+xbup up_source 0 0 vcp vcp up sky130_fd_sc_hd__buf_4
+xbdn dn_source 0 0 vcp vcp dn sky130_fd_sc_hd__buf_4
+xbt1 tap1_source 0 0 vcp vcp tap1 sky130_fd_sc_hd__buf_1
+xbt0 tap0_source 0 0 vcp vcp tap0 sky130_fd_sc_hd__buf_1
+
+xsensor up dn clk tap1 tap0 trip iref_s vcp 0 sensor
+ctrip trip 0 10f
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 0.1n {stop:.6e} 0 0.5n
+let trip_v = v(trip)
+let vcp_v = v(vcp)
+wrdata {folder() / 'sensor_tran.txt'} trip_v vcp_v
+.endc
+.end
+"""
+
+
+def decisions(table, cycles):
+    """trip after each reference edge, as 0 or 1."""
+    times = (np.arange(cycles) + 1) * PERIOD + LATENCY
+    if table["time"][-1] < times[-1]:
+        raise SimulationFailed(f"run stopped at {table['time'][-1]:.4g} s")
+    trip = np.interp(times, table["time"], table["trip_v"])
+    supply = np.interp(times, table["time"], table["vcp_v"])
+    unsettled = np.flatnonzero(np.abs(trip - supply / 2) < 0.3 * supply)
+    if len(unsettled):
+        raise SimulationFailed(f"trip sits between levels after edge {unsettled[0] + 1}")
+    return (trip > supply / 2).astype(int)
+
+
+def flip_phase(phases, decided, first, last, rising):
+    """Mean phase of the flips of trip in cycles first..last-1. Chatter widens the spread, not the mean."""
+    steps = np.flatnonzero(np.diff(decided[first - 1:last]) == (1 if rising else -1))
+    if not len(steps):
+        raise SimulationFailed(f"trip never {'rose' if rising else 'fell'} between "
+                               f"{phases[first]:.1f} and {phases[last - 1]:.1f} deg")
+    flips = phases[first + steps]
+    return (flips.min() + flips.max()) / 2
+
+
+def main():
+    phases, marks = phase_plan()
+    log, seconds = run("sensor", deck(phases, marks))
+    decided = decisions(read_table(folder() / "sensor_tran.txt"), len(phases))
+
+    for (name, _, _), (start, turn, end) in zip(TAPS, marks):
+        if decided[start - 1]:
+            raise SimulationFailed(f"{name}: trip is high at the low end of the ramp")
+        rising = flip_phase(phases, decided, start, turn, True)
+        falling = flip_phase(phases, decided, turn, end, False)
+
+        # The averager lags the ramp by the same amount both ways, so the mean of the two flips drops it.
+        figure(name, (rising + falling) / 2)
+        figure(name.replace("_deg", "_lag_deg"), (rising - falling) / 2)
+    figure("cpu_s", seconds, 3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationFailed, ValueError) as error:
+        print(f"sensor: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,112 @@
+"""ngspice runs for the project's benches, inside the folder that signoff gives each bench."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def vdd():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def temperature():
+    return float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+
+def preamble(*parents):
+    """Model header, the bench's cells, the kit's logic cells and the parent subcircuits that the deck needs."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise SimulationFailed(f"{missing.args[0]} is not set; run the bench through signoff sim or signoff run") from None
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    lines = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"']
+    lines += [f'.include "{ROOT / "spice" / (parent + ".spice")}"' for parent in parents]
+    return "\n".join(lines)
+
+
+# ngspice backs up over a rejected time step, which the Icarus shim of d_cosim reports as a
+# time reversal and cannot follow. The loop bench checks every co-simulated count instead.
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!: time reversal \(.*\) in Icarus Shim VPI)|error:|Timestep too small|simulation\(s\) aborted|Unable to open|"
+                     r"Too (few|many) parameters|no such command|Undefined parameter|mismatched XSPICE|SORRY")
+
+
+def _write(name, deck):
+    path = folder() / f"{name}.sp"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
+    return path
+
+
+def _failure(name, code, log):
+    bad = [line for line in log.split("\n") if FAILURE.search(line)]
+    if code != 0 or bad:
+        return f"{name}: ngspice exit {code}: {bad[0].strip() if bad else 'see ' + str(folder() / (name + '.log'))}"
+    return None
+
+
+def run(name, deck):
+    """Run one deck in batch mode in the bench folder, on one thread. Returns (log text, CPU seconds)."""
+    return run_many([(name, deck)])[name]
+
+
+def run_many(jobs):
+    """Run (name, deck) pairs as separate ngspice processes side by side. Returns {name: (log, CPU seconds)}."""
+    started = {}
+    for name, deck in jobs:
+        path = _write(name, deck)
+        log = open(folder() / f"{name}.log", "w")
+        started[name] = (subprocess.Popen(["ngspice", "-b", path.name], cwd=folder(), stdout=log, stderr=subprocess.STDOUT), log)
+    results, failures = {}, []
+    for name, (process, log) in started.items():
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.close()
+        text = (folder() / f"{name}.log").read_text()
+        if problem := _failure(name, process.returncode, text):
+            failures.append(problem)
+        results[name] = (text, usage.ru_utime + usage.ru_stime)
+    if failures:
+        raise SimulationFailed("; ".join(failures))
+    return results
+
+
+def read_table(path):
+    """Columns written by wrdata with wr_vecnames and wr_singlescale: {name: array}."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationFailed(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimulationFailed(f"{path.name}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
+        raise SimulationFailed(f"{path.name}: {len(names)} names but rows of another width, or no rows")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def figure(name, value, digits=6):
+    """Print one figure as signoff reads it."""
+    if value is None or not np.isfinite(value):
+        raise SimulationFailed(f"figure {name} has no finite value")
+    print(f"{name} = {value:.{digits}g}")
+    sys.stdout.flush()

@@ -1,0 +1,230 @@
+import re
+import sys
+
+import numpy as np
+
+from spice import SimulationFailed, figure, folder, preamble, read_table, run, vdd
+from measure import worst, zero_crossing
+
+F_LOW, F_HIGH = 100.0, 1e6
+CP_LOCKED = 0.75
+DN_ON = 0.17       # DN duty in lock, 54 deg and the 200 ps reset
+
+# PULSED RUN
+TONE = 40e-3       # peak on vdd at F_HIGH, where the small-signal sweep is worst
+SETTLE, WINDOW = 1.5e-6, 3e-6
+PERIOD = 10e-9
+DN_WIDTH = 1.5e-9
+RESET = 200e-12
+EDGE = 50e-12
+
+# REGULATOR ALONE
+LOAD = 2e-3
+DROP = 0.01        # dropout is read where vcp has fallen 1 % below its value at the corner supply
+LIGHT = 1e-3
+STEP_DOWN, STEP_UP, STOP = 50e-9, 250e-9, 450e-9
+SETTLED = 3e-3
+
+
+def pulsed_deck():
+    up = f"{PERIOD - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {RESET - EDGE:.4e} {PERIOD:.3e}"
+    dn = f"{PERIOD - DN_WIDTH - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {DN_WIDTH + RESET - EDGE:.4e} {PERIOD:.3e}"
+    return f"""supply rejection at the fine node with the pump pulsing
+{preamble()}
+
+* The locked PFD outputs come from sources through kit drivers on vcp. cp finds its own level.
+vbg vbg 0 {{vbg}}
+vsupply vdd 0 dc {{vdd}} sin({{vdd}} {TONE} {F_HIGH:.6g})
+xldo vdd vbg vcp 0 ldo
+xbias vcp vbg iref_f vcp vcp vdd 0 bias
+vup up_source 0 pulse(0 1.5 {up})
+vupb upb_source 0 pulse(1.5 0 {up})
+vdn dn_source 0 pulse(0 1.5 {dn})
+vdnb dnb_source 0 pulse(1.5 0 {dn})
+xbup up_source 0 0 vcp vcp up sky130_fd_sc_hd__buf_4
+xbupb upb_source 0 0 vcp vcp upb sky130_fd_sc_hd__buf_4
+xbdn dn_source 0 0 vcp vcp dn sky130_fd_sc_hd__buf_4
+xbdnb dnb_source 0 0 vcp vcp dnb sky130_fd_sc_hd__buf_4
+xpump up upb dn dnb vcp vcp 0 0 0 iref_f cp vcp 0 cp_fine
+xfilter cp vtune_f vcp 0 filter_fine
+
+* At the default reltol the charge error of the switching pump moves the mean of vtune_f by
+* 0.1 to 1 mV whenever the step pattern changes, which is the size of the response to the tone.
+.options reltol=1e-4
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 0.1n {SETTLE + WINDOW:.4e} 0 0.2n
+let vtune_f_v = v(vtune_f)
+let vcp_v = v(vcp)
+let vdd_v = v(vdd)
+wrdata {folder() / 'supply_pulsed.txt'} vtune_f_v vcp_v vdd_v
+.endc
+.end
+"""
+
+
+def held_deck():
+    return f"""small-signal supply rejection through the fine path
+{preamble()}
+
+* Two copies of the locked pump, one between pulses (up and dn low) and one with dn high.
+* Each bench inductor holds cp at its locked level and is open from 100 Hz up.
+vbg vbg 0 {{vbg}}
+
+* BETWEEN PULSES
+vsupply vdd 0 dc {{vdd}} ac 1
+xldo vdd vbg vcp 0 ldo
+xbias vcp vbg iref_f vcp vcp vdd 0 bias
+xpump 0 vcp 0 vcp vcp vcp 0 0 0 iref_f cp vcp 0 cp_fine
+xfilter cp vtune_f vcp 0 filter_fine
+lhold cp hold 1e6
+vhold hold 0 {CP_LOCKED}
+
+* DN HIGH
+vsupply_dn vdd_dn 0 dc {{vdd}} ac 1
+xldo_dn vdd_dn vbg vcp_dn 0 ldo
+xbias_dn vcp_dn vbg iref_f_dn vcp_dn vcp_dn vdd_dn 0 bias
+xpump_dn 0 vcp_dn vcp_dn 0 vcp_dn vcp_dn 0 0 0 iref_f_dn cp_dn vcp_dn 0 cp_fine
+xfilter_dn cp_dn vtune_f_dn vcp_dn 0 filter_fine
+lhold_dn cp_dn hold 1e6
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+let vcp_v = v(vcp)
+print vcp_v
+ac dec 20 {F_LOW} {F_HIGH}
+let ldo_re = real(v(vcp))
+let ldo_im = imag(v(vcp))
+let off_re = real(v(vtune_f))
+let off_im = imag(v(vtune_f))
+let on_re = real(v(vtune_f_dn))
+let on_im = imag(v(vtune_f_dn))
+wrdata {folder() / 'supply_ac.txt'} ldo_re ldo_im off_re off_im on_re on_im
+.endc
+.end
+"""
+
+
+def regulator_deck():
+    return f"""regulator alone at full load
+{preamble()}
+
+vsupply vdd 0 dc {{vdd}}
+vbg vbg 0 {{vbg}}
+xldo vdd vbg vcp 0 ldo
+iload vcp 0 dc {LOAD} pulse({LOAD} {LIGHT} {STEP_DOWN} 100p 100p {STEP_UP - STEP_DOWN} 1)
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+let supply_a = -i(vsupply)
+print supply_a
+dc vsupply 1.4 1.9 0.002
+let vcp_alone = v(vcp)
+wrdata {folder() / 'supply_dc.txt'} vcp_alone
+tran 20p {STOP}
+let vcp_alone = v(vcp)
+wrdata {folder() / 'supply_step.txt'} vcp_alone
+.endc
+.end
+"""
+
+
+def operating_point(log, name):
+    found = re.search(rf"^{name} = (\S+)", log, re.M)
+    if not found:
+        raise SimulationFailed(f"{name} is missing from the operating point")
+    return float(found.group(1))
+
+
+def tone_amplitude(t, y, frequency, start, stop):
+    """Peak amplitude of one tone in y over start..stop, fitted together with a quadratic drift."""
+    if t[0] > start or t[-1] < stop:
+        raise SimulationFailed(f"waveform covers {t[0]:.4g} to {t[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
+    grid = np.linspace(start, stop, int(round((stop - start) / 0.05e-9)) + 1)
+    centred = (grid - (start + stop) / 2) / (stop - start)
+    phase = 2 * np.pi * frequency * grid
+    columns = np.column_stack([np.ones_like(grid), centred, centred ** 2, np.sin(phase), np.cos(phase)])
+    fit, *_ = np.linalg.lstsq(columns, np.interp(grid, t, y), rcond=None)
+    return float(np.hypot(fit[3], fit[4]))
+
+
+def dropout_mv(table, supply):
+    """vdd - vcp at the supply where vcp first falls DROP below its value at the corner supply."""
+    swept, out = table["v-sweep"], table["vcp_alone"]
+    regulated = float(np.interp(supply, swept, out))
+    edge = zero_crossing(swept[::-1], (out - regulated * (1 - DROP))[::-1])
+    return 1e3 * (edge - regulated * (1 - DROP))
+
+
+def load_step(table):
+    """(worst deviation in mV, longest settling time in ns) over the steps down and up."""
+    t, v = table["time"], table["vcp_alone"]
+    deviation, settle = 0.0, 0.0
+    for start, stop in ((STEP_DOWN, STEP_UP), (STEP_UP, STOP)):
+        inside = (t >= start) & (t <= stop)
+        final = v[inside][-1]
+        error = np.abs(v[inside] - final)
+        deviation = max(deviation, error.max())
+        outside = np.flatnonzero(error > SETTLED)
+        if len(outside) and t[inside][outside[-1]] > stop - 20e-9:
+            raise SimulationFailed(f"vcp still moves by {1e3 * error[-50:].max():.3g} mV at {stop * 1e9:.0f} ns")
+        settle = max(settle, (t[inside][outside[-1]] - start) if len(outside) else 0.0)
+    return 1e3 * deviation, 1e9 * settle
+
+
+def main():
+    held_log, held_seconds = run("supply_held", held_deck())
+    alone_log, alone_seconds = run("supply_ldo", regulator_deck())
+    _, pulsed_seconds = run("supply_pulsed", pulsed_deck())
+
+    sweep = read_table(folder() / "supply_ac.txt")
+    if sweep["frequency"][-1] < 0.99 * F_HIGH:
+        raise SimulationFailed(f"ac sweep stopped at {sweep['frequency'][-1]:.4g} Hz")
+    regulator = sweep["ldo_re"] + 1j * sweep["ldo_im"]
+    between = sweep["off_re"] + 1j * sweep["off_im"]
+    during = sweep["on_re"] + 1j * sweep["on_im"]
+
+    # The two held states weighted by their time in a cycle miss the charge that the pump's
+    # switched nodes take from vcp at every edge. The pulsed run has it and is the judged figure.
+    locked = (1 - DN_ON) * between + DN_ON * during
+    _, held_worst = worst(dict(enumerate(-20 * np.log10(np.abs(locked)))), key=min)
+    _, ldo_worst = worst(dict(enumerate(-20 * np.log10(np.abs(regulator)))), key=min)
+
+    pulsed = read_table(folder() / "supply_pulsed.txt")
+    window = (SETTLE, SETTLE + WINDOW)
+    supplied = tone_amplitude(pulsed["time"], pulsed["vdd_v"], F_HIGH, *window)
+    if abs(supplied / TONE - 1) > 0.01:
+        raise SimulationFailed(f"tone on vdd reads {supplied:.4g} V, not {TONE} V")
+    pumped = tone_amplitude(pulsed["time"], pulsed["vtune_f_v"], F_HIGH, *window)
+    regulated = tone_amplitude(pulsed["time"], pulsed["vcp_v"], F_HIGH, *window)
+
+    point = {"vcp_v": operating_point(held_log, "vcp_v"), "supply_a": operating_point(alone_log, "supply_a")}
+    step_mv, settle_ns = load_step(read_table(folder() / "supply_step.txt"))
+
+    figure("psrr_db", 20 * np.log10(TONE / pumped))
+    figure("psrr_held_db", held_worst)
+    figure("ldo_psrr_db", ldo_worst)
+    figure("ldo_psrr_pulsed_db", 20 * np.log10(TONE / regulated))
+    figure("dropout_mv", dropout_mv(read_table(folder() / "supply_dc.txt"), vdd()))
+    figure("quiescent_ua", 1e6 * (point["supply_a"] - LOAD))
+    figure("vcp_v", point["vcp_v"])
+    figure("load_step_mv", step_mv)
+    figure("settle_ns", settle_ns)
+    figure("cpu_s", held_seconds + alone_seconds + pulsed_seconds, 3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationFailed, ValueError) as error:
+        print(f"supply: {error}", file=sys.stderr)
+        sys.exit(1)

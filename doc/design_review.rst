@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by three passes that had only the specification and the plan. They worked concrete cases by hand and with short scripts on the kit's model equations, and simulated no circuit. A second reading of the plan added cases 14 to 17. Each row gives the failing case, its severity, what we changed, and the bench, row or test that covers it. Rows marked *planned* name the work that will add the cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With C1 6 pF, R2 4 kΩ and C2 4 pF the fine filter's poles fall at 2.8 and 19 MHz, not 5 and 10 MHz, because C2 loads the pump node through R2. At ss with the highest coarse gain the phase margin drops to 53 to 55°.
+     - serious
+     - R2 16 kΩ, C2 1 pF including the fine varactor, Cc 150 pF. Poles near 4.1 and 12.8 MHz, margin at least 57.9° over the listed spreads.
+     - *planned*: model bench, rows bandwidth and phase_margin at every corner
+   * - 2
+     - The cap_var_lvt C-V curve moves by about ±112 mV at ss and ff, and its steep part is only 0.13 V wide. A varactor biased at one point loses a third of its slope at ss, and the bandwidth falls to 0.63 to 0.70 MHz.
+     - serious
+     - Fine varactor split into AC-coupled slices biased 0.15 V apart from a res_high_po ladder on vcp.
+     - vco bench figure kvf_mhz_v at every corner; *planned*: model bench, row bandwidth
+   * - 3
+     - A 3 mA tail gives only 0.58 V peak differential with Q = 10, which moves K_vf, the coarse range and the VCO noise.
+     - serious
+     - VCO current about 6 mA for 1 V peak differential.
+     - vco bench figures amplitude_v and current_ma; loop bench row power
+   * - 4
+     - A coarse range of 1.6 steps at tt shrinks to about 1.25 steps at ss, because the bank step grows with the MIM density while the captured varactor swing falls. The band overlap drops to about 25 %.
+     - serious
+     - Coarse range at least 2 steps at tt, with the coarse varactor's transition centred in 0.3 to 1.2 V.
+     - vco bench, row band_overlap at every corner
+   * - 5
+     - With a fractional word the modulator alone moves the PFD phase by about ±30°, so no 50-cycle window stays within ±2° and both lock rows would read 0 on a locked loop.
+     - serious
+     - The loop bench judges the PFD phase less the modulator's own quantisation phase, read from the co-simulated modulator's output.
+     - loop bench, rows lock_typical and lock, with a word of 23.4; test of corrected_phase_deg in tests/test_measure.py
+   * - 6
+     - With only the real filter as its load, the pump's linearity sweep measures headroom. The fine node runs to 1.25 V at 18° and 0.25 V at 90°, and the coarse node to a rail.
+     - serious
+     - Each output is held at its lock voltage through a 100 µH bench inductor from a source, with the real filter kept for the ripple. The coarse pump is swept at 0.3, 0.75 and 1.2 V.
+     - pump bench, row pump_linearity
+   * - 7
+     - A triode DN switch with large overdrive droops with C1, and over a 90° pulse the mean current bends by 1.6 to 2.1 % of span.
+     - serious
+     - DN current from a saturated NMOS source with at least 10 kΩ output resistance at 1 mA down to 0.43 V, steered by the switch.
+     - pump bench, row pump_linearity at every corner
+   * - 8
+     - During band search the live pumps drag the fine node toward vcp, and a 256-cycle count resolves only 0.375 of a step. Many channels end with the coarse node at its limit and the loop slips.
+     - serious
+     - PFD held in reset and offsets off during the search (en low), vtune_c preset at mid-range, and a fifth step over 1024 cycles comparing the chosen band with its neighbour.
+     - en and preset inputs built into pfd, cp_fine, cp_coarse and filter_coarse; *planned*: logic bench around the model and the cold_start row
+   * - 9
+     - The ten-cycle transistor runs cannot start in lock from the settling run, which holds no tank or divider state. The tank takes 14 to 80 ns to start at ss and the first edge falls anywhere.
+     - serious
+     - The tank starts at the corner's amplitude at a voltage peak, the divider and buffer nodes at one known state, and the reference delay is set from a short first pass so the first compared edge is exactly 10° early or late.
+     - loop bench, rows lock and static_phase; figure vco_fit_error_ppm
+   * - 10
+     - cal_fail cannot tell a good trim at an end code from a failed one (42° trims to 51.2° at code 15).
+     - moderate
+     - Sensor taps at 13.3 % and 16.7 % (48° and 60°) for two verify decisions after the search. cal_fail only outside them.
+     - taps built into sensor, sensor bench; *planned*: logic bench cases at 42° and 36°
+   * - 11
+     - A plain 150 µA PMOS offset source adds about 30 µS from vcp, so the fine node misses 26 dB of supply rejection with a flat 22 dB regulator.
+     - moderate
+     - Offset and trim legs cascoded and biased from vcp (at most 15 µS), regulator at least 25 dB to 1 MHz at ss.
+     - supply bench, row psrr at ss
+   * - 12
+     - The modulator's term of the jitter budget is about 1.0 ps, not 0.3 ps, because 93 % of it lies from 3 to 50 MHz where the filter has two poles. The margin to 1.5 ps is 1.35x.
+     - moderate
+     - The budget computes the modulator's noise through the real transfer and keeps 0.3 ps for folding by the pump's residual curvature.
+     - *planned*: noise budget and model bench, row jitter at tt
+   * - 13
+     - About 550 devices at 50 steps a cycle put each ten-cycle run near 4 minutes and the loop bench at 18 to 36 minutes a corner, so CI could pass its time on 2 cores.
+     - moderate
+     - Each loop run is its own ngspice process with its CPU time printed, and the transistor runs go in parallel.
+     - loop bench figures cpu_*_s
+   * - 14
+     - A steady frequency error below one edge in 256 reference cycles (up to 9.4 MHz) never makes two windows differ by 2, so lock stays asserted with the clock 2000 ppm low.
+     - serious
+     - Loss of lock compares fb and reference counts accumulated since lock, and drops lock at a difference of 2.
+     - *planned*: lock_detect, and a logic bench case with a 5 MHz error
+   * - 15
+     - At ss the coarse range after the search may leave about 1 MHz, while the fixed-band drift as the die heats (coil Q 10 to 7.5) is about 9.4 MHz. The fine path then shifts the static phase toward the dead zone and no search runs.
+     - serious
+     - The coarse range on each side of the preset must cover 0.6 step plus the fixed-band drift over -40 to 125 °C at every corner.
+     - vco bench figures drift_mhz and drift_margin_mhz
+   * - 16
+     - Nothing bounds the arrival of p at the divider. At a change from 23 to 24 a late p3 with the new lower bits makes the chain divide by 16.
+     - serious
+     - The fb edge and the sampling instant of each p bit are defined by the divider, and the latest arrival is a constraint of the flow.
+     - divider bench; *planned*: flow constraint and the routed delay in the loop bench
+   * - 17
+     - Trim can start while the static phase still settles on the coarse path's 7.5 µs time constant, so a 62° die trims to a code that leaves it outside 48 to 60°.
+     - serious
+     - The first trim decision waits five coarse time constants at the lowest K_vc (about 40 µs) after the pumps are released.
+     - *planned*: sequencer and offset_trim, with a model case of a 0.6-step start error and a 62° die

@@ -1,0 +1,24 @@
+.subckt pfd ref fb en up upb dn dnb vcp vss
+
+* FLIP-FLOPS
+XFU ref vcp rstb vss vss vcp vcp qu sky130_fd_sc_hd__dfrtp_1 $ ref edge sets up
+XFD fb vcp rstb vss vss vcp vcp qd sky130_fd_sc_hd__dfrtp_1 $ fb edge sets dn
+
+* RESET PATH
+* A single a21oi stage. With the reset delay of the flops the pulse on up in lock is 0.3 to
+* 0.54 ns over the corners, long enough for every pump switch to turn fully on.
+XEN en vss vss vcp vcp enb sky130_fd_sc_hd__inv_1
+XRA qu qd enb vss vss vcp vcp rstb sky130_fd_sc_hd__a21oi_1 $ en low holds both in reset
+
+* UP DRIVERS
+XUP qu vss vss vcp vcp up sky130_fd_sc_hd__buf_8
+XUB qu vss vss vcp vcp upb sky130_fd_sc_hd__inv_8
+
+* DN DRIVERS
+* dnb takes one stage more than dn, so the steering switches overlap and never leave the
+* DN source without a path.
+XDN qd vss vss vcp vcp dn sky130_fd_sc_hd__buf_8
+XDD qd vss vss vcp vcp qdd sky130_fd_sc_hd__buf_2
+XDB qdd vss vss vcp vcp dnb sky130_fd_sc_hd__inv_8
+
+.ends pfd
