@@ -11,10 +11,10 @@ XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 
 * ERROR AMPLIFIER
 * The feedback input sits on the diode side, so the output node rises with vcp and closes the pass gate.
-XM1 gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ weak inversion for gm, lvt keeps the tail above 0.6 V
+XM1 gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ weak inversion for gm, lvt leaves headroom for the tail
 XM2 mirror fb tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt so the mirror node stays above the inputs
-XM4 gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide and lvt, so the gate can rise to vdd - 0.15 V with the pair balanced
+XM4 gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * GATE COMPENSATION
 * The capacitor goes to vdd and not to vcp, so the pass gate follows vdd ripple above the loop bandwidth.
