@@ -81,19 +81,19 @@ The plan was reviewed before design work by three passes that had only the speci
      - A steady frequency error below one edge in 256 reference cycles (up to 9.4 MHz) never makes two windows differ by 2, so lock stays asserted with the clock 2000 ppm low.
      - serious
      - Loss of lock compares fb and reference counts accumulated since lock, and drops lock at a difference of 2.
-     - *planned*: lock_detect, and a logic bench case with a 5 MHz error
+     - *planned*: lock_detect and a logic bench case with a 5 MHz error, listed as pending until the logic is built
    * - 15
      - At ss the coarse range after the search may leave about 1 MHz, while the fixed-band drift as the die heats (coil Q 10 to 7.5) is about 9.4 MHz. The fine path then shifts the static phase toward the dead zone and no search runs.
      - serious
      - The coarse range on each side of the preset must cover 0.6 step plus the fixed-band drift over -40 to 125 °C at every corner.
-     - vco bench figures drift_mhz and drift_margin_mhz
+     - vco bench, own row coarse_margin at every corner. Its drift holds the coil at Q = 10, as the specification fixes the coil model, so the drop of Q to 7.5 when hot is not in it. The margin at ss (4.4 MHz) does not cover that extra shift, and the case stays pending.
    * - 16
      - Nothing bounds the arrival of p at the divider. At a change from 23 to 24 a late p3 with the new lower bits makes the chain divide by 16.
      - serious
-     - The fb edge and the sampling instant of each p bit are defined by the divider, and the latest arrival is a constraint of the flow.
-     - divider bench; *planned*: flow constraint and the routed delay in the loop bench
+     - fb is the last cell's modout, and its rising edge is the feedback edge. The cells read p3, p2, p1 and p0 in that order after it, and the bits must settle within 2.0 ns of that edge at the divider pins.
+     - divider bench, own row divider_count, with the bits arriving 2.0 ns after fb; *planned*: the constraint in the flow and the routed delay in the loop bench, listed as pending
    * - 17
      - Trim can start while the static phase still settles on the coarse path's 7.5 µs time constant, so a 62° die trims to a code that leaves it outside 48 to 60°.
      - serious
      - The first trim decision waits five coarse time constants at the lowest K_vc (about 40 µs) after the pumps are released.
-     - *planned*: sequencer and offset_trim, with a model case of a 0.6-step start error and a 62° die
+     - *planned*: sequencer and offset_trim, with a model case of a 0.6-step start error and a 62° die, listed as pending
