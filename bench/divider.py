@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
 from measure import crossings, cycle_means, edge_counts  # noqa: E402
 from spice import ROOT, SimulationFailed, corner, figure, folder, preamble, run, vdd  # noqa: E402
 
@@ -329,8 +330,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationFailed, ValueError) as error:
-        sys.stderr.write(f"divider bench: {error}\n")
-        sys.exit(1)
+    spice.bench_main(main, "divider")

@@ -85,6 +85,7 @@ vcoarse vtune_c 0 dc {coarse} ac {1 if port == "coarse" else 0}
 xvco vtune_f vtune_c band3 band2 band1 band0 outp outn ct vcp vdd 0 ibias vco
 xcoil outp outn ct coil
 {vco.nodesets("xvco.")}
+.option gminsteps=0
 .control
 set num_threads=1
 ac lin 1 1e6 1e6
@@ -476,8 +477,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationFailed, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "loop")

@@ -1,7 +1,6 @@
-import sys
-
 import numpy as np
 
+import spice
 from spice import SimulationFailed, figure, folder, preamble, read_table, run
 
 PERIOD = 10e-9
@@ -103,7 +102,8 @@ def decisions(table, cycles):
         raise SimulationFailed(f"run stopped at {table['time'][-1]:.4g} s")
     trip = np.interp(times, table["time"], table["trip_v"])
     supply = np.interp(times, table["time"], table["vcp_v"])
-    unsettled = np.flatnonzero(np.abs(trip - supply / 2) < 0.3 * supply)
+    # Written as not-settled so that a NaN in trip or vcp is caught here too.
+    unsettled = np.flatnonzero(~(np.abs(trip - supply / 2) >= 0.3 * supply))
     if len(unsettled):
         raise SimulationFailed(f"trip sits between levels after edge {unsettled[0] + 1}")
     return (trip > supply / 2).astype(int)
@@ -137,8 +137,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationFailed, ValueError) as error:
-        print(f"sensor: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "sensor")

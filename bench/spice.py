@@ -110,3 +110,12 @@ def figure(name, value, digits=6):
         raise SimulationFailed(f"figure {name} has no finite value")
     print(f"{name} = {value:.{digits}g}")
     sys.stdout.flush()
+
+
+def bench_main(main, name):
+    """Run a bench's main and turn a failed simulation or measurement into a message and exit 1."""
+    try:
+        main()
+    except (SimulationFailed, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

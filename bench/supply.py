@@ -1,10 +1,10 @@
 import re
-import sys
 
 import numpy as np
 
+import spice
 from spice import SimulationFailed, figure, folder, preamble, read_table, run, vdd
-from measure import worst, zero_crossing
+from measure import _waveform, worst, zero_crossing
 
 F_LOW, F_HIGH = 100.0, 1e6
 CP_LOCKED = 0.75
@@ -147,6 +147,7 @@ def operating_point(log, name):
 
 def tone_amplitude(t, y, frequency, start, stop):
     """Peak amplitude of one tone in y over start..stop, fitted together with a quadratic drift."""
+    t, y = _waveform(t, y, ("t", "y"))
     if t[0] > start or t[-1] < stop:
         raise SimulationFailed(f"waveform covers {t[0]:.4g} to {t[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
     grid = np.linspace(start, stop, int(round((stop - start) / 0.05e-9)) + 1)
@@ -168,6 +169,8 @@ def dropout_mv(table, supply):
 def load_step(table):
     """(worst deviation in mV, longest settling time in ns) over the steps down and up."""
     t, v = table["time"], table["vcp_alone"]
+    if t[-1] < STOP * (1 - 1e-6):
+        raise SimulationFailed(f"step run stopped at {t[-1] * 1e9:.4g} ns, not {STOP * 1e9:.0f} ns")
     deviation, settle = 0.0, 0.0
     for start, stop in ((STEP_DOWN, STEP_UP), (STEP_UP, STOP)):
         inside = (t >= start) & (t <= stop)
@@ -223,8 +226,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationFailed, ValueError) as error:
-        print(f"supply: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "supply")

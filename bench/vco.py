@@ -177,7 +177,7 @@ def _raw(path):
     names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+\s*$", head.partition("Variables:")[2], re.M)
     numbers = np.array(body.split(), dtype=float)
     width = len(names) + 1
-    if len(names) < 2 or len(numbers) % width:
+    if len(names) < 2 or not len(numbers) or len(numbers) % width:
         raise spice.SimulationFailed(f"{Path(path).name}: unreadable raw file")
     rows = numbers.reshape(-1, width)[:, 1:]
     return {name: rows[:, index] for index, name in enumerate(names)}
@@ -308,8 +308,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationFailed, ValueError) as error:
-        print(f"vco bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "vco")

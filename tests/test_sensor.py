@@ -1,0 +1,136 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import sensor  # noqa: E402
+from spice import SimulationFailed  # noqa: E402
+
+T = sensor.PERIOD
+
+
+# DECISIONS
+
+def trip_table(bits, supply=1.5, stop=None, between=None):
+    """trip takes the decision of ref edge k 2 ns after that edge, (k + 1) T."""
+    stop = (len(bits) + 1) * T if stop is None else stop
+    t = np.arange(0, stop + 1e-15, 0.1e-9)
+    cycle = np.floor((t - 2e-9) / T).astype(int) - 1
+    trip = np.where(cycle >= 0, supply * np.asarray(bits)[cycle.clip(0, len(bits) - 1)], 0.0)
+    if between is not None:
+        trip[cycle == between] = 0.45 * supply
+    return {"time": t, "trip_v": trip, "vcp_v": np.full_like(t, supply)}
+
+
+BITS = [0, 1, 1, 0, 1, 0, 0, 1]
+
+
+@pytest.mark.parametrize("supply", [1.5, 1.2])
+def test_decisions_after_each_edge(supply):
+    assert list(sensor.decisions(trip_table(BITS, supply), len(BITS))) == BITS
+
+
+def test_decisions_trip_between_levels():
+    with pytest.raises(SimulationFailed, match="after edge 4"):
+        sensor.decisions(trip_table(BITS, between=3), len(BITS))
+
+
+def test_decisions_short_run():
+    with pytest.raises(SimulationFailed, match="run stopped"):
+        sensor.decisions(trip_table(BITS, stop=7.5 * T), len(BITS))
+
+
+def test_decisions_reject_nan():
+    table = trip_table(BITS)
+    table["trip_v"][table["time"] > 3.2 * T] = np.nan
+    with pytest.raises(SimulationFailed, match="after edge 3"):
+        sensor.decisions(table, len(BITS))
+
+
+# FLIP PHASE
+
+LEAD, RAMP = 10, 200
+
+
+def ramp_phases():
+    up = np.linspace(44.0, 52.0, RAMP, endpoint=False)
+    down = np.linspace(52.0, 44.0, RAMP, endpoint=False)
+    return np.concatenate(([44.0] * LEAD, up, down))
+
+
+def hysteresis(phases, rise_at=48.01, fall_at=47.01):
+    decided, state = [], 0
+    for phase in phases:
+        state = 1 if phase > rise_at else 0 if phase < fall_at else state
+        decided.append(state)
+    return np.array(decided)
+
+
+def test_flip_phase_up_and_down():
+    phases = ramp_phases()
+    decided = hysteresis(phases)
+    assert sensor.flip_phase(phases, decided, LEAD, LEAD + RAMP, True) == pytest.approx(48.04)
+    assert sensor.flip_phase(phases, decided, LEAD + RAMP, LEAD + 2 * RAMP, False) == pytest.approx(47.0)
+
+
+def test_flip_phase_centres_chatter():
+    phases = ramp_phases()
+    decided = hysteresis(phases)
+    decided[LEAD + 70] = 1       # 46.8 deg
+    decided[LEAD + 120:LEAD + 125] = [0, 1, 0, 0, 1]
+    assert sensor.flip_phase(phases, decided, LEAD, LEAD + RAMP, True) == pytest.approx((46.8 + 48.96) / 2)
+
+
+def test_flip_phase_counts_a_flip_on_the_first_cycle_only():
+    phases = np.arange(10.0)
+    decided = np.array([0, 0, 0, 1, 1, 1, 0, 0, 0, 1])
+    assert sensor.flip_phase(phases, decided, 3, 6, True) == 3.0
+    with pytest.raises(SimulationFailed, match="never fell"):
+        sensor.flip_phase(phases, decided, 3, 6, False)
+    with pytest.raises(SimulationFailed, match="never rose"):
+        sensor.flip_phase(phases, decided, 4, 9, True)
+
+
+def test_flip_phase_direction_matters():
+    phases = ramp_phases()
+    decided = hysteresis(phases)
+    with pytest.raises(SimulationFailed, match="never rose between 52.0 and 44.0"):
+        sensor.flip_phase(phases, decided, LEAD + RAMP, LEAD + 2 * RAMP, True)
+
+
+# PHASE PLAN
+
+def test_phase_plan_structure():
+    phases, marks = sensor.phase_plan()
+    assert len(phases) == 3 * (60 + 2 * 200)
+    assert marks == [(60, 260, 460), (520, 720, 920), (980, 1180, 1380)]
+    for (_, _, expected), (start, turn, end) in zip(sensor.TAPS, marks):
+        low, high = expected - 4, expected + 4
+        assert np.all(phases[start - 60:start] == low)
+        assert np.allclose(np.diff(phases[start:turn]), 0.04)
+        assert np.allclose(np.diff(phases[turn:end]), -0.04)
+        assert phases[start] == low and phases[turn] == high
+        assert phases[end - 1] == pytest.approx(low + 0.04)
+        assert phases[start + 100] == pytest.approx(expected)
+
+
+# PWL
+
+def test_pwl_writes_time_then_value():
+    assert sensor.pwl([(0.0, 0.0), (1.025e-9, 1.5), (2e-9, 1.5)]) == \
+        "0.000000e+00 0 1.025000e-09 1.5 2.000000e-09 1.5"
+
+
+def test_pwl_times_stay_in_order_over_the_whole_run():
+    words = sensor.dn_source(sensor.phase_plan()[0]).split()
+    times = np.array(words[0::2], dtype=float)
+    assert len(words) == 2 + 4 * 2 * 1380
+    assert np.all(np.diff(times) > 0)
+
+
+def test_pwl_rejects_text():
+    with pytest.raises(ValueError):
+        sensor.pwl([("1n", 0.0)])

@@ -1,0 +1,154 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import supply  # noqa: E402
+from spice import SimulationFailed  # noqa: E402
+
+F_TONE = supply.F_HIGH
+WINDOW = (supply.SETTLE, supply.SETTLE + supply.WINDOW)
+
+
+# OPERATING POINT
+
+LOG = """Circuit: small-signal supply rejection through the fine path
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+vcp_v_dn = 1.200000e+00
+vcp_v = 1.498765e+00
+supply_a = 2.034000e-03
+"""
+
+
+def test_operating_point_reads_its_own_line():
+    assert supply.operating_point(LOG, "vcp_v") == 1.498765
+    assert supply.operating_point(LOG, "supply_a") == 2.034e-3
+
+
+@pytest.mark.parametrize("log", ["", "No. of Data Rows : 1\nvcp_v_dn = 1.2\n", "print vcp_v\n"])
+def test_operating_point_missing(log):
+    with pytest.raises(SimulationFailed, match="vcp_v is missing"):
+        supply.operating_point(log, "vcp_v")
+
+
+def test_operating_point_garbled_value():
+    with pytest.raises(ValueError, match="1.49e"):
+        supply.operating_point("vcp_v = 1.49e+0x\n", "vcp_v")
+
+
+# TONE AMPLITUDE
+
+def pulsed_trace(amplitude, phase=0.3, drift=0.0, step=0.5e-9):
+    t = np.arange(0, WINDOW[1] + 0.2e-6, step)
+    y = 0.75 + drift * (t / WINDOW[1]) ** 2 + amplitude * np.sin(2 * np.pi * F_TONE * t + phase)
+    return t, y
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, np.pi / 2, 2.0])
+def test_tone_amplitude_is_the_peak(phase):
+    t, y = pulsed_trace(40e-3, phase)
+    assert supply.tone_amplitude(t, y, F_TONE, *WINDOW) == pytest.approx(40e-3, rel=1e-4)
+
+
+def test_tone_amplitude_ignores_a_quadratic_drift():
+    t, y = pulsed_trace(0.5e-3, drift=30e-3)
+    assert supply.tone_amplitude(t, y, F_TONE, *WINDOW) == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_tone_amplitude_of_a_flat_trace_is_zero():
+    t, y = pulsed_trace(0.0)
+    assert supply.tone_amplitude(t, y, F_TONE, *WINDOW) < 1e-9
+
+
+@pytest.mark.parametrize("start, stop", [(1.5e-6, 5e-6), (-1e-9, 3e-6)])
+def test_tone_amplitude_needs_the_whole_window(start, stop):
+    t, y = pulsed_trace(40e-3)
+    with pytest.raises(SimulationFailed, match="waveform covers"):
+        supply.tone_amplitude(t, y, F_TONE, start, stop)
+
+
+def test_tone_amplitude_rejects_bad_waveforms():
+    t, y = pulsed_trace(40e-3)
+    with pytest.raises(ValueError, match="samples but"):
+        supply.tone_amplitude(t, y[:-1], F_TONE, *WINDOW)
+    with pytest.raises(ValueError, match="0 values"):
+        supply.tone_amplitude([], [], F_TONE, *WINDOW)
+    y[5000] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        supply.tone_amplitude(t, y, F_TONE, *WINDOW)
+
+
+# DROPOUT
+
+def dc_sweep(low=1.4, bump=False):
+    swept = np.linspace(low, 1.9, int(round((1.9 - low) / 0.002)) + 1)
+
+    # Regulates with 10 mV/V line sensitivity, then follows vdd with a gain of 0.5 below 1.596 V
+    vcp = np.minimum(1.5 + 0.01 * (swept - 1.8), 1.5 + 0.5 * (swept - 1.6))
+    if bump:
+        vcp[swept < 1.45] = 1.6
+    return {"v-sweep": swept, "vcp_alone": vcp}
+
+
+@pytest.mark.parametrize("corner, expected", [(1.8, 85.0), (1.71, 84.109)])
+def test_dropout_at_one_percent_down(corner, expected):
+    assert supply.dropout_mv(dc_sweep(), corner) == pytest.approx(expected, abs=1e-3)
+
+
+def test_dropout_is_read_from_the_top():
+    assert supply.dropout_mv(dc_sweep(bump=True), 1.8) == pytest.approx(85.0, abs=1e-3)
+
+
+def test_dropout_outside_the_sweep():
+    with pytest.raises(ValueError, match="never changes sign"):
+        supply.dropout_mv(dc_sweep(low=1.7), 1.8)
+
+
+# LOAD STEP
+
+def step_trace(down, up, ring=0.0, stop=supply.STOP):
+    """vcp after each step, a jump of amplitude volts that decays with its own time constant."""
+    t = np.linspace(0, stop, int(round(stop / 10e-12)) + 1)
+    v = np.full_like(t, 1.5)
+    for start, (amplitude, tau) in ((supply.STEP_DOWN, down), (supply.STEP_UP, up)):
+        after = t >= start + 0.1e-9
+        v[after] += amplitude * np.exp(-(t[after] - start - 0.1e-9) / tau)
+    late = t >= supply.STEP_UP
+    v[late] += ring * np.sin(2 * np.pi * 50e6 * (t[late] - supply.STEP_UP))
+    return {"time": t, "vcp_alone": v}
+
+
+def settle_ns(amplitude, tau):
+    return 0.1 + 1e9 * tau * np.log(abs(amplitude) / supply.SETTLED)
+
+
+def test_load_step_deviation_and_settling():
+    step_mv, settle = supply.load_step(step_trace((12e-3, 4e-9), (-5e-3, 3e-9)))
+    assert step_mv == pytest.approx(12.0, rel=0.01)
+    assert settle == pytest.approx(settle_ns(12e-3, 4e-9), abs=0.02)
+
+
+@pytest.mark.parametrize("down, up", [
+    ((20e-3, 2e-9), (-8e-3, 10e-9)),
+    ((8e-3, 10e-9), (-20e-3, 2e-9)),
+])
+def test_load_step_takes_each_worst_in_both_orders(down, up):
+    step_mv, settle = supply.load_step(step_trace(down, up))
+    assert step_mv == pytest.approx(20.0, rel=0.01)
+    assert settle == pytest.approx(settle_ns(8e-3, 10e-9), abs=0.02)
+
+
+def test_load_step_fails_while_ringing():
+    with pytest.raises(SimulationFailed, match="still moves"):
+        supply.load_step(step_trace((10e-3, 2e-9), (-10e-3, 2e-9), ring=5e-3))
+
+
+def test_load_step_rejects_a_short_run():
+    with pytest.raises(SimulationFailed, match="stopped"):
+        supply.load_step(step_trace((10e-3, 2e-9), (-10e-3, 2e-9), stop=300e-9))
