@@ -56,6 +56,11 @@ def _write(name, deck):
 
 
 def _failure(name, code, log):
+    # The kit varactor's charge model overflows cosh() on wild Newton steps while the operating point is
+    # searched, and ngspice then goes on to converge. Such lines count only after the transient has started.
+    searched, started, rest = log.partition("Initial Transient Solution")
+    if started:
+        log = "\n".join(line for line in searched.split("\n") if "out of range for cosh" not in line) + rest
     bad = [line for line in log.split("\n") if FAILURE.search(line)]
     if code != 0 or bad:
         return f"{name}: ngspice exit {code}: {bad[0].strip() if bad else 'see ' + str(folder() / (name + '.log'))}"

@@ -58,3 +58,10 @@ def test_missing_environment_fails(monkeypatch):
 def test_a_figure_without_a_value_fails():
     with pytest.raises(SimulationFailed):
         spice.figure("power_mw", float("nan"))
+
+
+def test_cosh_overflow_counts_only_after_the_operating_point():
+    searching = "Note: Starting source stepping\nError: -79020.4 out of range for cosh\nNote: Source stepping completed\n"
+    assert spice._failure("run", 0, searching + "Initial Transient Solution\nNo. of Data Rows : 10\n") is None
+    assert spice._failure("run", 0, searching)
+    assert spice._failure("run", 0, "Initial Transient Solution\nError: 12.5 out of range for cosh\n")
