@@ -20,7 +20,45 @@ turret-synth makes the 2.34 to 2.46 GHz fabric clock of a network-switch die fro
 
 Every figure below comes from the schematic (no block is drawn yet) and names the bench run that made it. The benches run under `signoff`, at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low).
 
-RESULTS_TABLE
+### Specification rows
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| band_low: lowest band, vtune_c 0.3 V | at most 2.34 GHz | 2.196 | 2.090 | 2.306 | vco |
+| band_high: highest band, vtune_c 1.2 V | at least 2.46 GHz | 2.639 | 2.529 | 2.741 | vco |
+| band_overlap: adjacent bands over 2.34 to 2.46 GHz | at least 30 % of a step | 128.9 | 91.5 | 134.1 | vco |
+| ref_spur | at most -40 dBc | -57.6 | -62.5 | -53.1 | pump |
+| pump_linearity: 18° to 90°, worst sweep | at most 1 % of span | 0.21 | 0.37 | 0.44 | pump |
+| psrr: vdd to the fine-pump output, up to 1 MHz | at least 26 dB at ss | | 31.8 | | supply |
+| lock_typical and lock | 1 | 1 | 1 | see below | loop |
+| static_phase, trim code 8 | 48° to 60° | 54.8 | 53.2 | see below | loop |
+| power from vdd, regulator and output buffer included | at most 90 mW at tt | 25.8 | 21.4 | | loop |
+
+The static phase is read at trim code 8 because the trim logic is not built yet, so the same figure stands for the trimmed and the untrimmed row. At ff the ten-cycle runs were made once outside signoff, after a settling run through `signoff sim` that settled to 53.3°. Both counted right every cycle, moved the fine node by -115 mV (early) and +30 mV (late), and put the static phase at 54.6° with 31.2 mW. The first ff loop run through `signoff sim` stopped on a cosh overflow that the kit varactor's model prints while the operating point is searched. The bench now ignores that message until the transient starts, and the full ff loop bench runs in CI.
+
+### Own rows and other figures
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| divider_count: ratios 20 to 28, 16, 31 and 23 to 24, bits 2.0 ns after fb (at least 1) | 1 | 1 | 1 | divider |
+| coarse_margin: shorter coarse side less 0.6 step and the fixed-band drift (at least 0 MHz) | 11.1 | 4.4 | 8.3 | vco |
+| sensor trip phase at the 13.3 %, 15 % and 16.7 % taps (deg) | 48.2, 54.2, 60.1 | 48.3, 54.3, 59.8 | 48.2, 54.3, 59.9 | sensor |
+| K_vf (MHz/V) | 32.4 | 29.5 | 32.1 | vco |
+| K_vc over 0.3 to 1.2 V (MHz/V) | 57 to 85 | 47 to 79 | 41 to 80 | vco |
+| tank swing, peak differential (V) | 1.04 | 0.87 | 1.21 | vco |
+| VCO current (mA) | 6.05 | 5.10 | 7.18 | vco |
+| band step (MHz) | 26.4 | 29.3 | 22.9 | vco |
+| pump zero-current phase, fine and coarse at 0.75 V (deg) | 54.9, 54.1 | 55.9, 54.9 | 54.7, 54.4 | pump |
+| ripple on vtune_f at 100 MHz (mV) | 7.4 | 4.5 | 12.8 | pump |
+| regulator: rejection to vcp, dropout, quiescent | 40.6 dB, 63 mV, 100 µA | 28.7 dB, 79 mV, 80 µA | 46.1 dB, 49 mV, 124 µA | supply |
+| divider and output buffer current (mA) | 0.36, 4.62 | 0.40, 4.47 | 0.41, 5.38 | divider |
+| settling run: corrected phase over the last 50 cycles (deg) | 53.5 ± 0.3 | 53.4 ± 0.2 | 53.3 ± 0.6 | loop |
+| transistor VCO against the fitted model (ppm) | +282 | -728 | | loop |
+| loop CPU: settling run, first pass, early run, late run (s) | 435, 105, 538, 464 | 481, 91, 369, 367 | | loop |
+
+Each figure comes from `signoff sim signoff/pll.toml BENCH --corner C` on the schematic netlists of this revision. The divider bench runs at 2.4 GHz at tt and 2.7 GHz at ss and ff. The divider, sensor and regulator were also run once at the two crossings (ss at -40 °C, ff at 125 °C and 1.71 V) outside CI, and every count was right there. At ff, 125 °C and 1.71 V the supply rejection was 26.4 dB, only 0.4 dB over its limit.
+
+Not built yet, and listed in `signoff/pending`: the trim logic and its mismatch row, the loop model with its bandwidth, phase margin, jitter and agreement rows, the rest of the logic with its bench, reset test and flow, the drawn pump pair, and three of the four planted faults.
 
 Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
