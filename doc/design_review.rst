@@ -40,7 +40,7 @@ The plan was reviewed before design work by three passes that had only the speci
    * - 6
      - With only the real filter as its load, the pump's linearity sweep measures headroom. The fine node runs to 1.25 V at 18° and 0.25 V at 90°, and the coarse node to a rail.
      - serious
-     - Each output is held at its lock voltage through a 100 µH bench inductor from a source, with the real filter kept for the ripple. The coarse pump is swept at 0.3, 0.75 and 1.2 V.
+     - Each output is held at its lock voltage through a 100 µH bench inductor from a source, with the real filter kept for the ripple. The coarse pump is swept at 0.3, 0.75 and 1.2 V. Because 150 pF and 100 µH ring at 1.3 MHz with little damping, the mean current is read at a zero-volt meter in series with each pump rather than at the hold source.
      - pump bench, row pump_linearity
    * - 7
      - A triode DN switch with large overdrive droops with C1, and over a 90° pulse the mean current bends by 1.6 to 2.1 % of span.
@@ -55,8 +55,8 @@ The plan was reviewed before design work by three passes that had only the speci
    * - 9
      - The ten-cycle transistor runs cannot start in lock from the settling run, which holds no tank or divider state. The tank takes 14 to 80 ns to start at ss and the first edge falls anywhere.
      - serious
-     - The tank starts at the corner's amplitude at a voltage peak, the divider and buffer nodes at one known state, and the reference delay is set from a short first pass so the first compared edge is exactly 10° early or late.
-     - loop bench, rows lock and static_phase; figure vco_fit_error_ppm
+     - The divider starts at one known state right after an fb edge, the modulator's state is carried over from the settling run, and the reference delay is set from a short first pass so the first compared edge is 10° early or late of the settled phase. The plan's start of the tank at a voltage peak does not work in ngspice: the coil shorts outp and outn at the operating point, and a uic start cannot set the kit MOSFETs' body nodes. A current pulse of about C times the swing across the tank starts it within about 2 ns instead, and en is held low for the first 1.5 ns so that the PFD flops start clear.
+     - loop bench, rows lock and static_phase; figures early_first_phase_deg, late_first_phase_deg and vco_fit_error_ppm
    * - 10
      - cal_fail cannot tell a good trim at an end code from a failed one (42° trims to 51.2° at code 15).
      - moderate
