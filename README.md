@@ -30,11 +30,11 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 | ref_spur | at most -40 dBc | -57.6 | -62.5 | -53.1 | pump |
 | pump_linearity: 18° to 90°, worst sweep | at most 1 % of span | 0.21 | 0.37 | 0.44 | pump |
 | psrr: vdd to the fine-pump output, up to 1 MHz | at least 26 dB at ss | | 31.8 | | supply |
-| lock_typical and lock | 1 | 1 | 1 | see below | loop |
-| static_phase, trim code 8 | 48° to 60° | 54.8 | 53.2 | see below | loop |
-| power from vdd, regulator and output buffer included | at most 90 mW at tt | 25.8 | 21.4 | | loop |
+| lock_typical and lock | 1 | 1 | 1 | 1 | loop |
+| static_phase, trim code 8 | 48° to 60° | 54.8 | 53.2 | 54.7 | loop |
+| power from vdd, regulator and output buffer included | at most 90 mW at tt | 25.8 | 21.4 | 31.1 | loop |
 
-The static phase is read at trim code 8 because the trim logic is not built yet, so the same figure stands for the trimmed and the untrimmed row. At ff the ten-cycle runs were made once outside signoff, after a settling run through `signoff sim` that settled to 53.3°. Both counted right every cycle, moved the fine node by -115 mV (early) and +30 mV (late), and put the static phase at 54.6° with 31.2 mW. The first ff loop run through `signoff sim` stopped on a cosh overflow that the kit varactor's model prints while the operating point is searched. The bench now ignores that message until the transient starts, and the full ff loop bench runs in CI.
+The static phase is read at trim code 8 because the trim logic is not built yet, so the same figure stands for the trimmed and the untrimmed row. At ff the late ten-cycle run moves the fine node by only +23 mV, because the transistor VCO runs 1036 ppm faster than the model that the settling run fitted, and the runs start at that model's lock voltages. A shorter settling run turned that move negative and the ff lock row to 0, so the start-frequency correction is on the pending list.
 
 ### Own rows and other figures
 
@@ -52,11 +52,11 @@ The static phase is read at trim code 8 because the trim logic is not built yet,
 | ripple on vtune_f at 100 MHz (mV) | 7.4 | 4.5 | 12.8 | pump |
 | regulator: rejection to vcp, dropout, quiescent | 40.6 dB, 63 mV, 100 µA | 28.7 dB, 79 mV, 80 µA | 46.1 dB, 49 mV, 124 µA | supply |
 | divider and output buffer current (mA) | 0.36, 4.62 | 0.40, 4.47 | 0.41, 5.38 | divider |
-| settling run: corrected phase over the last 50 cycles (deg) | 53.5 ± 0.3 | 53.4 ± 0.2 | 53.3 ± 0.6 | loop |
-| transistor VCO against the fitted model (ppm) | +282 | -728 | | loop |
-| loop CPU: settling run, first pass, early run, late run (s) | 435, 105, 538, 464 | 481, 91, 369, 367 | | loop |
+| settling run: corrected phase over the last 50 cycles (deg) | 53.5 ± 0.3 | 53.4 ± 0.2 | 53.3 ± 0.3 | loop |
+| transistor VCO against the fitted model (ppm) | +282 | -728 | +1036 | loop |
+| loop CPU: settling run, first pass, early run, late run (s) | 500, 102, 547, 555 | 463, 86, 427, 391 | 542, 137, 689, 749 | loop |
 
-Each figure comes from `signoff sim signoff/pll.toml BENCH --corner C` on the schematic netlists of this revision. The divider bench runs at 2.4 GHz at tt and 2.7 GHz at ss and ff. The divider, sensor and regulator were also run once at the two crossings (ss at -40 °C, ff at 125 °C and 1.71 V) outside CI, and every count was right there. At ff, 125 °C and 1.71 V the supply rejection was 26.4 dB, only 0.4 dB over its limit.
+Each figure comes from the schematic netlists of this revision, through `signoff run` in CI on a clean clone (commit fd3bd08, whose circuits and benches are those of this revision) or `signoff sim signoff/pll.toml BENCH --corner C`, which gave the same figures. The loop CPU times are those of the CI run, with the benches sharing 8 cores. The divider bench runs at 2.4 GHz at tt and 2.7 GHz at ss and ff. The divider, sensor and regulator were also run once at the two crossings (ss at -40 °C, ff at 125 °C and 1.71 V) outside CI, and every count was right there. At ff, 125 °C and 1.71 V the supply rejection was 26.4 dB, only 0.4 dB over its limit.
 
 Not built yet, and listed in `signoff/pending`: the trim logic and its mismatch row, the loop model with its bandwidth, phase margin, jitter and agreement rows, the rest of the logic with its bench, reset test and flow, the drawn pump pair, and three of the four planted faults.
 

@@ -42,3 +42,4 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Loop runs
 
 - **Tank state at the operating point.** Setting tank and varactor nodes of the all-transistor core from the VCO bench's peak state stopped the first time step (cosh overflow in a coarse varactor, then "timestep too small"). The runs now start the tank with the current pulse above and leave the oscillator's nodes to the operating point.
+- **Start frequency of the ten-cycle runs.** The runs start at the lock voltages of the settling run, whose oscillator is the model fitted on the VCO bench with ideal tuning sources. In the core the transistor VCO runs +282 ppm at tt, -728 ppm at ss and +1036 ppm at ff off that model, and at ff both runs pulled the fine node down. With 300 settling cycles the late run still moved it up (+23 mV), but with 200 cycles it moved down (-22 mV) and the ff lock row read 0. The settling run stays at 300 cycles. The fix, still open, is to correct vtune_c from the frequency that the first pass measures, so that the transistor loop starts in lock.
