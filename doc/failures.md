@@ -30,6 +30,16 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Kit device limits.** pfet_01v8_lvt needs L of at least 0.35 µm, and plain pfet_01v8 has a threshold near 1 V at ff and -40 °C, so every analog PMOS on the 1.5 V rail is lvt.
 - **Pump bench settling.** The coarse 150 pF and the 100 µH hold inductor ring at 1.3 MHz with little damping, so the hold source's current never settled in a few cycles. The bench reads the mean current at a zero-volt meter in series with each pump and feeds each hold inductor the nominal current of its phase.
 
+## Regulator and sensor
+
+- **Regulator mirror in triode.** The first mirror used the regular pfet, whose threshold is near 1.0 V, so the feedback device sat in triode with 0.1 V across it and the rejection was only 14 dB at 1 MHz. The input pair and the mirror are lvt devices.
+- **No rejection at dropout.** At ss and 125 °C the pass device has 0.21 V across it and a gm/gds of only 2 to 3, so a plain output capacitor gave almost no rejection and left two integrators in the loop. The output has 100 pF behind about 160 Ω plus 22 pF direct, with the pass gate as the dominant node.
+- **Pass device leakage.** An lvt pass device at L = 0.35 µm leaked 62 µA at ff and 125 °C, and vcp rose to 1.62 V at 0.1 mA. It is W = 640 µm, L = 0.5 µm (13 µA), and the amplifier mirror was widened from 8 to 16 µm to win back rejection at ff, 125 °C, 1.71 V.
+- **Sensor pulse stretching.** DN through a buffer and UP through an inverter were stretched by different amounts (35 ps against 67 ps), which moved the threshold by 1.2°. Both go through matched inverters into two averagers that are compared with each other.
+- **Sensor tap switches.** 1 µm switches against 500 kΩ resistors gave a +0.65° offset. They are 4 µm wide, with an always-on copy in the other averager, and the ladder sections were trimmed for the averagers' load.
+- **Optimistic rejection figure.** A small-signal run with the pump held still gave 36.3 dB at ss where the pump pulsing gives 31.8 dB, because it leaves out the charge that the switched nodes take from vcp at every edge. The supply bench judges the pulsed transient, with reltol 1e-4 so that the numerical floor stays below the response.
+- **Kit resistor facts.** res_high_po is about 325 Ω a square (the 0p35 size about 1 kΩ per µm plus about 1 kΩ of contacts), not the 2 kΩ of res_xhigh_po, and `m=` on a res_high_po instance is ignored while it does multiply cap_mim_m3_1.
+
 ## Modulator and co-simulation
 
 - **Parameters in the model card.** `"+frac=66666"` in `sim_args` stopped ngspice with "Undefined parameter", because the parser evaluates `=` inside the string. Plusargs use `:`.
