@@ -46,15 +46,19 @@ module band_search #(
     assign pair_sum = {1'b0, count_low} + {1'b0, elapsed};
     assign keep_low = (pair_sum <= (WIDTH+1)'(PAIR_TARGET));
 
-    // The end codes fail when their own count is off target by two or more, which
-    // leaves room for one count of quantisation before a target just inside band 0
-    // or band 15 is refused.
+    // An end code fails when its own count misses the target by more than 0.6 of
+    // the step between the pair's counts. The coarse range covers that much on
+    // either side of the preset, so a target inside it is still accepted.
     logic beyond_high, beyond_low;
 
+    logic [WIDTH+3:0] step5;
+    assign step5 = 5 * ({4'd0, count_low} - {4'd0, elapsed});
     assign beyond_high = (pair_low == 4'd14) && !keep_low
-                      && (elapsed > WIDTH'(COMPARE_CYCLES + 1));
+                      && (elapsed > WIDTH'(COMPARE_CYCLES))
+                      && (8 * ({4'd0, elapsed} - (WIDTH+4)'(COMPARE_CYCLES)) > step5);
     assign beyond_low  = (pair_low == 4'd0) && keep_low
-                      && (count_low < WIDTH'(COMPARE_CYCLES - 1));
+                      && (count_low < WIDTH'(COMPARE_CYCLES))
+                      && (8 * ((WIDTH+4)'(COMPARE_CYCLES) - {4'd0, count_low}) > step5);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
