@@ -1,0 +1,281 @@
+import numpy as np
+
+T_REF = 10e-9                   # reference period, s
+WORDS = (23.4, 24.6)            # ends of the divide range
+BANDWIDTH_TARGET_MHZ = 1.0
+
+# Element values and gains that every call needs. margins also needs k_vc_range_by_n, and
+# k_vf_by_n, when present, sets K_vf at each ratio.
+NUMBERS = ("k_pd_fine_a_per_rad", "k_pd_coarse_a_per_rad", "r_thevenin_ohm", "c1_f", "r2_ohm", "c2_f",
+           "cc_f", "g_coarse_s", "tau_coarse_s", "k_vf_hz_per_v", "k_vc_hz_per_v")
+POSITIVE = ("r_thevenin_ohm", "cc_f")
+
+SEARCH_LOW_HZ, SEARCH_HIGH_HZ = 1e3, 1e9
+SEARCH_POINTS = 2401            # 400 a decade
+BISECTIONS = 60
+DELAY_STEPS = 50                # time steps in half a reference period
+
+
+# INPUT CHECKS
+
+def _number(name, value, minimum=0.0, strict=False):
+    if isinstance(value, bool):
+        raise ValueError(f"{name} is not a number: {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} must be finite, got {value!r}")
+    if number < minimum or (strict and number <= minimum):
+        raise ValueError(f"{name} must be {'above' if strict else 'at least'} {minimum}, got {value!r}")
+    return number
+
+
+def _check(params):
+    if not isinstance(params, dict):
+        raise ValueError(f"params must be a dict, got {type(params).__name__}")
+    missing = [key for key in NUMBERS if key not in params]
+    if missing:
+        raise ValueError(f"params lacks {', '.join(missing)}")
+    return {key: _number(key, params[key], strict=key in POSITIVE) for key in NUMBERS}
+
+
+def _table(name, rows, width):
+    """Rows of numbers [n, value, ...] sorted by n, from a list of lists."""
+    try:
+        array = np.array(rows, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a table of numbers") from None
+    if array.ndim != 2 or array.shape[1] != width or len(array) < 1:
+        raise ValueError(f"{name} must hold rows of {width} numbers")
+    if not np.all(np.isfinite(array)) or np.any(array < 0):
+        raise ValueError(f"{name} holds a negative or non-finite value")
+    return array[np.argsort(array[:, 0])]
+
+
+def _ratio(n):
+    return _number("n", n, strict=True)
+
+
+def _frequencies(f_hz):
+    try:
+        f = np.asarray(f_hz, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("f_hz is not a list of numbers") from None
+    if f.ndim > 1 or f.size == 0 or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise ValueError("f_hz must hold positive finite frequencies")
+    return f
+
+
+def k_vf_at(params, n):
+    """Fine gain at ratio n, interpolated between the bands measured for each end of the range."""
+    plain = _check(params)["k_vf_hz_per_v"]
+    if "k_vf_by_n" not in params:
+        return plain
+    table = _table("k_vf_by_n", params["k_vf_by_n"], 2)
+    return float(np.interp(_ratio(n), table[:, 0], table[:, 1]))
+
+
+def k_vc_range_at(params, n):
+    """Lowest and highest coarse gain over 0.3 to 1.2 V at ratio n."""
+    if "k_vc_range_by_n" not in params:
+        raise ValueError("params lacks k_vc_range_by_n")
+    table = _table("k_vc_range_by_n", params["k_vc_range_by_n"], 3)
+    low = float(np.interp(_ratio(n), table[:, 0], table[:, 1]))
+    high = float(np.interp(_ratio(n), table[:, 0], table[:, 2]))
+    return min(low, high), max(low, high)
+
+
+# FILTERS
+# Fine filter: R_th and C1 on the pump node, R2 into C2 on vtune_f.
+#   Z_f(s) = 1 / (C1 R2 C2 s^2 + (C1 + C2 + R2 C2 / R_th) s + 1 / R_th)
+# Coarse filter: Cc with its leak G_c, and the link to the varactor line as a lag tau_c.
+#   Z_c(s) = 1 / (Cc tau_c s^2 + Cc s + G_c)
+
+def fine_denominator(values):
+    r_th, c1, r2, c2 = (values[key] for key in ("r_thevenin_ohm", "c1_f", "r2_ohm", "c2_f"))
+    return np.array([c1 * r2 * c2, c1 + c2 + r2 * c2 / r_th, 1 / r_th])
+
+
+def coarse_denominator(values):
+    return np.array([values["cc_f"] * values["tau_coarse_s"], values["cc_f"], values["g_coarse_s"]])
+
+
+def fine_impedance(params, f_hz):
+    """Transimpedance from the fine pump's output to vtune_f, ohm."""
+    s = 2j * np.pi * _frequencies(f_hz)
+    return 1 / np.polyval(fine_denominator(_check(params)), s)
+
+
+def coarse_impedance(params, f_hz):
+    """Transimpedance from the coarse pump's output to vtune_c, ohm."""
+    s = 2j * np.pi * _frequencies(f_hz)
+    return 1 / np.polyval(coarse_denominator(_check(params)), s)
+
+
+# OPEN LOOP
+
+def _paths(params, f_hz, n, k_vc):
+    """K_PD,f Z_f K_vf + K_PD,c Z_c K_vc, in Hz/rad."""
+    values = _check(params)
+    k_vc = _number("k_vc", k_vc)
+    fine = values["k_pd_fine_a_per_rad"] * fine_impedance(params, f_hz) * k_vf_at(params, n)
+    coarse = values["k_pd_coarse_a_per_rad"] * coarse_impedance(params, f_hz) * k_vc
+    return fine + coarse
+
+
+def open_loop(params, f_hz, n, k_vc):
+    """G(j 2 pi f) = 2 pi [K_PD,f Z_f K_vf + K_PD,c Z_c K_vc] / (s N) e^(-s T/2)."""
+    f = _frequencies(f_hz)
+    s = 2j * np.pi * f
+    return 2 * np.pi * _paths(params, f, n, k_vc) / (s * _ratio(n)) * np.exp(-s * T_REF / 2)
+
+
+def _phase_deg(params, f_hz, n, k_vc):
+    # Both paths are passive, so their sum stays in the lower half-plane and its angle needs no
+    # unwrapping. The integrator and the sampling lag are added outside it.
+    f = _frequencies(f_hz)
+    return np.degrees(np.angle(_paths(params, f, n, k_vc))) - 90 - 180 * f * T_REF
+
+
+def crossover_hz(params, n, k_vc):
+    """The one frequency where |G| = 1."""
+    f = np.geomspace(SEARCH_LOW_HZ, SEARCH_HIGH_HZ, SEARCH_POINTS)
+    above = np.abs(open_loop(params, f, n, k_vc)) > 1
+    change = np.flatnonzero(above[:-1] != above[1:])
+    if len(change) != 1:
+        raise ValueError(f"|G| crosses 1 {len(change)} times from {SEARCH_LOW_HZ:g} to {SEARCH_HIGH_HZ:g} Hz, "
+                         f"at n = {n}, k_vc = {k_vc:g}")
+    low, high = np.log(f[change[0]]), np.log(f[change[0] + 1])
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if abs(open_loop(params, np.exp(middle), n, k_vc)) > 1:
+            low = middle
+        else:
+            high = middle
+    return float(np.exp((low + high) / 2))
+
+
+def loop_case(params, n, k_vc):
+    f_c = crossover_hz(params, n, k_vc)
+    return {"n": float(n), "k_vc_hz_per_v": float(k_vc), "k_vf_hz_per_v": k_vf_at(params, n),
+            "bandwidth_mhz": f_c / 1e6, "phase_margin_deg": float(180 + _phase_deg(params, f_c, n, k_vc))}
+
+
+def pick_worst(cases):
+    """Bandwidth farthest from its target and the smallest phase margin over the cases."""
+    if not cases:
+        raise ValueError("no cases to choose from")
+    bandwidths = [_number("bandwidth_mhz", case["bandwidth_mhz"], strict=True) for case in cases]
+    margins_deg = [_number("phase_margin_deg", case["phase_margin_deg"], minimum=-np.inf) for case in cases]
+    farthest = max(bandwidths, key=lambda value: abs(value - BANDWIDTH_TARGET_MHZ))
+    return farthest, min(margins_deg)
+
+
+def margins(params):
+    """Bandwidth and phase margin at both ends of the divide range and of the coarse gain's range."""
+    cases = [loop_case(params, n, k_vc) | {"k_vc_end": end}
+             for n in WORDS for end, k_vc in zip(("low", "high"), k_vc_range_at(params, n))]
+    bandwidth, margin = pick_worst(cases)
+    return {"bandwidth_mhz": bandwidth, "phase_margin_deg": margin, "cases": cases}
+
+
+# CLOSED LOOP IN TIME
+
+def _expm(matrix):
+    """Matrix exponential by scaling, a Taylor series and squaring."""
+    norm = np.max(np.sum(np.abs(matrix), axis=1))
+    squarings = int(max(0, np.ceil(np.log2(norm)) + 1)) if norm > 0 else 0
+    scaled = matrix / 2.0 ** squarings
+    result = term = np.eye(len(matrix))
+    for order in range(1, 20):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def _states(denominator):
+    """(A, B, C, D) of 1 / (a2 s^2 + a1 s + a0) in controllable form, one state fewer for each zero term."""
+    a2, a1, a0 = denominator
+    if a2 > 0:
+        return np.array([[0, 1], [-a0 / a2, -a1 / a2]]), np.array([0, 1 / a2]), np.array([1.0, 0]), 0.0
+    if a1 > 0:
+        return np.array([[-a0 / a1]]), np.array([1 / a1]), np.array([1.0]), 0.0
+    return np.zeros((0, 0)), np.zeros(0), np.zeros(0), 1 / a0
+
+
+def _step_run(params, times_s, step_deg, n):
+    """Samples of the phase error and of vtune_f, then the requested times, after a reference step.
+
+    The pump current follows the PFD error half a reference period late. It is held over each time
+    step, and holding adds about half a step, so DELAY_STEPS whole steps and the hold make T/2.
+    """
+    values = _check(params)
+    n = _ratio(n)
+    step = _number("step_deg", step_deg, minimum=-np.inf)
+    try:
+        times = np.asarray(times_s, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("times_s is not a list of numbers") from None
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise ValueError("times_s must be a list of finite times")
+
+    # STATE MODEL
+    # x = (fine filter states, coarse filter states, divided phase in rad), driven by the delayed
+    # error u in rad. Cc never vanishes, so the coarse filter has no direct term.
+    a_f, b_f, c_f, d_f = _states(fine_denominator(values))
+    a_c, b_c, c_c, _ = _states(coarse_denominator(values))
+    k_f, k_c = values["k_pd_fine_a_per_rad"], values["k_pd_coarse_a_per_rad"]
+    k_vf, k_vc = k_vf_at(params, n), values["k_vc_hz_per_v"]
+    order, coarse = len(b_f), len(b_c)
+    size = order + coarse + 1
+    a = np.zeros((size, size))
+    b = np.zeros(size)
+    a[:order, :order] = a_f
+    b[:order] = b_f * k_f
+    a[order:-1, order:-1] = a_c
+    b[order:-1] = b_c * k_c
+    a[-1, :order] = 2 * np.pi * k_vf * c_f / n
+    a[-1, order:-1] = 2 * np.pi * k_vc * c_c / n
+    b[-1] = 2 * np.pi * k_vf * d_f * k_f / n
+
+    # EXACT STEPS WITH THE INPUT HELD
+    h = T_REF / (2 * DELAY_STEPS + 1)
+    count = int(np.ceil(max(times.max(), 0) / h)) + 2
+    joint = np.zeros((size + 1, size + 1))
+    joint[:size, :size] = a * h
+    joint[:size, size] = b * h
+    both = _expm(joint)
+    phi, gamma = both[:size, :size], both[:size, size]
+
+    error = np.zeros(count)
+    fine = np.zeros(count)
+    x = np.zeros(size)
+    reference = np.radians(step)
+    for k in range(count):
+        error[k] = reference - x[-1]
+        u = error[k - DELAY_STEPS] if k >= DELAY_STEPS else 0.0
+        fine[k] = (c_f @ x[:order] if order else 0.0) + d_f * k_f * u
+        x = phi @ x + gamma * u
+    grid = h * np.arange(count)
+    return grid, np.degrees(error), fine, times
+
+
+def phase_step(params, times_s, step_deg, n):
+    """Phase error at the PFD in degrees after the reference moves ahead by step_deg at t = 0.
+
+    The error is the reference phase less the divided phase. It is step_deg at t = 0 and decays to
+    0, and it is 0 before the step. A positive step is a fall in fb's lead over ref. It adds charge
+    to both filters, so vtune_f rises.
+    """
+    grid, error, _, times = _step_run(params, times_s, step_deg, n)
+    return np.where(times < 0, 0.0, np.interp(times, grid, error))
+
+
+def fine_node_step(params, times_s, step_deg, n):
+    """Change of vtune_f in volts after the same reference step."""
+    grid, _, fine, times = _step_run(params, times_s, step_deg, n)
+    return np.where(times < 0, 0.0, np.interp(times, grid, fine))
