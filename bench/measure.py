@@ -166,14 +166,31 @@ def cycle_means(t, y, t0, period, cycles):
     return np.diff(_integral(t, y, bounds)) / period
 
 
-def fundamental(t, v, t0, period):
-    """Peak amplitude of the first harmonic of v over one period from t0."""
+def fundamental(t, v, t0, period, cycles=1, drift=0):
+    """Peak amplitude of the tone at 1/period in v over whole cycles from t0.
+
+    The tone is fitted together with a polynomial of order drift, so a slow settling of v does not
+    leak into it. The fit weighs each sample by its share of the time, as the integral does.
+    """
     t, v = _waveform(t, v)
-    (start, stop), period = _window(t, t0, period, 1)
+    cycles = _count("cycles", cycles, 1)
+    drift = _count("drift", drift)
+    bounds, period = _window(t, t0, period, cycles)
+    start, stop = bounds[0], bounds[-1]
     inside = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inside], [stop]))
-    turn = np.exp(-2j * np.pi * (times - start) / period)
-    return float(2 * abs(_trapezoid(times, np.interp(times, t, v) * turn)) / period)
+    values = np.interp(times, t, v)
+
+    # Trapezoid weights, so that uneven steps count by their length
+    steps = np.diff(times)
+    weights = np.concatenate(([steps[0]], steps[:-1] + steps[1:], [steps[-1]])) / 2
+    span = stop - start
+    centred = (times - start) / span - 0.5
+    turn = 2 * np.pi * (times - start) / period
+    columns = [centred ** power for power in range(drift + 1)] + [np.sin(turn), np.cos(turn)]
+    root = np.sqrt(weights)
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns) * root[:, None], values * root, rcond=None)
+    return float(np.hypot(fit[-2], fit[-1]))
 
 
 def spur_dbc(ripple_peak_v, kvco_hz_per_v, f_ref_hz):
@@ -242,3 +259,20 @@ def worst(values, key=max):
         raise ValueError("no values to choose from")
     items = [(label, _number(f"value {label!r}", value)) for label, value in items]
     return key(items, key=lambda item: item[1])
+
+
+def rail_excursion(waves, low, high):
+    """(name, volts) of the wave that goes furthest above high or below low.
+
+    waves maps names to samples. The figure is negative when every wave stays inside the rails.
+    """
+    low, high = _number("low", low), _number("high", high)
+    if low >= high:
+        raise ValueError(f"low rail {low} is not below high rail {high}")
+    if not waves:
+        raise ValueError("no waves to judge")
+    beyond = {}
+    for name, values in waves.items():
+        values = _array(f"wave {name}", values)
+        beyond[name] = max(values.max() - high, low - values.min())
+    return worst(beyond)

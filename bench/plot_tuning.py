@@ -30,10 +30,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     _environment(folder)
     sys.path.insert(0, str(ROOT / "bench"))
+    import blocks
     import vco
 
-    coarse = np.array(vco.COARSE_VOLTS)
-    curves = {band: vco.tuning_grid(band, [vco.FINE_MID], coarse)[0] / 1e9 for band in range(16)}
+    coarse = np.array(blocks.COARSE_VOLTS)
+    curves = {band: blocks.tuning_grid(band, [blocks.FINE_MID], coarse)[0] / 1e9 for band in range(16)}
 
     # PLOT
     figure, axes = plt.subplots(figsize=(5, 4), dpi=100)
@@ -46,12 +47,12 @@ def main():
     axes.legend(fontsize=7, loc="upper left")
     axes.set_xlabel("vtune_c (V)")
     axes.set_ylabel("frequency (GHz)")
-    title = f"Band codes 0 to 15, tt, vtune_f = {vco.FINE_MID} V, schematic"
+    title = f"Band codes 0 to 15, tt, vtune_f = {blocks.FINE_MID} V, schematic"
     axes.set_title(title, fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(OUTPUT)
-    print(f"{OUTPUT.relative_to(ROOT)} from {folder}, {vco._sweep.cpu_seconds:.0f} CPU s", file=sys.stderr)
+    print(f"{OUTPUT.relative_to(ROOT)} from {folder}, {blocks.sweep_seconds:.0f} CPU s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import numpy as np
 
 import spice
 from spice import SimulationFailed, figure, folder, preamble, read_table, run, vdd
-from measure import _waveform, worst, zero_crossing
+from measure import fundamental, worst, zero_crossing
 
 F_LOW, F_HIGH = 100.0, 1e6
 CP_LOCKED = 0.75
@@ -145,19 +145,6 @@ def operating_point(log, name):
     return float(found.group(1))
 
 
-def tone_amplitude(t, y, frequency, start, stop):
-    """Peak amplitude of one tone in y over start..stop, fitted together with a quadratic drift."""
-    t, y = _waveform(t, y, ("t", "y"))
-    if t[0] > start or t[-1] < stop:
-        raise SimulationFailed(f"waveform covers {t[0]:.4g} to {t[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
-    grid = np.linspace(start, stop, int(round((stop - start) / 0.05e-9)) + 1)
-    centred = (grid - (start + stop) / 2) / (stop - start)
-    phase = 2 * np.pi * frequency * grid
-    columns = np.column_stack([np.ones_like(grid), centred, centred ** 2, np.sin(phase), np.cos(phase)])
-    fit, *_ = np.linalg.lstsq(columns, np.interp(grid, t, y), rcond=None)
-    return float(np.hypot(fit[3], fit[4]))
-
-
 def dropout_mv(table, supply):
     """vdd - vcp at the supply where vcp first falls DROP below its value at the corner supply."""
     swept, out = table["v-sweep"], table["vcp_alone"]
@@ -202,13 +189,14 @@ def main():
     _, held_worst = worst(dict(enumerate(-20 * np.log10(np.abs(locked)))), key=min)
     _, ldo_worst = worst(dict(enumerate(-20 * np.log10(np.abs(regulator)))), key=min)
 
+    # The tone is fitted with a quadratic drift, so that the slow settling of each node stays out of it.
     pulsed = read_table(folder() / "supply_pulsed.txt")
-    window = (SETTLE, SETTLE + WINDOW)
-    supplied = tone_amplitude(pulsed["time"], pulsed["vdd_v"], F_HIGH, *window)
+    window = (SETTLE, 1 / F_HIGH, round(WINDOW * F_HIGH), 2)
+    supplied = fundamental(pulsed["time"], pulsed["vdd_v"], *window)
     if abs(supplied / TONE - 1) > 0.01:
         raise SimulationFailed(f"tone on vdd reads {supplied:.4g} V, not {TONE} V")
-    pumped = tone_amplitude(pulsed["time"], pulsed["vtune_f_v"], F_HIGH, *window)
-    regulated = tone_amplitude(pulsed["time"], pulsed["vcp_v"], F_HIGH, *window)
+    pumped = fundamental(pulsed["time"], pulsed["vtune_f_v"], *window)
+    regulated = fundamental(pulsed["time"], pulsed["vcp_v"], *window)
 
     point = {"vcp_v": operating_point(held_log, "vcp_v"), "supply_a": operating_point(alone_log, "supply_a")}
     step_mv, settle_ns = load_step(read_table(folder() / "supply_step.txt"))

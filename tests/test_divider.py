@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
-from divider import arrivals, bits, edge_time, internal_nodes, pwl, read_raw  # noqa: E402
+from blocks import bench_nodes, bits, chain_nodes, divider_deck, internal_nodes, pwl, state_at  # noqa: E402
+from divider import arrivals, chain_excursion, edge_time  # noqa: E402
 from spice import SimulationFailed  # noqa: E402
 
 SUPPLY = 1.8
@@ -91,35 +92,6 @@ def test_arrivals_without_a_change_fail():
         arrivals(vectors, np.array([1e-9]), SUPPLY)
 
 
-# RAW FILES
-
-def raw_bytes(names, rows):
-    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    return ("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype=float).tobytes()
-
-
-def test_read_raw_returns_each_vector(tmp_path):
-    path = tmp_path / "run.raw"
-    path.write_bytes(raw_bytes(["time", "v(fb)", "v(clk)"], [[0, 0.1, 1.8], [1e-9, 1.7, 0.2]]))
-    vectors = read_raw(path)
-    assert list(vectors["v(fb)"]) == [0.1, 1.7]
-    assert list(vectors["v(clk)"]) == [1.8, 0.2]
-
-
-def test_read_raw_cut_short_fails(tmp_path):
-    path = tmp_path / "run.raw"
-    path.write_bytes(raw_bytes(["time", "v(fb)"], [[0, 0.1], [1e-9, 1.7]])[:-8])
-    with pytest.raises(SimulationFailed):
-        read_raw(path)
-
-
-def test_read_raw_missing_file_fails(tmp_path):
-    with pytest.raises(SimulationFailed):
-        read_raw(tmp_path / "none.raw")
-
-
 # CHAIN NODES
 
 def test_internal_nodes_cover_every_cell_and_no_port():
@@ -127,3 +99,63 @@ def test_internal_nodes_cover_every_cell_and_no_port():
     assert {"c1", "mod1", "x0.an", "x1.ma1", "x3.m"} <= set(nodes)
     assert not {"clk", "fb", "p0", "vdd", "vss"} & set(nodes)
     assert all(not node.startswith("x0.") or node.split(".")[1] not in ("clk", "p", "modin") for node in nodes)
+
+
+def test_bench_nodes_hold_the_chain_the_buffer_and_the_bits():
+    nodes = bench_nodes()
+    assert set(chain_nodes()) <= set(nodes)
+    assert {"clk", "fb", "p3_b", "xout.n3", "far"} <= set(nodes)
+    assert not {"src", "p0_src", "vdd_div", "vss"} & set(nodes)
+    assert len(nodes) == len(set(nodes))
+
+
+def test_state_at_interpolates_each_node():
+    table = {"time": np.array([0, 1e-9, 2e-9]), "v(fb)": np.array([0, 1.8, 1.8]), "v(c1)": np.array([1.8, 0.6, 0])}
+    assert state_at(table, 0.25e-9, ["fb", "c1"]) == pytest.approx({"fb": 0.45, "c1": 1.5})
+    with pytest.raises(SimulationFailed, match="first c2"):
+        state_at(table, 0.25e-9, ["fb", "c2"])
+
+
+# DECK
+
+def test_deck_saves_and_writes_the_probes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = divider_deck("divider_count", 0.4e-9, [24, 23], 5e-9, [2.0], 20e-9, ["clk", "xdiv.x0.xa"])
+    lines = deck.split("\n")
+    written = ["v(clk)", "v(xdiv.x0.xa)", "i(vdiv)", "i(vout)"]
+    assert next(line for line in lines if line.startswith(".save")).split()[1:] == written
+    assert next(line for line in lines if line.startswith("wrdata")).split()[1:] == ["divider_count.txt", *written]
+
+
+# RAIL EXCURSION
+
+def chain_table(high, low, begin=1e-9):
+    """Every chain node at mid-rail, one node above vdd and one below vss after begin, and a spike before it."""
+    time = np.linspace(0, 4e-9, 401)
+    table = {"time": time, **{f"v({node})": np.full_like(time, SUPPLY / 2) for node in chain_nodes()}}
+    table["v(xdiv.x0.xa_1)"] = np.where(time > 2e-9, SUPPLY + high, SUPPLY)
+    table["v(xdiv.x1.ma1)"] = np.where(time > 3e-9, -low, 0.0)
+    table["v(xdiv.x2.a)"] = np.where(time < begin / 2, SUPPLY + 1.0, SUPPLY / 2)
+    return table
+
+
+@pytest.mark.parametrize("high, low, node", [(0.25, 0.1, "xdiv.x0.xa_1"), (0.1, 0.25, "xdiv.x1.ma1")])
+def test_chain_excursion_takes_the_worst_side(high, low, node):
+    name, volts = chain_excursion({"run": (chain_table(high, low), 1e-9)}, SUPPLY)
+    assert name == f"{node} in run"
+    assert volts == pytest.approx(0.25, abs=1e-9)
+
+
+def test_chain_excursion_skips_the_power_up_and_reads_every_run():
+    runs = {"start": (chain_table(0.05, 0.02), 1e-9), "count": (chain_table(0.0, 0.12, begin=0.0), 0.0)}
+    name, volts = chain_excursion(runs, SUPPLY)
+    assert name == "xdiv.x1.ma1 in count"
+    assert volts == pytest.approx(0.12, abs=1e-9)
+
+
+def test_chain_excursion_without_a_node_fails():
+    table = chain_table(0.1, 0.1)
+    del table["v(xdiv.x3.m)"]
+    with pytest.raises(SimulationFailed, match="xdiv.x3.m"):
+        chain_excursion({"run": (table, 0.0)}, SUPPLY)

@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 from measure import (corrected_phase_deg, count_ok, crossings, cycle_means, edge_counts, frequency,
-                     fundamental, line_fit, periods, phase_deg, settled, spur_dbc, worst, zero_crossing)
+                     fundamental, line_fit, periods, phase_deg, rail_excursion, settled, spur_dbc, worst,
+                     zero_crossing)
 
 T_REF = 10e-9
 T_VCO = 1 / 2.4e9
@@ -308,6 +309,54 @@ def test_fundamental_ignores_offset_and_harmonics():
         fundamental(t, v, 1.5 * T_REF, T_REF)
 
 
+def drifting_tone(amplitude, phase=0.3, drift=0.0, step=0.5e-9):
+    """A 1 MHz tone on 0.75 V with a quadratic drift, as the supply bench sees the fine node."""
+    t = np.arange(0, 4.7e-6, step)
+    return t, 0.75 + drift * (t / 4.5e-6) ** 2 + amplitude * np.sin(2 * np.pi * 1e6 * t + phase)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, np.pi / 2, 2.0])
+def test_fundamental_over_cycles_is_the_peak(phase):
+    t, y = drifting_tone(40e-3, phase)
+    assert fundamental(t, y, 1.5e-6, 1e-6, 3, 2) == pytest.approx(40e-3, rel=1e-4)
+
+
+def test_fundamental_fits_out_a_quadratic_drift():
+    t, y = drifting_tone(0.5e-3, drift=30e-3)
+    assert fundamental(t, y, 1.5e-6, 1e-6, 3, 2) == pytest.approx(0.5e-3, rel=1e-3)
+
+    # Without the drift terms the ramp leaks into the tone
+    assert fundamental(t, y, 1.5e-6, 1e-6, 3) > 2 * 0.5e-3
+
+
+def test_fundamental_of_a_flat_trace_is_zero():
+    t, y = drifting_tone(0.0, drift=30e-3)
+    assert fundamental(t, y, 1.5e-6, 1e-6, 3, 2) < 1e-9
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((1.5e-6, 1e-6, 4, 2), "outside the waveform"),
+    ((-1e-9, 1e-6, 3, 2), "outside the waveform"),
+    ((1.5e-6, 1e-6, 0, 2), "cycles"),
+    ((1.5e-6, 1e-6, 3, -1), "drift"),
+])
+def test_fundamental_rejects_bad_windows(arguments, message):
+    t, y = drifting_tone(40e-3)
+    with pytest.raises(ValueError, match=message):
+        fundamental(t, y, *arguments)
+
+
+def test_fundamental_rejects_bad_waveforms():
+    t, y = drifting_tone(40e-3)
+    with pytest.raises(ValueError, match="samples but"):
+        fundamental(t, y[:-1], 1.5e-6, 1e-6, 3, 2)
+    with pytest.raises(ValueError, match="0 values"):
+        fundamental([], [], 1.5e-6, 1e-6, 3, 2)
+    y[5000] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        fundamental(t, y, 1.5e-6, 1e-6, 3, 2)
+
+
 def test_spur_by_hand():
     assert spur_dbc(1e-3, 1e9, 1e8) == pytest.approx(20 * np.log10(0.005))
     assert spur_dbc(2e-3, 1e9, 1e8) == pytest.approx(20 * np.log10(0.005) + 6.0206, abs=1e-3)
@@ -384,3 +433,33 @@ def test_worst_rejects_bad_input():
         worst({"tt": 1.0, "ss": float("nan")})
     with pytest.raises(ValueError, match="key"):
         worst([1, 2], key=sorted)
+
+
+# RAIL EXCURSION
+
+@pytest.mark.parametrize("first, second, name", [
+    ([0.9, 2.05], [-0.2, 1.8], "up"),
+    ([0.9, 2.05], [-0.35, 1.8], "down"),
+])
+def test_rail_excursion_in_both_orders(first, second, name):
+    for waves in ({"up": first, "down": second}, {"down": second, "up": first}):
+        label, volts = rail_excursion(waves, 0.0, 1.8)
+        assert label == name
+        assert volts == pytest.approx(max(0.25, -second[0]))
+
+
+def test_rail_excursion_inside_the_rails_is_negative():
+    assert rail_excursion({"a": [0.1, 1.7], "b": [0.3, 1.5]}, 0.0, 1.8) == ("a", pytest.approx(-0.1))
+
+
+@pytest.mark.parametrize("waves, low, high", [
+    ({}, 0.0, 1.8),
+    ({"a": [0.1, np.nan]}, 0.0, 1.8),
+    ({"a": []}, 0.0, 1.8),
+    ({"a": [0.1, 1.7]}, 1.8, 0.0),
+    ({"a": [0.1, 1.7]}, None, 1.8),
+])
+def test_rail_excursion_rejects_bad_input(waves, low, high):
+    with pytest.raises(ValueError):
+        rail_excursion(waves, low, high)
+

@@ -9,10 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import supply  # noqa: E402
 from spice import SimulationFailed  # noqa: E402
 
-F_TONE = supply.F_HIGH
-WINDOW = (supply.SETTLE, supply.SETTLE + supply.WINDOW)
-
-
 # OPERATING POINT
 
 LOG = """Circuit: small-signal supply rejection through the fine path
@@ -40,48 +36,6 @@ def test_operating_point_missing(log):
 def test_operating_point_garbled_value():
     with pytest.raises(ValueError, match="1.49e"):
         supply.operating_point("vcp_v = 1.49e+0x\n", "vcp_v")
-
-
-# TONE AMPLITUDE
-
-def pulsed_trace(amplitude, phase=0.3, drift=0.0, step=0.5e-9):
-    t = np.arange(0, WINDOW[1] + 0.2e-6, step)
-    y = 0.75 + drift * (t / WINDOW[1]) ** 2 + amplitude * np.sin(2 * np.pi * F_TONE * t + phase)
-    return t, y
-
-
-@pytest.mark.parametrize("phase", [0.0, 0.3, np.pi / 2, 2.0])
-def test_tone_amplitude_is_the_peak(phase):
-    t, y = pulsed_trace(40e-3, phase)
-    assert supply.tone_amplitude(t, y, F_TONE, *WINDOW) == pytest.approx(40e-3, rel=1e-4)
-
-
-def test_tone_amplitude_ignores_a_quadratic_drift():
-    t, y = pulsed_trace(0.5e-3, drift=30e-3)
-    assert supply.tone_amplitude(t, y, F_TONE, *WINDOW) == pytest.approx(0.5e-3, rel=1e-3)
-
-
-def test_tone_amplitude_of_a_flat_trace_is_zero():
-    t, y = pulsed_trace(0.0)
-    assert supply.tone_amplitude(t, y, F_TONE, *WINDOW) < 1e-9
-
-
-@pytest.mark.parametrize("start, stop", [(1.5e-6, 5e-6), (-1e-9, 3e-6)])
-def test_tone_amplitude_needs_the_whole_window(start, stop):
-    t, y = pulsed_trace(40e-3)
-    with pytest.raises(SimulationFailed, match="waveform covers"):
-        supply.tone_amplitude(t, y, F_TONE, start, stop)
-
-
-def test_tone_amplitude_rejects_bad_waveforms():
-    t, y = pulsed_trace(40e-3)
-    with pytest.raises(ValueError, match="samples but"):
-        supply.tone_amplitude(t, y[:-1], F_TONE, *WINDOW)
-    with pytest.raises(ValueError, match="0 values"):
-        supply.tone_amplitude([], [], F_TONE, *WINDOW)
-    y[5000] = np.nan
-    with pytest.raises(ValueError, match="NaN"):
-        supply.tone_amplitude(t, y, F_TONE, *WINDOW)
 
 
 # DROPOUT
