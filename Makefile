@@ -3,8 +3,11 @@ BLOCK ?= vco
 CONFIG := signoff/pll.toml
 IVERILOG ?= iverilog
 VVP ?= vvp
+YOSYS ?= yosys
+RTL := $(wildcard rtl/*.sv)
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all build check loop bench model budget layout flow datasheet plots signoff clean
+.PHONY: all build check loop bench model trim-closed budget layout flow datasheet plots signoff clean
 
 all: build
 
@@ -22,15 +25,39 @@ build/cosim/mash_run.vvp: rtl/mash111.sv bench/cosim/mash_run.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ rtl/mash111.sv bench/cosim/mash_run.sv
 
-check: build/rtl/mash111_tb.vvp
+build/rtl/lock_trim_tb.vvp: rtl/fb_counter.sv rtl/lock_detect.sv rtl/offset_trim.sv tests/lock_trim_tb.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ rtl/fb_counter.sv rtl/lock_detect.sv rtl/offset_trim.sv tests/lock_trim_tb.sv
+
+build/rtl/pll_ctrl_reset_tb.vvp: $(RTL) tests/pll_ctrl_reset_tb.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $(RTL) tests/pll_ctrl_reset_tb.sv
+
+build/flow/pll_ctrl.v: $(RTL) flow/synth.ys
+	mkdir -p $(@D)
+	ln -sf $(LIBERTY) build/flow/sky130_fd_sc_hd__tt_025C_1v80.lib
+	$(YOSYS) -q flow/synth.ys
+
+check: build/rtl/mash111_tb.vvp build/rtl/lock_trim_tb.vvp build/rtl/pll_ctrl_reset_tb.vvp build/flow/pll_ctrl.v
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
 	python3 -m pytest -q tests
 	$(VVP) -n build/rtl/mash111_tb.vvp
+	$(VVP) -n build/rtl/lock_trim_tb.vvp
+	$(VVP) -n build/rtl/pll_ctrl_reset_tb.vvp > build/rtl/pll_ctrl_reset.txt
+	cat build/rtl/pll_ctrl_reset.txt
+	test "$$(cat build/rtl/pll_ctrl_reset.txt)" = "reset_unknowns = 0"
 
 loop: build
+	python3 -m pip install --quiet --disable-pip-version-check numpy
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 bench: build
-	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+	@case "$(BLOCK)" in \
+		cp) bench=pump ;; ldo) bench=supply ;; div) bench=divider ;; \
+		vco|pump|divider|supply|sensor|loop|model|trim|logic) bench=$(BLOCK) ;; \
+		*) echo "make bench: unknown BLOCK=$(BLOCK); use one of cp ldo div vco pump divider supply sensor loop model trim logic" >&2; exit 1 ;; \
+	esac; \
+	signoff sim $(CONFIG) $$bench --corner $(CORNER)
 
 signoff: build
 	signoff run $(CONFIG)
@@ -39,7 +66,14 @@ plots: build
 	python3 bench/plot_tuning.py
 	python3 bench/plot_lock.py
 
-model budget layout flow datasheet:
+trim-closed: build
+	signoff sim $(CONFIG) trim --corner tt --samples 2 --out build/trim-closed
+	python3 bench/trim.py --closed build/trim-closed/spec/trim/tt_sample_1
+
+model:
+	python3 model/rnm.py build/model
+
+budget layout flow datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

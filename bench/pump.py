@@ -1,11 +1,12 @@
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks
 import spice
-import vco
 from measure import cycle_means, fundamental, line_fit, spur_dbc, zero_crossing
 
 # SWEEP
@@ -38,13 +39,13 @@ COARSE_CP, COARSE_OS = 100e-6, 15e-6
 
 # STIMULUS
 
-def _cycles():
-    return WARMUP + len(PHASES) * (SETTLE + WINDOW)
+def _cycles(phases):
+    return WARMUP + len(phases) * (SETTLE + WINDOW)
 
 
-def _phase_at(cycle):
+def _phase_at(phases, cycle):
     step = max(0, (cycle - WARMUP) // (SETTLE + WINDOW))
-    return PHASES[min(step, len(PHASES) - 1)]
+    return phases[min(step, len(phases) - 1)]
 
 
 def _pwl(points):
@@ -52,42 +53,50 @@ def _pwl(points):
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
-def _clock(phase_of):
+def _clock(phases, phase_of):
     points = ["0 0"]
-    for cycle in range(_cycles() + 1):
+    for cycle in range(_cycles(phases) + 1):
         rise = START + (cycle + phase_of(cycle) / 360) * PERIOD
         fall = rise + PERIOD / 2
         points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {LEVEL}", f"{fall:.6e} {LEVEL}", f"{fall + EDGE:.6e} 0"]
     return _pwl(points)
 
 
-def _feed(cp, offset):
+def _feed(phases, cp, offset):
     # Nothing until en rises, the offset alone until the first edge, then each phase step.
     points = ["0 0", "0.5n 0", f"0.6n {offset:.6e}"]
     level = offset
-    for cycle in range(_cycles()):
+    for cycle in range(_cycles(phases)):
         change = max(START + cycle * PERIOD - QUIET, 1e-9)
-        new = offset - cp * _phase_at(cycle) / 360
+        new = offset - cp * _phase_at(phases, cycle) / 360
         if new != level:
             points += [f"{change:.6e} {level:.6e}", f"{change + 0.1e-9:.6e} {new:.6e}"]
             level = new
     return _pwl(points)
 
 
-def _deck(name, coarse_hold):
-    stop = START + _cycles() * PERIOD
-    bits = [(CODE >> bit) & 1 for bit in (3, 2, 1, 0)]
+def _deck(name, coarse_hold, code=CODE, phases=PHASES, sensor=False):
+    stop = START + _cycles(phases) * PERIOD
+    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+    scale = 0.75 + code / 32          # offset trim, 1 at code 8
     lines = [f"* pump bench, coarse node at {coarse_hold} V", spice.preamble()]
+
+    # SENSOR
+    # The kit draws mismatch in instance order, so the sensor goes first here and in the trim
+    # bench's sensor deck to keep the same devices in both. It loads the PFD outputs as on the die.
+    if sensor:
+        lines.append("xsensor up dn ref 0 0 trip iref_s vcp 0 sensor")
 
     # SUPPLIES
     lines += ["vsup vdd 0 {vdd}", "vref_bg vbg 0 {vbg}"]
     lines.append("xldo vdd vbg vcp 0 ldo")
 
     # BIAS
-    # The sensor and the VCO take their own 20 uA from vcp and vdd.
+    # The VCO takes its own 20 uA from vdd, and so does the sensor from vcp when it is left out.
     lines += ["xbias vcp vbg iref_f iref_c iref_s iref_v 0 bias",
-              "vload_s iref_s vcp 0",
               "vload_v iref_v vdd 0"]
+    if not sensor:
+        lines.insert(-1, "vload_s iref_s vcp 0")
 
     # CONTROLS
     # en rises after the operating point, so the PFD starts in reset with the offsets off.
@@ -96,8 +105,8 @@ def _deck(name, coarse_hold):
     lines.append("vpreset preset 0 0")
 
     # CLOCKS
-    lines += [f"vfb_src fb_src 0 {_clock(lambda cycle: 0)}",
-              f"vref_src ref_src 0 {_clock(_phase_at)}",
+    lines += [f"vfb_src fb_src 0 {_clock(phases, lambda cycle: 0)}",
+              f"vref_src ref_src 0 {_clock(phases, lambda cycle: _phase_at(phases, cycle))}",
               f"rfb fb_src fb_in {SOURCE_OHMS}",
               f"rref ref_src ref_in {SOURCE_OHMS}",
               "xbuf_fb fb_in 0 0 vcp vcp fb sky130_fd_sc_hd__buf_2",
@@ -117,26 +126,38 @@ def _deck(name, coarse_hold):
     # HOLD
     lines += [f"lhold_f cp hold_f {HOLD}",
               f"vhold_f hold_f 0 {FINE_HOLD}",
-              f"ifeed_f cp 0 {_feed(FINE_CP, FINE_OS)}",
+              f"ifeed_f cp 0 {_feed(phases, FINE_CP, FINE_OS * scale)}",
               f"lhold_c cpc hold_c {HOLD}",
               f"vhold_c hold_c 0 {coarse_hold}",
-              f"ifeed_c cpc 0 {_feed(COARSE_CP, COARSE_OS)}",
+              f"ifeed_c cpc 0 {_feed(phases, COARSE_CP, COARSE_OS * scale)}",
               f".ic v(cp)={FINE_HOLD} v(vtune_f)={FINE_HOLD} v(cpc)={coarse_hold} v(vtune_c)={coarse_hold}"]
 
+    extra = " v(xsensor.upb_drive) v(xsensor.dnb_drive) v(vcp)" if sensor else ""
     lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
               f"tran {STEP:.3e} {stop:.6e}",
-              f"wrdata {name}.dat i(vmeter_f) i(vmeter_c) v(cp) v(vtune_f) v(cpc) v(vtune_c)",
+              f"wrdata {name}.dat i(vmeter_f) i(vmeter_c) v(cp) v(vtune_f) v(cpc) v(vtune_c){extra}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # MEASUREMENT
 
+class Sweep(NamedTuple):
+    current: np.ndarray            # cycle-mean current into the node at each phase (A)
+    zero_deg: float                # phase of zero mean current
+    gain_ua_per_deg: float         # fitted current fall per degree
+    linearity_pct: float           # worst deviation from the fitted line, % of span
+
+
+def hold_label(hold):
+    return f"{hold:g}".replace(".", "v")
+
+
 def _window_start(step):
     return START + (WARMUP + step * (SETTLE + WINDOW) + SETTLE) * PERIOD - QUIET
 
 
-def _means(table, column):
+def _means(table, column, phases):
     """Cycle-mean pump current at each phase, positive into the node.
 
     The current is read at the meter in series with the pump rather than at the hold source. The
@@ -145,7 +166,7 @@ def _means(table, column):
     settles within a cycle, and its mean is what the source carries once the ring has died out.
     """
     means = []
-    for step, phase in enumerate(PHASES):
+    for step, phase in enumerate(phases):
         cycles = cycle_means(table["time"], table[column], _window_start(step), PERIOD, WINDOW)
         if abs(cycles[-1] - cycles[0]) > 0.5e-6:
             print(f"{column} at {phase} degrees not settled: {cycles * 1e6} uA", file=sys.stderr)
@@ -153,31 +174,63 @@ def _means(table, column):
     return np.array(means)
 
 
+def analyse(phases, current):
+    """Sweep figures of one pump from its mean currents."""
+    slope, _, percent = line_fit(phases, current)
+    return Sweep(np.asarray(current), zero_crossing(phases, current), -slope * 1e6, percent)
+
+
+def sweep(code=CODE, phases=PHASES, coarse_holds=tuple(COARSE_HOLDS.values()), name="pump", sensor=False):
+    """sweep(code, phases, coarse_holds, name="pump", sensor=False) -> {hold: {"fine": Sweep, "coarse": Sweep, "table": columns}}
+
+    One transient for each coarse hold voltage, side by side, with the fine node held at 0.75 V and
+    the trim code fixed. phases are the fb lead over ref in degrees, in sweep order. sensor=True puts
+    the static-phase sensor on the PFD outputs as on the die, in the order that the trim bench needs.
+    """
+    phases = np.asarray(phases, dtype=float)
+    holds = np.atleast_1d(np.asarray(coarse_holds, dtype=float))
+    if not 0 <= code <= 15 or len(phases) < 2:
+        raise ValueError(f"code {code} outside 0 to 15 or fewer than two phases")
+    jobs = [(f"{name}_{hold_label(hold)}", _deck(f"{name}_{hold_label(hold)}", hold, code, phases, sensor))
+            for hold in holds]
+    runs = spice.run_many(jobs)
+    print(f"{name}: {len(jobs)} runs, {sum(cpu for _, cpu in runs.values()):.1f} CPU s", file=sys.stderr)
+
+    results = {}
+    for hold, (run, _) in zip(holds, jobs):
+        table = spice.read_table(spice.folder() / f"{run}.dat")
+        results[float(hold)] = {"fine": analyse(phases, _means(table, "i(vmeter_f)", phases)),
+                                "coarse": analyse(phases, _means(table, "i(vmeter_c)", phases)),
+                                "table": table}
+    return results
+
+
+def _listing(name, sweep_result, phases):
+    pairs = " ".join(f"{p:g}: {i * 1e6:.2f}" for p, i in zip(phases, sweep_result.current))
+    print(f"{name} (degrees: uA) {pairs}", file=sys.stderr)
+
+
 def main():
-    jobs = [(f"pump_{label}", _deck(f"pump_{label}", hold)) for label, hold in COARSE_HOLDS.items()]
-    results = spice.run_many(jobs)
-    print(f"pump sweeps: {len(jobs)} runs, {sum(cpu for _, cpu in results.values()):.1f} CPU s", file=sys.stderr)
+    results = sweep()
 
     figures, worst = {}, 0.0
-    for label in COARSE_HOLDS:
-        table = spice.read_table(spice.folder() / f"pump_{label}.dat")
-        sweeps = [(f"coarse_{label}", "i(vmeter_c)")]
+    for label, hold in COARSE_HOLDS.items():
+        result = results[hold]
+        sweeps = [(f"coarse_{label}", result["coarse"])]
         if label == "0v75":
-            sweeps.insert(0, ("fine", "i(vmeter_f)"))
+            sweeps.insert(0, ("fine", result["fine"]))
 
         # LINEARITY
-        for name, column in sweeps:
-            current = _means(table, column)
-            slope, _, percent = line_fit(PHASES, current)
-            worst = max(worst, percent)
-            figures[f"linearity_{name}_pct"] = percent
-            figures[f"zero_phase_{name}_deg"] = zero_crossing(PHASES, current)
-            figures[f"gain_{name}_ua_per_deg"] = -slope * 1e6
-            print(f"{name} (degrees: uA) " + " ".join(f"{p}: {i * 1e6:.2f}" for p, i in zip(PHASES, current)),
-                  file=sys.stderr)
+        for name, found in sweeps:
+            worst = max(worst, found.linearity_pct)
+            figures[f"linearity_{name}_pct"] = found.linearity_pct
+            figures[f"zero_phase_{name}_deg"] = found.zero_deg
+            figures[f"gain_{name}_ua_per_deg"] = found.gain_ua_per_deg
+            _listing(name, found, PHASES)
 
         # RIPPLE IN LOCK
         if label == "0v75":
+            table = result["table"]
             start = _window_start(list(PHASES).index(LOCK_PHASE)) + (WINDOW - 1) * PERIOD
             ripple_f = fundamental(table["time"], table["v(vtune_f)"], start, PERIOD)
             ripple_c = fundamental(table["time"], table["v(vtune_c)"], start, PERIOD)
@@ -185,7 +238,7 @@ def main():
     # REFERENCE SPUR
     # Narrowband FM on each path, the two sidebands added in phase as the worst case.
     # Oscillator gains of this corner, at the band nearest the middle of the range
-    k_vf, k_vc = (abs(gain) for gain in vco.gains())
+    k_vf, k_vc = (abs(gain) for gain in blocks.gains())
     spur_f = spur_dbc(ripple_f, k_vf, F_REF)
     spur_c = spur_dbc(ripple_c, k_vc, F_REF)
     spur = 20 * np.log10(10 ** (spur_f / 20) + 10 ** (spur_c / 20))

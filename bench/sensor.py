@@ -1,6 +1,9 @@
+import sys
+
 import numpy as np
 
 import spice
+from measure import cycle_means
 from spice import SimulationFailed, figure, folder, preamble, read_table, run
 
 PERIOD = 10e-9
@@ -12,15 +15,21 @@ LEAD = 60          # cycles at the low end before each ramp
 LATENCY = 4e-9     # trip is read this long after the reference edge that decided it
 
 # name, (tap1, tap0), expected threshold in deg
-TAPS = (("trip_low_deg", (0, 1), 48.0), ("trip_search_deg", (0, 0), 54.0), ("trip_high_deg", (1, 0), 60.0))
+TAPS = (("low", (0, 1), 53.0), ("search", (0, 0), 59.0), ("high", (1, 0), 65.0))
 
 
-def phase_plan():
-    """Phase of every reference cycle, and the first cycle of each tap's up and down ramps."""
-    ramp = int(round(2 * SPAN / (RATE * 1e6 * PERIOD)))
+def phase_plan(centres=None, span=SPAN, rate=RATE):
+    """Phase of every reference cycle, and the first cycle of each tap's up and down ramps.
+
+    centres maps tap names to the middle of their ramps, the expected thresholds by default.
+    """
+    centres = {name: expected for name, _, expected in TAPS} | dict(centres or {})
+    ramp = int(round(2 * span / (rate * 1e6 * PERIOD)))
+    if ramp < 2:
+        raise ValueError(f"a ramp of {2 * span} deg at {rate} deg/us lasts under two cycles")
     phases, marks = [], []
-    for _, _, expected in TAPS:
-        low, high = expected - SPAN, expected + SPAN
+    for name, _, _ in TAPS:
+        low, high = centres[name] - span, centres[name] + span
         start = len(phases) + LEAD
         phases += [low] * LEAD
         phases += list(np.linspace(low, high, ramp, endpoint=False))
@@ -54,12 +63,21 @@ def tap_sources(marks, cycles):
     return {name: pwl(points + [((cycles + 2) * PERIOD, points[-1][1])]) for name, points in levels.items()}
 
 
-def deck(phases, marks):
+def deck(phases, marks, name="sensor", die=False):
     stop = (len(phases) + 1) * PERIOD
     taps = tap_sources(marks, len(phases))
+    instance = "xsensor up dn clk tap1 tap0 trip iref_s vcp 0 sensor"
+
+    # The kit draws mismatch in instance order, so the trim bench puts the sensor ahead of the
+    # regulator and bias here and in its pump decks to give it the same devices in both.
+    first, last = (instance + "\n", "") if die else ("", "\n" + instance)
+    probes, columns = "", ""
+    if die:
+        probes = "let upb_v = v(xsensor.upb_drive)\nlet dnb_v = v(xsensor.dnb_drive)\n"
+        columns = " upb_v dnb_v"
     return f"""static-phase sensor thresholds
 {preamble()}
-
+{first}
 * SUPPLY AND BIAS
 vsupply vdd 0 {{vdd}}
 vbg vbg 0 {{vbg}}
@@ -78,8 +96,7 @@ xbup up_source 0 0 vcp vcp up sky130_fd_sc_hd__buf_4
 xbdn dn_source 0 0 vcp vcp dn sky130_fd_sc_hd__buf_4
 xbt1 tap1_source 0 0 vcp vcp tap1 sky130_fd_sc_hd__buf_1
 xbt0 tap0_source 0 0 vcp vcp tap0 sky130_fd_sc_hd__buf_1
-
-xsensor up dn clk tap1 tap0 trip iref_s vcp 0 sensor
+{last}
 ctrip trip 0 10f
 
 .control
@@ -89,7 +106,7 @@ set wr_singlescale
 tran 0.1n {stop:.6e} 0 0.5n
 let trip_v = v(trip)
 let vcp_v = v(vcp)
-wrdata {folder() / 'sensor_tran.txt'} trip_v vcp_v
+{probes}wrdata {folder() / (name + '_tran.txt')} trip_v vcp_v{columns}
 .endc
 .end
 """
@@ -119,20 +136,53 @@ def flip_phase(phases, decided, first, last, rising):
     return (flips.min() + flips.max()) / 2
 
 
-def main():
-    phases, marks = phase_plan()
-    log, seconds = run("sensor", deck(phases, marks))
-    decided = decisions(read_table(folder() / "sensor_tran.txt"), len(phases))
+def seen_skew(table, phases, marks, cycles=20):
+    """Phase at the averager's inputs less the phase set, over the last cycles of each tap's lead (deg)."""
+    skews = {}
+    for (tap, _, _), (start, _, _) in zip(TAPS, marks):
+        first = (start - cycles + 1) * PERIOD
+        difference = cycle_means(table["time"], table["upb_v"] - table["dnb_v"], first, PERIOD, cycles)
+        supply = cycle_means(table["time"], table["vcp_v"], first, PERIOD, cycles)
+        skews[tap] = 360 * float(np.mean(difference) / np.mean(supply)) - phases[start - 1]
+    return skews
 
-    for (name, _, _), (start, turn, end) in zip(TAPS, marks):
+
+def trip_phases(centres=None, span=SPAN, rate=RATE, name="sensor", die=False):
+    """trip_phases(centres=None, span=4.0, rate=4.0, name="sensor", die=False) -> (trip_deg, lag_deg, cpu_s)
+
+    trip_deg and lag_deg map "low", "search" and "high" to the DN phase (DN less UP) at which trip
+    flips with that tap and to the averager's lag on the ramp. Each tap's ramp runs span either side
+    of its centre, the expected threshold unless centres gives another. die=True puts the sensor
+    ahead of every other device, as the trim bench's pump decks do, and reads trip_deg at the
+    averager's inputs (DN less UP after the sensor's own input inverters) instead of at the sources.
+    """
+    phases, marks = phase_plan(centres, span, rate)
+    _, seconds = run(name, deck(phases, marks, name, die))
+    table = read_table(folder() / f"{name}_tran.txt")
+    decided = decisions(table, len(phases))
+    skews = seen_skew(table, phases, marks) if die else {tap: 0.0 for tap, _, _ in TAPS}
+    if die:
+        print("skew of this deck's drivers at the averager (deg): "
+              + ", ".join(f"{tap} {skew:.3f}" for tap, skew in skews.items()), file=sys.stderr)
+
+    trips, lags = {}, {}
+    for (tap, _, _), (start, turn, end) in zip(TAPS, marks):
         if decided[start - 1]:
-            raise SimulationFailed(f"{name}: trip is high at the low end of the ramp")
+            raise SimulationFailed(f"{tap} tap: trip is high at the low end of the ramp, {phases[start - 1]:.1f} deg")
         rising = flip_phase(phases, decided, start, turn, True)
         falling = flip_phase(phases, decided, turn, end, False)
 
         # The averager lags the ramp by the same amount both ways, so the mean of the two flips drops it.
-        figure(name, (rising + falling) / 2)
-        figure(name.replace("_deg", "_lag_deg"), (rising - falling) / 2)
+        trips[tap] = (rising + falling) / 2 + skews[tap]
+        lags[tap] = (rising - falling) / 2
+    return trips, lags, seconds
+
+
+def main():
+    trips, lags, seconds = trip_phases()
+    for tap, _, _ in TAPS:
+        figure(f"trip_{tap}_deg", trips[tap])
+        figure(f"trip_{tap}_lag_deg", lags[tap])
     figure("cpu_s", seconds, 3)
 
 

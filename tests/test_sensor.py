@@ -134,3 +134,70 @@ def test_pwl_times_stay_in_order_over_the_whole_run():
 def test_pwl_rejects_text():
     with pytest.raises(ValueError):
         sensor.pwl([("1n", 0.0)])
+
+
+def test_phase_plan_moves_each_ramp_to_its_centre():
+    phases, marks = sensor.phase_plan({"search": 56.5, "high": 58.0}, span=6.0, rate=6.0)
+    assert marks[0] == (60, 260, 460)
+    for (start, turn, _), centre in zip(marks, (53.0, 56.5, 58.0)):
+        assert phases[start] == pytest.approx(centre - 6.0)
+        assert phases[turn] == pytest.approx(centre + 6.0)
+
+
+def test_phase_plan_rejects_a_ramp_under_two_cycles():
+    with pytest.raises(ValueError, match="under two cycles"):
+        sensor.phase_plan(span=0.01, rate=4.0)
+
+
+# DEVICE ORDER
+
+def test_die_order_puts_the_sensor_ahead_of_every_instance(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    phases, marks = sensor.phase_plan()
+    for first in (False, True):
+        names = [line.split()[0] for line in sensor.deck(phases, marks, die=first).split("\n")
+                 if line.startswith("x")]
+        assert (names[0] == "xsensor") == first
+        assert names.count("xsensor") == 1 and "xldo" in names
+
+
+# SKEW AT THE AVERAGER
+
+def seen_table(phases, extra_deg, supply=1.5, step=5e-12, edge=40e-12):
+    """Inverted dn and up as the sensor's input cells give them, dn extra_deg wider than phase plus up."""
+    time = np.arange(0, (len(phases) + 1) * T, step)
+    nearest = np.round(time / T).astype(int)
+    phase = np.asarray(phases)[np.clip(nearest - 1, 0, len(phases) - 1)]
+    edges = nearest * T
+
+    def pulse(rise, fall):
+        return np.clip((time - rise) / edge, 0, 1) * np.clip((fall - time) / edge, 0, 1)
+
+    up = pulse(edges, edges + sensor.RESET)
+    dn = pulse(edges - phase / 360 * T, edges + sensor.RESET + extra_deg / 360 * T)
+    up[nearest == 0] = dn[nearest == 0] = 0
+    return {"time": time, "upb_v": supply * (1 - up), "dnb_v": supply * (1 - dn),
+            "vcp_v": np.full_like(time, supply)}
+
+
+@pytest.mark.parametrize("extra", [0.0, 4.5, -2.0])
+def test_seen_skew_reads_the_extra_dn_width(extra):
+    phases, marks = sensor.phase_plan(span=0.4, rate=4.0)
+    skews = sensor.seen_skew(seen_table(phases, extra), phases, marks)
+    assert list(skews) == ["low", "search", "high"]
+    assert list(skews.values()) == pytest.approx([extra] * 3, abs=0.05)
+
+
+def test_seen_skew_is_a_share_of_the_supply():
+    phases, marks = sensor.phase_plan(span=0.4, rate=4.0)
+    skews = sensor.seen_skew(seen_table(phases, 2.0, supply=1.2), phases, marks)
+    assert list(skews.values()) == pytest.approx([2.0] * 3, abs=0.05)
+
+
+def test_seen_skew_of_a_short_run_fails():
+    phases, marks = sensor.phase_plan(span=0.4, rate=4.0)
+    table = seen_table(phases, 0.0)
+    short = {name: values[: len(values) // 4] for name, values in table.items()}
+    with pytest.raises(ValueError, match="outside the waveform"):
+        sensor.seen_skew(short, phases, marks)

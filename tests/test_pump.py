@@ -1,0 +1,131 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import pump  # noqa: E402
+
+PHASES = np.arange(18.0, 91.0, 9.0)
+
+
+@pytest.fixture
+def cells(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+
+def lines_of(deck, start):
+    return [line for line in deck.split("\n") if line.startswith(start)]
+
+
+# LABELS
+
+@pytest.mark.parametrize("hold, label", [(0.3, "0v3"), (0.75, "0v75"), (1.2, "1v2"), (1.0, "1")])
+def test_hold_label(hold, label):
+    assert pump.hold_label(hold) == label
+
+
+# DECK
+
+def test_trim_bits_most_significant_first(cells):
+    deck = pump._deck("p", 0.75, code=5)
+    assert lines_of(deck, "vtrim") == ["vtrim3 trim3 0 0.0", "vtrim2 trim2 0 1.5",
+                                       "vtrim1 trim1 0 0.0", "vtrim0 trim0 0 1.5"]
+
+
+@pytest.mark.parametrize("code, scale", [(8, 1.0), (0, 0.75), (15, 0.75 + 15 / 32)])
+def test_feed_follows_the_trimmed_offset(cells, code, scale):
+    feed = lines_of(pump._deck("p", 0.75, code=code), "ifeed_c")[0]
+    assert f"0.6n {pump.COARSE_OS * scale:.6e}" in feed
+
+
+def test_sensor_comes_first_on_the_pfd_outputs(cells):
+    plain = pump._deck("p", 0.75)
+    with_sensor = pump._deck("p", 0.75, sensor=True)
+    assert not lines_of(plain, "xsensor") and lines_of(plain, "vload_s")
+    order = [line.split()[0] for line in with_sensor.split("\n") if line.startswith("x")]
+    assert order[0] == "xsensor"
+    assert lines_of(with_sensor, "xsensor")[0].startswith("xsensor up dn ref ")
+    assert "v(xsensor.upb_drive) v(xsensor.dnb_drive) v(vcp)" in with_sensor and "xsensor." not in plain
+    assert not lines_of(with_sensor, "vload_s")
+
+
+def rises(deck, source):
+    text = deck[deck.index(source):]
+    words = [word for word in text[text.index("pwl(") + 4:text.index(")")].split() if word != "+"]
+    return np.array(words[2::8], dtype=float)
+
+
+@pytest.mark.parametrize("phases", [[30.0, 60.0], [60.0, 30.0]])
+def test_ref_lags_fb_by_the_phase(cells, phases):
+    deck = pump._deck("p", 0.75, phases=phases)
+    lag = rises(deck, "vref_src") - rises(deck, "vfb_src")
+    for step, phase in enumerate(phases):
+        window = pump.WARMUP + step * (pump.SETTLE + pump.WINDOW) + pump.SETTLE
+        assert lag[window] == pytest.approx(phase / 360 * pump.PERIOD, rel=1e-4)
+
+
+# MEASUREMENT
+
+def pump_current(phases, offset=15e-6, cp=100e-6):
+    return offset - cp * np.asarray(phases) / 360
+
+
+def test_analyse_known_pump():
+    found = pump.analyse(PHASES, pump_current(PHASES))
+    assert found.zero_deg == pytest.approx(54.0)
+    assert found.gain_ua_per_deg == pytest.approx(100 / 360)
+    assert found.linearity_pct == pytest.approx(0.0, abs=1e-9)
+
+
+def test_analyse_catches_a_larger_offset_and_a_swapped_sign():
+    assert pump.analyse(PHASES, pump_current(PHASES, offset=22.5e-6)).zero_deg == pytest.approx(81.0)
+    assert pump.analyse(PHASES, pump_current(PHASES, cp=200e-6)).zero_deg == pytest.approx(27.0)
+    assert pump.analyse(PHASES, -pump_current(PHASES)).gain_ua_per_deg == pytest.approx(-100 / 360)
+
+
+def test_analyse_without_a_zero_fails():
+    with pytest.raises(ValueError, match="never changes sign"):
+        pump.analyse(PHASES, pump_current(PHASES, offset=40e-6))
+
+
+def synthetic_table(phases, currents, step=20e-12):
+    stop = pump.START + pump._cycles(phases) * pump.PERIOD
+    time = np.arange(0, stop + step / 2, step)
+    cycle = np.floor((time - pump.START) / pump.PERIOD).astype(int)
+    index = np.clip((cycle - pump.WARMUP) // (pump.SETTLE + pump.WINDOW), 0, len(phases) - 1)
+    return {"time": time, "i(vmeter_c)": np.asarray(currents)[index]}
+
+
+def test_means_read_each_window():
+    phases = [40.0, 50.0, 60.0]
+    currents = [2e-6, 1e-6, -1.5e-6]
+    means = pump._means(synthetic_table(phases, currents), "i(vmeter_c)", phases)
+    assert means == pytest.approx(currents, rel=0.02)
+
+
+def test_means_of_a_short_run_fail():
+    phases = [40.0, 50.0, 60.0]
+    table = synthetic_table(phases, [2e-6, 1e-6, -1.5e-6])
+    short = {name: values[: len(values) // 2] for name, values in table.items()}
+    with pytest.raises(ValueError, match="outside the waveform"):
+        pump._means(short, "i(vmeter_c)", phases)
+
+
+def test_means_of_a_nan_fail():
+    phases = [40.0, 50.0]
+    table = synthetic_table(phases, [2e-6, 1e-6])
+    table["i(vmeter_c)"] = table["i(vmeter_c)"].copy()
+    table["i(vmeter_c)"][len(table["time"]) // 2] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        pump._means(table, "i(vmeter_c)", phases)
+
+
+def test_sweep_rejects_bad_requests():
+    with pytest.raises(ValueError, match="code 16"):
+        pump.sweep(16, PHASES, 0.75)
+    with pytest.raises(ValueError, match="fewer than two"):
+        pump.sweep(8, [54.0], 0.75)
