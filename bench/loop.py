@@ -1,13 +1,16 @@
+import json
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import divider  # noqa: E402
+import blocks  # noqa: E402
 import measure  # noqa: E402
+import sensor  # noqa: E402
 import spice  # noqa: E402
-import vco  # noqa: E402
 from spice import SimulationFailed, figure  # noqa: E402
 
 F_REF = 100e6
@@ -28,8 +31,12 @@ ENABLE_AT = 1.5e-9
 LOCK_WINDOW = 50
 LOCK_TOLERANCE_DEG = 2
 COUNT_TOLERANCE = 0.25
-SETTLE_CYCLES = 300
+SETTLE_CYCLES = 150
 TEN_CYCLES = 10
+
+FIRST_STOP = 34e-9
+STEADY_FROM = 20e-9         # the VCO runs up to 1000 ppm fast while the varactor gates' bias settles
+DN_MARGIN = 0.4e-9          # the start state is taken this long after the lock cycle's DN pulse
 
 FINE_POINTS = (0.55, 0.75, 0.95)
 COARSE_POINTS = (0.3, 0.525, 0.75, 0.975, 1.2)
@@ -42,7 +49,7 @@ KICK_A = 25e-3
 
 def fit_vco(band):
     """Least-squares f(vf, vc) = sum a_ij vf^i vc^j, i <= 1 and j <= 3, over the corner's tuning grid."""
-    grid = np.asarray(vco.tuning_grid(band, FINE_POINTS, COARSE_POINTS), float)
+    grid = np.asarray(blocks.tuning_grid(band, FINE_POINTS, COARSE_POINTS), float)
     fine, coarse = np.meshgrid(FINE_POINTS, COARSE_POINTS, indexing="ij")
     terms = [(i, j) for i in range(2) for j in range(4)]
     basis = np.stack([fine.ravel() ** i * coarse.ravel() ** j for i, j in terms], axis=1)
@@ -84,7 +91,7 @@ vcoarse vtune_c 0 dc {coarse} ac {1 if port == "coarse" else 0}
 {bands}
 xvco vtune_f vtune_c band3 band2 band1 band0 outp outn ct vcp vdd 0 ibias vco
 xcoil outp outn ct coil
-{vco.nodesets("xvco.")}
+{blocks.nodesets("xvco.")}
 .option gminsteps=0
 .control
 set num_threads=1
@@ -137,9 +144,12 @@ rref refsrc ref 100"""
 
 
 # The operating point can leave a PFD flop set, whatever .ic says of its output, and UP would then
-# run the fine node to the rail before the first edge. en is held low until after the probe edge,
-# which clears both flops as the logic does when it releases the loop.
-ENABLE = f"ven en 0 pwl(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + 100e-12:.3e} {{vdd}})"
+# run the fine node to the rail before the first edge. en is held low until at least ENABLE_AT,
+# which clears both flops as the logic does when it releases the loop. at=None holds it low.
+def enable(at=ENABLE_AT):
+    if at is None:
+        return "ven en 0 0"
+    return f"ven en 0 pwl(0 0 {at:.4e} 0 {at + 100e-12:.4e} {{vdd}})"
 
 
 def reference(delay):
@@ -148,13 +158,13 @@ def reference(delay):
 
 # SETTLING RUN
 
-def settle_deck(model, loads, start, ref_delay, stop, tag):
-    probes = "v(ref_in) v(xpath.fb_in) v(vtune_f) v(vtune_c) v(cp) v(vcp)"
+def settle_deck(model, loads, start, ref_delay, stop, tag, enable_at=ENABLE_AT):
+    probes = "v(ref_in) v(xpath.fb_in) v(vtune_f) v(vtune_c) v(cp) v(vcp) v(dn)"
     return f"""* settling run: pump path on transistors, fitted oscillator and divider
 {spice.preamble("pump_path")}
 vdd vdd 0 {{vdd}}
 vbg vbg 0 {{vbg}}
-{ENABLE}
+{enable(enable_at)}
 vpreset preset 0 0
 {bit_sources("trim", TRIM_CODE, 4, "{vdd}")}
 {reference(ref_delay)}
@@ -231,6 +241,32 @@ def corrected(ref, fb, offsets, vco_period):
     return ref, nearest, phase + whole[last + 1 - len(ref):]
 
 
+def mash_words(count, nint=NINT, frac_word=FRAC_WORD):
+    """p loaded on each of the first count fb edges after reset, stepping rtl/mash111.sv without dither."""
+    mask = (1 << 20) - 1
+    acc1 = acc2 = acc3 = 0
+    carry1 = [0, 0]
+    carry2 = [0, 0]
+    carry3 = [0, 0]
+    words = []
+    for _ in range(count):
+        sum1, sum2, sum3 = acc1 + frac_word, acc2 + acc1, acc3 + acc2
+        y = carry1[1] + carry2[0] - carry2[1] + (sum3 >> 20) - 2 * carry3[0] + carry3[1]
+        acc1, acc2, acc3 = sum1 & mask, sum2 & mask, sum3 & mask
+        carry1 = [sum1 >> 20, carry1[0]]
+        carry2 = [sum2 >> 20, carry2[0]]
+        carry3 = [sum3 >> 20, carry3[0]]
+        words.append((nint + y) & 15)
+    return np.array(words)
+
+
+def first_edge_shift(cycles):
+    """Centred modulator phase of the first fb edge of a run of cycles reference cycles from reset."""
+    offsets = offsets_of(mash_words(cycles + 1))
+    whole = measure.corrected_phase_deg(np.zeros(len(offsets)), offsets, FRAC, 1 / TARGET_HZ, T_REF, centred=True)
+    return float(whole[0])
+
+
 def offsets_of(words):
     """y of each cycle from the p loaded at each fb edge: the p of edge k sets the cycle ending at edge k + 1."""
     return np.concatenate([[RESET_P + 16 - NINT], words[:-1] + 16 - NINT]).astype(float)
@@ -247,19 +283,50 @@ def path_delay(table, ref_node, vcp_node, source_delay):
 
 def settle(model, loads, start):
     """Short pass for the first fb edge, then the settling run with a 20 degree start error."""
-    spice.run("settle_first", settle_deck(model, loads, start, PROBE_EDGE, 20e-9, "settle_first"))
+    _, first_seconds = spice.run("settle_first", settle_deck(model, loads, start, PROBE_EDGE, 20e-9, "settle_first"))
     table = spice.read_table(spice.folder() / "settle_first.txt")
     _, fb = pfd_edges(table, "ref_in", "xpath.fb_in", "vcp")
     fb = fb[fb > PROBE_EDGE + T_REF / 2]
     if not len(fb):
         raise SimulationFailed("settling run: no fb edge in the first pass")
     lag = path_delay(table, "ref_in", "vcp", PROBE_EDGE)
-    ref_delay = fb[0] + (STATIC_GUESS_DEG + START_ERROR_DEG) / 360 * T_REF - lag
+    # The first compared edge lands START_ERROR_DEG from STATIC_GUESS_DEG in corrected phase, so the
+    # modulator's own phase at that edge is taken off the raw lead.
+    lead = STATIC_GUESS_DEG + START_ERROR_DEG - first_edge_shift(SETTLE_CYCLES)
+    ref_delay = fb[0] + lead / 360 * T_REF - lag
     stop = ref_delay + (SETTLE_CYCLES + 0.6) * T_REF
-    _, seconds = spice.run("settle", settle_deck(model, loads, start, ref_delay, stop, "settle"))
+    rise, cp = sawtooth_start(table, fb[0], start["cp"])
+    deck = settle_deck(model, loads, start | {"cp": cp}, ref_delay, stop, "settle", rise)
+    _, seconds = spice.run("settle", deck)
     history = settle_history()
     counts = model_counts(model, history["table"], history["fb"])
-    return history | {"seconds": seconds, "count_error": float(np.max(np.abs(counts - (16 + history["words"][:-1]))))}
+    return history | {"seconds": first_seconds + seconds, "count_error": float(np.max(np.abs(counts - (16 + history["words"][:-1]))))}
+
+
+def sawtooth_start(table, first_fb, mean):
+    """(en rise, cp at the start) that make cp reach the first fb edge as a lock cycle would.
+
+    In lock the offset alone charges cp from the end of each DN pulse to the next fb edge, and cp
+    swings about its mean. The slope and the DN pulse's reset delay come from the first pass, in
+    which en rises at ENABLE_AT and the first DN pulse runs from the first fb edge to the next ref
+    edge. Starting cp at its mean instead left about 0.6 pC too much on the fine filter.
+    """
+    time, cp = table["time"], table["v(cp)"]
+    level = float(np.mean(table["v(vcp)"])) / 2
+    charging = (time > ENABLE_AT + 0.5e-9) & (time < first_fb - 0.3e-9)
+    if np.count_nonzero(charging) < 10:
+        raise SimulationFailed("first pass: too short a stretch before the first fb edge to read the offset's slope")
+    slope = np.polyfit(time[charging], cp[charging], 1)[0]
+    if slope <= 0:
+        raise SimulationFailed(f"first pass: cp falls at {slope * 1e-6:.3g} mV/ns with the offset alone")
+    ref = measure.crossings(time, table["v(ref_in)"], level)
+    ref = ref[ref > first_fb]
+    if not len(ref):
+        raise SimulationFailed("first pass: no ref edge after the first fb edge")
+    reset = falling_after(time, table["v(dn)"], level, ref[0]) - ref[0]
+    charge = T_REF * (1 - STATIC_GUESS_DEG / 360) - reset
+    rise = max(ENABLE_AT, first_fb - charge)
+    return rise, mean - slope * (first_fb - rise) / 2
 
 
 def settle_history():
@@ -273,7 +340,8 @@ def settle_history():
     fb, words = fb[:edges], words[:edges]
     offsets = offsets_of(words)
     ref, nearest, phase = corrected(ref, fb, offsets, 1 / TARGET_HZ)
-    return {"table": table, "ref": ref, "fb": fb, "phase": phase, "offsets": offsets, "words": words}
+    return {"table": table, "ref": ref, "fb": fb, "phase": phase, "offsets": offsets, "words": words,
+            "nearest": nearest}
 
 
 def model_counts(model, table, fb):
@@ -284,18 +352,196 @@ def model_counts(model, table, fb):
     return np.diff(np.interp(fb, time, cycles))
 
 
+# START IN LOCK
+# A ten-cycle run continues the settling run as if the settling run had gone on: its first compared
+# ref edge stands for the settling run's next one, so run time t maps to settling time t + shift.
+
+def falling_after(time, wave, level, moment):
+    edges = measure.crossings(time, wave, level, rising=False)
+    later = edges[edges > moment]
+    if not len(later):
+        raise SimulationFailed(f"no falling edge after {moment:.6g} s")
+    return float(later[0])
+
+
+def start_timing(history, first_fb, lead_deg):
+    """(en rise in the run, shift to settling time) for a run whose first fb edge leads its ref edge by lead_deg.
+
+    The pumps are off until en rises, so en must rise where the lock cycle has only the offsets
+    running, DN_MARGIN after the DN pulse that ends the settling run.
+    """
+    table, last = history["table"], history["ref"][-1]
+    level = float(np.mean(table["v(vcp)"])) / 2
+    dn_end = falling_after(table["time"], table["v(dn)"], level, last)
+    shift = last + T_REF - (first_fb + lead_deg / 360 * T_REF)
+    rise = max(ENABLE_AT, dn_end + DN_MARGIN - shift)
+    if rise + shift > table["time"][-1]:
+        raise SimulationFailed("the start state lies after the end of the settling run")
+    if rise > first_fb - 1e-9:
+        raise SimulationFailed(f"en would rise at {rise * 1e9:.2f} ns, too close to the first fb edge at "
+                               f"{first_fb * 1e9:.2f} ns")
+    return rise, shift
+
+
+def lock_state(history, moment, scale=1.0, names=("cp", "vtune_f", "vtune_c")):
+    """Node voltages of the settling run at moment, with the offsets' sawtooth scaled by scale.
+
+    The sawtooth is the mean shape of the last LOCK_WINDOW cycles less their mean, taken at the
+    same time after each ref edge. scale is the offset current of the run's trim code over that of
+    the settling run's.
+    """
+    table, ref = history["table"], history["ref"]
+    time = table["time"]
+    if len(ref) < LOCK_WINDOW + 1 or not ref[-1] <= moment <= time[-1]:
+        raise SimulationFailed("the start state must lie in the settling run's last cycle")
+    window = ref[-LOCK_WINDOW - 1:-1]
+    state = {}
+    for name in names:
+        wave = table[f"v({name})"]
+        mean = float(np.mean(measure.cycle_means(time, wave, window[0], T_REF, LOCK_WINDOW)))
+        shape = float(np.mean(np.interp(window + moment - ref[-1], time, wave))) - mean
+        state[name] = float(np.interp(moment, time, wave)) + (scale - 1) * shape
+    return state
+
+
+def offset_scale(code, settled_code=TRIM_CODE):
+    """Offset current at code over that at settled_code, from the trim law I_os (0.75 + code / 32)."""
+    for value in (code, settled_code):
+        measure._count("code", value)
+        if value > 15:
+            raise ValueError(f"trim code {value} is outside 0 to 15")
+    return (0.75 + code / 32) / (0.75 + settled_code / 32)
+
+
+# OSCILLATOR FREQUENCY IN THE CORE
+
+def model_ratio(model, table, edges, start, stop=np.inf):
+    """Transistor VCO cycles over the fitted model's, less one, between clock edges from start to stop.
+
+    The divider's first cell loads alternate clock edges differently, so the count is kept to an
+    even number of periods.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) % 2 == 0:
+        edges = edges[:-1]
+    if len(edges) < 9:
+        raise SimulationFailed(f"{len(edges)} clock edges from {start * 1e9:.1f} ns, at least 9 needed")
+    cycles = model_counts(model, table, edges[[0, -1]])[0]
+    return float((len(edges) - 1) / cycles - 1)
+
+
+def coarse_for(model, fine, ratio, target=TARGET_HZ):
+    """vtune_c at which the transistor VCO, ratio above the model, runs at target."""
+    return solve_coarse(model, fine, target / (1 + ratio))
+
+
+def ppm_error(model, fine, coarse, ratio, target=TARGET_HZ):
+    return 1e6 * (model_frequency(model, fine, coarse) * (1 + ratio) / target - 1)
+
+
+def window_frequency(edges, start, stop):
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 3:
+        raise SimulationFailed(f"{len(inside)} clock edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return float((len(inside) - 1) / (inside[-1] - inside[0]))
+
+
+def core_fine_gain(early, late, coarse_gain):
+    """K_vf of the transistor VCO from two runs' frequencies, after the coarse node's own share."""
+    fine = late["window_vtune_f"] - early["window_vtune_f"]
+    if abs(fine) < 1e-4:
+        raise SimulationFailed(f"the two runs' mean vtune_f differ by only {fine * 1e3:.3f} mV")
+    coarse = coarse_gain * (late["window_vtune_c"] - early["window_vtune_c"])
+    return (late["window_hz"] - early["window_hz"] - coarse) / fine
+
+
+def coarse_slope(model, fine, coarse):
+    return sum(j * value * fine**i * coarse ** (j - 1) for (i, j), value in model.items() if j > 0)
+
+
+# STEP MEASUREMENTS
+
+def predicted_drift(half, step_deg, error):
+    """Fine-node move over the runs that a VCO frequency error predicts.
+
+    half[k] is (late - early) / 2 of the fine node in cycle k, the response to a step of step_deg
+    that delays fb. A fractional error, positive when the VCO is fast, advances fb by error * 360
+    degrees each cycle, a step of the opposite sense at every compared edge after the first.
+    """
+    half = measure._array("half", half, 2)
+    step = measure._number("step_deg", step_deg)
+    if step == 0:
+        raise ValueError("step_deg must not be zero")
+    per_cycle = -measure._number("error", error) * 360 / step
+    return float(per_cycle * np.sum(half[:-1]))
+
+
+def pulse_sums(run):
+    """Sums of raw PFD phase and of its quantisation part over the pulses inside the node move.
+
+    The move is the last cycle mean less the first, from the first compared ref edge, so it holds
+    the pulses that end at ref edges 1 to cycles - 1.
+    """
+    cycles = len(run["fine"])
+    return float(np.sum(run["raw"][1:cycles])), float(np.sum(run["quantisation"][1:cycles]))
+
+
+def coarse_charge_gain(early, late):
+    """Coarse move per degree of raw PFD phase in the pulses, from the two runs (V/deg, negative)."""
+    raw_early, _ = pulse_sums(early)
+    raw_late, _ = pulse_sums(late)
+    if abs(raw_late - raw_early) < 1:
+        raise SimulationFailed("the early and late runs' pulses differ by under a degree in all")
+    return (late["coarse_move"] - early["coarse_move"]) / (raw_late - raw_early)
+
+
+def modulator_free_move(run, gain):
+    """Coarse move less the modulator's charge, I_cp2 times the quantisation time, at the measured gain."""
+    _, quantisation = pulse_sums(run)
+    return run["coarse_move"] - gain * quantisation
+
+
+def static_phase(early, late):
+    """Corrected phase at which the coarse pump's mean current is zero, from the two runs."""
+    gain = coarse_charge_gain(early, late)
+    phases = [float(np.mean(run["corrected"][1:len(run["fine"])])) for run in (early, late)]
+    moves = [modulator_free_move(run, gain) for run in (early, late)]
+    return measure.zero_crossing(phases, moves), gain
+
+
+def agreement_pct(measured, model, scale):
+    """Largest difference of measured from model as a percentage of scale."""
+    measured = measure._array("measured", measured)
+    model = measure._array("model", model)
+    if len(measured) != len(model):
+        raise ValueError(f"{len(measured)} measured values against {len(model)} from the model")
+    scale = measure._number("scale", scale)
+    if scale == 0:
+        raise ValueError("scale must not be zero")
+    return float(100 * np.max(np.abs(measured - model)) / abs(scale))
+
+
+def cycle_means_of(function, cycles, points=40):
+    """Means of function(t) over cycles reference cycles from t = 0."""
+    times = np.linspace(0, cycles * T_REF, cycles * points + 1)
+    values = np.asarray(function(times), dtype=float)
+    return measure.cycle_means(times, values, 0.0, T_REF, cycles)
+
+
 # TEN-CYCLE RUNS
 
-def core_deck(band, start, chain, ref_delay, stop, advance, tag):
+def core_deck(band, start, chain, ref_delay, stop, advance, tag, code=TRIM_CODE, enable_at=ENABLE_AT):
     probes = ("v(xcore.ref_in) v(xcore.xpath.fb_in) v(xcore.clk) v(xcore.vcp) v(vtune_f) v(vtune_c) v(cp) "
               "v(clk_out)")
     return f"""* ten-cycle run on transistors
 {spice.preamble("pump_path", "divider", "pll_core")}
 vdd vdd 0 {{vdd}}
 vbg vbg 0 {{vbg}}
-{ENABLE}
+{enable(enable_at)}
 vpreset preset 0 0
-{bit_sources("trim", TRIM_CODE, 4, "{vdd}")}
+{bit_sources("trim", code, 4, "{vdd}")}
 {bit_sources("band", band, 4, "{vdd}")}
 vtap1 tap1 0 0
 vtap0 tap0 0 0
@@ -320,7 +566,7 @@ abits [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] level_vdd
 * START IN LOCK
 * The varactor gates start at their taps and the sources step, because a gmin search can drive the
 * kit varactor's cosh() out of range.
-{vco.nodesets("xcore.xvco.")}
+{blocks.nodesets("xcore.xvco.")}
 .option gminsteps=0
 {pump_start(start, "xcore.xpath.")}
 * The coil shorts outp and outn at the operating point, and ngspice cannot set the kit MOSFETs'
@@ -341,33 +587,71 @@ rusage cputime
 """
 
 
-def ten_cycles(band, start, history):
-    """First pass for the first fb edge, then the early and late runs side by side."""
-    chain, _, to_fb = divider.initial_state("xcore.xdiv", 0.25, TARGET_HZ)
-    advance = len(history["words"])
-    guess = to_fb + 3e-9
+def first_pass(model, band, chain, still):
+    """Core run with en held low from still tuning nodes, beside the settling run.
 
-    _, first_seconds = spice.run("core_first", core_deck(band, start, chain, PROBE_EDGE, guess, advance, "core_first"))
+    It gives the first fb edge, the reference path's delay, the transistor VCO's frequency over the
+    fitted model's, and how far the fine varactor's rectified swing lifts vtune_f above cp.
+    """
+    _, seconds = spice.run("core_first", core_deck(band, still, chain, PROBE_EDGE, FIRST_STOP, 0, "core_first",
+                                                   enable_at=None))
     table = spice.read_table(spice.folder() / "core_first.txt")
     _, fb = pfd_edges(table, "xcore.ref_in", "xcore.xpath.fb_in", "xcore.vcp")
     if not len(fb):
-        raise SimulationFailed("ten-cycle runs: no fb edge in the first pass")
-    lag = path_delay(table, "xcore.ref_in", "xcore.vcp", PROBE_EDGE)
+        raise SimulationFailed("core_first: no fb edge in the first pass")
+    clock = measure.crossings(table["time"], table["v(xcore.clk)"], spice.vdd() / 2)
+    steady = table["time"] >= STEADY_FROM
+    return {"fb": float(fb[0]), "lag": path_delay(table, "xcore.ref_in", "xcore.vcp", PROBE_EDGE),
+            "still": still, "seconds": seconds, "ratio": model_ratio(model, table, clock, STEADY_FROM),
+            "rectified": float(np.mean(table["v(vtune_f)"][steady] - table["v(cp)"][steady]))}
 
-    # The first compared ref edge trails the first fb edge by the settled static phase plus or minus the step.
-    static = float(np.mean(history["phase"][-LOCK_WINDOW:]))
-    quantisation = first_edge_quantisation(history)
-    runs = {}
+
+def shifted_first_fb(first_fb, passed_hz, run_hz, word, ratio):
+    """First fb edge of a run from that of the first pass, which ran at passed_hz with the modulator reset.
+
+    The divider's first cycle counts 16 + p clock edges of the p at the start, RESET_P in the first
+    pass and word in the runs, and every edge moves with the model frequency.
+    """
+    return first_fb * passed_hz / run_hz + (word - RESET_P) / (run_hz * (1 + ratio))
+
+
+def ten_cycles(model, band, chain, history, code, centre, first):
+    """Early and late runs side by side, started in lock at the corrected frequency.
+
+    centre is the expected static phase at code. first is the long first pass run beside the
+    settling run, whose frequency ratio and rectified offset set the start.
+    """
+    advance = len(history["words"])
+    if history["nearest"][-1] != len(history["fb"]) - 1:
+        raise SimulationFailed("the settling run's last fb edge has no ref edge, so the runs cannot continue it")
+
+    # START FREQUENCY
+    # In the core the fine varactor rectifies the tank swing and holds vtune_f above cp.
+    fine = history["lock"]["vtune_f"] + first["rectified"]
+    coarse = coarse_for(model, fine, first["ratio"])
+
+    passed = model_frequency(model, first["still"]["vtune_f"], first["still"]["vtune_c"])
+    first_fb = shifted_first_fb(first["fb"], passed, model_frequency(model, fine, coarse), history["words"][-1],
+                                first["ratio"])
+
+    # START STATE
+    lead = centre - first_edge_quantisation(history)
+    rise, shift = start_timing(history, first_fb, lead)
+    state = lock_state(history, rise + shift, offset_scale(code))
+    start = state | {"vtune_f": state["vtune_f"] + first["rectified"],
+                     "vtune_c": state["vtune_c"] + coarse - history["lock"]["vtune_c"]}
+
+    # EARLY AND LATE
+    # The first compared ref edge trails the first fb edge by the expected static phase plus or minus the step.
+    jobs = []
     for name, sign in (("early", 1), ("late", -1)):
-        lead = static + sign * STEP_DEG - quantisation
-        delay = fb[0] + lead / 360 * T_REF - lag
-        runs[name] = (delay, delay + (TEN_CYCLES + 0.6) * T_REF)
-    jobs = [(f"core_{name}", core_deck(band, start, chain, delay, stop, advance, f"core_{name}"))
-            for name, (delay, stop) in runs.items()]
+        delay = first_fb + (lead + sign * STEP_DEG) / 360 * T_REF - first["lag"]
+        stop = delay + (TEN_CYCLES + 0.6) * T_REF
+        jobs.append((f"core_{name}", core_deck(band, start, chain, delay, stop, advance, f"core_{name}", code, rise)))
     done = spice.run_many(jobs)
-    results = {"cpu_first_s": first_seconds}
-    for name in runs:
-        results[name] = judge_run(f"core_{name}", history)
+    results = {"start": start, "fine": fine, "coarse": coarse, "enable_at": rise}
+    for name in ("early", "late"):
+        results[name] = judge_run(f"core_{name}", history, model)
         results[f"cpu_{name}_s"] = done[f"core_{name}"][1]
     return results
 
@@ -379,7 +663,7 @@ def first_edge_quantisation(history):
     return float(whole[-1])
 
 
-def judge_run(tag, history):
+def judge_run(tag, history, model):
     """Counts, corrected phases and tuning-node moves of one ten-cycle run."""
     table = spice.read_table(spice.folder() / f"{tag}.txt")
     _, words = read_trace(f"{tag}_trace.txt")
@@ -396,6 +680,7 @@ def judge_run(tag, history):
 
     offsets = np.concatenate([history["offsets"], offsets_continued(last_settle, words, len(fb))])
     ref, nearest, phase = corrected(ref, fb, offsets, 1 / TARGET_HZ)
+    raw = measure.phase_deg(ref, fb[nearest], T_REF)
 
     # Node moves over the compared cycles, as cycle means from the first compared ref edge.
     cycles = len(ref) - 1
@@ -403,11 +688,16 @@ def judge_run(tag, history):
     coarse = measure.cycle_means(time, table["v(vtune_c)"], ref[0], T_REF, cycles)
     current = measure.cycle_means(time, table["i(vdd)"], ref[0], T_REF, cycles)
     vco_hz = (len(clock) - 1) / (clock[-1] - clock[0])
+    stop = ref[0] + cycles * T_REF
     return {
         "counts_ok": counts_ok, "bad_cycle": bad, "phase": float(np.mean(phase)), "first_phase": float(phase[0]),
         "fine_move": float(fine[-1] - fine[0]), "coarse_move": float(coarse[-1] - coarse[0]),
         "power_w": float(-np.mean(current) * spice.vdd()), "vco_hz": vco_hz,
         "vtune_f": float(np.mean(fine)), "vtune_c": float(np.mean(coarse)),
+        "fine": fine, "coarse": coarse, "corrected": phase, "raw": raw, "quantisation": raw - phase,
+        "window_hz": window_frequency(clock, ref[0], stop),
+        "window_vtune_f": float(np.mean(fine)), "window_vtune_c": float(np.mean(coarse)),
+        "ratio": model_ratio(model, table, clock, STEADY_FROM),
     }
 
 
@@ -419,39 +709,161 @@ def offsets_continued(last_settle, words, edges):
 
 # BENCH
 
+def trim_zero(code):
+    """Coarse pump's zero-current phase at code and the PFD's skew, as the trim bench reads them."""
+    import trim
+
+    found, skew = trim.zero_phase(code, trim.expected_phase(code) + np.array(trim.CODE_OFFSETS), f"trim_code{code}")
+    return found.zero_deg, skew
+
+
+def trim_sensor_and_low():
+    """Sensor trips on the die and the lower trim code's zero-current phase."""
+    import trim
+
+    trips, _, _ = sensor.trip_phases(None, trim.SENSOR_SPAN, trim.SENSOR_RATE, name="trim_sensor", die=True)
+    return trips, trim_zero(trim.MEASURED_CODES[0])
+
+
+def trim_choice(trips, low, high):
+    """Trim code and cal_fail from the trim logic on the figures, with the trim gain.
+
+    The sensor's trips are corrected by the PFD's skew, as the trim bench does.
+    """
+    import trim
+
+    codes = trim.MEASURED_CODES
+    zero = {codes[0]: low[0], codes[1]: high[0]}
+    skew = float(np.mean(np.concatenate([low[1], high[1]])))
+    on_die = {tap: trips[tap] - skew for tap in trim.TAPS}
+    code, cal_fail = trim.choose_code(zero, on_die)
+    return {"code": code, "cal_fail": cal_fail, "gain_deg": trim_gain(zero), "zero": zero, "trips": on_die}
+
+
+def trim_gain(zero_by_code):
+    """Static phase per trim code from the zero-current phases at two codes."""
+    if not isinstance(zero_by_code, dict) or len(zero_by_code) != 2:
+        raise ValueError(f"two codes and their phases are needed, got {zero_by_code!r}")
+    (low, phase_low), (high, phase_high) = sorted(zero_by_code.items())
+    if low == high:
+        raise ValueError("the two codes are the same")
+    return (measure._number("phase", phase_high) - measure._number("phase", phase_low)) / (high - low)
+
+
+def model_parameters():
+    import model as model_bench
+
+    return model_bench, model_bench.measure_parameters()
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def settle_agreement(history, phase_step, params):
+    """Settling run's corrected phase against the model's step response, as a % of the step."""
+    phase, ref = history["phase"], history["ref"]
+    final = float(np.mean(phase[-LOCK_WINDOW:]))
+    step = float(phase[0] - final)
+
+    # A lead of fb is a reference step of the opposite sign in the model. The transistor's final
+    # phase is known only as the mean of its last LOCK_WINDOW cycles, where the dual-path tail has
+    # not yet died out, so the model is taken from the mean of the same cycles and scaled to start
+    # from the same step.
+    unit = -np.asarray(phase_step(params, ref - ref[0], -1.0, NINT + FRAC))
+    tail = float(np.mean(unit[-LOCK_WINDOW:]))
+    model_deviation = (unit - tail) / (1 - tail) * step
+    return agreement_pct(phase - final, model_deviation, step), step, model_deviation
+
+
+def ten_cycle_agreement(early, late, fine_node_step, params):
+    """(late - early) / 2 of the fine node in each cycle against the model's, as a % of the model's largest."""
+    cycles = min(len(early["fine"]), len(late["fine"]))
+    half = (late["fine"][:cycles] - early["fine"][:cycles]) / 2
+    step = (early["first_phase"] - late["first_phase"]) / 2
+    model = cycle_means_of(lambda times: fine_node_step(params, times, step, NINT + FRAC), cycles)
+    return agreement_pct(half, model, np.max(np.abs(model))), half, step, model
+
+
+def save_columns(name, **columns):
+    """Columns for plots and for reading a failed comparison, in the bench folder."""
+    rows = np.column_stack([np.asarray(values, dtype=float) for values in columns.values()])
+    np.savetxt(spice.folder() / name, rows, header=" ".join(columns), comments="")
+
+
 def main():
+    import trim
+
     cosim_files()
+    started = children_cpu()
 
     # OSCILLATOR FIT
-    band = vco.band_for(TARGET_HZ)
+    band = blocks.band_for(TARGET_HZ)
     model, fit_error = fit_vco(band)
     vtune_c = solve_coarse(model, FINE_START, TARGET_HZ)
     loads = tuning_loads(band, FINE_START, vtune_c)
     start = {"cp": FINE_START, "vtune_f": FINE_START, "vtune_c": vtune_c}
+    chain, _, _ = blocks.initial_state("xcore.xdiv", 0.25, TARGET_HZ)
+    fitted = children_cpu()
 
-    # SETTLING RUN
-    history = settle(model, loads, start)
+    # SETTLING RUN, WITH THE FIRST PASS, MODEL AND TRIM BESIDE IT
+    # Three threads, each running one ngspice process at a time. The upper trim code's pump sweep
+    # follows the settling run, the shortest of the three.
+    def first_then_model():
+        return first_pass(model, band, chain, start), model_parameters()
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        settling = pool.submit(settle, model, loads, start)
+        beside = pool.submit(first_then_model)
+        trimming = pool.submit(trim_sensor_and_low)
+        history = settling.result()
+        high = trim_zero(trim.MEASURED_CODES[1])
+        first, (model_bench, params) = beside.result()
+        trips, low = trimming.result()
+    trimmed = trim_choice(trips, low, high)
+    parallel = children_cpu()
+
     table, ref = history["table"], history["ref"]
     settled = measure.settled(history["phase"], LOCK_TOLERANCE_DEG, LOCK_WINDOW)
     window = history["phase"][-LOCK_WINDOW:]
     last = ref[-LOCK_WINDOW - 1]
     ending = {name: float(np.mean(measure.cycle_means(table["time"], table[f"v({name})"], last, T_REF, LOCK_WINDOW)))
               for name in ("cp", "vtune_f", "vtune_c")}
+    history["lock"] = ending
 
-    # TEN-CYCLE RUNS
-    runs = ten_cycles(band, ending, history)
+    # TEN-CYCLE RUNS AT THE TRIMMED CODE
+    code = trimmed["code"]
+    centre = float(np.mean(window)) + trimmed["gain_deg"] * (code - TRIM_CODE)
+    runs = ten_cycles(model, band, chain, history, code, centre, first)
     early, late = runs["early"], runs["late"]
-    signs_ok = early["fine_move"] < 0 < late["fine_move"]
-    static = measure.zero_crossing([early["phase"], late["phase"]], [early["coarse_move"], late["coarse_move"]])
+    half_move = (late["fine_move"] - early["fine_move"]) / 2
+    common_move = (late["fine_move"] + early["fine_move"]) / 2
+    signs_ok = half_move > 0
+    static, coarse_gain = static_phase(early, late)
+    untrimmed = static + trimmed["gain_deg"] * (TRIM_CODE - code)
     counted = history["count_error"] < COUNT_TOLERANCE
     locked = settled and counted and early["counts_ok"] and late["counts_ok"] and signs_ok
     model_hz = model_frequency(model, early["vtune_f"], early["vtune_c"])
+    # The runs' own ratio to the model, averaged so that the fine node's equal and opposite moves cancel
+    run_ratio = (early["ratio"] + late["ratio"]) / 2
+    start_error_ppm = ppm_error(model, runs["fine"], runs["coarse"], run_ratio)
+
+    # MODEL AGREEMENT
+    (spice.folder() / "model_parameters.json").write_text(json.dumps(params, indent=1, default=float))
+    settle_error, settle_step, settle_model = settle_agreement(history, model_bench.phase_step, params)
+    ten_error, half, step, ten_model = ten_cycle_agreement(early, late, model_bench.fine_node_step, params)
+    save_columns("settle_model.txt", time=ref - ref[0], measured=history["phase"] - np.mean(window), model=settle_model)
+    save_columns("ten_cycle_model.txt", cycle=np.arange(len(half)), measured=half, model=ten_model)
+    drift = predicted_drift(half, step, start_error_ppm / 1e6)
+    core_gain = core_fine_gain(early, late, coarse_slope(model, early["window_vtune_f"], early["window_vtune_c"]))
 
     # FIGURES
     figure("locked", 1 if locked else 0)
     figure("static_phase_deg", static)
-    figure("untrimmed_phase_deg", static)
+    figure("untrimmed_phase_deg", untrimmed)
     figure("power_mw", 1e3 * (early["power_w"] + late["power_w"]) / 2)
+    figure("model_error_pct", measure.worst({"settle": settle_error, "ten_cycle": ten_error})[1])
     figure("settled", 1 if settled else 0)
     figure("settle_phase_deg", float(np.mean(window)))
     figure("settle_spread_deg", float(np.max(np.abs(window - np.mean(window)))))
@@ -460,20 +872,45 @@ def main():
     figure("band", band)
     figure("fit_error_pct", 100 * fit_error)
     figure("vco_fit_error_ppm", 1e6 * (early["vco_hz"] / model_hz - 1))
+    figure("first_ratio_ppm", 1e6 * first["ratio"])
+    figure("run_ratio_ppm", 1e6 * run_ratio)
+    figure("rectified_fine_mv", 1e3 * first["rectified"])
+    figure("start_error_ppm", start_error_ppm)
+    figure("start_coarse_shift_mv", 1e3 * (runs["start"]["vtune_c"] - ending["vtune_c"]))
+    figure("start_fine_v", runs["start"]["vtune_f"])
+    figure("start_cp_v", runs["start"]["cp"])
+    figure("enable_at_ns", 1e9 * runs["enable_at"])
     figure("counts_ok", 1 if early["counts_ok"] and late["counts_ok"] else 0)
     figure("signs_ok", 1 if signs_ok else 0)
+    figure("half_fine_move_mv", 1e3 * half_move)
+    figure("common_fine_move_mv", 1e3 * common_move)
+    figure("drift_fine_move_mv", 1e3 * drift)
     figure("early_first_phase_deg", early["first_phase"])
     figure("late_first_phase_deg", late["first_phase"])
     figure("early_fine_move_mv", 1e3 * early["fine_move"])
     figure("late_fine_move_mv", 1e3 * late["fine_move"])
     figure("early_coarse_move_mv", 1e3 * early["coarse_move"])
     figure("late_coarse_move_mv", 1e3 * late["coarse_move"])
+    figure("early_coarse_free_mv", 1e3 * modulator_free_move(early, coarse_gain))
+    figure("late_coarse_free_mv", 1e3 * modulator_free_move(late, coarse_gain))
+    figure("coarse_gain_uv_per_deg", 1e6 * coarse_gain)
+    figure("settle_model_error_pct", settle_error)
+    figure("settle_step_deg", settle_step)
+    figure("ten_cycle_model_error_pct", ten_error)
+    figure("k_vf_core_mhz_per_v", core_gain / 1e6)
+    figure("k_vf_bench_mhz_per_v", params["k_vf_hz_per_v"] / 1e6)
+    figure("trim_code", code)
+    figure("cal_fail", trimmed["cal_fail"])
+    figure("trim_gain_deg_per_code", trimmed["gain_deg"])
     figure("lock_vtune_f_v", ending["vtune_f"])
     figure("lock_vtune_c_v", ending["vtune_c"])
+    figure("cpu_fit_s", fitted - started)
     figure("cpu_settle_s", history["seconds"])
-    figure("cpu_first_s", runs["cpu_first_s"])
+    figure("cpu_first_s", first["seconds"])
+    figure("cpu_beside_settle_s", parallel - fitted - history["seconds"] - first["seconds"])
     figure("cpu_early_s", runs["cpu_early_s"])
     figure("cpu_late_s", runs["cpu_late_s"])
+    figure("cpu_total_s", children_cpu() - started)
 
 
 if __name__ == "__main__":

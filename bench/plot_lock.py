@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -24,7 +25,15 @@ def main():
     table, ref, phase = history["table"], history["ref"], history["phase"]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=110)
-    top.plot(ref * 1e6, phase, linewidth=0.8)
+    top.plot(ref * 1e6, phase, linewidth=0.8, label="transistors")
+
+    # The bench writes the model's recovery beside its run, with the same parameters.
+    compared = folder / "settle_model.txt"
+    if compared.exists():
+        columns = np.loadtxt(compared, skiprows=1)
+        final = float(np.mean(phase[-loop.LOCK_WINDOW:]))
+        top.plot((ref[0] + columns[:, 0]) * 1e6, final + columns[:, 2], linewidth=0.8, linestyle="--", label="model")
+        top.legend(fontsize=7)
     top.set_ylabel("corrected phase (deg)")
     top.grid(True, linewidth=0.3)
     time = table["time"] * 1e6
@@ -34,7 +43,7 @@ def main():
     bottom.set_ylabel("tuning voltage (V)")
     bottom.legend(fontsize=7)
     bottom.grid(True, linewidth=0.3)
-    top.set_title("Settling run at tt, word 23.4, first ref edge 74 deg after fb (20 deg from 54): pump path on\n"
+    top.set_title(f"Settling run at tt, word 23.4, {len(ref) - 1} cycles, first ref edge 74 deg after fb: pump path on\n"
                   "transistors (schematic), oscillator and divider fitted to their benches", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUTPUT)

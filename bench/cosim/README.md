@@ -52,3 +52,7 @@ For each fb edge the trace file holds one line: the edge time in seconds (Verilo
 - If the `.vvp` file is missing, ngspice only prints `Unable to open input file` and `mismatched XSPICE/co-simulator input counts`. Sometimes it then hangs. The bench must check that the file exists before the run, and it must treat either message as a failure.
 - d_cosim is called at every analog time step. It costs about 30 µs of CPU a step, and half of that is system time spent switching to the Icarus thread.
 - `d_osc` places its edges from the analog time points. With a 1 ns step, a single period can be off by up to 0.004 VCO cycles. With a 10 ps step the error falls to 2e-5.
+
+## Sequence known in advance
+
+The modulator's words after reset depend only on the word, so the loop bench also steps `mash111` in Python (`mash_words` in `bench/loop.py`). It uses them to place the settling run's first reference edge, so that the corrected phase starts exactly 20° from 54°. A test compares them with a recorded trace of a 150-cycle settling run (`tests/cases/loop_settle_trace.txt`).
