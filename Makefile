@@ -46,6 +46,7 @@ check: build/rtl/mash111_tb.vvp build/rtl/lock_trim_tb.vvp build/rtl/pll_ctrl_re
 	$(VVP) -n build/rtl/pll_ctrl_reset_tb.vvp > build/rtl/pll_ctrl_reset.txt
 	cat build/rtl/pll_ctrl_reset.txt
 	test "$$(cat build/rtl/pll_ctrl_reset.txt)" = "reset_unknowns = 0"
+	$(MAKE) model
 
 loop: build
 	python3 -m pip install --quiet --disable-pip-version-check numpy

@@ -761,19 +761,28 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def settle_agreement(history, phase_step, params):
-    """Settling run's corrected phase against the model's step response, as a % of the step."""
+def settle_agreement(history, phase_step, params, offsets=None):
+    """Settling run's corrected phase against the model's step response, as a % of the step.
+
+    offsets holds vtune_f and vtune_c at the start less their lock values, because the settling
+    run starts from preset voltages rather than in lock.
+    """
     phase, ref = history["phase"], history["ref"]
     final = float(np.mean(phase[-LOCK_WINDOW:]))
     step = float(phase[0] - final)
 
     # A lead of fb is a reference step of the opposite sign in the model. The transistor's final
     # phase is known only as the mean of its last LOCK_WINDOW cycles, where the dual-path tail has
-    # not yet died out, so the model is taken from the mean of the same cycles and scaled to start
-    # from the same step.
-    unit = -np.asarray(phase_step(params, ref - ref[0], -1.0, NINT + FRAC))
-    tail = float(np.mean(unit[-LOCK_WINDOW:]))
-    model_deviation = (unit - tail) / (1 - tail) * step
+    # not yet died out, so the model is taken from the mean of the same cycles, and its step is the
+    # one that starts it from the same deviation.
+    times = ref - ref[0]
+    unit = -np.asarray(phase_step(params, times, -1.0, NINT + FRAC))
+    start = -np.asarray(phase_step(params, times, 0.0, NINT + FRAC, start=offsets))
+    unit_tail = float(np.mean(unit[-LOCK_WINDOW:]))
+    start_tail = float(np.mean(start[-LOCK_WINDOW:]))
+    model_step = (step - start[0] + start_tail) / (1 - unit_tail)
+    model = model_step * unit + start
+    model_deviation = model - float(np.mean(model[-LOCK_WINDOW:]))
     return agreement_pct(phase - final, model_deviation, step), step, model_deviation
 
 
@@ -851,7 +860,8 @@ def main():
 
     # MODEL AGREEMENT
     (spice.folder() / "model_parameters.json").write_text(json.dumps(params, indent=1, default=float))
-    settle_error, settle_step, settle_model = settle_agreement(history, model_bench.phase_step, params)
+    offsets = {name: start[name] - ending[name] for name in ("vtune_f", "vtune_c")}
+    settle_error, settle_step, settle_model = settle_agreement(history, model_bench.phase_step, params, offsets)
     ten_error, half, step, ten_model = ten_cycle_agreement(early, late, model_bench.fine_node_step, params)
     save_columns("settle_model.txt", time=ref - ref[0], measured=history["phase"] - np.mean(window), model=settle_model)
     save_columns("ten_cycle_model.txt", cycle=np.arange(len(half)), measured=half, model=ten_model)
@@ -896,6 +906,8 @@ def main():
     figure("coarse_gain_uv_per_deg", 1e6 * coarse_gain)
     figure("settle_model_error_pct", settle_error)
     figure("settle_step_deg", settle_step)
+    figure("settle_start_fine_mv", 1e3 * offsets["vtune_f"])
+    figure("settle_start_coarse_mv", 1e3 * offsets["vtune_c"])
     figure("ten_cycle_model_error_pct", ten_error)
     figure("k_vf_core_mhz_per_v", core_gain / 1e6)
     figure("k_vf_bench_mhz_per_v", params["k_vf_hz_per_v"] / 1e6)

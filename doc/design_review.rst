@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three passes that had only the specification and the plan. They worked concrete cases by hand and with short scripts on the kit's model equations, and simulated no circuit. A second reading of the plan added cases 14 to 17. Each row gives the failing case, its severity, what we changed, and the bench, row or test that covers it. Rows marked *planned* name the work that will add the cover.
+The plan was reviewed before design work by three passes that had only the specification and the plan. They worked concrete cases by hand and with short scripts on the kit's model equations, and simulated no circuit. A second reading of the plan added cases 14 to 17, and a further pass over the plan for the logic, the model and the trim, with the first loop's netlists, benches and results, added 18 to 26. Each row gives the failing case, its severity, what we changed, and the bench, row or test that covers it. Rows marked *planned* name the work that will add the cover.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by three passes that had only the speci
      - With C1 6 pF, R2 4 kΩ and C2 4 pF the fine filter's poles fall at 2.8 and 19 MHz, not 5 and 10 MHz, because C2 loads the pump node through R2. At ss with the highest coarse gain the phase margin drops to 53 to 55°.
      - serious
      - R2 16 kΩ, C2 1 pF including the fine varactor, Cc 150 pF. Poles near 4.1 and 12.8 MHz, margin at least 57.9° over the listed spreads.
-     - *planned*: model bench, rows bandwidth and phase_margin at every corner
+     - model bench, rows bandwidth and phase_margin at every corner, each the worst of N 23.4 and 24.6 at both ends of the measured K_vc range
    * - 2
      - The cap_var_lvt C-V curve moves by about ±112 mV at ss and ff, and its steep part is only 0.13 V wide. A varactor biased at one point loses a third of its slope at ss, and the bandwidth falls to 0.63 to 0.70 MHz.
      - serious
      - Fine varactor split into AC-coupled slices biased 0.15 V apart from a res_high_po ladder on vcp.
-     - vco bench figure kvf_mhz_v at every corner; *planned*: model bench, row bandwidth
+     - vco bench figure kvf_mhz_v at every corner; model bench, row bandwidth, with K_vf measured at the bands in use for 23.4 and 24.6
    * - 3
      - A 3 mA tail gives only 0.58 V peak differential with Q = 10, which moves K_vf, the coarse range and the VCO noise.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by three passes that had only the speci
      - During band search the live pumps drag the fine node toward vcp, and a 256-cycle count resolves only 0.375 of a step. Many channels end with the coarse node at its limit and the loop slips.
      - serious
      - PFD held in reset and offsets off during the search (en low), vtune_c preset at mid-range, and a fifth step over 1024 cycles comparing the chosen band with its neighbour.
-     - en and preset inputs built into pfd, cp_fine, cp_coarse and filter_coarse; *planned*: logic bench around the model and the cold_start row
+     - en and preset inputs built into pfd, cp_fine, cp_coarse and filter_coarse; logic bench cold-start cases at both ends of each band around the model; model bench, row cold_start
    * - 9
      - The ten-cycle transistor runs cannot start in lock from the settling run, which holds no tank or divider state. The tank takes 14 to 80 ns to start at ss and the first edge falls anywhere.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work by three passes that had only the speci
      - cal_fail cannot tell a good trim at an end code from a failed one (42° trims to 51.2° at code 15).
      - moderate
      - Sensor taps at 13.3 % and 16.7 % (48° and 60°) for two verify decisions after the search. cal_fail only outside them.
-     - taps built into sensor, sensor bench; *planned*: logic bench cases at 42° and 36°
+     - taps built into sensor, sensor bench; logic bench cases at 42° (code 15, no flag) and 36° (flag); tests/lock_trim_tb.sv
    * - 11
      - A plain 150 µA PMOS offset source adds about 30 µS from vcp, so the fine node misses 26 dB of supply rejection with a flat 22 dB regulator.
      - moderate
@@ -81,7 +81,7 @@ The plan was reviewed before design work by three passes that had only the speci
      - A steady frequency error below one edge in 256 reference cycles (up to 9.4 MHz) never makes two windows differ by 2, so lock stays asserted with the clock 2000 ppm low.
      - serious
      - Loss of lock compares fb and reference counts accumulated since lock, and drops lock at a difference of 2.
-     - *planned*: lock_detect and a logic bench case with a 5 MHz error, listed as pending until the logic is built
+     - logic bench case at a steady 5 MHz error, and the planted fault that restarts the counts every window; tests/lock_trim_tb.sv
    * - 15
      - At ss the coarse range after the search may leave about 1 MHz, while the fixed-band drift as the die heats (coil Q 10 to 7.5) is about 9.4 MHz. The fine path then shifts the static phase toward the dead zone and no search runs.
      - serious
@@ -96,4 +96,49 @@ The plan was reviewed before design work by three passes that had only the speci
      - Trim can start while the static phase still settles on the coarse path's 7.5 µs time constant, so a 62° die trims to a code that leaves it outside 48 to 60°.
      - serious
      - The first trim decision waits five coarse time constants at the lowest K_vc (about 40 µs) after the pumps are released.
-     - *planned*: sequencer and offset_trim, with a model case of a 0.6-step start error and a 62° die, listed as pending
+     - logic bench case of a 62° die with the target 0.6 step from the band centre at the lowest K_vc (code 3, no flag); tests/lock_trim_tb.sv checks the first decision 4000 cycles after en rises. The case also passes with the wait cut to 3 µs in a copy of the logic, because lock and the first 5 µs step already hold the first decision back by about 10 µs, so it does not prove the wait by itself.
+   * - 18
+     - A second early and late pair for the trimmed phase, a trim bench whose every decision waits for the sensor's averager in a closed loop, and the model with its fault at every corner bring CI to about 290 CPU minutes.
+     - serious
+     - The ten-cycle runs run at the trimmed code only, and the code-8 value is shifted by the measured trim gain. The trim bench measures each sample's zero-current phase at two codes and its trip phase at each tap on transistors, runs the trim logic on those figures and measures the static phase at the chosen code. The closed-loop transistor trim is a make target outside CI. The model bench stays under 3 CPU minutes a corner.
+     - CPU of every bench run, printed as cpu_*_s; trim bench, row static_phase_mismatch
+   * - 19
+     - Ten cycles last 100 ns against 160 ns for 1/(2π f_c), so the ten-cycle fine-node moves change by only 4 to 6 % when K_vf is off by 30 %, and the moves carry the modulator's charge and the oscillator's offset, which the linear model lacks.
+     - serious
+     - The model follows the settling run's corrected phase through its recovery from the 20° start. The ten-cycle runs are compared as (late - early) / 2, which cancels the terms common to both. K_vf in the core is printed from the early and late runs.
+     - loop bench, row model_agreement (figures settle_model_error_pct and ten_cycle_model_error_pct) and figure k_vf_core_mhz_per_v beside k_vf_bench_mhz_per_v
+   * - 20
+     - The frequency error of the transistor VCO (up to 1036 ppm) drifts the PFD phase by only 0.37° a cycle, so it explains only part of the lopsided ten-cycle moves (-30, -6 and -49 mV common to both runs at tt, ss and ff against about -6, +16 and -23 mV of drift). The ff lock row rested on a late move of +23 mV.
+     - serious
+     - The start voltages of the ten-cycle runs are corrected from the first pass's measured frequency, the sign is judged on (late - early) / 2, and (early + late) / 2 is printed beside the predicted drift.
+     - loop bench, rows lock and lock_typical; figures start_error_ppm, half_fine_move_mv, common_fine_move_mv and drift_fine_move_mv. The other cause of the common part was the start state. The runs started cp at its cycle mean, but en rose where cp sits about 47 mV below its mean at the bottom of the offset sawtooth, so the fine filter held about 0.3 pC too much and drained it through the 5 kΩ divider during the run. The runs now start from the settling run's own node voltages at the moment of the lock cycle that maps onto en rising.
+   * - 21
+     - A divide write from 23.4 to 24.6 after the fourth search step, or a band override that cannot reach the target, leaves the coarse node at a rail and the sequencer waiting for lock with no flag raised.
+     - serious
+     - A new divide word restarts the search once its handshake completes. A lock timeout 100 µs after release reruns the search once and then raises search_fail.
+     - logic bench cases for a word change in mid-search and an unreachable band override
+   * - 22
+     - The sensor's latch decides on the reference edge that also clocks the logic, and trip arrives 0.4 to 0.9 ns later, near the logic's clock delay at ss, while the last decisions sit near threshold.
+     - minor
+     - trip passes two synchroniser flops in offset_trim.
+     - tests/lock_trim_tb.sv; logic bench trim cases
+   * - 23
+     - Fourteen varactors add 0.3 to 0.5 pF at vtune_f. A filter model without them reads the phase margin 2.5 to 4° high.
+     - minor
+     - The model's filter impedance comes from an .ac run loaded with the oscillator's measured tuning-port capacitance.
+     - model bench, row phase_margin
+   * - 24
+     - The modulator's charge moves vtune_c by up to ±0.28 mV in a ten-cycle run against a 1.85 mV move from the 10° step, which shifts the interpolated static phase by up to ±1.5°.
+     - minor
+     - I_cp2 times the quantisation time from the modulator trace is taken off each coarse move before the interpolation.
+     - loop bench, rows static_phase and static_phase_untrimmed; figures early_coarse_free_mv and late_coarse_free_mv
+   * - 25
+     - A 20 µs regulator wait, four 256-cycle steps, two 1024-cycle counts and four lock windows add up to 61 µs before any pull-in, so cold start cannot fit in 50 µs.
+     - minor
+     - The wait is 12 µs, the lock windows are 128 cycles, and the final compare uses two contiguous 768-cycle windows that share their middle sample, which carries one quantisation error instead of two and still leaves the target within 0.58 of a 23 MHz step. Release to lock is 43.2 µs before pull-in.
+     - model bench, row cold_start; logic bench cold-start cases
+   * - 26
+     - A steady 5 MHz error is caught after 2 · N / Δf = 9.4 µs (940 reference cycles), not after 40 cycles, so a case with a deadline from the wrong formula would fail.
+     - minor
+     - The deadline is 2 · N / Δf.
+     - logic bench case at a steady 5 MHz error; tests/lock_trim_tb.sv

@@ -207,7 +207,7 @@ def _states(denominator):
     return np.zeros((0, 0)), np.zeros(0), np.zeros(0), 1 / a0
 
 
-def _step_run(params, times_s, step_deg, n):
+def _step_run(params, times_s, step_deg, n, start=None):
     """Samples of the phase error and of vtune_f, then the requested times, after a reference step.
 
     The pump current follows the PFD error half a reference period late. It is held over each time
@@ -251,9 +251,16 @@ def _step_run(params, times_s, step_deg, n):
     both = _expm(joint)
     phi, gamma = both[:size, :size], both[:size, size]
 
+    # START STATE
+    # A start off lock puts vtune_f and vtune_c away from their lock values, which the first
+    # state of each filter holds.
     error = np.zeros(count)
     fine = np.zeros(count)
     x = np.zeros(size)
+    offsets = _start(start)
+    if order:
+        x[0] = offsets["vtune_f"]
+    x[order] = offsets["vtune_c"]
     reference = np.radians(step)
     for k in range(count):
         error[k] = reference - x[-1]
@@ -264,14 +271,24 @@ def _step_run(params, times_s, step_deg, n):
     return grid, np.degrees(error), fine, times
 
 
-def phase_step(params, times_s, step_deg, n):
+def _start(start):
+    """Tuning-node offsets from lock at t = 0, in volts."""
+    if start is None:
+        return {"vtune_f": 0.0, "vtune_c": 0.0}
+    if not isinstance(start, dict) or set(start) - {"vtune_f", "vtune_c"}:
+        raise ValueError(f"start must map vtune_f and vtune_c to volts, got {start!r}")
+    return {name: _number(name, start.get(name, 0.0), minimum=-np.inf) for name in ("vtune_f", "vtune_c")}
+
+
+def phase_step(params, times_s, step_deg, n, start=None):
     """Phase error at the PFD in degrees after the reference moves ahead by step_deg at t = 0.
 
     The error is the reference phase less the divided phase. It is step_deg at t = 0 and decays to
     0, and it is 0 before the step. A positive step is a fall in fb's lead over ref. It adds charge
-    to both filters, so vtune_f rises.
+    to both filters, so vtune_f rises. start gives vtune_f and vtune_c less their lock values at
+    t = 0, for a loop that does not start in lock.
     """
-    grid, error, _, times = _step_run(params, times_s, step_deg, n)
+    grid, error, _, times = _step_run(params, times_s, step_deg, n, start)
     return np.where(times < 0, 0.0, np.interp(times, grid, error))
 
 

@@ -466,7 +466,9 @@ def _assertions(folder):
 
     # FRACTIONAL SPUR
     spur = frac_spur_dbc(params, folder)
-    check("frac_spur", math.isfinite(spur), f"{spur:.1f} dBc at a word of 24 + 1/64")
+    # The spur is measured here and judged against its stretch limit by the model bench.
+    check("frac_spur_measured", math.isfinite(spur),
+          f"{spur:.1f} dBc at a word of 24 + 1/64, {'within' if spur <= -55 else 'above'} the -55 dBc stretch limit")
 
     # STEADY ERROR AFTER A WORD CHANGE
     band = 9

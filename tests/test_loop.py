@@ -355,7 +355,7 @@ def test_garbled_agreement_inputs_fail(measured, model, scale):
         loop.agreement_pct(measured, model, scale)
 
 
-def decay(params, times, step, n):
+def decay(params, times, step, n, start=None):
     """Stand-in step response: the error falls from step with a 0.2 us time constant."""
     times = np.asarray(times, dtype=float)
     return np.where(times < 0, 0.0, step * np.exp(-times / 0.2e-6))
@@ -483,7 +483,7 @@ def test_first_fb_edge_moves_with_the_ratio_bits_and_the_frequency():
     assert loop.shifted_first_fb(10e-9, 2.34e9, 2.34e9 * 1.001, loop.RESET_P, 0.0) < 10e-9
 
 
-def tailed(params, times, step, n):
+def tailed(params, times, step, n, start=None):
     """Stand-in with a dual-path tail: a fast decay through zero, then a slow return from 5 % below."""
     times = np.asarray(times, dtype=float)
     return np.where(times < 0, 0.0, step * (1.05 * np.exp(-times / 0.2e-6) - 0.05 * np.exp(-times / 3e-6)))
@@ -499,3 +499,21 @@ def test_settling_run_and_model_are_both_taken_from_their_last_cycles():
 
     phase[30] += 2.0
     assert loop.settle_agreement({"phase": phase, "ref": ref}, tailed, {})[0] == pytest.approx(200 / step, rel=1e-6)
+
+
+def offset_tail(params, times, step, n, start=None):
+    """Stand-in whose start offset on vtune_c adds a slow error of -100 deg a volt, decaying in 1 us."""
+    times = np.asarray(times, dtype=float)
+    slow = -100 * (start or {}).get("vtune_c", 0.0) * np.exp(-times / 1e-6)
+    return np.where(times < 0, 0.0, step * np.exp(-times / 0.2e-6) + slow)
+
+
+def test_settling_run_started_off_lock_follows_the_model_with_its_offsets():
+    ref = np.arange(151) * T
+    offsets = {"vtune_f": 0.0, "vtune_c": -0.02}
+    phase = 53.0 - offset_tail({}, ref - ref[0], -20.0, 23.4, offsets)
+    error, step, model = loop.settle_agreement({"phase": phase, "ref": ref}, offset_tail, {}, offsets)
+    assert error < 1e-6
+    assert model[0] == pytest.approx(step)
+    assert loop.settle_agreement({"phase": phase, "ref": ref}, offset_tail, {})[0] > 2
+

@@ -190,6 +190,40 @@ def test_step_settles_to_zero():
     assert abs(loop.phase_step(params, [20e-6], 10.0, N)[0]) < 1e-3
 
 
+def test_coarse_start_offset_drifts_the_phase_until_the_loop_answers():
+    # Before the sampling lag has passed, only the held vtune_c offset acts: e = -360 K_vc dv t / N.
+    params, k_vc = second_order(0.2e6, 0.25)
+    times = np.array([1e-9, 2e-9, 4e-9])
+    error = loop.phase_step(params, times, 0.0, N, start={"vtune_c": 0.01})
+    assert error == pytest.approx(-360 * k_vc * 0.01 * times / N, rel=0.01)
+    assert loop.phase_step(params, times, 0.0, N, start={"vtune_c": -0.01}) == pytest.approx(-error)
+
+
+def test_fine_start_offset_decays_through_c1():
+    # vtune_f falls back with R C1 while the loop has not answered, and the phase follows its integral.
+    f_1 = 0.1e6
+    params = first_order(f_1) | {"c1_f": 1e-12}
+    tau = R * 1e-12
+    times = np.array([1e-9, 3e-9])
+    expected = -360 * params["k_vf_hz_per_v"] * 0.02 * tau * (1 - np.exp(-times / tau)) / N
+    error = loop.phase_step(params, times, 0.0, N, start={"vtune_f": 0.02})
+    assert error == pytest.approx(expected, rel=0.01)
+
+
+def test_start_none_is_a_start_in_lock():
+    params, _ = second_order(1e6, 0.3)
+    times = np.linspace(0, 2e-6, 9)
+    assert loop.phase_step(params, times, 10.0, N, start=None) == pytest.approx(
+        loop.phase_step(params, times, 10.0, N, start={"vtune_f": 0.0, "vtune_c": 0.0}))
+
+
+@pytest.mark.parametrize("start", [{"vtune_x": 0.1}, {"vtune_c": "high"}, [0.1, 0.2], {"vtune_f": float("inf")}])
+def test_garbled_start_raises(start):
+    params, _ = second_order(1e6, 0.3)
+    with pytest.raises(ValueError):
+        loop.phase_step(params, [1e-9], 10.0, N, start=start)
+
+
 # GARBLED INPUT
 
 @pytest.mark.parametrize("key, value", [("c1_f", -1e-12), ("r_thevenin_ohm", 0.0), ("k_vf_hz_per_v", float("nan")),

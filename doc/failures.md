@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix that is now in the design or its benches.
+Each entry is a failure met while building the design, with its cause and the fix that is now in the design or its benches.
 
 ## Oscillator
 
@@ -18,6 +18,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Bench crash instead of a reading.** A wrong power-up count raised an error, so a planted fault would have crashed the bench rather than been caught. The bench now prints count_ok = 0 and its other figures.
 - **Large waveform file.** The count run wrote 153 MB. It now saves clk, fb and p only (1.3 MB), which also cut its CPU time from 88 s to 61 s.
 - **Device multiplier.** The kit's subcircuit models ignore `mult=`, so an instance with mult=4 simulates as one unit. Every multiple device uses `m=` or separate instances.
+- **Nodes beyond the rails.** At ff and -40 °C the node between the two series devices of a clocked keeper in div23 rose 0.34 V over vdd, and a stack node of the first cell's modulus flip-flop fell 0.47 V below vss when modin fell with clk. The keepers are now an inverter and a transmission gate, and the an device sits next to xm with modin at vss.
+- **Stack node between clk and an.** In the first cell's toggle stage an turning off dumped its channel charge onto the isolated node between it and the clocked device, 0.30 V over vdd at ff. The stack is now clk, then m and p in parallel, then an at vdd.
+- **Steady run hid the worst case.** After that reorder a run at a fixed ratio read 0.23 V, but the count run read 0.307 V where a p edge met a clk edge, and the ff crossing at 125 °C read 0.327 V where p met an. The clocked PMOS and the p PMOS of the first stage are 2 µm instead of 4 µm, and the p NMOS of div23 is 0.5 µm. The divider bench now reads the excursion of every chain node over the whole count run.
 
 ## Charge pumps and PFD
 
@@ -37,6 +40,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Pass device leakage.** An lvt pass device at L = 0.35 µm leaked 62 µA at ff and 125 °C, and vcp rose to 1.62 V at 0.1 mA. It is W = 640 µm, L = 0.5 µm (13 µA), and the amplifier mirror was widened from 8 to 16 µm to win back rejection at ff, 125 °C, 1.71 V.
 - **Sensor pulse stretching.** DN through a buffer and UP through an inverter were stretched by different amounts (35 ps against 67 ps), which moved the threshold by 1.2°. Both go through matched inverters into two averagers that are compared with each other.
 - **Sensor tap switches.** 1 µm switches against 500 kΩ resistors gave a +0.65° offset. They are 4 µm wide, with an always-on copy in the other averager, and the ladder sections were trimmed for the averagers' load.
+- **Trim settled about 4° low.** The sensor's taps were set against ideal DN and UP pulses. On the die the PFD's up output, loaded by the pump switches, rises 0.75 ns after ref while dn rises 0.56 ns after fb and ends 0.06 ns earlier, so the sensor sees the phase plus about 4.5° while the pumps' own switching leaves their zero-current phase at the offset ratio. The search tap tripped near 49.4° on a nominal die, and 3 of 8 mismatch samples trimmed below 48° (47.09° the lowest). The ladder now places every tap 5° higher.
+- **Sensor ramps too narrow for mismatch.** The sensor bench's ±4° ramps leave about 2° for offset, while a sample's offset reaches 1.6° and the PFD skew alone is 4°, so a sensor driven from the PFD fell off the ramp. The trim bench ramps ±8° at 8°/µs, which takes the same number of cycles.
+- **Mismatch order.** The kit draws mismatch in instance order, so a sample's devices differ between decks whose instances come in another order. The sensor comes first in every trim deck, so it keeps the same devices in every run of a sample.
+- **Closed trim run out of memory.** The closed-loop trim run kept every node and took 8.3 GB. Its deck saves only the nodes it reads.
 - **Optimistic rejection figure.** A small-signal run with the pump held still gave 36.3 dB at ss where the pump pulsing gives 31.8 dB, because it leaves out the charge that the switched nodes take from vcp at every edge. The supply bench judges the pulsed transient, with reltol 1e-4 so that the numerical floor stays below the response.
 - **Kit resistor facts.** res_high_po is about 325 Ω a square (the 0p35 size about 1 kΩ per µm plus about 1 kΩ of contacts), not the 2 kΩ of res_xhigh_po, and `m=` on a res_high_po instance is ignored while it does multiply cap_mim_m3_1.
 
@@ -52,4 +59,29 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Loop runs
 
 - **Tank state at the operating point.** Setting tank and varactor nodes of the all-transistor core from the VCO bench's peak state stopped the first time step (cosh overflow in a coarse varactor, then "timestep too small"). The runs now start the tank with the current pulse above and leave the oscillator's nodes to the operating point.
-- **Start frequency of the ten-cycle runs.** The runs start at the lock voltages of the settling run, whose oscillator is the model fitted on the VCO bench with ideal tuning sources. In the core the transistor VCO runs +282 ppm at tt, -728 ppm at ss and +1036 ppm at ff off that model, and at ff both runs pulled the fine node down. With 300 settling cycles the late run still moved it up (+23 mV), but with 200 cycles it moved down (-22 mV) and the ff lock row read 0. The settling run stays at 300 cycles. The fix, still open, is to correct vtune_c from the frequency that the first pass measures, so that the transistor loop starts in lock.
+- **Start frequency of the ten-cycle runs.** The runs started at the lock voltages of the settling run, whose oscillator is the model fitted on the VCO bench with ideal tuning sources. In the core the transistor VCO ran +282 ppm at tt, -728 ppm at ss and +1036 ppm at ff off that model, and at ff both runs pulled the fine node down. vtune_c is now corrected from the transistor VCO's ratio to the model, measured in a first pass beside the settling run, and the runs start within 8, 45 and 61 ppm of the target at tt, ss and ff.
+- **Start charge of the fine filter.** The runs started cp at its cycle mean in lock, but en rose where cp sits about 47 mV below its mean at the bottom of the offset sawtooth. The fine filter held about 0.3 pC too much and drained it through the 5 kΩ divider, a common move of about -24 mV in both runs. The runs start from the settling run's own node voltages at the moment of the lock cycle that maps onto en rising, 0.4 ns after that cycle's DN pulse.
+- **Start-up transient of the VCO.** The transistor VCO runs up to about 1000 ppm fast for about 20 ns while its varactor gate bias settles, so a 14 to 18 ns first pass overstated its frequency and one tt run started 580 ppm off. The first pass lasts 34 ns and is read from 20 ns on.
+- **Alternating clock periods.** The first divider cell loads alternate clock edges differently, so consecutive periods read 425.9 and 427.8 ps at tt. Frequencies are counted over even numbers of periods.
+- **First fb edge and the start word.** The first fb edge moves by one VCO period for each unit of the ratio bits at the start (7 after reset in the first pass, the carried word in the runs), and one tt attempt landed 15° low. The edge is shifted by the word difference.
+- **Settling run started at 32.5°.** The modulator's phase at the first compared edge (+12.2°) was not taken off the start error. The word sequence is computed in the bench and checked against the co-simulation trace.
+- **Rectified offset on the fine node.** The fine varactor holds vtune_f about 5.5 mV above cp in the core, which the first pass now measures and the start state includes.
+- **Model compared from the wrong start.** The settling run starts from preset voltages, 15 to 19 mV below the lock value of vtune_f and 6 to 7 mV above that of vtune_c, while the model started in lock. The model now starts from the same offsets, and both curves are referred to the mean of their last 50 cycles.
+
+## Control logic
+
+- **Keyword port.** `ref` is a SystemVerilog keyword, so a plain port of that name does not compile. The port is the escaped identifier `\ref`.
+- **Lock kept across a restart.** A restart with the band overridden kept en high, so lock_detect kept its old lock and the sequencer went straight to trim on a band that could not reach the target. Every new search now clears the lock detector.
+- **Pair compare too coarse.** Two separate 1024-cycle counts carry two quantisation errors, which leave the kept band up to 0.605 of a 23 MHz step from the target. The compare uses two contiguous 768-cycle windows that share their middle sample, so their sum carries one error (0.58 step), and it is shorter.
+- **End bands refused too early.** band_search raised search_fail when an end band's own count missed the target by two counts of the compare window (about 6.4 MHz, a quarter of a step), so targets at 2.34 and 2.46 GHz that the end bands reach were refused. An end band now fails only when its miss exceeds 0.6 of the step measured between the pair's counts.
+- **Synthesis environment.** A Yosys script does not expand `$PDK_ROOT`, so the Makefile links the Liberty file into `build/flow/`. `logger -werror` does not see slang's diagnostics, so read_slang also gets `-Weverything -Werror`.
+- **Reset at time zero.** With reset held low from time 0 in Icarus, the fb-domain flops never saw a reset edge and p stayed unknown. The testbenches and the model's harness drive reset low 1 ps to 1 ns in.
+
+## Loop model
+
+- **Divider stalled while the loop was open.** The real-number divider advanced only when the VCO frequency changed, so with en low and vtune_c settled band 7 counted 159 edges instead of 259. It now advances on its own 1 ns tick.
+- **Tuning node past the rail.** Only cp was clamped in the real-number model, so vtune_f reached 1.57 V and the steady-error case saw 4.1 MHz instead of 5 MHz. vtune_f clamps too.
+- **Trim-delay case in the harmless direction.** With the target below the band centre the phase read high and the case could not catch an early trim. The target now sits 0.6 step above the centre at the lowest K_vc.
+- **Coarse leak at ss and 125 °C.** vtune_c leaks 186 nS there, so a plain capacitor fitted to the coarse filter's .ac run left a 1.76 % error. The coarse model fits a leak and the lag of the link to the varactor line (0.003 %).
+- **Fault crashed the bench.** The pump sweep's zero-crossing search raised when a half-width DN source moved the zero to 130°, so a planted fault would have crashed the model bench. The model bench fits the line itself and needs no crossing.
+
