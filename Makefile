@@ -64,6 +64,7 @@ signoff: build
 	signoff run $(CONFIG)
 
 plots: build
+	python3 -m pip install --quiet --disable-pip-version-check numpy matplotlib
 	python3 bench/plot_tuning.py
 	python3 bench/plot_lock.py
 
