@@ -86,7 +86,7 @@ The plan was reviewed before design work by three passes that had only the speci
      - At ss the coarse range after the search may leave about 1 MHz, while the fixed-band drift as the die heats (coil Q 10 to 7.5) is about 9.4 MHz. The fine path then shifts the static phase toward the dead zone and no search runs.
      - serious
      - The coarse range on each side of the preset must cover 0.6 step plus the fixed-band drift over -40 to 125 °C at every corner.
-     - vco bench, own row coarse_margin at every corner. Its drift holds the coil at Q = 10, as the specification fixes the coil model, so the drop of Q to 7.5 when hot is not in it. The margin at ss (4.4 MHz) does not cover that extra shift, and the case stays pending.
+     - vco bench, own row coarse_margin at every corner. Its drift holds the coil at Q = 10, as the specification fixes the coil model, so the drop of Q to 7.5 when hot is not in it. The margin at ss (3.8 MHz in the CI run of ce77cf7) does not cover that extra shift, and the case stays pending.
    * - 16
      - Nothing bounds the arrival of p at the divider. At a change from 23 to 24 a late p3 with the new lower bits makes the chain divide by 16.
      - serious
