@@ -7,11 +7,11 @@ YOSYS ?= yosys
 RTL := $(wildcard rtl/*.sv)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all build check loop bench model trim-closed budget layout flow datasheet plots signoff clean
+.PHONY: all build check loop bench model trim-closed gds layout crossings budget flow datasheet plots signoff clean
 
 all: build
 
-build: build/rtl/mash111_tb.vvp build/cosim/settle_divider.vvp build/cosim/mash_run.vvp
+build: build/rtl/mash111_tb.vvp build/cosim/settle_divider.vvp build/cosim/mash_run.vvp build/cp_pair.gds
 
 build/rtl/mash111_tb.vvp: rtl/mash111.sv tests/mash111_tb.sv
 	mkdir -p $(@D)
@@ -75,7 +75,22 @@ trim-closed: build
 model:
 	python3 model/rnm.py build/model
 
-budget layout flow datasheet:
+gds: build/cp_pair.gds
+
+build/cp_pair.gds: layout/cp_pair.py spice/cp_pair.spice
+	mkdir -p $(@D)
+	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} layout/cp_pair.py $@
+
+layout: gds
+	signoff run signoff/cp_pair.toml
+
+crossings: build
+	python3 -m pip install --quiet --disable-pip-version-check numpy
+	signoff extract signoff/cp_pair.toml cp_pair
+	python3 bench/crossings.py build/crossings pump,loop ss_cold,ff_hot
+	python3 bench/crossings.py build/crossings vco ss_cold,ss_hot --coil-q 7.5
+
+budget flow datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

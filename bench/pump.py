@@ -114,8 +114,7 @@ def _deck(name, coarse_hold, code=CODE, phases=PHASES, sensor=False):
 
     # PFD AND PUMPS
     lines += ["xpfd ref fb en up upb dn dnb vcp 0 pfd",
-              "xfine up upb dn dnb en trim3 trim2 trim1 trim0 iref_f cp_out vcp 0 cp_fine",
-              "xcoarse up upb dn dnb en trim3 trim2 trim1 trim0 iref_c cpc_out vcp 0 cp_coarse",
+              "xpair up upb dn dnb en trim3 trim2 trim1 trim0 iref_f iref_c cp_out cpc_out vcp 0 cp_pair",
               "vmeter_f cp_out cp 0",
               "vmeter_c cpc_out cpc 0"]
 

@@ -2,12 +2,14 @@ import re
 
 import numpy as np
 
+import measure
 import spice
 from spice import SimulationFailed, figure, folder, preamble, read_table, run, vdd
 from measure import fundamental, worst, zero_crossing
 
 F_LOW, F_HIGH = 100.0, 1e6
 CP_LOCKED = 0.75
+CPC_LOCKED = 0.75  # the coarse output is held by a source; its pump loads the regulator as in the loop
 DN_ON = 0.17       # DN duty in lock, 54 deg and the 200 ps reset
 
 # PULSED RUN
@@ -36,7 +38,7 @@ def pulsed_deck():
 vbg vbg 0 {{vbg}}
 vsupply vdd 0 dc {{vdd}} sin({{vdd}} {TONE} {F_HIGH:.6g})
 xldo vdd vbg vcp 0 ldo
-xbias vcp vbg iref_f vcp vcp vdd 0 bias
+xbias vcp vbg iref_f iref_c vcp vdd 0 bias
 vup up_source 0 pulse(0 1.5 {up})
 vupb upb_source 0 pulse(1.5 0 {up})
 vdn dn_source 0 pulse(0 1.5 {dn})
@@ -45,7 +47,8 @@ xbup up_source 0 0 vcp vcp up sky130_fd_sc_hd__buf_4
 xbupb upb_source 0 0 vcp vcp upb sky130_fd_sc_hd__buf_4
 xbdn dn_source 0 0 vcp vcp dn sky130_fd_sc_hd__buf_4
 xbdnb dnb_source 0 0 vcp vcp dnb sky130_fd_sc_hd__buf_4
-xpump up upb dn dnb vcp vcp 0 0 0 iref_f cp vcp 0 cp_fine
+xpump up upb dn dnb vcp vcp 0 0 0 iref_f iref_c cp cpc vcp 0 cp_pair
+vcpc cpc 0 {CPC_LOCKED}
 xfilter cp vtune_f vcp 0 filter_fine
 
 * At the default reltol the charge error of the switching pump moves the mean of vtune_f by
@@ -77,8 +80,9 @@ vbg vbg 0 {{vbg}}
 * BETWEEN PULSES
 vsupply vdd 0 dc {{vdd}} ac 1
 xldo vdd vbg vcp 0 ldo
-xbias vcp vbg iref_f vcp vcp vdd 0 bias
-xpump 0 vcp 0 vcp vcp vcp 0 0 0 iref_f cp vcp 0 cp_fine
+xbias vcp vbg iref_f iref_c vcp vdd 0 bias
+xpump 0 vcp 0 vcp vcp vcp 0 0 0 iref_f iref_c cp cpc vcp 0 cp_pair
+vcpc cpc 0 {CPC_LOCKED}
 xfilter cp vtune_f vcp 0 filter_fine
 lhold cp hold 1e6
 vhold hold 0 {CP_LOCKED}
@@ -86,8 +90,9 @@ vhold hold 0 {CP_LOCKED}
 * DN HIGH
 vsupply_dn vdd_dn 0 dc {{vdd}} ac 1
 xldo_dn vdd_dn vbg vcp_dn 0 ldo
-xbias_dn vcp_dn vbg iref_f_dn vcp_dn vcp_dn vdd_dn 0 bias
-xpump_dn 0 vcp_dn vcp_dn 0 vcp_dn vcp_dn 0 0 0 iref_f_dn cp_dn vcp_dn 0 cp_fine
+xbias_dn vcp_dn vbg iref_f_dn iref_c_dn vcp_dn vdd_dn 0 bias
+xpump_dn 0 vcp_dn vcp_dn 0 vcp_dn vcp_dn 0 0 0 iref_f_dn iref_c_dn cp_dn cpc_dn vcp_dn 0 cp_pair
+vcpc_dn cpc_dn 0 {CPC_LOCKED}
 xfilter_dn cp_dn vtune_f_dn vcp_dn 0 filter_fine
 lhold_dn cp_dn hold 1e6
 
@@ -153,6 +158,24 @@ def dropout_mv(table, supply):
     return 1e3 * (edge - regulated * (1 - DROP))
 
 
+def ripple_mv(t, v, t0, period, cycles):
+    """Largest peak-to-peak of v within one cycle, in mV, over whole cycles from t0.
+
+    The chord from each cycle's start to its end is taken off first, so the slow supply tone does
+    not count as ripple, while a ripple that repeats every cycle is left as it is.
+    """
+    t, v = measure._waveform(t, v)
+    bounds, _ = measure._window(t, t0, period, measure._count("cycles", cycles, 1))
+    spans = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = (t > start) & (t < stop)
+        times = np.concatenate(([start], t[inside], [stop]))
+        values = np.interp(times, t, v)
+        chord = values[0] + (values[-1] - values[0]) * (times - start) / (stop - start)
+        spans.append(np.ptp(values - chord))
+    return 1e3 * worst(spans)[1]
+
+
 def load_step(table):
     """(worst deviation in mV, longest settling time in ns) over the steps down and up."""
     t, v = table["time"], table["vcp_alone"]
@@ -197,6 +220,7 @@ def main():
         raise SimulationFailed(f"tone on vdd reads {supplied:.4g} V, not {TONE} V")
     pumped = fundamental(pulsed["time"], pulsed["vtune_f_v"], *window)
     regulated = fundamental(pulsed["time"], pulsed["vcp_v"], *window)
+    vcp_ripple = ripple_mv(pulsed["time"], pulsed["vcp_v"], SETTLE, PERIOD, round(WINDOW / PERIOD))
 
     point = {"vcp_v": operating_point(held_log, "vcp_v"), "supply_a": operating_point(alone_log, "supply_a")}
     step_mv, settle_ns = load_step(read_table(folder() / "supply_step.txt"))
@@ -205,6 +229,7 @@ def main():
     figure("psrr_held_db", held_worst)
     figure("ldo_psrr_db", ldo_worst)
     figure("ldo_psrr_pulsed_db", 20 * np.log10(TONE / regulated))
+    figure("vcp_ripple_mv", vcp_ripple)
     figure("dropout_mv", dropout_mv(read_table(folder() / "supply_dc.txt"), vdd()))
     figure("quiescent_ua", 1e6 * (point["supply_a"] - LOAD))
     figure("vcp_v", point["vcp_v"])

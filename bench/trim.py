@@ -306,8 +306,7 @@ xbuf_ref ref_in 0 0 vcp vcp ref sky130_fd_sc_hd__buf_2
 
 * PFD AND PUMPS
 xpfd ref fb en up upb dn dnb vcp 0 pfd
-xfine up upb dn dnb en trim3 trim2 trim1 trim0 iref_f cp_out vcp 0 cp_fine
-xcoarse up upb dn dnb en trim3 trim2 trim1 trim0 iref_c cpc_out vcp 0 cp_coarse
+xpair up upb dn dnb en trim3 trim2 trim1 trim0 iref_f iref_c cp_out cpc_out vcp 0 cp_pair
 vmeter_f cp_out cp 0
 vmeter_c cpc_out cpc 0
 

@@ -65,8 +65,8 @@ The plan was reviewed before design work by three passes that had only the speci
    * - 11
      - A plain 150 µA PMOS offset source adds about 30 µS from vcp, so the fine node misses 26 dB of supply rejection with a flat 22 dB regulator.
      - moderate
-     - Offset and trim legs cascoded and biased from vcp (at most 15 µS), regulator at least 25 dB to 1 MHz at ss.
-     - supply bench, row psrr at ss
+     - Offset and trim legs cascoded and biased from vcp (at most 15 µS), regulator at least 25 dB to 1 MHz at ss. The fine pump's DN current no longer dumps into vcp: both fine sources dump into a node held at cp, which took the pulsed ripple on vcp from 58 to 4 mV.
+     - supply bench, row psrr at ss, and its vcp_ripple_mv figure; the supply bench at ff, 125 °C and 1.71 V outside CI (doc/crossings.md)
    * - 12
      - The modulator's term of the jitter budget is about 1.0 ps, not 0.3 ps, because 93 % of it lies from 3 to 50 MHz where the filter has two poles. The margin to 1.5 ps is 1.35x.
      - moderate
@@ -86,7 +86,7 @@ The plan was reviewed before design work by three passes that had only the speci
      - At ss the coarse range after the search may leave about 1 MHz, while the fixed-band drift as the die heats (coil Q 10 to 7.5) is about 9.4 MHz. The fine path then shifts the static phase toward the dead zone and no search runs.
      - serious
      - The coarse range on each side of the preset must cover 0.6 step plus the fixed-band drift over -40 to 125 °C at every corner.
-     - vco bench, own row coarse_margin at every corner. Its drift holds the coil at Q = 10, as the specification fixes the coil model, so the drop of Q to 7.5 when hot is not in it. The margin at ss (3.8 MHz in the CI run of ce77cf7) does not cover that extra shift, and the case stays pending.
+     - vco bench, own row coarse_margin at every corner. Its drift holds the coil at Q = 10, as the specification fixes the coil model, so the drop of Q to 7.5 when hot is not in it. The vco bench at ss with Q = 7.5, run outside CI (doc/crossings.md), moves the centre band 9.4 MHz down at 125 °C, so a die calibrated cold at Q = 10 drifts 12.5 MHz against 7.0 MHz of coarse range beyond 0.6 step. The case is 5.6 MHz short and stays pending.
    * - 16
      - Nothing bounds the arrival of p at the divider. At a change from 23 to 24 a late p3 with the new lower bits makes the chain divide by 16.
      - serious

@@ -17,19 +17,19 @@ xbt0 trim0 vss vss vcp vcp t0 sky130_fd_sc_hd__buf_2
 
 * DETECTOR AND PUMPS
 xpfd ref_in fb_in en_in up upb dn dnb vcp vss pfd
-xcpf up upb dn dnb en_in t3 t2 t1 t0 iref_f cp vcp vss cp_fine
-xcpc up upb dn dnb en_in t3 t2 t1 t0 iref_c cpc vcp vss cp_coarse
+xcp up upb dn dnb en_in t3 t2 t1 t0 iref_f iref_c cp cpc vcp vss cp_pair
 
 * FILTERS
 xff cp vtune_f vcp vss filter_fine
 xfc cpc vtune_c preset_in vcp vss filter_coarse
 
 * WIRE LOADS
-* Estimates from a 150 um by 300 um floorplan of the pump pair, filters and regulator.
+* Estimates from a floorplan of the PFD, filters and regulator around the drawn pump pair, whose
+* own wiring comes with its extraction.
 cw_ref ref_in vss 12f
 cw_fb fb_in vss 12f
-cw_up up vss 8f
-cw_dn dn vss 8f
+cw_up up vss 3f                              $ 30 um from the PFD to the pair's edge
+cw_dn dn vss 3f
 cw_cp cp vss 20f
 cw_vcp vcp vss 60f
 .ends pump_path

@@ -106,3 +106,59 @@ def test_load_step_fails_while_ringing():
 def test_load_step_rejects_a_short_run():
     with pytest.raises(SimulationFailed, match="stopped"):
         supply.load_step(step_trace((10e-3, 2e-9), (-10e-3, 2e-9), stop=300e-9))
+
+
+# RIPPLE ON VCP
+
+def pulsed_vcp(dips, tone=2e-3, period=10e-9, width=1.5e-9, step=20e-12):
+    """vcp at 1.5 V with a dip of dips[k] volts in cycle k and a 1 MHz tone of tone volts peak."""
+    t = np.arange(0, len(dips) * period + step / 2, step)
+    cycle = np.minimum((t // period).astype(int), len(dips) - 1)
+    into = t - cycle * period - 2e-9
+    dip = np.where((into >= 0) & (into < width), np.sin(np.pi * np.clip(into, 0, width) / width), 0.0)
+    return t, 1.5 - np.asarray(dips)[cycle] * dip + tone * np.sin(2 * np.pi * 1e6 * t)
+
+
+def test_ripple_reads_the_dip_not_the_tone():
+    t, v = pulsed_vcp([0.06] * 20)
+    assert supply.ripple_mv(t, v, 0, 10e-9, 20) == pytest.approx(60.0, abs=0.5)
+
+
+def test_ripple_of_the_tone_alone_is_small():
+    t, v = pulsed_vcp([0.0] * 20, tone=40e-3)
+    assert supply.ripple_mv(t, v, 0, 10e-9, 20) < 0.5
+
+
+def test_ripple_sign_does_not_matter():
+    t, v = pulsed_vcp([-0.03] * 10)
+    assert supply.ripple_mv(t, v, 0, 10e-9, 10) == pytest.approx(30.0, abs=0.5)
+
+
+@pytest.mark.parametrize("dips", [[0.02] * 5 + [0.05] * 5, [0.05] * 5 + [0.02] * 5])
+def test_ripple_takes_the_worst_cycle_in_both_orders(dips):
+    t, v = pulsed_vcp(dips)
+    assert supply.ripple_mv(t, v, 0, 10e-9, 10) == pytest.approx(50.0, abs=0.5)
+
+
+def test_ripple_window_outside_the_run():
+    t, v = pulsed_vcp([0.05] * 10)
+    with pytest.raises(ValueError, match="outside the waveform"):
+        supply.ripple_mv(t, v, 50e-9, 10e-9, 10)
+
+
+@pytest.mark.parametrize("t, v, message", [
+    (None, [1.5, 1.5], "t is missing"),
+    ([0, 1e-9, 2e-9], [1.5, float("nan"), 1.5], "NaN"),
+    ([0, 1e-9, 2e-9], [1.5, 1.5], "samples"),
+    ([0, 2e-9, 1e-9], [1.5, 1.5, 1.5], "backwards"),
+    ([0, 1e-9, 2e-9], ["1.5", "x", "1.5"], "not a list of numbers"),
+])
+def test_ripple_rejects_bad_input(t, v, message):
+    with pytest.raises(ValueError, match=message):
+        supply.ripple_mv(t, v, 0, 1e-9, 1)
+
+
+def test_ripple_needs_a_cycle():
+    t, v = pulsed_vcp([0.05] * 2)
+    with pytest.raises(ValueError, match="whole number"):
+        supply.ripple_mv(t, v, 0, 10e-9, 0)

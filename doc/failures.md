@@ -32,6 +32,10 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Bias amplifier overshoot.** With 0.46 pF of compensation a vbg step overshot by 50 %. The amplifier has 4 pF.
 - **Kit device limits.** pfet_01v8_lvt needs L of at least 0.35 µm, and plain pfet_01v8 has a threshold near 1 V at ff and -40 °C, so every analog PMOS on the 1.5 V rail is lvt.
 - **Pump bench settling.** The coarse 150 pF and the 100 µH hold inductor ring at 1.3 MHz with little damping, so the hold source's current never settled in a few cycles. The bench reads the mean current at a zero-volt meter in series with each pump and feeds each hold inductor the nominal current of its phase.
+- **Fine DN dump into vcp.** While dn was low the fine pump sank its 1 mA from vcp, which put 42 to 58 mV of 100 MHz ripple on vcp, and supply rejection at ff, 125 °C and 1.71 V read 26.0 dB against 26. Both fine sources now dump into dmp, which an amplifier holds at cp as in the coarse pump. Between pulses the UP current feeds the DN source there. The ripple on vcp fell to 4.4 mV at tt and the rejection at that crossing rose to 29.7 dB (supply bench, schematic).
+- **Three-way UP steering.** Steering the UP current to dmp between pulses and to vss during a DN pulse needed an nfet switch into dmp with 0.75 V of gate drive. It dropped 0.39 V and MUP fell to 0.72 mA. UP now dumps straight into dmp, and a 6 pF capacitor takes the charge of each DN pulse.
+- **Fine dump pull-up too weak.** With a 160 to 240 µA pull-up, dmp sagged to 0.86 V at ss with cp at 0.9 V, because MUP runs up to 155 µA short of MDN with 0.4 V of headroom. The pull-up is now 220 to 320 µA.
+- **Model bins moved the static phase.** Drawing the coarse offset legs as unit fingers of 2.36 µm put them in another width bin of the kit's model than their reference MPD (10.6 µm fingers). signoff runs ngspice in its HSPICE-compatible mode, where the bin follows the finger width, and the coarse static phase read 68° instead of 54°. A run without signoff's start-up file still read 54°. MPD, MPN and the legs now share one finger width in each pump, and the mirrors of iref with wider fingers (MUP, MPP, MPF, MPT) were widened by the 30 % that their bin gives away. Crossing runs use signoff's start-up lines.
 
 ## Regulator and sensor
 
