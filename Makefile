@@ -53,12 +53,13 @@ loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 bench: build
-	@case "$(BLOCK)" in \
+	@config=$(CONFIG); case "$(BLOCK)" in \
 		cp) bench=pump ;; ldo) bench=supply ;; div) bench=divider ;; \
+		pair) bench=pair; config=signoff/cp_pair.toml ;; \
 		vco|pump|divider|supply|sensor|loop|model|trim|logic) bench=$(BLOCK) ;; \
-		*) echo "make bench: unknown BLOCK=$(BLOCK); use one of cp ldo div vco pump divider supply sensor loop model trim logic" >&2; exit 1 ;; \
+		*) echo "make bench: unknown BLOCK=$(BLOCK); use one of cp ldo div pair vco pump divider supply sensor loop model trim logic" >&2; exit 1 ;; \
 	esac; \
-	signoff sim $(CONFIG) $$bench --corner $(CORNER)
+	signoff sim $$config $$bench --corner $(CORNER)
 
 signoff: build
 	signoff run $(CONFIG)

@@ -713,7 +713,7 @@ def trim_zero(code):
     """Coarse pump's zero-current phase at code and the PFD's skew, as the trim bench reads them."""
     import trim
 
-    found, skew = trim.zero_phase(code, trim.expected_phase(code) + np.array(trim.CODE_OFFSETS), f"trim_code{code}")
+    found, skew, _ = trim.zero_phase(code, trim.expected_phase(code) + np.array(trim.CODE_OFFSETS), f"trim_code{code}")
     return found.zero_deg, skew
 
 

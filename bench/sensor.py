@@ -15,7 +15,7 @@ LEAD = 60          # cycles at the low end before each ramp
 LATENCY = 4e-9     # trip is read this long after the reference edge that decided it
 
 # name, (tap1, tap0), expected threshold in deg
-TAPS = (("low", (0, 1), 53.0), ("search", (0, 0), 59.0), ("high", (1, 0), 65.0))
+TAPS = (("low", (0, 1), 56.5), ("search", (0, 0), 62.5), ("high", (1, 0), 68.5))
 
 
 def phase_plan(centres=None, span=SPAN, rate=RATE):

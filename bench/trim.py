@@ -23,6 +23,7 @@ TAPS = ("low", "search", "high")
 # Offsets from the expected zero-current phase at the two measured codes, and from the line's
 # prediction at the chosen code (deg)
 CODE_OFFSETS = (-9.0, -3.0, 3.0, 9.0)
+WINDOW_MOVES = 2
 FINE_OFFSETS = (-3.0, -1.5, 0.0, 1.5, 3.0)
 
 # Sensor ramps, wider than the sensor bench's so that a sample's offset stays inside them
@@ -189,13 +190,36 @@ def die_trips(trips, phases, skews):
     return {tap: (_finite(tap, trips[tap]) - offset) / (1 + slope) for tap in TAPS}, float(offset), float(slope)
 
 
+def moved_window(phases, current):
+    """Window of the same offsets around the zero of the line through a sweep that missed it."""
+    slope, intercept = np.polyfit(np.asarray(phases, dtype=float), np.asarray(current, dtype=float), 1)
+    if not np.isfinite(slope) or slope >= 0:
+        raise ValueError(f"the coarse current does not fall with the phase (slope {slope:.3g} A/deg)")
+    return -intercept / slope + np.array(CODE_OFFSETS)
+
+
 def zero_phase(code, phases, name):
-    """Coarse pump's zero-current phase at code and the PFD's skew in each window."""
-    result = pump.sweep(code, phases, COARSE_HOLD, name=name, sensor=True)[COARSE_HOLD]
+    """(coarse pump's sweep, PFD skew in each window, phases swept) at code.
+
+    A die far from nominal, as at the crossings, can put the zero outside the window. The window
+    then moves to the zero of the line through the sweep, at most WINDOW_MOVES times.
+    """
+    phases = np.asarray(phases, dtype=float)
+    for move in range(WINDOW_MOVES + 1):
+        run = name if move == 0 else f"{name}_moved{move}"
+        try:
+            result = pump.sweep(code, phases, COARSE_HOLD, name=run, sensor=True)[COARSE_HOLD]
+            break
+        except ValueError as error:
+            if "never changes sign" not in str(error) or move == WINDOW_MOVES:
+                raise
+            table = spice.read_table(spice.folder() / f"{run}_{pump.hold_label(COARSE_HOLD)}.dat")
+            phases = moved_window(phases, pump._means(table, "i(vmeter_c)", phases))
+            print(f"{run}: no zero in the window, moved to {phases[0]:.2f} to {phases[-1]:.2f} deg", file=sys.stderr)
     coarse = result["coarse"]
     listing = " ".join(f"{phase:.2f}: {current * 1e6:.3f}" for phase, current in zip(phases, coarse.current))
     print(f"{name}, code {code} (deg: uA) {listing}", file=sys.stderr)
-    return coarse, pfd_skew(result["table"], phases)
+    return coarse, pfd_skew(result["table"], phases), phases
 
 
 def die_figures(prefix=""):
@@ -209,7 +233,7 @@ def die_figures(prefix=""):
     zero_by_code, phases, skews, gains = {}, [], [], {}
     for code in MEASURED_CODES:
         swept = expected_phase(code) + np.array(CODE_OFFSETS)
-        found, skew = zero_phase(code, swept, f"{prefix}code{code}")
+        found, skew, swept = zero_phase(code, swept, f"{prefix}code{code}")
         zero_by_code[code] = found.zero_deg
         gains[code] = found.gain_ua_per_deg
         phases.append(swept)
@@ -238,7 +262,7 @@ def main():
 
     # TRIMMED PHASE
     predicted = die_phase(die["zero_by_code"], code)
-    trimmed, _ = zero_phase(code, predicted + np.array(FINE_OFFSETS), "trimmed")
+    trimmed, _, _ = zero_phase(code, predicted + np.array(FINE_OFFSETS), "trimmed")
 
     for tap in TAPS:
         figure(f"trip_{tap}_deg", die["trips"][tap])
@@ -381,7 +405,7 @@ def closed(sample, settle=CLOSED_SETTLE, step=CLOSED_STEP):
     if code == measured["trim_code"]:
         figure("closed_static_phase_deg", measured["static_phase_deg"])
     else:
-        trimmed, _ = zero_phase(code, die_phase(zero_by_code, code) + np.array(FINE_OFFSETS), "closed_code")
+        trimmed, _, _ = zero_phase(code, die_phase(zero_by_code, code) + np.array(FINE_OFFSETS), "closed_code")
         figure("closed_static_phase_deg", trimmed.zero_deg)
 
 

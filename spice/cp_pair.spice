@@ -96,7 +96,7 @@ XCD dmp vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=4 $ 6 pF for the 1.4 pC
 .subckt cp_coarse up upb dn dnb enb swb3 swb2 swb1 swb0 iref cpc vcp vss
 
 * BIAS
-XMPD iref iref vcp vcp sky130_fd_pr__pfet_01v8_lvt w=84.96 l=2 nf=36 ad=13 as=13 pd=100.7 ps=100.7 $ 42.7 legs of the 0.47 uA LSB, 36 unit fingers split on both sides of the legs
+XMPD iref iref vcp vcp sky130_fd_pr__pfet_01v8_lvt w=84.96 l=2 nf=36 ad=13 as=13 pd=100.7 ps=100.7 $ 42.7 legs of the 0.47 uA LSB, 36 unit fingers in quarters, two beside the legs and one in each of the rows above and below
 XMPN nb iref vcp vcp sky130_fd_pr__pfet_01v8_lvt w=82.6 l=2 nf=35 ad=12.32 as=12.32 pd=95.4 ps=95.4 $ 19.5 uA into the nfet reference, 35 unit fingers, which puts the static phase at the fine pump's
 XMND nb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ same current density as MDN
 XMNC pbc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA for the cascode bias

@@ -139,7 +139,7 @@ def test_pwl_rejects_text():
 def test_phase_plan_moves_each_ramp_to_its_centre():
     phases, marks = sensor.phase_plan({"search": 56.5, "high": 58.0}, span=6.0, rate=6.0)
     assert marks[0] == (60, 260, 460)
-    for (start, turn, _), centre in zip(marks, (53.0, 56.5, 58.0)):
+    for (start, turn, _), centre in zip(marks, (sensor.TAPS[0][2], 56.5, 58.0)):
         assert phases[start] == pytest.approx(centre - 6.0)
         assert phases[turn] == pytest.approx(centre + 6.0)
 

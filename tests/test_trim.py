@@ -241,7 +241,7 @@ def test_die_figures_join_the_runs(monkeypatch):
     def fake_zero(code, phases, name):
         names.append(name)
         found = pump.Sweep(np.zeros(len(phases)), 40.0 + 2.0 * code, 0.25, 0.1)
-        return found, np.full(len(phases), 4.5)
+        return found, np.full(len(phases), 4.5), phases
 
     monkeypatch.setattr(sensor, "trip_phases", fake_trips)
     monkeypatch.setattr(trim, "zero_phase", fake_zero)
@@ -258,3 +258,15 @@ def test_closed_deck_saves_only_what_it_writes(monkeypatch):
     deck = trim.closed_deck({0: 40.0, 15: 66.0}, settle=5, step=10)
     assert ".save v(trip) v(vcp) i(vmeter_c)" in deck
     assert "wrdata closed.dat v(trip) v(vcp) i(vmeter_c)" in deck
+
+
+def test_moved_window_centres_on_the_line_zero():
+    phases = np.array([56.8, 62.8, 68.8, 74.8])
+    current = -0.26e-6 * (phases - 51.0)
+    moved = trim.moved_window(phases, current)
+    assert moved == pytest.approx(51.0 + np.array(trim.CODE_OFFSETS), abs=1e-6)
+
+
+def test_moved_window_refuses_a_rising_current():
+    with pytest.raises(ValueError):
+        trim.moved_window([40, 46, 52, 58], [-1e-6, 0.5e-6, 2e-6, 3.5e-6])

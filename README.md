@@ -3,18 +3,18 @@
 turret-synth makes the 2.34 to 2.46 GHz fabric clock of a network-switch die from a 100 MHz reference. It is a fractional-N PLL on SKY130 (sky130A) that runs from 1.8 V ±5 % over -40 to 125 °C and carries its own 1.5 V regulator for the charge pumps. The loop uses the linearised charge pump with offset current of Kucharski and Herzel ("Charge pump design in 130 nm SiGe BiCMOS technology for low-noise fractional-N PLLs", Advances in Radio Science, 2015, section 2) in a dual-path loop. One PFD drives a fine pump into a passive filter held near mid-rail and a coarse pump at a tenth of the current into a 150 pF MIM capacitor. A constant offset current makes the loop settle with fb leading the reference by about 54°, so only the DN switch acts in lock and the detector stays far from its dead zone. A third-order MASH modulator clocked by the divider output sets the ratio between 20 and 28 for words of 23.4 to 24.6.
 
 ```
- ref ─►┌─────┐ up,dn ┌─────────┐ cp ┌─────────────┐ vtune_f ┌──────────────┐ outp,outn ┌─────────┐ clk ┌────────┐
-       │ pfd ├──────►│ cp_fine ├───►│ filter_fine ├────────►│ vco + coil   ├──────────►│ vco_buf ├────►│ outbuf ├─► clk_out
- fb ──►│     │   │   └─────────┘    └─────────────┘         │ band[3:0]    │           └────┬────┘     └────────┘
-       └─────┘   │   ┌───────────┐ cpc ┌───────────────┐    │              │                │
-          ▲      └──►│ cp_coarse ├────►│ filter_coarse ├───►│ vtune_c      │                ▼
-          │          └───────────┘     └───────────────┘    └──────────────┘   ┌──────────────────────────┐
-          │   ┌────────┐ trip ┌──────────────────────────────────┐             │ divider: div23_tspc      │
-          │   │ sensor ├─────►│ pll_ctrl: sequencer, band search │── p[3:0] ──►│ + 3 x div23 (16 to 31)   │
-          │   └────────┘      │ lock, trim, registers, mash111   │             └────────────┬─────────────┘
-          │                   └──────────────────────────────────┘                           │
-          │   ldo: vdd ─► vcp 1.5 V (pumps, pfd, filters, bias, sensor)                      │
-          └────────────────────────────────────────── fb ◄───────────────────────────────────┘
+ ref ─►┌─────┐ up,dn ┌─────────────┐ cp  ┌───────────────┐ vtune_f ┌──────────────┐ outp,outn ┌─────────┐ clk ┌────────┐
+       │ pfd ├──────►│ cp_pair     ├────►│ filter_fine   ├────────►│ vco + coil   ├──────────►│ vco_buf ├────►│ outbuf ├─► clk_out
+ fb ──►│     │       │ (drawn)     │     └───────────────┘         │ band[3:0]    │           └────┬────┘     └────────┘
+       └─────┘       │ fine pump   │ cpc ┌───────────────┐         │              │                │
+          ▲          │ coarse pump ├────►│ filter_coarse ├────────►│ vtune_c      │                ▼
+          │          └─────────────┘     └───────────────┘         └──────────────┘   ┌──────────────────────────┐
+          │   ┌────────┐ trip ┌──────────────────────────────────┐                    │ divider: div23_tspc      │
+          │   │ sensor ├─────►│ pll_ctrl: sequencer, band search │───── p[3:0] ──────►│ + 3 x div23 (16 to 31)   │
+          │   └────────┘      │ lock, trim, registers, mash111   │                    └────────────┬─────────────┘
+          │                   └──────────────────────────────────┘                                 │
+          │   ldo: vdd ─► vcp 1.5 V (pumps, pfd, filters, bias, sensor)                            │
+          └──────────────────────────────────────────────── fb ◄───────────────────────────────────┘
 ```
 
 ## Ports
@@ -37,8 +37,7 @@ turret-synth makes the 2.34 to 2.46 GHz fabric clock of a network-switch die fro
 | ldo | `spice/ldo.spice` | 1.5 V pump rail vcp from vdd, PMOS pass device and one-stage amplifier |
 | bias | `spice/bias.spice` | vbg over a res_high_po resistor, mirrored to the pumps, sensor and VCO |
 | pfd | `spice/pfd.spice` | two kit flip-flops reset through one a21oi, held in reset while en is low |
-| cp_fine | `spice/cp_fine.spice` | 1 mA DN source steered by a switch, UP source, 150 µA cascoded offset with 4-bit trim |
-| cp_coarse | `spice/cp_coarse.spice` | the same at a tenth, both switches steering into a dump node held at cpc |
+| cp_pair | `spice/cp_pair.spice`, `layout/cp_pair.py` | the drawn pump pair: fine pump (1 mA DN and UP sources, each steered between cp and a dump node held at cp, 150 µA cascoded offset with 4-bit trim), coarse pump (the same at a tenth, dump node held at cpc) and their shared trim decode |
 | filter_fine | `spice/filter_fine.spice` | 10 kΩ divider to mid-rail, C1 6 pF, R2 16 kΩ, C2 1 pF |
 | filter_coarse | `spice/filter_coarse.spice` | Cc 150 pF and the preset switch |
 | coil | `spice/coil.spice` | 2 nH pi model with Q = 10 |
@@ -152,7 +151,7 @@ The two commands to run are:
 - `make check`: the pytest tests of the bench measurements and models, the modulator's testbench, the lock-detect and trim testbench, synthesis of the logic with Yosys (no latch, no warning), the reset test and the model's assertions (`make model`).
 - `make loop` (or `make loop CORNER=ss`): the loop bench at one corner. The settling run keeps the regulator, bias, PFD, pumps and filters as transistors with the oscillator and divider fitted to their own benches at that corner. The trim figures and the model's parameters are measured beside it, and two ten-cycle runs of the whole core on transistors then start in lock, 10° early and 10° late, at the trim code that the logic chooses.
 
-Both install the Python packages that they use. `make bench BLOCK=cp CORNER=ff` runs one block bench: cp (the pump bench), ldo (the supply bench), div (the divider bench), or any bench's own name (vco, pump, divider, supply, sensor, loop, model, trim, logic). `make model` runs the real-number model with its assertions, `make trim-closed` runs the trim with every decision taken by the transistor sensor (outside CI, about 50 CPU minutes), and `make plots` redraws `doc/tuning_tt.png` and `doc/lock_tt.png`. The targets budget, layout, flow and datasheet are not built yet and say so.
+Both install the Python packages that they use. `make bench BLOCK=cp CORNER=ff` runs one block bench: cp (the pump bench), ldo (the supply bench), div (the divider bench), pair (the extracted pump pair alone), or any bench's own name (vco, pump, divider, supply, sensor, loop, model, trim, logic). `make model` runs the real-number model with its assertions, `make trim-closed` runs the trim with every decision taken by the transistor sensor (outside CI, about 50 CPU minutes), and `make plots` redraws `doc/tuning_tt.png` and `doc/lock_tt.png`. `make gds` draws the pump pair into `build/cp_pair.gds` with `$PYTHON_EXE` (a Python with the klayout module), and `make layout` then runs `signoff run signoff/cp_pair.toml` (DRC, LVS, extraction and the pair bench). `make crossings` runs the pump and loop benches on the extracted pair and the vco bench with the coil's Q at 7.5 at the crossings of `bench/crossings.py`, outside CI. The targets budget, flow and datasheet are not built yet and say so.
 
 ## Registers
 
@@ -171,10 +170,11 @@ The states are idle 0, wait 1, search 2, locking 3, trim 4, track 5 and failed 6
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, plus the parents `divider`, `pump_path` and `pll_core` |
+| `layout/` | `cp_pair.py`, the klayout.db script that draws the pump pair from its schematic's devices |
 | `rtl/` | the control logic, one module a file, with the modulator `mash111.sv` |
 | `flow/` | `synth.ys`, the Yosys synthesis of the logic to sky130_fd_sc_hd |
 | `model/` | `loop.py`, the linear loop, and `rnm/` with `rnm.py`, the real-number model around the real logic |
 | `bench/` | bench scripts run by `signoff`, their measurement code (`measure.py`, `spice.py`, `blocks.py`) and the co-simulation tops in `bench/cosim/` |
 | `tests/` | pytest tests, the logic testbenches, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the design failures and the plots |
+| `signoff/` | the configurations (`pll.toml` for the loop, `cp_pair.toml` for the drawn pair), the locked limits and the pending list |
+| `doc/` | the design review table, the design failures, the crossing runs and the plots |
