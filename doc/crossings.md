@@ -1,0 +1,85 @@
+# Crossings
+
+signoff's corners move the passives with the transistors: ss runs at 1.71 V and 125 °C with resistors and capacitors high, ff at 1.89 V and -40 °C with them low. The specification's ranges also allow the crossings, which we run once outside CI with `bench/crossings.py` (`make crossings`):
+
+| crossing | transistors | temperature | vdd | resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | -40 °C | 1.71 V | low |
+| ff_hot | ff | 125 °C | 1.71 V | high |
+| ss_hot | ss | 125 °C | 1.71 V | high (signoff's ss corner, used for the hot coil only) |
+
+The runner writes a model header in the form of signoff's, takes the bench's cells as `signoff/pll.toml` lists them, the pump pair from its Magic extraction (`signoff extract signoff/cp_pair.toml cp_pair`), and gives ngspice signoff's start-up lines. A figure here is a crossing figure and never stands in for a signoff one. The pump, loop, supply and sensor runs below are on the extracted pump pair of commit e52538e with the other blocks as schematics. The vco runs are schematic, with the coil's loss resistors scaled to Q = 7.5.
+
+## Pump bench
+
+| figure | tt (CI) | ss_cold | ff_hot |
+|---|---|---|---|
+| pump_linearity, worst sweep (% of span) | see README | 0.22 | 0.43 |
+| ref_spur (dBc) | see README | -53.0 | -60.0 |
+| zero-current phase, fine and coarse at 0.75 V, code 8 (deg) | | 46.1, 43.1 | 53.9, 56.1 |
+| coarse gain (µA/deg) | | 0.306 | 0.231 |
+| ripple on vtune_f at 100 MHz (mV) | | 14.8 | 5.0 |
+
+Both rows hold with margin. The slow, cold die has the lowest untrimmed static phase (43°), which the trim must lift by six codes.
+
+## Loop bench
+
+| figure | ss_cold | ff_hot |
+|---|---|---|
+| lock | 1 | 1 |
+| static phase after trim (deg) | 48.4 | 54.7 |
+| untrimmed, code 8 (deg) | 43.2 | 56.3 |
+| trim code, trim gain (deg a code) | 11, 1.73 | 7, 1.53 |
+| PFD skew seen by the sensor (deg) | 14.2 | 7.7 |
+| power (mW) | 24.8 | 21.5 |
+| model agreement (%) | 18.4 | 12.3 |
+| band in use, vtune_c in lock (V) | 15, 0.33 | 4, 0.67 |
+| ten-cycle start error (ppm) | -103 | -61 |
+| (early + late) / 2 of the fine node, drift predicted (mV) | +16.3, +2.4 | -0.3, +1.0 |
+| CPU (s) | 2505 | 2574 |
+
+Both crossings lock and meet the static-phase row. At ss_cold the trimmed phase is only 0.4° inside it, because the sensor sees DN - UP with 14.2° of PFD skew there, against 7.5 to 8.9° at the three signoff corners. The sensor's taps sit 8.5° above the die's targets, so the search tap trips on the die at about 48.3° and the trim stops at code 11 instead of about 14. No mismatch sample was run at the crossing. A sensor that takes DN and UP ahead of the pump pair's load, from the PFD's flip-flops, would remove most of this spread.
+
+The ss_cold ten-cycle runs start 103 ppm off, over the aim of 50 ppm, and the common part of their fine-node moves (+16.3 mV) is well above the 2.4 mV that the start error predicts. The sign and count checks still pass.
+
+The first ss_cold loop run failed: the coarse pump's zero at code 15 lay below the sweep window that the trim steps centre on the nominal die (57 to 75°). The trim steps of the loop and trim benches now move the window to the zero of the line through a sweep that missed it, at most twice. The second run moved it once, to 45 to 63°.
+
+## Supply bench
+
+| figure | ss_cold | ff_hot |
+|---|---|---|
+| psrr, vdd to the fine-pump output (dB) | 61.0 | 33.7 |
+| regulator rejection, small signal and pulsed (dB) | 40.1, 39.6 | 27.7, 27.3 |
+| vcp ripple in the pulsed run (mV) | 3.8 | 10.4 |
+| dropout (mV), quiescent (µA) | 66, 114 | 67, 76 |
+| load step (mV), settling (ns) | 76, 22 | 103, 72 |
+
+Before the fine pump's dump moved off vcp, the supply bench read 26.0 dB and 52 mV of vcp ripple at ff, 125 °C and 1.71 V with the passives low (schematic). The same circuit after the change read 29.7 dB and 7.3 mV there.
+
+## Sensor bench
+
+| tap: own row (deg) | ss_cold | ff_hot |
+|---|---|---|
+| low: 55.5 to 57.5 | 57.08 | 56.64 |
+| search: 61.5 to 63.5 | 63.36 | 62.28 |
+| high: 67.5 to 69.5 | 69.62 | 68.00 |
+| averager lag at the search tap (deg) | 1.34 | 2.46 |
+
+The sensor is a schematic in these runs, driven by ideal DN and UP as in its bench. At ss_cold the high tap trips 0.12° above its own row and the search tap 0.14° inside it, because the low and high taps lie 12.5° apart there against 11.7° at tt (sensor bench, tt, schematic). The miss stays listed in `signoff/pending` as sensor_high_cold. The trim's decisions at ss_cold are set far more by the 14.2° skew above than by this spread.
+
+## Oscillator with the coil's Q at 7.5
+
+| figure | ss_cold | ss_hot |
+|---|---|---|
+| band_low, band_high (GHz) | 2.333, 2.791 | 2.075, 2.523 |
+| overlap (% of a step) | 140 | 105 |
+| centre band, band step (MHz) | 13, 21.9 | 3, 29.5 |
+| tank swing (V), VCO current (mA) | 1.01, 7.10 | 0.66, 5.06 |
+| drift over -40 to 125 °C at Q = 7.5 (MHz) | 9.0 | 6.4 |
+| coarse_margin at Q = 7.5 (MHz) | 4.1 | 2.4 |
+
+The coil's Q falls as it heats, so the case that matters is a die calibrated cold at Q = 10 that then runs hot at Q = 7.5. At ss the centre band runs at 2412.4 MHz at -40 °C with Q = 10 and at 2399.9 MHz at 125 °C with Q = 7.5, against 2409.2 MHz hot at Q = 10 (the CI run of ce77cf7). The lower Q moves the band 9.4 MHz down, the drift becomes 12.5 MHz, and the 7.0 MHz of coarse range beyond 0.6 step leaves it 5.6 MHz short. The case stays in `signoff/pending` as coarse_margin_hot_coil.
+
+## Earlier runs
+
+In the previous step the divider bench ran at ss, -40 °C, 1.71 V and at ff, 125 °C, 1.71 V with the passives at the transistors' extreme. It counted right at both, with 0.258 and 0.251 V of overshoot beyond the rails.
