@@ -6,8 +6,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice
 from measure import cycle_means
-from pump import (CODE, COARSE_HOLDS, FINE_HOLD, LEVEL, PERIOD, PHASES, SETTLE, START, STEP, WARMUP, WINDOW,
-                  analyse, hold_label)
+from pump import (CODE, COARSE_HOLDS, FINE_HOLD, LEVEL, PERIOD, PHASES, START, STEP, WINDOW, analyse, cycle_count,
+                  hold_label, phase_at, window_start)
 
 # PFD OUTPUTS
 # Edges as the PFD's buf_8 and inv_8 drivers give them on the 1.5 V rail. dn rises at the fb edge
@@ -23,16 +23,6 @@ DRIVER_OHMS = 100
 VCP = 1.5
 VCP_OHMS = 0.5                  # regulator output at 100 MHz
 IREF = 20e-6
-QUIET = 2e-9                    # windows open this long before an fb edge
-
-
-def _cycles(phases):
-    return WARMUP + len(phases) * (SETTLE + WINDOW)
-
-
-def phase_of_cycle(phases, cycle):
-    step = max(0, (cycle - WARMUP) // (SETTLE + WINDOW))
-    return phases[min(step, len(phases) - 1)]
 
 
 def pulses(phases):
@@ -41,9 +31,9 @@ def pulses(phases):
     if len(phases) < 2 or np.any(phases <= 0) or np.any(phases >= 180):
         raise ValueError("phases must be two or more leads between 0 and 180 degrees")
     dn, up = [], []
-    for cycle in range(_cycles(phases) + 1):
+    for cycle in range(cycle_count(phases) + 1):
         fb = START + cycle * PERIOD
-        ref = fb + phase_of_cycle(phases, cycle) / 360 * PERIOD
+        ref = fb + phase_at(phases, cycle) / 360 * PERIOD
         reset = ref + CLOCK_TO_OUT + RESET
         dn.append((fb + CLOCK_TO_OUT, reset))
         up.append((ref + CLOCK_TO_OUT, reset))
@@ -69,7 +59,7 @@ def _pwl(points):
 def deck(name, coarse_hold, code=CODE, phases=PHASES):
     dn, up = pulses(phases)
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
-    stop = START + (_cycles(phases) + 0.5) * PERIOD
+    stop = START + (cycle_count(phases) + 0.5) * PERIOD
     sources = [("dn", dn, 0.0, False), ("dnb", dn, INVERTED_LAG, True),
                ("up", up, 0.0, False), ("upb", up, INVERTED_LAG, True)]
     lines = [f"pump pair alone, coarse output held at {coarse_hold} V",
@@ -105,10 +95,6 @@ def deck(name, coarse_hold, code=CODE, phases=PHASES):
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
-
-
-def window_start(step):
-    return START + (WARMUP + step * (SETTLE + WINDOW) + SETTLE) * PERIOD - QUIET
 
 
 def means(time, current, phases):

@@ -39,11 +39,11 @@ COARSE_CP, COARSE_OS = 100e-6, 15e-6
 
 # STIMULUS
 
-def _cycles(phases):
+def cycle_count(phases):
     return WARMUP + len(phases) * (SETTLE + WINDOW)
 
 
-def _phase_at(phases, cycle):
+def phase_at(phases, cycle):
     step = max(0, (cycle - WARMUP) // (SETTLE + WINDOW))
     return phases[min(step, len(phases) - 1)]
 
@@ -55,7 +55,7 @@ def _pwl(points):
 
 def _clock(phases, phase_of):
     points = ["0 0"]
-    for cycle in range(_cycles(phases) + 1):
+    for cycle in range(cycle_count(phases) + 1):
         rise = START + (cycle + phase_of(cycle) / 360) * PERIOD
         fall = rise + PERIOD / 2
         points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {LEVEL}", f"{fall:.6e} {LEVEL}", f"{fall + EDGE:.6e} 0"]
@@ -66,9 +66,9 @@ def _feed(phases, cp, offset):
     # Nothing until en rises, the offset alone until the first edge, then each phase step.
     points = ["0 0", "0.5n 0", f"0.6n {offset:.6e}"]
     level = offset
-    for cycle in range(_cycles(phases)):
+    for cycle in range(cycle_count(phases)):
         change = max(START + cycle * PERIOD - QUIET, 1e-9)
-        new = offset - cp * _phase_at(phases, cycle) / 360
+        new = offset - cp * phase_at(phases, cycle) / 360
         if new != level:
             points += [f"{change:.6e} {level:.6e}", f"{change + 0.1e-9:.6e} {new:.6e}"]
             level = new
@@ -76,7 +76,7 @@ def _feed(phases, cp, offset):
 
 
 def _deck(name, coarse_hold, code=CODE, phases=PHASES, sensor=False):
-    stop = START + _cycles(phases) * PERIOD
+    stop = START + cycle_count(phases) * PERIOD
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     scale = 0.75 + code / 32          # offset trim, 1 at code 8
     lines = [f"* pump bench, coarse node at {coarse_hold} V", spice.preamble()]
@@ -106,7 +106,7 @@ def _deck(name, coarse_hold, code=CODE, phases=PHASES, sensor=False):
 
     # CLOCKS
     lines += [f"vfb_src fb_src 0 {_clock(phases, lambda cycle: 0)}",
-              f"vref_src ref_src 0 {_clock(phases, lambda cycle: _phase_at(phases, cycle))}",
+              f"vref_src ref_src 0 {_clock(phases, lambda cycle: phase_at(phases, cycle))}",
               f"rfb fb_src fb_in {SOURCE_OHMS}",
               f"rref ref_src ref_in {SOURCE_OHMS}",
               "xbuf_fb fb_in 0 0 vcp vcp fb sky130_fd_sc_hd__buf_2",
@@ -152,7 +152,7 @@ def hold_label(hold):
     return f"{hold:g}".replace(".", "v")
 
 
-def _window_start(step):
+def window_start(step):
     return START + (WARMUP + step * (SETTLE + WINDOW) + SETTLE) * PERIOD - QUIET
 
 
@@ -166,7 +166,7 @@ def _means(table, column, phases):
     """
     means = []
     for step, phase in enumerate(phases):
-        cycles = cycle_means(table["time"], table[column], _window_start(step), PERIOD, WINDOW)
+        cycles = cycle_means(table["time"], table[column], window_start(step), PERIOD, WINDOW)
         if abs(cycles[-1] - cycles[0]) > 0.5e-6:
             print(f"{column} at {phase} degrees not settled: {cycles * 1e6} uA", file=sys.stderr)
         means.append(cycles.mean())
@@ -230,7 +230,7 @@ def main():
         # RIPPLE IN LOCK
         if label == "0v75":
             table = result["table"]
-            start = _window_start(list(PHASES).index(LOCK_PHASE)) + (WINDOW - 1) * PERIOD
+            start = window_start(list(PHASES).index(LOCK_PHASE)) + (WINDOW - 1) * PERIOD
             ripple_f = fundamental(table["time"], table["v(vtune_f)"], start, PERIOD)
             ripple_c = fundamental(table["time"], table["v(vtune_c)"], start, PERIOD)
 

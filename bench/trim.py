@@ -168,7 +168,7 @@ def pfd_skew(table, phases):
     """
     skews = []
     for step, phase in enumerate(phases):
-        start = pump._window_start(step)
+        start = pump.window_start(step)
         seen = table["v(xsensor.upb_drive)"] - table["v(xsensor.dnb_drive)"]
         difference = cycle_means(table["time"], seen, start, pump.PERIOD, pump.WINDOW)
         supply = cycle_means(table["time"], table["v(vcp)"], start, pump.PERIOD, pump.WINDOW)

@@ -16,11 +16,6 @@ def test_dn_is_wider_than_up_by_the_lead():
     assert last_up[0] - last_dn[0] == pytest.approx(0.2 * pair.PERIOD, rel=1e-9)
 
 
-def test_phase_steps_after_warm_up():
-    assert pair.phase_of_cycle([18, 90], 0) == 18
-    assert pair.phase_of_cycle([18, 90], pair.WARMUP + pair.SETTLE + pair.WINDOW) == 90
-
-
 def test_inverted_waveform_starts_high_and_lags():
     points = pair.waveform([(1e-9, 2e-9)], 1.5, delay=40e-12, inverted=True)
     assert points[0] == (0.0, 1.5)

@@ -93,7 +93,7 @@ def test_analyse_without_a_zero_fails():
 
 
 def synthetic_table(phases, currents, step=20e-12):
-    stop = pump.START + pump._cycles(phases) * pump.PERIOD
+    stop = pump.START + pump.cycle_count(phases) * pump.PERIOD
     time = np.arange(0, stop + step / 2, step)
     cycle = np.floor((time - pump.START) / pump.PERIOD).astype(int)
     index = np.clip((cycle - pump.WARMUP) // (pump.SETTLE + pump.WINDOW), 0, len(phases) - 1)

@@ -145,7 +145,7 @@ def test_sensor_deck_shares_the_pump_deck_prefix(monkeypatch):
 
 def skew_table(phases, extra_deg, supply=1.5, step=2e-12):
     """up is a 0.3 ns pulse at each ref edge, dn rises phase earlier and ends extra_deg later than up."""
-    stop = pump.START + pump._cycles(phases) * pump.PERIOD
+    stop = pump.START + pump.cycle_count(phases) * pump.PERIOD
     time = np.arange(0, stop + step / 2, step)
     cycle = np.floor((time - pump.START) / pump.PERIOD).astype(int)
     index = np.clip((cycle - pump.WARMUP) // (pump.SETTLE + pump.WINDOW), 0, len(phases) - 1)

@@ -50,7 +50,9 @@ turret-synth makes the 2.34 to 2.46 GHz fabric clock of a network-switch die fro
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the model, as its bench column says, and from the CI run of `signoff run signoff/pll.toml` on a clean clone of commit ce77cf7, whose circuits, logic, benches and model are those of this revision. The benches run at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The verdict of that run was SIGNOFF OPEN, with the jitter row and the three flow rows failing and on the pending list.
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 527d555, whose circuits, logic, benches and model are those of this revision, unless a row names another run. The pump pair is simulated from its Magic extraction (capacitance only) in every bench that holds it (pump, supply, trim, model and loop), and the other blocks from their schematics. Model figures come from the model with its parameters measured on those netlists. The benches run at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low).
+
+That run ended SIGNOFF PASS for `signoff/cp_pair.toml` and SIGNOFF FAIL for `signoff/pll.toml`. The model bench at all three corners and the supply bench at ss ran past their time-outs of 18 and 30 minutes while the loop and trim benches loaded the machine, so bandwidth, phase margin and psrr gave no value there, and the planted fault on the bandwidth row could not be judged. Run alone, the model bench takes about 3 CPU minutes a corner. The time-outs are now longer, and the model and psrr figures below come from the model bench and the supply bench run alone on the same netlists (`signoff sim`, outside CI). Every other row passed, and jitter and the three flow rows failed as listed in `signoff/pending`.
 
 ### Specification rows
 
@@ -59,30 +61,58 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 | band_low: lowest band, vtune_c 0.3 V (GHz) | at most 2.34 | 2.196 | 2.090 | 2.306 | vco (schematic) | met |
 | band_high: highest band, vtune_c 1.2 V (GHz) | at least 2.46 | 2.639 | 2.528 | 2.741 | vco (schematic) | met |
 | band_overlap: adjacent bands over 2.34 to 2.46 GHz (% of a step) | at least 30 | 128.0 | 94.8 | 135.0 | vco (schematic) | met |
-| ref_spur (dBc) | at most -40 | -57.6 | -62.5 | -53.1 | pump (schematic) | met |
-| pump_linearity: 18° to 90°, worst sweep (% of span) | at most 1 | 0.21 | 0.37 | 0.44 | pump (schematic) | met |
-| psrr: vdd to the fine-pump output, up to 1 MHz (dB) | at least 26 at ss | | 31.8 | | supply (schematic) | met |
-| lock_typical and lock | 1 | 1 | 1 | 1 | loop (schematic) | met |
-| static_phase, after trim (deg) | 48 to 60 | 54.3 | 51.1 | 53.2 | loop (schematic) | met |
-| static_phase_untrimmed, code 8 (deg) | reported | 54.3 | 53.0 | 55.2 | loop (schematic) | reported |
-| static_phase_mismatch, 8 samples at tt (deg) | 48 to 60 | 51.5 to 54.8 | | | trim (schematic) | met |
-| power from vdd, regulator and output buffer included (mW) | at most 90 at tt | 25.8 | 21.4 | 31.2 | loop (schematic) | met |
-| model_agreement (% of the step) | at most 20 | 16.8 | 19.0 | 18.9 | loop (schematic and model) | met |
-| bandwidth, worst of N 23.4 and 24.6 and both ends of K_vc (MHz) | 0.7 to 1.3 | 0.91 | 0.84 | 0.92 | model | met |
-| phase_margin, same cases (deg) | at least 55 | 65.6 | 62.9 | 68.7 | model | met |
+| ref_spur (dBc) | at most -40 | -57.0 | -61.6 | -52.7 | pump (extracted pair) | met |
+| pump_linearity: 18° to 90°, worst sweep (% of span) | at most 1 | 0.09 | 0.31 | 0.16 | pump (extracted pair) | met |
+| pair_linearity: the pair alone (% of span) | at most 1 | 0.08 | 0.06 | 0.13 | pair (extracted pair), `signoff/cp_pair.toml` | met |
+| psrr: vdd to the fine-pump output, up to 1 MHz (dB) | at least 26 at ss | | 38.8 | | supply (extracted pair), run alone | met |
+| lock_typical and lock | 1 | 1 | 1 | 1 | loop (extracted pair) | met |
+| static_phase, after trim (deg) | 48 to 60 | 54.1 | 52.9 | 52.2 | loop (extracted pair) | met |
+| static_phase_untrimmed, code 8 (deg) | reported | 50.5 | 51.1 | 48.6 | loop (extracted pair) | reported |
+| static_phase_mismatch, 8 samples at tt (deg) | 48 to 60 | 51.4 to 55.1 | | | trim (extracted pair) | met |
+| power from vdd, regulator and output buffer included (mW) | at most 90 at tt | 24.9 | 20.8 | 29.8 | loop (extracted pair) | met |
+| model_agreement (% of the step) | at most 20 | 15.1 | 12.9 | 18.7 | loop (extracted pair and model) | met |
+| bandwidth, worst of N 23.4 and 24.6 and both ends of K_vc (MHz) | 0.7 to 1.3 | 0.96 | 0.89 | 0.96 | model, run alone | met |
+| phase_margin, same cases (deg) | at least 55 | 64.8 | 61.7 | 68.3 | model, run alone | met |
 | jitter, 10 kHz to 50 MHz (ps) | at most 1.5 at tt | | | | model and budget | not built |
-| cold_start, band search included (µs) | at most 50, stretch | 43.2 | 43.2 | 43.2 | model | met |
-| frac_spur at a word of 24 + 1/64 (dBc) | at most -55, stretch | -50.3 | -53.8 | -47.9 | model | missed |
+| cold_start, band search included (µs) | at most 50, stretch | 43.2 | 43.2 | 43.2 | model, run alone | met |
+| frac_spur at a word of 24 + 1/64 (dBc) | at most -55, stretch | -49.8 | -53.2 | -47.5 | model, run alone | missed |
 | area | reported | | | | | not built |
 | logic_bench: failed checks of 88 | 0 | 0 | | | logic (model) | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | logic (Icarus) | met |
 | flow_setup, flow_hold, flow_violations | | | | | flow | not built |
 
-The trim logic chose code 8, 7 and 7 at tt, ss and ff, and codes 6 to 8 over the mismatch samples, with cal_fail low everywhere. The closed-loop trim with every decision taken by the transistor sensor is recorded under the trim below. The model agreement is the worse of two comparisons: the settling run's recovery from its 20° start (16.8, 19.0 and 16.2 %) and the ten-cycle runs' half difference of the fine node (14.4, 11.9 and 18.9 %). The transistors recover more slowly than the model, with no overshoot. Cold start takes the same 43.2 µs at every corner, because the sequencer's fixed counts set it and pull-in ends within the first lock window. The fractional spur comes from the modulator's periodic sequence with dither off, its reset value. With dither on it was -64.7 dBc at tt in a model run outside CI.
+The trim logic chose codes 10, 9 and 10 at tt, ss and ff, and codes 9 to 11 over the mismatch samples, with cal_fail low everywhere. The untrimmed phase now sits at 48.6 to 51.1°, lower than the 54° of the previous revision, because the reference and the offset legs of each pump are now drawn as fingers of one width (see the failure note on model bins), and the trim lifts it by one to two codes. The model agreement is the worse of the settling run's recovery from its start and the ten-cycle runs' half difference of the fine node. The fractional spur comes from the modulator's periodic sequence with dither off, its reset value.
 
 ![Settling run at tt](doc/lock_tt.png)
 
-The settling run at tt of that CI run (schematic pump path, oscillator and divider fitted to their benches), with the model's recovery from the same start dashed.
+The settling run at tt of the CI run of ce77cf7 (schematic pump path, oscillator and divider fitted to their benches), with the model's recovery from the same start dashed. It has not been redrawn for the extracted pair.
+
+### Drawn pump pair
+
+| figure | value | run |
+|---|---|---|
+| DRC, Magic full rules and the kit's KLayout deck | no violation | CI, `signoff/cp_pair.toml` |
+| LVS, netgen | match, 108 devices and 15 ports | CI |
+| area | 192.6 x 206.7 µm, 39800 µm² | CI |
+| wiring capacitance, all nets | 4328 fF | CI |
+| wiring capacitance on up, upb, dn, dnb | 49.7, 44.8, 33.4, 42.2 fF | extracted netlist, summed by net |
+| wiring capacitance on cp, cpc | 88.6, 134.2 fF | extracted netlist, summed by net |
+| planted layout fault (a missing via on the fine DN source's gate) | caught by lvs | CI |
+
+![Pump pair layout](doc/cp_pair_layout.png)
+
+The pair is drawn by `layout/cp_pair.py` from the devices of `spice/cp_pair.spice`. The MIM capacitors of the two dump nodes, the coarse cascode bias and the Miller capacitors fill the lower half. Each pump's offset legs are drawn as unit fingers in one mirror-symmetric row around the unit leg at the centre, with the reference MPD split on both sides. In the fine pump MPN closes the same row, and in the coarse pump the rest of MPD and MPN fill a row above and a row below, all centred on one axis. Each DN source's reference MND is interleaved symmetrically among MDN's fingers in one diffusion.
+
+| figure, tt | schematic pair | extracted pair |
+|---|---|---|
+| pump_linearity (%) and ref_spur (dBc), pump bench | 0.10, -57.0 | 0.09, -57.0 |
+| zero-current phase, fine and coarse at 0.75 V, code 8 (deg) | 51.7, 51.9 | 51.2, 50.1 |
+| static phase after trim and at code 8 (deg), loop bench | 56.1, 52.5 | 54.1, 50.5 |
+| power (mW) and model agreement (%), loop bench | 24.8, 15.0 | 24.9, 15.1 |
+| PFD skew seen by the sensor (deg) | 6.6 | 8.2 |
+| loop bench CPU (s) | 1585 | 2481 |
+
+The schematic column comes from runs of the pump and loop benches with `--schematic` outside CI, the extracted column from the same benches run alone on the extraction. The extraction adds 4.3 pF of wiring, and splits every finger into its own device (509 devices in place of 108), so each bench that holds the pair takes 1.5 to 7 times the CPU.
 
 ### Own rows
 
@@ -91,58 +121,59 @@ The settling run at tt of that CI run (schematic pump path, oscillator and divid
 | divider_count: ratios 20 to 28, 16, 31 and 23 to 24, bits 2.0 ns after fb | 1 | 1 | 1 | 1 | divider (schematic) |
 | divider_overshoot: any divider node beyond the rails (V) | at most 0.3 | 0.262 | 0.245 | 0.267 | divider (schematic) |
 | coarse_margin: shorter coarse side less 0.6 step and the fixed-band drift (MHz) | at least 0 | 11.3 | 3.8 | 8.4 | vco (schematic) |
-| sensor_low, sensor_search, sensor_high: trip from ideal DN and UP (deg) | 52 to 54, 58 to 60, 64 to 66 | 53.1, 59.1, 64.9 | 53.3, 59.1, 64.7 | 53.1, 59.2, 64.8 | sensor (schematic) |
+| sensor_low, sensor_search, sensor_high: trip from ideal DN and UP (deg) | 55.5 to 57.5, 61.5 to 63.5, 67.5 to 69.5 | 56.6, 62.6, 68.3 | 56.8, 62.6, 68.1 | 56.6, 62.6, 68.2 | sensor (schematic) |
 
-The sensor's taps sit 5° above 13.3, 15 and 16.7 % of the period, because on the die the PFD's up output, loaded by the pump switches, rises later than dn, and the sensor sees the phase plus 3.2 to 5.0°. The trim bench converts the trips to the die's phase with the skew that it measures, and the search tap then trips at 53.1 to 55.9° over the samples.
+The sensor's taps sit 8.5° above 13.3, 15 and 16.7 % of the period. With the PFD's outputs loaded by the extracted pair, DN - UP at the sensor's input drivers reads the die's phase plus 7.5 to 8.9° at the three corners (8.2° at tt, 14.2° at ss and -40 °C). The trim bench converts the trips to the die's phase with the skew that it measures, and the search tap then trips at 52.6 to 55.6° over the samples.
 
 ### Other figures
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| K_vf (MHz/V): vco bench, model at 23.4 and 24.6, loop core | 32.5, 30.1 and 34.1, 31.3 | 29.5, 28.1 and 31.1, 29.0 | 32.2, 30.0 and 33.7, 30.3 | vco, model, loop |
+| K_vf (MHz/V): vco bench and loop core | 32.5, 30.9 | 29.5, 28.5 | 32.2, 30.4 | vco, loop |
 | K_vc over 0.3 to 1.2 V (MHz/V) | 57 to 83 | 45 to 83 | 41 to 80 | vco |
 | tank swing, peak differential (V) and VCO current (mA) | 1.04, 6.05 | 0.87, 5.10 | 1.21, 7.18 | vco |
 | band step (MHz) | 26.1 | 29.3 | 22.7 | vco |
-| pump gain, fine and coarse (µA/rad) | 144, 15.0 | 121, 12.9 | 171, 17.5 | model |
-| fitted filter: R_th, C1, R2, C2 with loads, Cc | 5.0 kΩ, 6.0 pF, 16.6 kΩ, 1.22 pF, 151 pF | 5.9 kΩ, 6.8 pF, 20.1 kΩ, 1.26 pF, 169 pF | 4.2 kΩ, 5.3 pF, 13.6 kΩ, 1.20 pF, 134 pF | model |
-| pump zero-current phase, fine and coarse at 0.75 V (deg) | 54.9, 54.1 | 55.9, 54.9 | 54.7, 54.4 | pump |
-| ripple on vtune_f at 100 MHz (mV) | 7.4 | 4.5 | 12.8 | pump |
-| regulator: rejection to vcp, dropout, quiescent | | 28.7 dB, 79 mV, 80 µA | | supply |
+| pump zero-current phase, fine and coarse at 0.75 V, code 8 (deg) | 51.2, 50.1 | 51.3, 51.9 | 52.1, 49.3 | pump |
+| pump gain, fine and coarse (µA/deg) | 2.74, 0.263 | 2.36, 0.227 | 3.19, 0.307 | pump |
+| ripple on vtune_f at 100 MHz (mV) | 7.9 | 5.1 | 13.3 | pump |
+| vcp ripple from the pulsing pump (mV) | | 8.0 | | supply (extracted pair), run alone |
 | divider and output buffer current (mA) | 0.37, 4.62 | 0.41, 4.46 | 0.43, 5.38 | divider |
-| settling run, 150 cycles: corrected phase over the last 50 (deg) | 53.5 ± 0.2 | 54.0 ± 0.1 | 53.2 ± 0.2 | loop |
-| transistor VCO against the fitted model (ppm) | +203 | -747 | +875 | loop |
-| ten-cycle runs: start error (ppm) | 0.0 | -47.0 | +61.3 | loop |
-| ten-cycle runs: (late - early) / 2 and (early + late) / 2 of the fine node, drift predicted (mV) | 76.7, -0.3, 0.0 | 72.4, +1.3, +0.7 | 74.9, -2.8, -1.3 | loop |
-| trim code, trim gain (deg a code) | 8, 1.94 | 7, 1.89 | 7, 1.96 | loop |
+| settling run, 150 cycles: corrected phase over the last 50 (deg) | 49.9 ± 0.1 | 50.1 ± 0.1 | 49.8 ± 0.1 | loop |
+| transistor VCO against the fitted model (ppm) | +211 | -717 | +873 | loop |
+| ten-cycle runs: start error (ppm) | -1.1 | -8.1 | +65.3 | loop |
+| ten-cycle runs: (late - early) / 2 and (early + late) / 2 of the fine node, drift predicted (mV) | 89.6, +1.5, 0.0 | 86.5, 0.0, +0.1 | 86.7, -2.3, -1.5 | loop |
+| trim code, trim gain (deg a code) | 10, 1.79 | 9, 1.78 | 10, 1.79 | loop |
 
-The ten-cycle runs start from the settling run's own node voltages at the moment of the lock cycle that maps onto en rising, with vtune_c corrected from the transistor VCO's frequency measured in a first pass. The ff runs start 61 ppm off, over the aim of 50 ppm, because the first pass runs at a vtune_c 31 mV away from the runs', and the common part of their fine-node moves (-2.8 mV) is still within 1.5 mV of the predicted drift.
+The vco and divider figures, which do not involve the pair, equal those of the previous revision's CI run.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-Tuning curves of the transistor VCO at tt (vco bench cells, schematic), redrawn by `make plots` after that CI run.
+Tuning curves of the transistor VCO at tt (vco bench cells, schematic), drawn by `make plots` after the CI run of ce77cf7.
 
 ### Trim over mismatch
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| untrimmed, code 8 (deg) | 55.6 | 56.1 | 53.6 | 56.2 | 54.3 | 55.7 | 55.2 | 55.4 |
-| search-tap trip on the die (deg) | 53.3 | 55.9 | 55.3 | 55.8 | 54.4 | 54.1 | 53.1 | 54.8 |
-| trim code | 6 | 7 | 8 | 7 | 8 | 7 | 6 | 7 |
-| static phase after trim (deg) | 51.7 | 54.8 | 53.2 | 54.8 | 53.7 | 54.6 | 51.5 | 54.2 |
+| untrimmed, code 8 (deg) | 49.7 | 49.8 | 49.4 | 51.4 | 48.5 | 50.6 | 48.4 | 52.0 |
+| search-tap trip on the die (deg) | 52.6 | 55.6 | 54.7 | 55.4 | 53.8 | 54.0 | 52.9 | 54.8 |
+| trim code | 9 | 11 | 10 | 10 | 10 | 9 | 10 | 9 |
+| static phase after trim (deg) | 51.4 | 55.1 | 53.0 | 54.8 | 51.9 | 52.3 | 51.8 | 53.7 |
 
-Each sample is a fixed-seed mismatch draw at tt (trim bench, schematic, 325 to 353 CPU s a sample). The successive approximation keeps the highest code at or below the search tap's trip, so the trimmed phase lands up to one step (1.9°) under the trip.
+Each sample is a fixed-seed mismatch draw at tt (trim bench, extracted pair, 659 to 754 CPU s a sample). The successive approximation keeps the highest code at or below the search tap's trip, so the trimmed phase lands up to one step (1.8°) under the trip. The closed-loop trim (`make trim-closed`) was last run on the schematic pumps of the previous revision and is not repeated here.
 
-The closed-loop trim (the step that `make trim-closed` runs, `python3 bench/trim.py --closed` on a trim bench sample, outside CI) was run once on sample 7 of that run, the lowest above: pumps, filters, PFD and sensor on transistors with the sample's mismatch and offset_trim in co-simulation. It took the codes 8, 4, 6 and 7, passed both verify decisions and kept code 7 with cal_fail low, and the static phase at code 7 is 54.5°. The trim bench chose code 6 (51.5°) for the same sample, one step lower, so the bench's ramped trip figures err on the low side of the closed decisions by up to one step. It took 2981 CPU s.
+### Crossings
+
+The pump, loop, supply and sensor benches on the extracted pair, and the vco bench with the coil's Q at 7.5, ran once outside CI at ss, -40 °C and ff, 125 °C, both at 1.71 V with the passives at the other extreme (`make crossings`). Both crossings lock and meet the pump, spur and static-phase rows. At ss and -40 °C the trimmed phase is 48.4°, 0.4° inside its row, and the sensor's high tap trips 0.12° above its own row. A coil whose Q falls to 7.5 hot leaves the coarse range 5.6 MHz short at ss. The figures, and the two misses listed in `signoff/pending`, are in `doc/crossings.md`.
 
 ### CPU
 
-The CI run took 38.8 minutes of wall time and 221 CPU minutes on 8 cores. The loop bench took 2071, 1768 and 2466 CPU s at tt, ss and ff (fit 148 to 222, settling run 247 to 275, first pass 130 to 225, model and trim beside the settling run 417 to 458, early and late runs 386 to 655 each), the trim bench 2736 CPU s for its 8 samples, the vco bench 654, 607 and 747 s, the pump bench 368, 367 and 376 s, the sensor bench 195, 192 and 214 s, the model bench 131, 129 and 140 s, the divider bench 92, 74 and 84 s, the supply bench 68 s and the logic bench 57 s. The three planted faults took 216 s of wall time.
+The CI run took 73.8 minutes of wall time and 406 CPU minutes on 8 cores. The loop bench took 3873, 3332 and 4421 CPU s at tt, ss and ff, the trim bench 5540 CPU s for its 8 samples, the pump bench about 1000 s a corner, the vco bench 270, 258 and 317 s, the sensor bench 205, 190 and 211 s, the divider bench 104 to 107 s and the logic bench 60 s. The pair configuration took about 4 minutes, its bench 212 s of wall time for three corners.
 
 Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. It judges every row of the specification from `signoff/pll.toml`, which includes the locked limits in `signoff/pll.limits.toml`, and the lock also holds `signoff/cp_pair.limits.toml` for the drawn pump pair. The last line of a run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. `.ci/run` builds everything, runs `make check`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. It judges every row of the specification from `signoff/pll.toml`, which includes the locked limits in `signoff/pll.limits.toml`, and the drawn pump pair from `signoff/cp_pair.toml`, which includes `signoff/cp_pair.limits.toml` and checks the pair's DRC, LVS, extraction and pair bench. The last line of a run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. `.ci/run` builds everything, runs `make check`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
 ## Use
 

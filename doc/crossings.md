@@ -12,13 +12,15 @@ The runner writes a model header in the form of signoff's, takes the bench's cel
 
 ## Pump bench
 
-| figure | tt (CI) | ss_cold | ff_hot |
-|---|---|---|---|
-| pump_linearity, worst sweep (% of span) | see README | 0.22 | 0.43 |
-| ref_spur (dBc) | see README | -53.0 | -60.0 |
-| zero-current phase, fine and coarse at 0.75 V, code 8 (deg) | | 46.1, 43.1 | 53.9, 56.1 |
-| coarse gain (µA/deg) | | 0.306 | 0.231 |
-| ripple on vtune_f at 100 MHz (mV) | | 14.8 | 5.0 |
+| figure | tt (CI) | ss (CI) | ff (CI) | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pump_linearity, worst sweep (% of span) | 0.09 | 0.31 | 0.16 | 0.22 | 0.43 |
+| ref_spur (dBc) | -57.0 | -61.6 | -52.7 | -53.0 | -60.0 |
+| zero-current phase, fine and coarse at 0.75 V, code 8 (deg) | 51.2, 50.1 | 51.3, 51.9 | 52.1, 49.3 | 46.1, 43.1 | 53.9, 56.1 |
+| coarse gain (µA/deg) | 0.263 | 0.227 | 0.307 | 0.306 | 0.231 |
+| ripple on vtune_f at 100 MHz (mV) | 7.9 | 5.1 | 13.3 | 14.8 | 5.0 |
+
+The CI columns come from the CI run of commit 527d555 on a clean clone, whose circuits and benches are those of the crossing runs.
 
 Both rows hold with margin. The slow, cold die has the lowest untrimmed static phase (43°), which the trim must lift by six codes.
 

@@ -36,6 +36,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Three-way UP steering.** Steering the UP current to dmp between pulses and to vss during a DN pulse needed an nfet switch into dmp with 0.75 V of gate drive. It dropped 0.39 V and MUP fell to 0.72 mA. UP now dumps straight into dmp, and a 6 pF capacitor takes the charge of each DN pulse.
 - **Fine dump pull-up too weak.** With a 160 to 240 µA pull-up, dmp sagged to 0.86 V at ss with cp at 0.9 V, because MUP runs up to 155 µA short of MDN with 0.4 V of headroom. The pull-up is now 220 to 320 µA.
 - **Model bins moved the static phase.** Drawing the coarse offset legs as unit fingers of 2.36 µm put them in another width bin of the kit's model than their reference MPD (10.6 µm fingers). signoff runs ngspice in its HSPICE-compatible mode, where the bin follows the finger width, and the coarse static phase read 68° instead of 54°. A run without signoff's start-up file still read 54°. MPD, MPN and the legs now share one finger width in each pump, and the mirrors of iref with wider fingers (MUP, MPP, MPF, MPT) were widened by the 30 % that their bin gives away. Crossing runs use signoff's start-up lines.
+- **PFD skew grew with the drawn pair.** The sensor reads DN and UP on the nets that drive the pumps, and with the extracted pair's wiring (up 50 fF, dn 33 fF) and the new dump path it saw the die's phase plus 8.2° at tt instead of 4.5°. The trim then stopped at 48.3° at tt, 0.3° inside its row. The sensor's taps moved 3.5° higher (8.5° above the die's targets), and the trimmed phase is 52.2 to 54.1° over the corners. At ss and -40 °C the skew is 14.2°, which leaves 48.4° there (doc/crossings.md).
+- **Trim window missed a cold die.** At ss and -40 °C the coarse pump's zero at code 15 lay under the sweep window that the trim steps centre on a nominal die, and the loop bench stopped with "y never changes sign". The window now moves to the zero of the line through a sweep that missed it, at most twice.
+- **Bench time-outs after extraction.** The extracted pair has 509 devices in place of 108, and the supply bench took 7 times its CPU. In the first CI run with the pair the model bench (three corners) and the supply bench (ss) ran past their time-outs while the loop and trim benches loaded the machine, so bandwidth, phase margin and psrr gave no value. The time-outs are now set from the extracted runs' CPU with room for that load.
 
 ## Regulator and sensor
 
@@ -88,4 +91,11 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Trim-delay case in the harmless direction.** With the target below the band centre the phase read high and the case could not catch an early trim. The target now sits 0.6 step above the centre at the lowest K_vc.
 - **Coarse leak at ss and 125 °C.** vtune_c leaks 186 nS there, so a plain capacitor fitted to the coarse filter's .ac run left a 1.76 % error. The coarse model fits a leak and the lag of the link to the varactor line (0.003 %).
 - **Fault crashed the bench.** The pump sweep's zero-crossing search raised when a half-width DN source moved the zero to 130°, so a planted fault would have crashed the model bench. The model bench fits the line itself and needs no crossing.
+
+## Pump pair layout
+
+- **Minimum metal area.** The first drawing failed m3.6 on the met3 tracks of the decode's series nodes, which each reach only one strip. A net that meets one strip now gets no track.
+- **Via3 enclosure.** The capacitor tracks ended 0.2 µm past the centre of the 1 µm met4 risers and failed via3.4_a and via3.5. Tracks now reach the riser's half width plus 0.1 µm.
+- **Long coarse mirror row.** With the coarse reference and the offset legs in unit fingers, one row made the block 287 µm wide. The legs sit between two quarters of MPD, and the rest of MPD and MPN fill mirrored rows above and below.
+- **Wide capacitor strip.** The fine dump buffer's two capacitor groups made the strip of MIM capacitors 243 µm wide. The capacitors are now stacked in columns with met4 riser lanes, and the block width is chosen for the smallest enclosing square (192.6 x 206.7 µm).
 
