@@ -6,12 +6,13 @@ VVP ?= vvp
 YOSYS ?= yosys
 RTL := $(wildcard rtl/*.sv)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+FLOW_RESULT := build/flow/orfs/results/sky130hd/pll_ctrl/base/6_final.odb
 
 .PHONY: all build check loop bench model trim-closed gds layout crossings budget flow datasheet plots signoff clean
 
 all: build
 
-build: build/rtl/mash111_tb.vvp build/cosim/settle_divider.vvp build/cosim/mash_run.vvp build/cp_pair.gds
+build: build/rtl/mash111_tb.vvp build/cosim/settle_divider.vvp build/cosim/mash_run.vvp build/cp_pair.gds $(FLOW_RESULT)
 
 build/rtl/mash111_tb.vvp: rtl/mash111.sv tests/mash111_tb.sv
 	mkdir -p $(@D)
@@ -91,8 +92,19 @@ crossings: build
 	python3 bench/crossings.py build/crossings pump,loop ss_cold,ff_hot
 	python3 bench/crossings.py build/crossings vco ss_cold,ss_hot --coil-q 7.5
 
-budget flow datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+budget: build
+	python3 -m pip install --quiet --disable-pip-version-check numpy matplotlib
+	signoff sim $(CONFIG) model --corner tt --out build/budget
+	python3 model/budget.py build/budget/spec/model/tt/budget.json --png doc/phase_noise_tt.png
+
+datasheet:
+	python3 doc/datasheet.py
+
+flow: $(FLOW_RESULT)
+
+$(FLOW_RESULT): $(RTL) flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl
+	rm -rf build/flow/orfs
+	NUM_CORES=$$(nproc) flow/run.sh build/flow/orfs
 
 clean:
 	rm -rf build

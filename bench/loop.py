@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import flow  # noqa: E402
 import measure  # noqa: E402
 import sensor  # noqa: E402
 import spice  # noqa: E402
@@ -558,7 +559,7 @@ cspine_far spine_far 0 0.8p
 afb [fb_logic] [fb_d] level_in
 .model level_in adc_bridge(in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=1e-12 fall_delay=1e-12)
 amodulator [fb_d] [p3_d p2_d p1_d p0_d] modulator
-.model modulator d_cosim simulation="ivlng" delay=10e-12
+.model modulator d_cosim simulation="ivlng" delay={flow.clock_to_p_s():.4e}
 + sim_args=["mash_run.vvp" "+nint:{NINT}" "+frac:{FRAC_WORD:x}" "+advance:{advance}" "+trace:{tag}_trace.txt"]
 abits [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] level_vdd
 .model level_vdd dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 input_load=1e-15 t_rise=40e-12 t_fall=40e-12)

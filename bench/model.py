@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import resource
 import sys
 from pathlib import Path
@@ -28,6 +29,8 @@ def _load(name):
 
 linear = _load("loop")
 rnm = _load("rnm")
+budget = _load("budget")
+area = _load("area")
 margins, phase_step, fine_node_step = linear.margins, linear.phase_step, linear.fine_node_step
 
 F_REF = 1 / linear.T_REF
@@ -316,6 +319,44 @@ def measure_parameters(clock=None):
     return params
 
 
+# NOISE AND AREA
+
+def noise_budget(params, clock):
+    """Jitter by source at this corner, from the measured device noise shaped by the loop."""
+    import noise
+    import vco_noise
+
+    sources = noise.circuit_sources(params, clock)
+    sources += vco_noise.vco_sources(params, clock)
+    try:
+        result = budget.worst(params, sources)
+    except ValueError as error:
+        raise SimulationFailed(f"noise budget: {error}") from None
+    clock.lap("budget")
+    record = {"corner": spice.corner(), "params": params, "sources": sources, "result": result}
+    (spice.folder() / "budget.json").write_text(json.dumps(record, indent=1, default=_plain))
+    return result
+
+
+def _plain(value):
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} is not serialisable")
+
+
+def ip_area():
+    """Estimated area of the whole IP from the drawn pair, the routed logic and the other blocks' devices."""
+    import flow
+
+    try:
+        drawn = area.drawn_area_um2(ROOT / "build" / "cp_pair.gds")
+        return area.estimate(drawn, flow.routed_figures()["die_area_um2"])
+    except area.AreaFailed as error:
+        raise SimulationFailed(f"area: {error}") from None
+
+
 def main():
     clock = Clock()
     params = measure_parameters(clock)
@@ -338,6 +379,19 @@ def main():
         label = f"n{case['n']:g}_kvc_{case['k_vc_end']}".replace(".", "v")
         figure(f"bandwidth_{label}_mhz", case["bandwidth_mhz"])
         figure(f"phase_margin_{label}_deg", case["phase_margin_deg"])
+
+    # AREA
+    estimate = ip_area()
+    figure("area_mm2", estimate["area_mm2"])
+    for name, um2 in estimate["by_block_um2"].items():
+        figure(f"area_{name}_um2", um2)
+
+    # NOISE BUDGET
+    # Integrated jitter is specified at typical only, and its device-noise runs would lengthen the
+    # bench at every corner that the model's fault reruns.
+    if spice.corner() == "tt":
+        for name, value in budget.figures(noise_budget(params, clock)).items():
+            figure(name, value)
 
     # MEASURED AND FITTED PARAMETERS
     figure("band", params["band"])

@@ -71,7 +71,7 @@ The plan was reviewed before design work by three passes that had only the speci
      - The modulator's term of the jitter budget is about 1.0 ps, not 0.3 ps, because 93 % of it lies from 3 to 50 MHz where the filter has two poles. The margin to 1.5 ps is 1.35x.
      - moderate
      - The budget computes the modulator's noise through the real transfer and keeps 0.3 ps for folding by the pump's residual curvature.
-     - *planned*: noise budget and model bench, row jitter at tt
+     - model bench at tt with `model/budget.py`, row jitter; the modulator comes to 0.80 ps at N = 23.4, and its real sequence, dither on or off, agrees with the formula within 0.2 % (tests/test_budget.py). The budget found the pumps (0.62 ps) and the oscillator over their lines of 0.15 and 0.2 ps; the oscillator's bias filter was lowered to 95 kHz. The 0.3 ps allowance for folding is not computed and is not in the jitter figure.
    * - 13
      - About 550 devices at 50 steps a cycle put each ten-cycle run near 4 minutes and the loop bench at 18 to 36 minutes a corner, so CI could pass its time on 2 cores.
      - moderate
@@ -91,7 +91,7 @@ The plan was reviewed before design work by three passes that had only the speci
      - Nothing bounds the arrival of p at the divider. At a change from 23 to 24 a late p3 with the new lower bits makes the chain divide by 16.
      - serious
      - fb is the last cell's modout, and its rising edge is the feedback edge. The cells read p3, p2, p1 and p0 in that order after it, and the bits must settle within 2.0 ns of that edge at the divider pins.
-     - divider bench, own row divider_count, with the bits arriving 2.0 ns after fb; *planned*: the constraint in the flow and the routed delay in the loop bench, listed as pending
+     - divider bench, own row divider_count, with the bits arriving 2.0 ns after fb; `flow/constraint.sdc` bounds p at 1.98 ns from the fb port (rows flow_setup and flow_hold), and the loop bench's ten-cycle runs put the routed delay at the slow library (1.33 ns) on the modulator's output
    * - 17
      - Trim can start while the static phase still settles on the coarse path's 7.5 µs time constant, so a 62° die trims to a code that leaves it outside 48 to 60°.
      - serious

@@ -25,6 +25,7 @@ module band_search #(
     logic [3:0]       code;               // bits decided so far
     logic [WIDTH-1:0] mark;
     logic [WIDTH-1:0] count_low;          // higher frequency of the pair
+    logic [WIDTH-1:0] count_high;
     logic [WIDTH-1:0] elapsed;
     logic [3:0]       pair_low;
 
@@ -38,12 +39,14 @@ module band_search #(
     // sum carries the quantisation of one window only. The lower code of the pair
     // is nearer when its excess over the target is no more than the shortfall of
     // the upper code, which is count_low + count_high <= 2 COMPARE_CYCLES.
+    // The second count is registered and judged one cycle later, because the
+    // subtraction, the step and the end-code tests do not fit one slow-corner cycle.
     localparam int unsigned PAIR_TARGET = 2 * COMPARE_CYCLES;
 
     logic [WIDTH:0] pair_sum;
     logic           keep_low;
 
-    assign pair_sum = {1'b0, count_low} + {1'b0, elapsed};
+    assign pair_sum = {1'b0, count_low} + {1'b0, count_high};
     assign keep_low = (pair_sum <= (WIDTH+1)'(PAIR_TARGET));
 
     // An end code fails when its own count misses the target by more than 0.6 of
@@ -52,10 +55,10 @@ module band_search #(
     logic beyond_high, beyond_low;
 
     logic [WIDTH+3:0] step5;
-    assign step5 = 5 * ({4'd0, count_low} - {4'd0, elapsed});
+    assign step5 = 5 * ({4'd0, count_low} - {4'd0, count_high});
     assign beyond_high = (pair_low == 4'd14) && !keep_low
-                      && (elapsed > WIDTH'(COMPARE_CYCLES))
-                      && (8 * ({4'd0, elapsed} - (WIDTH+4)'(COMPARE_CYCLES)) > step5);
+                      && (count_high > WIDTH'(COMPARE_CYCLES))
+                      && (8 * ({4'd0, count_high} - (WIDTH+4)'(COMPARE_CYCLES)) > step5);
     assign beyond_low  = (pair_low == 4'd0) && keep_low
                       && (count_low < WIDTH'(COMPARE_CYCLES))
                       && (8 * ((WIDTH+4)'(COMPARE_CYCLES) - {4'd0, count_low}) > step5);
@@ -69,6 +72,7 @@ module band_search #(
             band      <= 4'd8;
             mark      <= '0;
             count_low <= '0;
+            count_high <= '0;
             pair_low  <= 4'd0;
             done      <= 1'b0;
             fail      <= 1'b0;
@@ -129,7 +133,9 @@ module band_search #(
                             count_low <= elapsed;
                             mark      <= fb_count;
                         end
-                        if (timer == 16'(2 * COMPARE_CYCLES - 1)) begin
+                        if (timer == 16'(2 * COMPARE_CYCLES - 1))
+                            count_high <= elapsed;
+                        if (timer == 16'(2 * COMPARE_CYCLES)) begin
                             step <= IDLE;
                             band <= keep_low ? pair_low : pair_low + 1'b1;
                             fail <= beyond_high || beyond_low;

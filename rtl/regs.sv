@@ -58,7 +58,7 @@ module regs #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             enable        <= 1'b1;
-            dither        <= 1'b0;
+            dither        <= 1'b1;                // breaks up the fractional spurs, 0.5 LSB mean offset
             band_override <= 1'b0;
             trim_override <= 1'b0;
             restart       <= 1'b0;

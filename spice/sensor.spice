@@ -8,7 +8,7 @@ XDU up vss vss vcp vcp upb_drive sky130_fd_sc_hd__inv_2
 XCK clk vss vss vcp vcp clock sky130_fd_sc_hd__buf_2
 
 * THRESHOLD LADDER
-* Units of 2k from vss: 24 to tap_base, then 18.83, 2 and 2 to the low, search and high taps, and 73.17 to vcp.
+* Units of 2k from vss: 24 to tap_base, then 18.83, 2 and 1.9 to the low, search and high taps, and 73.27 to vcp.
 * The taps sit 8.5 deg above 48, 54 and 60 deg of DN - UP. With the PFD's outputs loaded by the
 * extracted pump pair, DN - UP at the sensor's input drivers reads the die's phase plus 7.5 to 9 deg
 * over the corners (trim bench), while the pumps' own switching leaves their zero-current phase at the
@@ -16,8 +16,8 @@ XCK clk vss vss vcp vcp clock sky130_fd_sc_hd__buf_2
 XL1 vss tap_base vss sky130_fd_pr__res_high_po_0p35 l=47.27      $ 24 units
 XL2 tap_base tap_low vss sky130_fd_pr__res_high_po_0p35 l=35.51
 XL3 tap_low tap_search vss sky130_fd_pr__res_high_po_0p35 l=3.133
-XL4 tap_search tap_high vss sky130_fd_pr__res_high_po_0p35 l=3.133
-XL5 tap_high vcp vss sky130_fd_pr__res_high_po_0p35 l=146.1      $ 73.17 units, 6 uA in the ladder
+XL4 tap_search tap_high vss sky130_fd_pr__res_high_po_0p35 l=2.968      $ 0.3 deg short of 2 units, centres the high tap over the crossings
+XL5 tap_high vcp vss sky130_fd_pr__res_high_po_0p35 l=146.265    $ 73.27 units, 6 uA in the ladder
 
 * TAP SELECT
 * 00 and 11 pick the search tap, 01 the low tap and 10 the high tap.

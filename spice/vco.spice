@@ -3,7 +3,7 @@
 * TAIL SOURCE
 xpdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ 20 uA from bias, 4 uA/um
 xptail ct pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=300     $ 6 mA at the diode's density
-xrgate ibias pgate vss sky130_fd_pr__res_high_po_0p35 l=20                                                  $ 21 kohm into 8 pF of gate, filters bias noise
+xrgate ibias pgate vss sky130_fd_pr__res_high_po_0p35 l=200                                                 $ 210 kohm into 8 pF of gate, 95 kHz, so the bias flicker stays under the loop; 1.7 us settles inside the start-up wait
 xcgate pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcct ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                            $ 1.8 pF, shorts tail noise at 2 f0
 

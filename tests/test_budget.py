@@ -1,0 +1,273 @@
+import importlib.util
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("model_budget_under_test", ROOT / "model" / "budget.py")
+budget = importlib.util.module_from_spec(spec)
+sys.modules[spec.name] = budget
+spec.loader.exec_module(budget)
+
+N = 24.0
+K_PD = 1e-3 / (2 * math.pi)
+R = 5e3
+F1, F2 = budget.BAND_HZ
+F_REF = 100e6
+
+
+def first_order(f_c, n=N):
+    """Fine path through a plain resistor, no coarse path: G = 2 pi f_c / s e^(-s T/2) at ratio n."""
+    return {"k_pd_fine_a_per_rad": K_PD, "k_pd_coarse_a_per_rad": 0.0, "r_thevenin_ohm": R, "c1_f": 0.0,
+            "r2_ohm": 1.0, "c2_f": 0.0, "cc_f": 1e-12, "g_coarse_s": 0.0, "tau_coarse_s": 0.0,
+            "k_vf_hz_per_v": f_c * n / (K_PD * R), "k_vc_hz_per_v": 0.0}
+
+
+def source(name="fine_pump_up", block="pumps", point="current_fine", f_hz=(1e6,), density=(1e-22,), **changes):
+    listed = [list(values) if isinstance(values, (list, tuple)) else values for values in (f_hz, density)]
+    return {"name": name, "block": block, "point": point, "f_hz": listed[0], "density": listed[1],
+            "rule": "written for the test"} | changes
+
+
+def jitter_of(result, name):
+    return result["sources"][name]["jitter_ps"]
+
+
+def to_ps(variance, n=N):
+    return math.sqrt(variance) / (2 * math.pi * n * F_REF) * 1e12
+
+
+def lorentzian(f_c):
+    """Integral of 1 / (1 + (f / f_c)^2) over the band."""
+    return f_c * (math.atan(F2 / f_c) - math.atan(F1 / f_c))
+
+
+# The half-period lag only lowers |1 + G| below 100 MHz, so it can only add noise. At f_c = 1 MHz it
+# stays under LAG_BOUND in jitter, far from the factor sqrt(2) of a one-sided slip.
+F_C = 1e6
+LAG_BOUND = 0.03
+
+
+def within_lag(found, expected):
+    assert expected <= found <= expected * (1 + LAG_BOUND)
+
+
+# KNOWN LOOPS
+
+def test_white_pump_current_gives_s_n2_over_kpd2():
+    density = 1e-22
+    result = budget.budget(first_order(F_C), [source(density=[density])], N)
+    expected = to_ps(density * N ** 2 / K_PD ** 2 * lorentzian(F_C))
+    within_lag(jitter_of(result, "fine_pump_up"), expected)
+
+
+def test_white_tuning_voltage_through_the_integrator():
+    density = 1e-16
+    params = first_order(F_C)
+    result = budget.budget(params, [source("r2_thermal", "resistors", "tune_fine", density=[density])], N)
+    expected = to_ps(density * (params["k_vf_hz_per_v"] / F_C) ** 2 * lorentzian(F_C))
+    within_lag(jitter_of(result, "r2_thermal"), expected)
+
+
+def test_oscillator_noise_is_high_passed():
+    # A / f^2 through 1 / (1 + G) gives A / f_c^2 / (1 + (f / f_c)^2).
+    level = 1e-2
+    f = [1e3, 1e6, 1e8]
+    result = budget.budget(first_order(F_C), [source("vco_tank", "vco", "vco", f, [level / x ** 2 for x in f])], N)
+    within_lag(jitter_of(result, "vco_tank"), to_ps(level / F_C ** 2 * lorentzian(F_C)))
+
+
+def test_output_noise_is_not_shaped():
+    density = 1e-17
+    result = budget.budget(first_order(F_C), [source("spine_driver", "buffers", "output", density=[density])], N)
+    assert jitter_of(result, "spine_driver") == pytest.approx(to_ps(density * (F2 - F1)), rel=1e-4)
+
+
+def test_modulator_path_is_the_input_path_over_n():
+    paths = budget.transfers(first_order(F_C), [1e4, 1e6, 3e7], N, 0.0)
+    assert paths["modulator"] * N ** 2 == pytest.approx(paths["input"], rel=1e-12, abs=0)
+    assert paths["input"][0] == pytest.approx(N ** 2, rel=1e-3)
+
+
+def test_currents_reach_the_tuning_nodes_through_their_own_filters():
+    # Resistor fine path with a capacitor coarse path and distinct gains, so a swapped Z or K shows.
+    f = np.array([1e4, 1e6, 3e7])
+    cc, k_vc = 150e-12, 70e6
+    params = first_order(F_C) | {"k_pd_coarse_a_per_rad": K_PD / 10, "cc_f": cc, "k_vc_hz_per_v": k_vc}
+    paths = budget.transfers(params, f, N, k_vc)
+    assert paths["current_fine"] / paths["tune_fine"] == pytest.approx(np.full(3, R ** 2), rel=1e-9)
+    assert paths["current_coarse"] / paths["tune_coarse"] == pytest.approx(1 / (2 * np.pi * f * cc) ** 2, rel=1e-9)
+    assert paths["tune_coarse"] / paths["tune_fine"] == pytest.approx(
+        np.full(3, (k_vc / params["k_vf_hz_per_v"]) ** 2), rel=1e-9)
+
+
+def test_l_is_half_the_one_sided_density():
+    density = 1e-17
+    result = budget.budget(first_order(F_C), [source("spine_driver", "buffers", "output", density=[density])], N)
+    # Densities sit far below pytest.approx's default abs of 1e-12, so every comparison of them sets abs=0.
+    assert result["l_per_hz"]["buffers"] == pytest.approx([density / 2] * len(result["f_hz"]), rel=1e-12, abs=0)
+    mash = budget.transfers(first_order(F_C), result["f_hz"], N, 0.0)["modulator"] * budget.mash_density(result["f_hz"])
+    assert result["l_per_hz"]["total"] == pytest.approx((density + mash) / 2, rel=1e-9, abs=0)
+    json.dumps(result)
+
+
+# MODULATOR
+
+def test_mash_density_closed_form():
+    # (2 pi)^2 / (12 f_ref) = 3.2899e-8 a side, 2 sin(pi f / f_ref) is 1 at f_ref / 6 and 2 at f_ref / 2.
+    f = [F_REF / 6, F_REF / 2, 1e6]
+    assert budget.mash_density(f) == pytest.approx([6.5797e-8, 1.05276e-6, 1.02478e-12], rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("dither", [False, True])
+def test_sequence_spectrum_follows_the_formula(dither):
+    f, density = budget.sequence_density(23.4, dither)
+    inside = (f >= 1e6) & (f <= 50e6)
+    assert np.mean(density[inside]) / np.mean(budget.mash_density(f[inside])) == pytest.approx(1.0, abs=0.03)
+
+
+def test_python_modulator_matches_the_rtl(tmp_path):
+    compiler, runner = os.environ.get("IVERILOG", "iverilog"), os.environ.get("VVP", "vvp")
+    if shutil.which(compiler) is None or shutil.which(runner) is None:
+        pytest.fail(f"{compiler} or {runner} is not installed, so the RTL cannot be compared")
+    image = tmp_path / "trace.vvp"
+    subprocess.run([compiler, "-g2012", "-o", str(image), str(ROOT / "rtl" / "mash111.sv"),
+                    str(CASES / "mash111_trace_tb.sv")], check=True)
+    # 40000 edges run past one period of the dither LFSR.
+    for nint, frac_word, dither, count in ((24, 0x9999A, 1, 40000), (23, 0x66666, 0, 5000)):
+        run = subprocess.run([runner, "-n", str(image), f"+nint:{nint}", f"+frac:{frac_word:x}",
+                              f"+dither:{dither}", f"+cycles:{count}"], check=True, capture_output=True, text=True)
+        words = [int(line) for line in run.stdout.splitlines() if line.strip().isdigit()]
+        assert len(words) == count
+        assert list(budget.mash_sequence(count, nint, frac_word, bool(dither))) == words
+    assert list(budget.mash_sequence(count, nint, frac_word, True)) != words
+
+
+# SOURCES
+
+def test_interpolation_is_exact_for_a_power_law():
+    f = [1e3, 1e5, 1e6, 1e8]
+    known = source("vco_flicker", "vco", "vco", f, [1e-3 / x ** 2 for x in f])
+    probe = np.array([1e4, 3.3e5, 2.2e6, 5e7])
+    assert budget.density_at(known, probe) == pytest.approx(1e-3 / probe ** 2, rel=1e-12, abs=0)
+
+
+def test_band_edges_read_from_ngspice_are_accepted():
+    edge = source("fine_pump_dn", f_hz=[1.0000001e4, 1e6, 4.99999999e7], density=[1e-22, 1e-22, 1e-22])
+    result = budget.budget(first_order(F_C), [edge], N)
+    plain = budget.budget(first_order(F_C), [source("fine_pump_dn", density=[1e-22])], N)
+    assert jitter_of(result, "fine_pump_dn") == pytest.approx(jitter_of(plain, "fine_pump_dn"), rel=1e-9)
+
+
+def test_zero_densities_stay_finite():
+    quiet = [source("fine_pump_dn", density=[0.0]),
+             source("r2_thermal", "resistors", "tune_fine", [1e3, 1e6, 1e8], [0.0, 1e-16, 1e-16])]
+    result = budget.budget(first_order(F_C), quiet, N)
+    assert jitter_of(result, "fine_pump_dn") == 0.0
+    assert 0 < jitter_of(result, "r2_thermal") < math.inf
+
+
+@pytest.mark.parametrize("changes", [
+    {"density": [1e-22, 2e-22]},
+    {"density": [-1e-22]},
+    {"density": [float("nan")]},
+    {"density": ["1e-22"]},
+    {"point": "current_middle"},
+    {"block": "mixer"},
+    {"name": "Fine Pump"},
+    {"rule": ""},
+    {"f_hz": [2e4, 1e8], "density": [1e-22, 1e-22]},
+    {"f_hz": [1e3, 4e7], "density": [1e-22, 1e-22]},
+    {"f_hz": [1e8, 1e3], "density": [1e-22, 1e-22]},
+    {"f_hz": [], "density": []},
+    {"f_hz": 1e6},
+    {"name": "mash_quantisation"},
+])
+def test_malformed_source_raises(changes):
+    with pytest.raises(ValueError):
+        budget.budget(first_order(F_C), [source(**changes)], N)
+
+
+def test_missing_key_and_repeated_name_raise():
+    bare = source()
+    del bare["rule"]
+    with pytest.raises(ValueError):
+        budget.budget(first_order(F_C), [bare], N)
+    with pytest.raises(ValueError):
+        budget.budget(first_order(F_C), [source(), source(point="current_coarse")], N)
+
+
+# WORST WORD
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_worst_takes_the_larger_jitter(order):
+    cases = [{"n": 23.4, "jitter_ps": 0.9}, {"n": 24.6, "jitter_ps": 1.2}]
+    assert budget.pick_worst(cases[::order])["n"] == 24.6
+
+
+@pytest.mark.parametrize("words", [(23.4, 24.6), (24.6, 23.4)])
+@pytest.mark.parametrize("k_vf_ratio, expected", [(1.0, 23.4), (3.0, 24.6)])
+def test_worst_word(words, k_vf_ratio, expected):
+    # White reference noise gives a jitter that grows with the bandwidth. With one K_vf that is wider
+    # at 23.4. Three times K_vf at 24.6 makes 24.6 the wider one.
+    params = first_order(F_C, 23.4)
+    k_vf = params["k_vf_hz_per_v"]
+    params["k_vf_by_n"] = [[23.4, k_vf], [24.6, k_vf * k_vf_ratio]]
+    noisy_reference = source("reference_buffer", "buffers", "input", density=[1e-14])
+    result = budget.worst(params, [noisy_reference], words=words)
+    assert result["n"] == expected
+    assert result["jitter_ps"] == max(case["jitter_ps"] for case in result["cases"])
+    assert len(result["cases"]) == 2 and result["cases"][0]["jitter_ps"] != result["cases"][1]["jitter_ps"]
+
+
+# GRID AND COMMAND LINE
+
+def measured_like():
+    f = np.geomspace(1e3, 1e8, 11).tolist()
+    return [
+        source("fine_pump_dn", "pumps", "current_fine", density=[4e-23]),
+        source("fine_divider_flicker", "resistors", "current_fine", f, [2e-24 * (1 + 1e5 / x) for x in f]),
+        source("r2_thermal", "resistors", "tune_fine", density=[2.7e-16]),
+        source("coarse_pump_dn", "pumps", "current_coarse", density=[4e-25]),
+        source("vco_tank", "vco", "vco", f, [1e-1 / x ** 2 + 1e4 / x ** 3 for x in f]),
+        source("reference_path", "pfd", "input", density=[1e-15]),
+        source("spine_driver", "buffers", "output", density=[1e-17]),
+    ]
+
+
+def test_default_grid_is_within_one_percent_of_a_finer_one():
+    params = json.loads((CASES / "budget_params_tt.json").read_text())
+    coarse = budget.budget(params, measured_like(), 24.6)
+    fine = budget.budget(params, measured_like(), 24.6, f_hz=budget.grid(per_decade=10 * budget.POINTS_PER_DECADE))
+    assert coarse["jitter_ps"] == pytest.approx(fine["jitter_ps"], rel=0.01)
+    for name, value in coarse["blocks"].items():
+        assert value == pytest.approx(fine["blocks"][name], rel=0.01)
+
+
+def test_command_line_prints_the_worst_case(tmp_path, capsys):
+    params = json.loads((CASES / "budget_params_tt.json").read_text())
+    stored = tmp_path / "budget.json"
+    stored.write_text(json.dumps({"params": params, "sources": measured_like()}))
+    budget.main([str(stored)])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = budget.worst(params, measured_like())
+    assert float(lines["jitter_ps"]) == pytest.approx(expected["jitter_ps"], rel=1e-5)
+    assert float(lines["jitter_n"]) == expected["n"]
+    assert {"jitter_pumps_ps", "jitter_modulator_ps", "jitter_source_vco_tank_ps"} <= set(lines)
+
+
+def test_command_line_fails_on_a_garbled_file(tmp_path):
+    stored = tmp_path / "budget.json"
+    stored.write_text('{"params": {}, "sources": [')
+    with pytest.raises(SystemExit) as stop:
+        budget.main([str(stored)])
+    assert stop.value.code != 0

@@ -1,0 +1,174 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import vco_noise  # noqa: E402
+from spice import SimulationFailed  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "vco_noise"
+PERIOD = 430e-12
+Q_MAX = 2.3e-12
+
+
+def tank_crossings(kicks, steps, cycles=200, drift=2e-18, skew=3e-12):
+    """Zero crossings of a tank whose period drifts slowly, each kick moving later edges by its step in rad."""
+    n = np.arange(cycles)
+    rising = 1e-9 + n * PERIOD + drift * n ** 2
+    falling = rising + PERIOD / 2 + skew
+    for kick, step in zip(kicks, steps):
+        shift = -step / (2 * np.pi) * PERIOD
+        rising = np.where(rising > kick, rising + shift, rising)
+        falling = np.where(falling > kick, falling + shift, falling)
+    return rising, falling
+
+
+# PHASE READING
+
+@pytest.mark.parametrize("steps", [(1e-3, -2e-3, 0.5e-3), (-2e-3, 1e-3, 4e-3)])
+def test_phase_steps_known_shift(steps):
+    kicks = 1e-9 + PERIOD * np.array([20.3, 26.7, 33.1])
+    rising, falling = tank_crossings(kicks, steps)
+    found = vco_noise.kick_phase_steps(rising, falling, kicks, PERIOD)
+    assert found == pytest.approx(steps, abs=2e-6)
+
+
+def test_phase_of_a_kick():
+    rising = 1e-9 + PERIOD * np.arange(10)
+    theta = vco_noise.kick_phases(rising, [1e-9 + 2.25 * PERIOD, 1e-9 + 5.75 * PERIOD], PERIOD)
+    assert theta == pytest.approx([np.pi / 2, 3 * np.pi / 2])
+
+
+def test_phase_steps_need_crossings_on_both_sides():
+    rising, falling = tank_crossings([], [], cycles=30)
+    with pytest.raises(ValueError, match="crossings before"):
+        vco_noise.kick_phase_steps(rising, falling, [rising[-1] - PERIOD], PERIOD)
+
+
+@pytest.mark.parametrize("bad", [[np.nan] * 6, [1e-9] * 2])
+def test_phase_steps_refuse_garbled_crossings(bad):
+    with pytest.raises(ValueError):
+        vco_noise.kick_phase_steps(bad, bad, [1e-9], PERIOD)
+
+
+# ISF ARITHMETIC
+
+@pytest.mark.parametrize("mean", [0.0, 0.1, -0.1])
+def test_sine_isf_from_kicks(mean):
+    """Gamma = mean + 0.5 sin(theta): the ISF, its rms and its mean come back from the crossings alone."""
+    charge = 7.5e-15
+    nominal = 2 * np.pi * ((0.05 + np.arange(12) * 0.117) % 1)
+    kicks = 1e-9 + PERIOD * (4 + 6 * np.arange(12) + nominal / (2 * np.pi))
+
+    # Each kick meets the oscillation already moved by the kicks before it
+    steps, moved = [], 0.0
+    for theta in nominal:
+        steps.append((mean + 0.5 * np.sin(theta + moved)) * charge / Q_MAX)
+        moved += steps[-1]
+    rising, falling = tank_crossings(kicks, steps, cycles=90)
+
+    found = vco_noise.kick_phase_steps(rising, falling, kicks, PERIOD)
+    phases = vco_noise.kick_phases(rising, kicks, PERIOD)
+    fit = vco_noise.fourier_fit(phases, found * Q_MAX / charge)
+    assert fit[0] == pytest.approx(mean, abs=1e-3)
+    assert fit[2] == pytest.approx(0.5, abs=1e-3)
+    assert vco_noise.isf_rms(fit) == pytest.approx(np.sqrt(mean ** 2 + 0.125), rel=1e-3)
+    assert vco_noise.fourier_value(fit, np.pi / 2) == pytest.approx(mean + 0.5, abs=1e-3)
+
+
+def test_fourier_fit_refuses_a_gap():
+    theta = np.linspace(0, np.pi, 12)
+    with pytest.raises(ValueError, match="gap"):
+        vco_noise.fourier_fit(theta, np.sin(theta))
+
+
+@pytest.mark.parametrize("error", [-0.002, 0.0, 0.002])
+def test_kick_plan_spreads_phases_with_a_wrong_period(error):
+    plan = vco_noise.kick_plan(PERIOD)
+    true_period = PERIOD * (1 + error)
+    for node in vco_noise.NODES:
+        times = np.array([time for time, pin, _, doubled in plan if pin == node and not doubled])
+        assert len(times) == vco_noise.PHASES
+        fraction = np.sort(((times - times[0]) / true_period) % 1)
+        gaps = np.diff(np.concatenate([fraction, [fraction[0] + 1]]))
+        assert gaps.max() < 0.2
+
+
+def test_white_noise_with_a_sine_isf():
+    """Gamma = sin theta, i_n^2 = 4e-24 A^2/Hz: S_phi = 2e-24 / (q_max 2 pi df)^2, twice L."""
+    theta = 2 * np.pi * np.arange(12) / 12
+    white = np.sin(theta) ** 2 * 4e-24
+    density = vco_noise.phase_density([1e6], Q_MAX, white)
+    assert density[0] == pytest.approx(2e-24 / (Q_MAX * 2 * np.pi * 1e6) ** 2, rel=1e-9)
+
+
+def test_baseband_noise_through_the_isf_mean():
+    """Gamma = 0.1 + sin theta on a constant source: baseband adds 0.01 sigma_b^2 and drops 0.01 sigma_rf^2."""
+    theta = 2 * np.pi * np.arange(12) / 12
+    gamma = 0.1 + np.sin(theta)
+    sigma_rf = np.full(12, 1e-12)
+    sigma_base = np.full((12, 2), 3e-12)
+    white = (gamma * sigma_rf) ** 2
+    offsets = np.array([1e5, 1e6])
+    density = vco_noise.phase_density(offsets, Q_MAX, white, gamma, sigma_rf, sigma_base)
+    expected = (0.5 * 1e-24 + 0.01 * 9e-24) / (Q_MAX * 2 * np.pi * offsets) ** 2
+    assert density == pytest.approx(expected, rel=1e-9)
+
+    # A slow mean of the ISF of -0.3 in place of the kicks' 0.1 weighs the baseband by 0.09
+    slow = gamma - 0.1 - 0.3
+    density = vco_noise.phase_density(offsets, Q_MAX, white, gamma, sigma_rf, sigma_base, slow)
+    expected = (0.5 * 1e-24 + 0.09 * 9e-24) / (Q_MAX * 2 * np.pi * offsets) ** 2
+    assert density == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("white", [[-1e-24], [np.nan], []])
+def test_phase_density_refuses_bad_densities(white):
+    with pytest.raises(ValueError):
+        vco_noise.phase_density([1e6], Q_MAX, white)
+
+
+# NGSPICE OUTPUT
+
+def test_noise_file_keeps_device_totals():
+    devices = vco_noise.read_noise(CASES / "baseband.txt")
+    assert sorted(devices) == ["frequency", "xcoil.rhalfa", "xvco.xnp.msky130_fd_pr__nfet_01v8"]
+    assert devices["frequency"][0] == 1e3
+    assert devices["xvco.xnp.msky130_fd_pr__nfet_01v8"][0] == pytest.approx(1.31384924e-09)
+    assert vco_noise.group_of("xvco.xnp.msky130_fd_pr__nfet_01v8")[0] == "vco_pair"
+    assert vco_noise.group_of("xcoil.rhalfa")[0] == "vco_tank_loss"
+    assert vco_noise.group_of("xldo.xmp.msky130_fd_pr__pfet_01v8_lvt") == ("regulator_through_vco_tail", "regulator", "ct")
+    assert vco_noise.group_of("xnew.xm1.msky130_fd_pr__nfet_01v8")[0] == "vco_other"
+
+
+def test_noise_file_garbled():
+    with pytest.raises(SimulationFailed, match="unreadable number"):
+        vco_noise.read_noise(CASES / "baseband_garbled.txt")
+
+
+def test_noise_file_missing_or_cut(tmp_path):
+    with pytest.raises(SimulationFailed, match="was not written"):
+        vco_noise.read_noise(tmp_path / "vco_noise_carrier0.txt")
+    lines = (CASES / "baseband.txt").read_text().split("\n")
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(lines[:1]) + "\n")
+    with pytest.raises(SimulationFailed, match="no rows"):
+        vco_noise.read_noise(cut)
+    cut.write_text("\n".join(lines[:2] + [lines[2][:40]]) + "\n")
+    with pytest.raises(SimulationFailed, match="another width"):
+        vco_noise.read_noise(cut)
+
+
+def test_sources_fail_without_the_kick_run(tmp_path, monkeypatch):
+    """A run that writes no waveform must raise, never return a partial list."""
+    shutil.copy(CASES / "baseband.txt", tmp_path / "vco_noise_carrier0.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(vco_noise.spice, "run", lambda name, deck: ("", 0.0))
+    params = {"band": 10, "band_hz": [2.33e9] * 16, "k_vc_hz_per_v": 7e7, "preset_v": 0.74}
+    with pytest.raises(SimulationFailed, match="vco_kicks.dat was not written"):
+        vco_noise.vco_sources(params)

@@ -67,7 +67,9 @@ Before the fine pump's dump moved off vcp, the supply bench read 26.0 dB and 52 
 | high: 67.5 to 69.5 | 69.62 | 68.00 |
 | averager lag at the search tap (deg) | 1.34 | 2.46 |
 
-The sensor is a schematic in these runs, driven by ideal DN and UP as in its bench. At ss_cold the high tap trips 0.12° above its own row and the search tap 0.14° inside it, because the low and high taps lie 12.5° apart there against 11.7° at tt (sensor bench, tt, schematic). The miss stays listed in `signoff/pending` as sensor_high_cold. The trim's decisions at ss_cold are set far more by the 14.2° skew above than by this spread.
+The sensor is a schematic in these runs, driven by ideal DN and UP as in its bench. At ss_cold the high tap tripped 0.12° above its own row and the search tap 0.14° inside it, because the low and high taps lie 12.5° apart there against 11.7° at tt (sensor bench, tt, schematic). The trim's decisions at ss_cold are set far more by the 14.2° skew above than by this spread.
+
+The step from the search tap to the high tap is now 1.9 units of the ladder instead of 2, which lowers the high tap by about 0.3°. Rerun once at ss_cold (`python3 bench/crossings.py OUT sensor ss_cold`, schematic sensor), the taps trip at 57.14, 63.36 and 69.32°, all inside their rows, and the sensor bench at tt reads 56.58, 62.56 and 68.08°. ff_hot was not rerun.
 
 ## Oscillator with the coil's Q at 7.5
 

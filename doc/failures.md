@@ -10,6 +10,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Weak start at ss.** The first pair (W = 48 µm) reached only 0.14 V at band 15 at ss and 125 °C, where the bias current is 16 % low. The pair is now 96 µm with switches doubled.
 - **Model bin fault at ff and -40 °C.** An nfet with w=6 nf=2 (3 µm fingers) stopped with "u0 is not positive". The device uses nf=1.
 - **Numerical damping.** An 8 ps step with trap gave a Newton overflow mid-run, and lowering xmu damped the tank by 15 %. Benches use a 5 ps step with plain trap.
+- **Bias flicker at the loop bandwidth.** The first noise budget put the oscillator at 0.80 ps against its 0.2 ps line, 82 % of it flicker of the bias reference mirrored 300 times into the tail. The 21 kΩ gate resistor and 8 pF of tail gate made a 0.95 MHz pole, right at the loop bandwidth. The resistor is now 210 kΩ (95 kHz, 1.7 µs, inside the start-up wait), which took the oscillator to 0.55 ps (model bench noise runs at tt, outside CI).
 - **Warm start of the tank.** A uic start fails because ngspice cannot set the body nodes of the kit MOSFETs, and `.ic` on outp and outn fails at the operating point because the coil shorts them. The all-transistor loop runs start the tank with a short current pulse of about C times the swing instead, which brings it within about 2 ns of its settled swing.
 
 ## Divider
@@ -91,6 +92,23 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Trim-delay case in the harmless direction.** With the target below the band centre the phase read high and the case could not catch an early trim. The target now sits 0.6 step above the centre at the lowest K_vc.
 - **Coarse leak at ss and 125 °C.** vtune_c leaks 186 nS there, so a plain capacitor fitted to the coarse filter's .ac run left a 1.76 % error. The coarse model fits a leak and the lag of the link to the varactor line (0.003 %).
 - **Fault crashed the bench.** The pump sweep's zero-crossing search raised when a half-width DN source moved the zero to 130°, so a planted fault would have crashed the model bench. The model bench fits the line itself and needs no crossing.
+
+## Noise budget
+
+- **Kick phases bunched.** The oscillator's period from the model's band table was 0.08 % off, and a golden-ratio phase step between kicks collapsed the 36 kick phases into five clusters. The kicks step by 0.117 of a cycle, which leaves no gap over 0.16 cycle for a period error up to ±0.2 %.
+- **Close-in oscillator noise too low.** The ISF's mean, read 2 to 5.5 cycles after each kick, missed a slow conversion of amplitude to phase through the varactor ties and bank nodes and was 3 to 7 times too small. The mean now comes from a DC current step into the tail node.
+- **Edge jitter of 12 ps.** Holding a two-stage kit buffer at its threshold and reading its output noise let the second stage amplify the first stage's noise, and integrating from 10 kHz gave 12 ps an edge. Each stage's own devices are now referred to its input by its gain and divided by the input slew.
+- **Slow pump noise overstated.** Weighting every pump density by its on-time counts flicker as d times its density, where a gated source gives d² below the reference frequency plus the white part folded from above it. For white noise the two agree. The plain weighting gave 2.1 ps for the pumps and their bias against 0.64 ps.
+- **Regulator counted twice.** The pump and oscillator noise runs each returned the regulator's noise through the varactor ladder. The oscillator's run keeps it.
+- **Threshold sweeps with the regulator.** With the regulator in the edge decks every point needed gmin stepping and the runs took over 10 CPU minutes. vcp is forced at the regulator's level there.
+- **A test that could not fail.** pytest.approx keeps an absolute tolerance of 1e-12, far above densities near 1e-17, so a missing factor of 2 in L passed. Every density comparison sets abs=0.
+
+## Logic through OpenROAD
+
+- **Ripple carries.** The kit's full-adder map made the modulator's 20-bit adders ripple carries of 16 ns at the slow library. The adder map is off, and hierarchical synthesis keeps ABC from turning the parallel-prefix carries back into chains (-2.4 ns when flattened).
+- **Late ratio bits.** The set flip-flops' 1.35 ns clock-to-output and 0.8 ns of fb tree made p miss its 2.0 ns by 0.67 ns. Set flip-flops are not used, and the p registers are clocked from the fb port net ahead of the tree.
+- **Band search decision too long.** The pair decision subtracted the window start, took five times the step and compared, 9.7 ns of logic, and missed setup by 0.18 ns at the slow library. The second count is registered and judged one cycle later (+0.27 ns).
+- **Stock ABC has no delay target.** ABC_CLOCK_PERIOD_IN_PS changed nothing, and the stock flow reads the literal `$ref_period` from the SDC. Recorded, not worked round.
 
 ## Pump pair layout
 
