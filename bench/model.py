@@ -167,25 +167,8 @@ wrdata model_filters.txt v(cp) v(vtune_f) v(vtune_c)
 
 
 def read_ac(path):
-    """{"frequency": f, node: complex} from wrdata of complex vectors, which writes each as two columns."""
-    path = Path(path)
-    if not path.exists():
-        raise SimulationFailed(f"{path.name} was not written")
-    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    if len(lines) < 3:
-        raise SimulationFailed(f"{path.name} holds no rows")
-    names = lines[0]
-    if names[0] != "frequency" or len(names) % 2 != 1 or names[1::2] != names[2::2]:
-        raise SimulationFailed(f"{path.name}: header {names} is not frequency and pairs of columns")
-    try:
-        data = np.array([[float(word) for word in row] for row in lines[1:]])
-    except ValueError as error:
-        raise SimulationFailed(f"{path.name}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise SimulationFailed(f"{path.name}: rows of another width than its header")
-    columns = {"frequency": data[:, 0]}
-    columns.update({names[i]: data[:, i] + 1j * data[:, i + 1] for i in range(1, len(names), 2)})
-    return columns
+    """{"frequency": f, node: complex} from wrdata of complex vectors, at least two rows."""
+    return spice.read_complex(path, least_rows=2)
 
 
 def fit_fine(f_hz, z_cp, z_tune):

@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 from measure import crossings  # noqa: E402
-from spice import SimulationFailed  # noqa: E402
+from spice import SimulationFailed, read_complex  # noqa: E402
 
 # SWEEP
 SWEEP = "dec 5 1e4 1e8"             # 10 kHz to 100 MHz, with a point at 1 MHz
@@ -520,28 +520,6 @@ def outbuf_deck(name, supply):
 
 
 # MEASUREMENTS
-
-def read_complex(path):
-    """Frequency and each complex vector that wrdata wrote as a real and an imaginary column, by name."""
-    path = Path(path)
-    if not path.exists():
-        raise SimulationFailed(f"{path.name} was not written")
-    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    if len(lines) < 2:
-        raise SimulationFailed(f"{path.name} holds no rows")
-    names = lines[0]
-    if names[0] != "frequency" or len(names) % 2 != 1 or names[1::2] != names[2::2]:
-        raise SimulationFailed(f"{path.name}: header {names} is not frequency and pairs of columns")
-    try:
-        rows = np.array(lines[1:], dtype=float)
-    except ValueError as error:
-        raise SimulationFailed(f"{path.name}: unreadable number or ragged rows ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise SimulationFailed(f"{path.name}: rows of another width than its header")
-    columns = {"frequency": rows[:, 0]}
-    columns.update({names[index]: rows[:, index] + 1j * rows[:, index + 1] for index in range(1, len(names), 2)})
-    return columns
-
 
 def pulse_widths(table, level):
     """Widths of the last up-high, upb-low and dn-high pulses of the PFD run, in seconds."""

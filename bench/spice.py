@@ -117,6 +117,28 @@ def figure(name, value, digits=6):
     sys.stdout.flush()
 
 
+def read_complex(path, least_rows=1):
+    """Frequency and each complex vector that wrdata wrote as a real and an imaginary column, by name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationFailed(f"{path.name} was not written")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < least_rows + 1:
+        raise SimulationFailed(f"{path.name} holds fewer than {least_rows} rows")
+    names = lines[0]
+    if names[0] != "frequency" or len(names) % 2 != 1 or names[1::2] != names[2::2]:
+        raise SimulationFailed(f"{path.name}: header {names} is not frequency and pairs of columns")
+    try:
+        rows = np.array(lines[1:], dtype=float)
+    except ValueError as error:
+        raise SimulationFailed(f"{path.name}: unreadable number or ragged rows ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise SimulationFailed(f"{path.name}: rows of another width than its header")
+    columns = {"frequency": rows[:, 0]}
+    columns.update({names[index]: rows[:, index] + 1j * rows[:, index + 1] for index in range(1, len(names), 2)})
+    return columns
+
+
 def bench_main(main, name):
     """Run a bench's main and turn a failed simulation or measurement into a message and exit 1."""
     try:
