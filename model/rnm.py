@@ -13,7 +13,7 @@ REF_HZ = 100e6
 FRACTION = 1 << 20
 WORD_LOW, WORD_HIGH = 23.4, 24.6
 REGISTER = {"control": 0x00, "divide": 0x04, "band": 0x08, "trim": 0x0C, "status": 0x10}
-ENABLE, BAND_OVERRIDE, TRIM_OVERRIDE = 0x1, 0x4, 0x8
+ENABLE, DITHER, BAND_OVERRIDE, TRIM_OVERRIDE = 0x1, 0x2, 0x4, 0x8
 VCP = 1.5                       # pump rail, both tuning nodes clamp here
 COARSE_RANGE = (0.3, 1.2)       # usable vtune_c, as in rnm_vco.sv
 LONGEST_RUN_S = 400e-6          # about 8 CPU seconds in Icarus
@@ -154,14 +154,15 @@ def read(name):
 def start(word, band=None, trim=None, release_us=0.1):
     """Script lines that release reset and set the word (and overrides) during the start-up wait."""
     lines = [f"wait {release_us}", "reset 0", write("divide", word_bits(word))]
-    control = ENABLE
+    # Overrides rewrite the whole control register, so enable and dither keep their reset values.
+    control = ENABLE | DITHER
     if band is not None:
         lines.append(write("band", band))
         control |= BAND_OVERRIDE
     if trim is not None:
         lines.append(write("trim", trim))
         control |= TRIM_OVERRIDE
-    if control != ENABLE:
+    if control != ENABLE | DITHER:
         lines.append(write("control", control))
     return lines
 

@@ -63,6 +63,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Weak sum check.** The sum of y over 2^20 cycles missed a sign flip of the second stage and a misaligned carry, because those terms telescope out. The testbench adds an exact triple-integral check.
 - **Repeated fb edges in co-simulation.** When ngspice backs up over a rejected time step it replays the bridge event, and the Icarus shim cannot take the first one back. The modulator in the all-transistor runs stepped twice per fb edge, which showed as every second value of the expected sequence. The co-simulation top drops an fb edge within 2 ns of the last one it accepted. The settling run's counts are checked against the fitted oscillator every cycle for the same reason.
 - **Slip hidden by pairing.** The first pairing of ref and fb edges dropped a ref edge that had no fb partner, so a missing fb edge went unnoticed. The corrected phase now also requires consecutive ref edges, and a test removes one fb edge.
+- **Spur of a start state.** With dither reset to on, the model's spur case still wrote the control register without the dither bit when it set its trim override, so dither ran only for the first cycles after reset. The spur read -61.3 dBc, not the -49.3 dBc of a modulator without dither from reset, because a periodic sequence's spurs depend on the accumulators' start state. Overrides in the model's scripts now keep enable and dither at their reset values (-62.0 dBc with dither on throughout).
 
 ## Loop runs
 
@@ -102,6 +103,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Regulator counted twice.** The pump and oscillator noise runs each returned the regulator's noise through the varactor ladder. The oscillator's run keeps it.
 - **Threshold sweeps with the regulator.** With the regulator in the edge decks every point needed gmin stepping and the runs took over 10 CPU minutes. vcp is forced at the regulator's level there.
 - **A test that could not fail.** pytest.approx keeps an absolute tolerance of 1e-12, far above densities near 1e-17, so a missing factor of 2 in L passed. Every density comparison sets abs=0.
+
 
 ## Logic through OpenROAD
 

@@ -56,8 +56,8 @@ The log holds status changes (`E`: lock, cal_fail, search_fail, en, preset, band
 | assertion | result at tt defaults |
 |---|---|
 | cold start at 23.4 with band search, lock and trim | lock 43.16 µs after reset, band 10 (0.38 step off), code 8, lock held |
-| fractional spur at 24 + 1/64, dither on (its reset value) | -61.3 dBc |
-| word 5 MHz beyond the top of band 9 | longest lock after the change 8.30 µs, against 12.41 µs |
+| fractional spur at 24 + 1/64, dither on (its reset value) | -62.0 dBc |
+| word 5 MHz beyond the top of band 9 | longest lock after the change 8.37 µs, against 12.41 µs |
 | 36° die | code 15 and cal_fail |
 
-With dither off the spur comes from the modulator's own periodic sequence and read -49.3 dBc (make model before dither reset to on). Dither breaks the period up, and the spur falls to -61.3 dBc.
+With dither off the spur comes from the modulator's own periodic sequence and read -49.3 dBc from reset (make model before dither reset to on). That level depends on the accumulators' start state: a run whose dither was on only for the first few cycles after reset read -61.3 dBc. With dither on throughout, the spur is -62.0 dBc.
