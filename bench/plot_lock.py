@@ -44,7 +44,7 @@ def main():
     bottom.legend(fontsize=7)
     bottom.grid(True, linewidth=0.3)
     top.set_title(f"Settling run at tt, word 23.4, {len(ref) - 1} cycles, first ref edge 74 deg after fb: pump path on\n"
-                  "transistors (schematic), oscillator and divider fitted to their benches", fontsize=8)
+                  "transistors (extracted pump pair), oscillator and divider fitted to their benches", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUTPUT)
     print(f"{OUTPUT.relative_to(ROOT)} from {folder}")
