@@ -112,7 +112,7 @@ The jitter row is an estimate. ngspice has no periodic noise analysis and its de
 | buffers | the reference and fb receivers and the output buffer, likewise | 0.02 | |
 | **total** | root of the summed squares of every source | **1.17** | 1.1, with 0.3 for folding |
 
-- **Pumps.** Each source of each pump comes from ngspice .noise into its output held at the lock voltage, with the switch it feeds on, the regulator and bias as transistors, split by device. A gated source counts d² of its density plus (d - d²) of the white density folded from above the reference frequency, where d is its on-time (0.157 for DN alone, where the coarse pump's currents balance, and 0.044 for the PFD's overlap). For white noise this is the plain on-time weighting. The fine DN source's reference mirror dominates. With plain on-time weighting at every offset the pumps and their bias would come to 2.1 ps.
+- **Pumps.** Each source of each pump comes from ngspice .noise into its output held at the lock voltage, with the switch it feeds on, the regulator and bias as transistors, split by device. A gated source counts d² of its density plus (d - d²) of the white density folded from above the reference frequency, where d is its on-time (0.157 for DN alone, where the coarse pump's currents balance, and 0.044 for the PFD's overlap). For white noise this is the plain on-time weighting. The fine DN source's reference mirror dominates. With plain on-time weighting at every offset the pumps and their bias would come to 2.1 ps, and the total would miss 1.5 ps.
 - **Oscillator.** 36 charge kicks of 0.33 % of q_max into outp, outn and the tail node in one transient give the impulse sensitivity function (Γ_rms 0.36 on each side, 0.72 differential). .noise at 12 bias points of the cycle, each weighted by Γ², gives the white part, and the flicker of the tail and its bias reference enters through the slow mean of Γ from a DC current step into the tail node. Free running, L is -78 dBc/Hz at 100 kHz, -116 at 1 MHz and -144 at 10 MHz. The regulator reaches the varactors through the coarse ladder.
 - **Modulator.** The MASH 1-1-1 quantisation, 2 (2π)² / (12 f_ref) (2 sin(π f / f_ref))⁴, through G / (1 + G). The modulator's real sequence at 23.4, dither on or off, agrees with it within 0.2 % (tests/test_budget.py).
 - **Edges.** The reference and fb receivers, the PFD's up and dn drivers and the output buffer, from .noise of each stage held at its threshold, referred to its input and divided by the slew.
