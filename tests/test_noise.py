@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,10 +15,23 @@ CASES = Path(__file__).resolve().parent / "cases" / "noise"
 BOLTZMANN = 1.380649e-23
 
 
+@pytest.fixture(scope="module")
+def raws(tmp_path_factory):
+    """ngspice's noise output of the resistor deck, ASCII and binary, and three garbled copies."""
+    folder = tmp_path_factory.mktemp("noise_raw")
+    shutil.copy(CASES / "resistor_10k.spice", folder)
+    subprocess.run(["ngspice", "-b", "resistor_10k.spice"], cwd=folder, check=True, capture_output=True)
+    text = (folder / "resistor_10k.raw").read_text()
+    (folder / "resistor_cut.raw").write_text("\n".join(text.split("\n")[:27]) + "\n")
+    (folder / "resistor_bad_number.raw").write_text(text.replace("9.103863501590958e-13", "9.10386350159O958e-13"))
+    (folder / "resistor_unknown_block.raw").write_text(text.replace("xff.xrb2", "xsomething.xrb2"))
+    return folder
+
+
 # READERS
 
-def test_resistor_gives_four_kt_over_r():
-    f, groups = noise.noise_groups(CASES / "resistor_10k.raw")
+def test_resistor_gives_four_kt_over_r(raws):
+    f, groups = noise.noise_groups(raws / "resistor_10k.raw")
     expected = 4 * BOLTZMANN * 300.15 / 10e3
     assert set(groups) == {"divider"}
     assert len(f) == 9
@@ -25,13 +40,13 @@ def test_resistor_gives_four_kt_over_r():
 
 @pytest.mark.parametrize("case", ["resistor_cut.raw", "resistor_bad_number.raw", "resistor_unknown_block.raw",
                                   "missing.raw"])
-def test_garbled_noise_output_fails(case):
+def test_garbled_noise_output_fails(raws, case):
     with pytest.raises(SimulationFailed):
-        noise.noise_groups(CASES / case)
+        noise.noise_groups(raws / case)
 
 
-def test_devices_must_add_up_to_the_total(tmp_path):
-    text = (CASES / "resistor_10k.raw").read_text()
+def test_devices_must_add_up_to_the_total(raws, tmp_path):
+    text = (raws / "resistor_10k.raw").read_text()
     total = "1.287480723394335e-12"             # onoise_spectrum at every point
     assert text.count(total) == 9
     path = tmp_path / "total.raw"
@@ -180,16 +195,16 @@ def test_pulse_widths_from_a_pfd_run():
     assert widths["dn"] == pytest.approx(2.1e-9, abs=2e-12)
 
 
-def test_binary_raw_reads_as_ascii():
-    f_ascii, ascii_groups = noise.noise_groups(CASES / "resistor_10k.raw")
-    f_binary, binary_groups = noise.noise_groups(CASES / "resistor_10k_binary.raw")
+def test_binary_raw_reads_as_ascii(raws):
+    f_ascii, ascii_groups = noise.noise_groups(raws / "resistor_10k.raw")
+    f_binary, binary_groups = noise.noise_groups(raws / "resistor_10k_binary.raw")
     assert np.allclose(f_ascii, f_binary)
     assert np.allclose(ascii_groups["divider"], binary_groups["divider"])
 
 
-def test_truncated_binary_raw_fails(tmp_path):
+def test_truncated_binary_raw_fails(raws, tmp_path):
     path = tmp_path / "cut.raw"
-    path.write_bytes((CASES / "resistor_10k_binary.raw").read_bytes()[:-8])
+    path.write_bytes((raws / "resistor_10k_binary.raw").read_bytes()[:-8])
     with pytest.raises(SimulationFailed):
         noise.read_raw(path)
 
