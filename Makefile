@@ -7,12 +7,27 @@ YOSYS ?= yosys
 RTL := $(wildcard rtl/*.sv)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 FLOW_RESULT := build/flow/orfs/results/sky130hd/pll_ctrl/base/6_final.odb
+COSIM := build/cosim/settle_divider.vvp build/cosim/mash_run.vvp
+GDS := build/cp_pair.gds
+
+# BENCH INPUTS
+# Only the benches that list cp_pair extract its layout, and the modulator card of the loop and
+# the area of the model take the routed logic, so the other benches skip the flow.
+NEEDS_pump := $(GDS)
+NEEDS_supply := $(GDS)
+NEEDS_trim := $(GDS)
+NEEDS_pair := $(GDS)
+NEEDS_model := $(GDS) $(FLOW_RESULT)
+NEEDS_loop := $(COSIM) $(GDS) $(FLOW_RESULT)
+NEEDS_flow := $(FLOW_RESULT)
+NEEDS_cp := $(NEEDS_pump)
+NEEDS_ldo := $(NEEDS_supply)
 
 .PHONY: all build check loop bench model trim-closed gds layout crossings budget flow datasheet plots signoff clean
 
 all: build
 
-build: build/rtl/mash111_tb.vvp build/cosim/settle_divider.vvp build/cosim/mash_run.vvp build/cp_pair.gds $(FLOW_RESULT)
+build: build/rtl/mash111_tb.vvp $(COSIM) $(GDS) $(FLOW_RESULT)
 
 build/rtl/mash111_tb.vvp: rtl/mash111.sv tests/mash111_tb.sv
 	mkdir -p $(@D)
@@ -53,12 +68,12 @@ loop: build
 	python3 -m pip install --quiet --disable-pip-version-check numpy
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-bench: build
+bench: $(NEEDS_$(BLOCK))
 	@config=$(CONFIG); case "$(BLOCK)" in \
 		cp) bench=pump ;; ldo) bench=supply ;; div) bench=divider ;; \
 		pair) bench=pair; config=signoff/cp_pair.toml ;; \
-		vco|pump|divider|supply|sensor|loop|model|trim|logic) bench=$(BLOCK) ;; \
-		*) echo "make bench: unknown BLOCK=$(BLOCK); use one of cp ldo div pair vco pump divider supply sensor loop model trim logic" >&2; exit 1 ;; \
+		vco|pump|divider|supply|sensor|loop|model|trim|logic|flow) bench=$(BLOCK) ;; \
+		*) echo "make bench: unknown BLOCK=$(BLOCK); use one of cp ldo div pair vco pump divider supply sensor loop model trim logic flow" >&2; exit 1 ;; \
 	esac; \
 	signoff sim $$config $$bench --corner $(CORNER)
 
@@ -77,9 +92,9 @@ trim-closed: build
 model:
 	python3 model/rnm.py build/model
 
-gds: build/cp_pair.gds
+gds: $(GDS)
 
-build/cp_pair.gds: layout/cp_pair.py spice/cp_pair.spice
+$(GDS): layout/cp_pair.py spice/cp_pair.spice
 	mkdir -p $(@D)
 	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} layout/cp_pair.py $@
 

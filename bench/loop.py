@@ -1,7 +1,6 @@
 import json
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +21,7 @@ FRAC = FRAC_WORD / 2**20
 TARGET_HZ = F_REF * (NINT + FRAC)
 TRIM_CODE = 8
 RESET_P = 7
+DITHER = 1                  # the modulator resets with its dither on
 FINE_START = 0.75
 
 START_ERROR_DEG = 20
@@ -44,6 +44,11 @@ COARSE_POINTS = (0.3, 0.525, 0.75, 0.975, 1.2)
 SETTLE_MAX_STEP = 50e-12
 STEPS_PER_VCO_CYCLE = 50
 KICK_A = 25e-3
+
+# ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE device, which rejected a quarter of the
+# ten-cycle runs' steps at the digital edges. The step is held to 50 a VCO cycle by the maximum
+# step anyway, so the runs keep the default trtol. KLU factors the matrix in half the time.
+SOLVER = ".option klu xtrtol=7"
 
 
 # VCO MODEL
@@ -185,13 +190,14 @@ aosc fctl vco_clock oscillator
 * DIVIDER AND MODULATOR
 adivider [vco_clock] [fb_d p3_d p2_d p1_d p0_d] divider_model
 .model divider_model d_cosim simulation="ivlng" delay=10e-12
-+ sim_args=["settle_divider.vvp" "+nint:{NINT}" "+frac:{FRAC_WORD:x}" "+trace:{tag}_trace.txt"]
++ sim_args=["settle_divider.vvp" "+nint:{NINT}" "+frac:{FRAC_WORD:x}" "+dither:{DITHER}" "+trace:{tag}_trace.txt"]
 abridge [fb_d] [fb_model] level_vdd
 .model level_vdd dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 input_load=1e-15 t_rise=40e-12 t_fall=40e-12)
 xbfb fb_model 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 cw_fb fb 0 30f
 
 {pump_start(start, "xpath.")}
+{SOLVER}
 .save {probes} i(vdd)
 .control
 set num_threads=1
@@ -242,28 +248,16 @@ def corrected(ref, fb, offsets, vco_period):
     return ref, nearest, phase + whole[last + 1 - len(ref):]
 
 
-def mash_words(count, nint=NINT, frac_word=FRAC_WORD):
-    """p loaded on each of the first count fb edges after reset, stepping rtl/mash111.sv without dither."""
-    mask = (1 << 20) - 1
-    acc1 = acc2 = acc3 = 0
-    carry1 = [0, 0]
-    carry2 = [0, 0]
-    carry3 = [0, 0]
-    words = []
-    for _ in range(count):
-        sum1, sum2, sum3 = acc1 + frac_word, acc2 + acc1, acc3 + acc2
-        y = carry1[1] + carry2[0] - carry2[1] + (sum3 >> 20) - 2 * carry3[0] + carry3[1]
-        acc1, acc2, acc3 = sum1 & mask, sum2 & mask, sum3 & mask
-        carry1 = [sum1 >> 20, carry1[0]]
-        carry2 = [sum2 >> 20, carry2[0]]
-        carry3 = [sum3 >> 20, carry3[0]]
-        words.append((nint + y) & 15)
-    return np.array(words)
+def mash_words(count, nint=NINT, frac_word=FRAC_WORD, dither=DITHER):
+    """p loaded on each of the first count fb edges after reset, as rtl/mash111.sv computes it."""
+    import model
+
+    return model.budget.mash_sequence(count, nint, frac_word, bool(dither))
 
 
-def first_edge_shift(cycles):
+def first_edge_shift(cycles, dither=DITHER):
     """Centred modulator phase of the first fb edge of a run of cycles reference cycles from reset."""
-    offsets = offsets_of(mash_words(cycles + 1))
+    offsets = offsets_of(mash_words(cycles + 1, dither=dither))
     whole = measure.corrected_phase_deg(np.zeros(len(offsets)), offsets, FRAC, 1 / TARGET_HZ, T_REF, centred=True)
     return float(whole[0])
 
@@ -560,7 +554,7 @@ afb [fb_logic] [fb_d] level_in
 .model level_in adc_bridge(in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=1e-12 fall_delay=1e-12)
 amodulator [fb_d] [p3_d p2_d p1_d p0_d] modulator
 .model modulator d_cosim simulation="ivlng" delay={flow.clock_to_p_s():.4e}
-+ sim_args=["mash_run.vvp" "+nint:{NINT}" "+frac:{FRAC_WORD:x}" "+advance:{advance}" "+trace:{tag}_trace.txt"]
++ sim_args=["mash_run.vvp" "+nint:{NINT}" "+frac:{FRAC_WORD:x}" "+dither:{DITHER}" "+advance:{advance}" "+trace:{tag}_trace.txt"]
 abits [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] level_vdd
 .model level_vdd dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 input_load=1e-15 t_rise=40e-12 t_fall=40e-12)
 
@@ -575,6 +569,7 @@ abits [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] level_vdd
 * swing across the tank starts it within about 2 ns of its settled swing instead.
 ikick xcore.outn xcore.outp pulse(0 {KICK_A:g} 20p 10p 10p 80p 1)
 {chain}
+{SOLVER}
 
 .save {probes} i(vdd)
 .control
@@ -677,7 +672,7 @@ def judge_run(tag, history, model):
     # Every cycle between transistor fb edges must hold 16 + p VCO edges, p as loaded on the edge before.
     last_settle = history["words"][-1]
     loaded = np.concatenate([[last_settle], words])
-    counts_ok, bad = measure.count_ok(clock, fb, 16 + loaded[1: len(fb)])
+    counts_ok, bad = counts_right(clock, fb, 16 + loaded[1: len(fb)])
 
     offsets = np.concatenate([history["offsets"], offsets_continued(last_settle, words, len(fb))])
     ref, nearest, phase = corrected(ref, fb, offsets, 1 / TARGET_HZ)
@@ -700,6 +695,39 @@ def judge_run(tag, history, model):
         "window_vtune_f": float(np.mean(fine)), "window_vtune_c": float(np.mean(coarse)),
         "ratio": model_ratio(model, table, clock, STEADY_FROM),
     }
+
+
+def launched_counts(clock, fb):
+    """VCO edges between the clock edges that launch each pair of successive fb edges.
+
+    The divider's delay from its clock to fb is close to one VCO period, so an fb edge can land
+    within picoseconds of a clock edge on either side, and counting the clock edges between fb
+    crossings then reads alternate cycles one long and one short. Each fb edge is traced back by
+    the delay's part within a period instead, the circular mean over the run, to the nearest
+    clock edge.
+    """
+    clock = measure._in_order("clock", measure._array("clock", clock, 3))
+    fb = measure._in_order("fb", measure._array("fb", fb, 2))
+    if fb[0] <= clock[0] or fb[-1] > clock[-1]:
+        raise ValueError("every fb edge must lie inside the clock edges")
+    period = float(np.median(np.diff(clock)))
+    before = np.searchsorted(clock, fb, side="right") - 1
+    angle = 2 * np.pi * (fb - clock[before]) / period
+    delay = np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi) * period / (2 * np.pi)
+    target = fb - delay
+    right = np.searchsorted(clock, target).clip(1, len(clock) - 1)
+    launched = np.where(target - clock[right - 1] < clock[right] - target, right - 1, right)
+    return np.diff(launched)
+
+
+def counts_right(clock, fb, ratios):
+    """(True, None) when every cycle counts its ratio from the launching clock edges, else (False, first bad)."""
+    counts = launched_counts(clock, fb)
+    ratios = measure._array("ratios", ratios)
+    if len(ratios) != len(counts):
+        raise ValueError(f"{len(ratios)} ratios for {len(counts)} fb cycles")
+    bad = np.flatnonzero(counts != ratios)
+    return (True, None) if len(bad) == 0 else (False, int(bad[0]))
 
 
 def offsets_continued(last_settle, words, edges):
@@ -817,22 +845,17 @@ def main():
     chain, _, _ = blocks.initial_state("xcore.xdiv", 0.25, TARGET_HZ)
     fitted = children_cpu()
 
-    # SETTLING RUN, WITH THE FIRST PASS, MODEL AND TRIM BESIDE IT
-    # Three threads, each running one ngspice process at a time. The upper trim code's pump sweep
-    # follows the settling run, the shortest of the three.
-    def first_then_model():
-        return first_pass(model, band, chain, start), model_parameters()
-
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        settling = pool.submit(settle, model, loads, start)
-        beside = pool.submit(first_then_model)
-        trimming = pool.submit(trim_sensor_and_low)
-        history = settling.result()
-        high = trim_zero(trim.MEASURED_CODES[1])
-        first, (model_bench, params) = beside.result()
-        trips, low = trimming.result()
+    # SETTLING RUN, FIRST PASS, MODEL AND TRIM FIGURES
+    # One ngspice process at a time, because signoff gives the bench one core.
+    history = settle(model, loads, start)
+    first = first_pass(model, band, chain, start)
+    first_at = children_cpu()
+    model_bench, params = model_parameters()
+    model_at = children_cpu()
+    trips, low = trim_sensor_and_low()
+    high = trim_zero(trim.MEASURED_CODES[1])
     trimmed = trim_choice(trips, low, high)
-    parallel = children_cpu()
+    trimmed_at = children_cpu()
 
     table, ref = history["table"], history["ref"]
     settled = measure.settled(history["phase"], LOCK_TOLERANCE_DEG, LOCK_WINDOW)
@@ -920,7 +943,8 @@ def main():
     figure("cpu_fit_s", fitted - started)
     figure("cpu_settle_s", history["seconds"])
     figure("cpu_first_s", first["seconds"])
-    figure("cpu_beside_settle_s", parallel - fitted - history["seconds"] - first["seconds"])
+    figure("cpu_model_s", model_at - first_at)
+    figure("cpu_trim_s", trimmed_at - model_at)
     figure("cpu_early_s", runs["cpu_early_s"])
     figure("cpu_late_s", runs["cpu_late_s"])
     figure("cpu_total_s", children_cpu() - started)

@@ -37,10 +37,79 @@ def preamble(*parents):
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise SimulationFailed(f"{missing.args[0]} is not set; run the bench through signoff sim or signoff run") from None
+    netlist = merged_netlist(header, netlist)
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     lines = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"']
     lines += [f'.include "{ROOT / "spice" / (parent + ".spice")}"' for parent in parents]
     return "\n".join(lines)
+
+
+# PARALLEL FINGERS
+# The drawn pair's mirrors are unit fingers, which the extraction gives as 490 separate devices,
+# and the model evaluation of each one is the largest cost of every run that holds the pair.
+# Fingers that share model, nets and size are merged into one device of m = count, as LVS merges
+# them, with their junction areas and perimeters summed. That is exact for the kit's symmetric
+# devices. Under mismatch the merged device would take one random draw for all its fingers, so a
+# run with mismatch on keeps every finger.
+FET = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)((?:\s+\w+=\S+)*)\s*$", re.I)
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
+def merge_parallel(text):
+    """Netlist text with parallel MOSFETs of equal model, nets and size as one device each."""
+    lines, groups = [], {}
+    for line in text.split("\n"):
+        found = FET.match(line)
+        if line.lstrip().lower().startswith((".subckt", ".ends")):
+            groups = {}
+        if not found:
+            lines.append(line)
+            continue
+        name, drain, gate, source, bulk, model, words = found.groups()
+        values = dict(word.split("=", 1) for word in words.split())
+        if {key.lower() for key in values} & {"m", "mult"}:
+            lines.append(line)
+            continue
+        junction = {key: float(values.pop(key, 0)) for key in JUNCTION}
+        if drain > source:
+            drain, source = source, drain
+            junction = {"ad": junction["as"], "as": junction["ad"], "pd": junction["ps"], "ps": junction["pd"]}
+        key = (model.lower(), drain, gate, source, bulk, tuple(sorted(values.items())))
+        if key in groups:
+            group = groups[key]
+            group["count"] += 1
+            for part in JUNCTION:
+                group[part] += junction[part]
+            continue
+        groups[key] = group = {"count": 1, "line": len(lines), **junction}
+        lines.append((name, drain, gate, source, bulk, model, values, group))
+    text = []
+    for line in lines:
+        if isinstance(line, str):
+            text.append(line)
+            continue
+        name, drain, gate, source, bulk, model, values, group = line
+        count = group["count"]
+        sizes = " ".join(f"{part}={group[part] / count:.6g}" for part in JUNCTION)
+        rest = " ".join(f"{key}={value}" for key, value in values.items())
+        multiple = f" m={count} mult={count}" if count > 1 else ""
+        text.append(f"{name} {drain} {gate} {source} {bulk} {model} {sizes} {rest}{multiple}")
+    return "\n".join(text)
+
+
+def merged_netlist(header, netlist):
+    """Path of the netlist to include: the merged copy in the bench folder unless mismatch is on.
+
+    A header or netlist that is not there is left for ngspice's include to report.
+    """
+    if not (Path(header).is_file() and Path(netlist).is_file()):
+        return netlist
+    if re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", Path(header).read_text(), re.M | re.I) is None:
+        return netlist
+    merged = folder() / "merged_cells.spice"
+    if not merged.exists():
+        merged.write_text(merge_parallel(Path(netlist).read_text()))
+    return str(merged)
 
 
 # ngspice backs up over a rejected time step, which the Icarus shim of d_cosim reports as a
@@ -50,9 +119,36 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b(?!: time reversal \(.*\) in Ica
 
 
 def _write(name, deck):
+    # Every run ends by printing ngspice's own counts, which profile() reads.
+    head, control, tail = deck.rpartition(".endc")
+    if control and "rusage all" not in head:
+        deck = head + "rusage all\n" + control + tail
     path = folder() / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
     return path
+
+
+COUNTS = {"points": "Transient timepoints", "accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
+          "iterations": "Transient iterations", "analysis_s": "Transient analysis time", "load_s": "Transient load time",
+          "factor_s": "Transient factor time", "solve_s": "Transient solve time", "equations": "Circuit Equations"}
+
+
+def profile(log):
+    """ngspice's own counts of the last transient in a run's log, from rusage all; {} when it ran none."""
+    found = {}
+    for key, label in COUNTS.items():
+        values = re.findall(rf"^{label}(?: \(seconds\))? = ([-+\d.eE]+)\s*$", log, re.M)
+        if values:
+            found[key] = float(values[-1])
+    return found if "points" in found else {}
+
+
+def record(name, log, seconds):
+    """One line a run in profile.txt of the bench folder: CPU seconds and ngspice's counts."""
+    counts = profile(log)
+    words = [name, f"cpu_s={seconds:.2f}"] + [f"{key}={value:g}" for key, value in counts.items()]
+    with open(folder() / "profile.txt", "a") as stream:
+        stream.write(" ".join(words) + "\n")
 
 
 def _failure(name, code, log):
@@ -73,23 +169,22 @@ def run(name, deck):
 
 
 def run_many(jobs):
-    """Run (name, deck) pairs as separate ngspice processes side by side. Returns {name: (log, CPU seconds)}."""
-    started = {}
+    """Run (name, deck) pairs one after another. Returns {name: (log, CPU seconds)}.
+
+    signoff hands each bench one core, so a bench never runs two ngspice processes at once.
+    """
+    results = {}
     for name, deck in jobs:
         path = _write(name, deck)
-        log = open(folder() / f"{name}.log", "w")
-        started[name] = (subprocess.Popen(["ngspice", "-b", path.name], cwd=folder(), stdout=log, stderr=subprocess.STDOUT), log)
-    results, failures = {}, []
-    for name, (process, log) in started.items():
-        _, status, usage = os.wait4(process.pid, 0)
+        with open(folder() / f"{name}.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder(), stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-        log.close()
         text = (folder() / f"{name}.log").read_text()
         if problem := _failure(name, process.returncode, text):
-            failures.append(problem)
+            raise SimulationFailed(problem)
         results[name] = (text, usage.ru_utime + usage.ru_stime)
-    if failures:
-        raise SimulationFailed("; ".join(failures))
+        record(name, text, results[name][1])
     return results
 
 

@@ -71,6 +71,8 @@ def read_run(folder):
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise DatasheetFailed(f"{values_path}: {line}") from None
+            if not (line["where"] or "").split():
+                raise DatasheetFailed(f"{values_path}: no corner in {line}")
             values.setdefault(line["row"], []).append((line["where"], value))
     spec = report["checks"].get("spec", {})
     items = {item["name"]: item for item in spec.get("items", [])}
@@ -120,20 +122,45 @@ def commit():
 
 # ROWS
 
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    text = ", ".join(parts) or "reported"
-    if row.get("corners") and list(row["corners"]) != list(CORNERS):
-        text += " at " + ", ".join(row["corners"])
+def conditions(row, by_corner):
+    named = row.get("corners") or (["tt"] if "samples" in row else list(CORNERS))
     if "samples" in row:
-        text += f", {row['samples']} mismatch samples at tt"
-    if row.get("stretch"):
-        text += ", stretch"
-    return text
+        found = len(by_corner["tt"])
+        count = f"{found} of {row['samples']}" if found != row["samples"] else f"{found}"
+        return named, f"tt, {count} mismatch samples"
+    text = ", ".join(named)
+    absent = [corner for corner in named if not by_corner[corner]]
+    if absent and len(absent) < len(named):
+        text += f" ({', '.join(absent)} missing)"
+    return named, text
+
+
+def spread(values, typical, named):
+    """Minimum, typical and maximum cells; the one figure of a one-corner row goes under typical."""
+    if not values:
+        return "", "missing", ""
+    if len(values) == 1 and len(named) == 1:
+        return "", number(values[0]), ""
+    return number(min(values)), typical, number(max(values))
+
+
+def limit_sentence(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        bound = f"{row['min']:g} to {row['max']:g}{unit}"
+    elif "min" in row:
+        bound = f"at least {row['min']:g}{unit}"
+    elif "max" in row:
+        bound = f"at most {row['max']:g}{unit}"
+    else:
+        return ""
+    return f"The {'stretch limit' if row.get('stretch') else 'limit'} is {bound}."
+
+
+def note_text(row):
+    about = row.get("about", "").strip().rstrip(".")
+    sentences = [about[:1].upper() + about[1:] + "." if about else "", limit_sentence(row)]
+    return " ".join(sentence for sentence in sentences if sentence) or "No description."
 
 
 def source(row, benches, cells, kind):
@@ -158,15 +185,6 @@ def number(value):
     return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
 
 
-def cell_text(entries):
-    if not entries:
-        return "missing"
-    values = [value for _, value in entries]
-    if len(values) == 1:
-        return number(values[0])
-    return f"{number(min(values))} to {number(max(values))} ({len(values)} samples)"
-
-
 def status(row, run, pending, config_name):
     name = row["name"]
     item = run["items"].get(name)
@@ -185,16 +203,23 @@ def status(row, run, pending, config_name):
 
 
 def row_table(rows, run, benches, cells, pending, config_name, kind):
-    lines = ["| row | limit | unit | tt | ss | ff | source | status |", "|---|---|---|---|---|---|---|---|"]
-    for row in rows:
+    """The rows as a table of figures over their conditions, each row's description a numbered note below it."""
+    lines = ["| parameter | conditions | minimum | typical | maximum | unit | source | status |",
+             "|---|---|---|---|---|---|---|---|"]
+    notes = []
+    for index, row in enumerate(rows, 1):
         entries = run["values"].get(row["name"], [])
-        by_corner = {corner: [entry for entry in entries if entry[0].split()[0] == corner] for corner in CORNERS}
-        named = row.get("corners") or (["tt"] if "samples" in row else CORNERS)
-        cells_text = [cell_text(by_corner[corner]) if corner in named else "" for corner in CORNERS]
-        lines.append(f"| {row['name']}: {row.get('about', '')} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells_text)
-                     + f" | {source(row, benches, cells, kind)} | {status(row, run, pending, config_name)} |")
-    return "\n".join(lines)
+        by_corner = {corner: [value for where, value in entries if where.split()[0] == corner] for corner in CORNERS}
+        named, condition_text = conditions(row, by_corner)
+        values = [value for corner in named for value in by_corner[corner]]
+        at_tt = by_corner["tt"] if "tt" in named else []
+        typical = number(sum(at_tt) / len(at_tt)) if at_tt else ("missing" if "tt" in named else "")
+        low, middle, high = spread(values, typical, named)
+        lines.append(f"| {row['name']} ({index}) | {condition_text} | {low} | {middle} | {high} | "
+                     f"{row.get('unit', '')} | {source(row, benches, cells, kind)} | "
+                     f"{status(row, run, pending, config_name)} |")
+        notes.append(f"{index}. {note_text(row)}")
+    return "\n".join(lines + [""] + notes)
 
 
 # SECTIONS

@@ -799,8 +799,11 @@ def build(args):
         write_png(out, Path(args.png))
 
 
-def write_png(gds, png):
+def write_png(gds, png, width=800):
     import klayout.lay as lay
+    slot = 12.0              # label pitch, alternating between two rows (um)
+    row_low, row_step = 11.0, 7.0
+    leader_width = 0.3
     view = lay.LayoutView()
     view.load_layout(str(gds))
     view.max_hier()
@@ -808,10 +811,64 @@ def write_png(gds, png):
     if not props.exists():
         raise SystemExit(f"{props}: layer properties missing, set PDK_ROOT")
     view.load_layer_props(str(props))
-    view.zoom_fit()
+
+    # PORTS FROM THE GDS LABELS
+    layout = view.cellview(0).layout()
+    cell = layout.top_cell()
+    outline = cell.dbbox()
+    found = layout.find_layer(*LAYER["met4_label"])
+    ports = [] if found is None else sorted(
+        (text.dtext.x, text.text_string) for text in cell.shapes(found).each() if text.is_text())
+    if sorted(name for _, name in ports) != sorted(PORTS):
+        raise SystemExit(f"{gds}: port labels {[name for _, name in ports]} do not match the ports")
+    top = outline.top
+    first = outline.left + (outline.width() - slot * (len(ports) - 1)) / 2
+    places = [(x, first + k * slot, top + row_low + (k % 2) * row_step, name) for k, (x, name) in enumerate(ports)]
+    frame = db.DBox(outline.left - 4.0, outline.bottom - 4.0, outline.right + 4.0, top + row_low + 2 * row_step + 6.0)
+    height = 2 * round(width * frame.height() / frame.width() / 2)
+
+    # LEADERS
+    # Neighbouring trunks sit 1 to 2 um apart, so the GDS labels are hidden and each trunk gets a
+    # fanned leader to its own place in one of two rows above the cell. These shapes stay in the view.
+    view.set_config("text-visible", "false")
+    marks = layout.layer(1000, 0)
+    for x, place, baseline, _ in places:
+        leader = [db.DPoint(x, top), db.DPoint(x, top + 2.0), db.DPoint(place, top + row_low - 3.0),
+                  db.DPoint(place, baseline)]
+        cell.shapes(marks).insert(db.DPath(leader, leader_width))
+    white = lay.LayerPropertiesNode()
+    white.source = "1000/0@1"
+    white.fill_color = white.frame_color = 0xffffff
+    white.dither_pattern = 0
+    view.insert_layer(view.end_layers(), white)
+    picture = view.get_pixels_with_options(width, height, target=frame)
+
+    # NAMES
+    # KLayout's scalable font has capitals only, so the names are drawn in its bitmap font at half
+    # the size and every pixel is doubled into the picture.
+    names = lay.LayoutView()
+    names.create_layout(True)
+    name_layout = names.cellview(0).layout()
+    name_cell = name_layout.create_cell(TOP)
+    for _, place, baseline, name in places:
+        text = db.DText(name, place, baseline)
+        text.halign, text.valign = db.HAlign.HAlignCenter, db.VAlign.VAlignBottom
+        name_cell.shapes(name_layout.layer(1000, 0)).insert(text)
+    names.select_cell(name_cell.cell_index(), 0)
+    names.insert_layer(names.end_layers(), white)
+    names.set_config("grid-visible", "false")
+    names.set_config("background-color", "#000000")
+    names.max_hier()
+    small = names.get_pixels_with_options(width // 2, height // 2, target=frame)
+    for y in range(height // 2):
+        for x in range(width // 2):
+            if small.pixel(x, y) & 0xffffff:
+                for dx, dy in ((0, 0), (1, 0), (0, 1), (1, 1)):
+                    picture.set_pixel(2 * x + dx, 2 * y + dy, 0xffffffff)
+
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 800, 800)
-    print(f"{png}: {png.stat().st_size // 1024} kB")
+    picture.write_png(str(png))
+    print(f"{png}: {width} x {height} pixels, {png.stat().st_size // 1024} kB")
 
 
 def main():

@@ -1,20 +1,13 @@
-import json
+import re
+import shutil
 import sys
 from pathlib import Path
-
-import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 import datasheet  # noqa: E402
 
-
-def fake_run(folder, rows, verdict="PASS"):
-    (folder / "spec").mkdir(parents=True)
-    items = [{"name": name, "status": "pass", "text": ""} for name, _, _ in rows]
-    (folder / "report.json").write_text(json.dumps({"version": "x", "name": folder.name, "verdict": verdict,
-                                                    "checks": {"spec": {"items": items}}}))
-    lines = ["row,where,value,unit,netlist"] + [f"{name},{where},{value},,schematic" for name, where, value in rows]
-    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+CASES = Path(__file__).resolve().parent / "cases"
+HEADER = "| parameter | conditions | minimum | typical | maximum | unit | source | status |"
 
 
 def readme(tmp_path):
@@ -24,19 +17,73 @@ def readme(tmp_path):
     return path
 
 
-def test_values_by_corner_and_missing(tmp_path):
-    fake_run(tmp_path / "signoff" / "pll", [("band_low", "tt", 2.2), ("band_low", "ss", 2.09),
-                                            ("static_phase_mismatch", "tt sample 1", 51.4),
-                                            ("static_phase_mismatch", "tt sample 2", 55.1)])
-    fake_run(tmp_path / "signoff" / "cp_pair", [("pair_linearity", "tt", 0.07)])
+def generate(tmp_path, case="datasheet"):
     out, path = tmp_path / "datasheet.md", readme(tmp_path)
-    assert datasheet.main(["--build", str(tmp_path), "--readme", str(path), "--out", str(out)]) == 0
-    rows = {line.split(":")[0].strip("| "): line for line in out.read_text().split("\n") if line.startswith("| ")}
-    cells = [cell.strip() for cell in rows["band_low"].split("|")]
-    assert cells[4:7] == ["2.2", "2.09", "missing"]
-    assert "51.4 to 55.1 (2 samples)" in rows["static_phase_mismatch"]
-    assert "| missing |" in rows["jitter"]
-    assert "old rows" not in path.read_text() and "band_low" in path.read_text()
+    code = datasheet.main(["--build", str(CASES / case), "--readme", str(path), "--out", str(out), "--run", "a test"])
+    return code, out, path
+
+
+def tables(text):
+    """Each rows table as {parameter: cells} with its notes as {number: text}."""
+    found = []
+    for block in re.findall(r"^\| parameter .*?(?=\n\n(?!\d+\. ))", text + "\n\n", re.S | re.M):
+        rows, notes = {}, {}
+        for line in block.split("\n")[2:]:
+            if line.startswith("| "):
+                cells = [cell.strip() for cell in line.strip("|").split("|")]
+                name, number = re.fullmatch(r"(\w+) \((\d+)\)", cells[0]).groups()
+                rows[name] = [int(number)] + cells[1:]
+            elif re.match(r"\d+\. ", line):
+                number, note = line.split(". ", 1)
+                notes[int(number)] = note
+        found.append((rows, notes))
+    return found
+
+
+def test_header_and_corner_rows(tmp_path):
+    code, out, _ = generate(tmp_path)
+    assert code == 0
+    text = out.read_text()
+    assert text.count(HEADER) == 2
+    (rows, notes), _ = tables(text)
+    assert rows["band_low"][1:] == ["tt, ss, ff", "2.09", "2.2", "2.31", "GHz", "vco bench, schematic", "met"]
+    assert rows["band_high"][1:5] == ["tt, ss, ff (ff missing)", "2.53", "2.64", "2.64"]
+    assert rows["ref_spur"][-1] == "missed"
+    assert rows["lock"][1:6] == ["tt, ss, ff", "1", "1", "1", ""]
+
+
+def test_samples_single_corner_and_missing(tmp_path):
+    _, out, _ = generate(tmp_path)
+    (rows, _), _ = tables(out.read_text())
+    assert rows["static_phase_mismatch"][1:5] == ["tt, 8 mismatch samples", "51", "54.5", "58"]
+    assert rows["psrr"][1:5] == ["ss", "", "38.8", ""]
+    assert rows["jitter"][1:5] == ["tt", "", "missing", ""]
+    assert rows["jitter"][-1] == "missing"
+    assert rows["cold_start"][-1] == "met, stretch"
+    assert rows["pump_linearity"][1:5] == ["tt, ss, ff (tt, ff missing)", "0.31", "missing", "0.31"]
+
+
+def test_descriptions_are_numbered_notes(tmp_path):
+    _, out, path = generate(tmp_path)
+    (rows, notes), (pair_rows, pair_notes) = tables(out.read_text())
+    assert sorted(notes) == list(range(1, len(rows) + 1)) == sorted(row[0] for row in rows.values())
+    assert notes[rows["band_low"][0]].startswith("Lowest frequency of the lowest band")
+    assert notes[rows["band_low"][0]].endswith("The limit is at most 2.34 GHz.")
+    assert notes[rows["static_phase_mismatch"][0]].endswith("The limit is 48 to 60 deg.")
+    assert notes[rows["cold_start"][0]].endswith("The stretch limit is at most 50 us.")
+    assert pair_rows["pair_linearity"] == [1, "tt, ss, ff", "0.058", "0.075", "0.133", "%",
+                                           "pair bench, extracted pair", "met"]
+    assert pair_notes[1].endswith("The limit is at most 1 %.")
+    band_low = [line for line in out.read_text().split("\n") if line.startswith("| band_low")]
+    assert len(band_low) == 1 and "lowest frequency" not in band_low[0].lower()
+
+
+def test_readme_gets_table_and_notes(tmp_path):
+    _, _, path = generate(tmp_path)
+    text = path.read_text()
+    inside = text[text.index(datasheet.ROWS_START):text.index(datasheet.ROWS_END)]
+    assert "old rows" not in text
+    assert HEADER in inside and "| band_low (1) |" in inside and "\n1. Lowest frequency" in inside
 
 
 def test_no_run_fails(tmp_path):
@@ -44,16 +91,23 @@ def test_no_run_fails(tmp_path):
     assert datasheet.main(["--build", str(tmp_path), "--readme", str(path), "--out", str(tmp_path / "d.md")]) == 1
 
 
-def test_garbled_values_fail(tmp_path):
-    fake_run(tmp_path / "signoff" / "pll", [("band_low", "tt", "high")])
-    fake_run(tmp_path / "signoff" / "cp_pair", [("pair_linearity", "tt", 0.07)])
-    path = readme(tmp_path)
-    assert datasheet.main(["--build", str(tmp_path), "--readme", str(path), "--out", str(tmp_path / "d.md")]) == 1
+def test_garbled_value_fails(tmp_path, capsys):
+    code, out, _ = generate(tmp_path, "datasheet_garbled")
+    assert code == 1 and not out.exists()
+    assert "values.csv" in capsys.readouterr().err
+
+
+def test_value_without_corner_fails(tmp_path, capsys):
+    shutil.copytree(CASES / "datasheet", tmp_path / "run")
+    values = tmp_path / "run" / "signoff" / "pll" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("psrr,ss,", "psrr,,"))
+    path, out = readme(tmp_path), tmp_path / "d.md"
+    assert datasheet.main(["--build", str(tmp_path / "run"), "--readme", str(path), "--out", str(out)]) == 1
+    assert "no corner" in capsys.readouterr().err
 
 
 def test_readme_without_markers_fails(tmp_path):
-    fake_run(tmp_path / "signoff" / "pll", [("band_low", "tt", 2.2)])
-    fake_run(tmp_path / "signoff" / "cp_pair", [("pair_linearity", "tt", 0.07)])
     path = tmp_path / "README.md"
     path.write_text("## Ports\n\n| port | direction |\n|---|---|\n| ref | input |\n\nno markers\n")
-    assert datasheet.main(["--build", str(tmp_path), "--readme", str(path), "--out", str(tmp_path / "d.md")]) == 1
+    out = tmp_path / "d.md"
+    assert datasheet.main(["--build", str(CASES / "datasheet"), "--readme", str(path), "--out", str(out)]) == 1

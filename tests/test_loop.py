@@ -1,10 +1,14 @@
+import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
 
 import loop  # noqa: E402
 from spice import SimulationFailed  # noqa: E402
@@ -455,10 +459,28 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_mash_words_follow_the_cosimulated_modulator():
-    # The trace of a 150-cycle settling run at tt: fb edge times and the p loaded on each.
+    # The trace of a 150-cycle settling run at tt with dither off: fb edge times and the p loaded on each.
     words = np.loadtxt(CASES / "loop_settle_trace.txt")[:, 1].astype(int)
-    assert list(loop.mash_words(len(words))) == list(words)
-    assert list(loop.mash_words(len(words), frac_word=0x66667)) != list(words)
+    assert list(loop.mash_words(len(words), dither=0)) == list(words)
+    assert list(loop.mash_words(len(words), frac_word=0x66667, dither=0)) != list(words)
+    assert list(loop.mash_words(len(words))) != list(words)
+
+
+@pytest.mark.parametrize("nint, frac_word", [(23, 0x66666), (24, 0x9999A)])
+def test_dithered_mash_words_follow_the_rtl(tmp_path, nint, frac_word):
+    compiler, runner = os.environ.get("IVERILOG", "iverilog"), os.environ.get("VVP", "vvp")
+    if shutil.which(compiler) is None or shutil.which(runner) is None:
+        pytest.fail(f"{compiler} or {runner} is not installed, so the RTL cannot be compared")
+    image = tmp_path / "trace.vvp"
+    subprocess.run([compiler, "-g2012", "-o", str(image), str(ROOT / "rtl" / "mash111.sv"),
+                    str(CASES / "mash111_trace_tb.sv")], check=True)
+    count = 4096
+    run = subprocess.run([runner, "-n", str(image), f"+nint:{nint}", f"+frac:{frac_word:x}", "+dither:1",
+                          f"+cycles:{count}"], check=True, capture_output=True, text=True)
+    words = [int(line) for line in run.stdout.splitlines() if line.strip().isdigit()]
+    assert len(words) == count
+    assert list(loop.mash_words(count, nint, frac_word)) == words
+    assert list(loop.mash_words(count, nint, frac_word, dither=0)) != words
 
 
 def test_mash_words_average_the_fraction():
@@ -471,8 +493,8 @@ def test_first_edge_shift_is_the_centred_phase_of_the_trace():
     words = np.loadtxt(CASES / "loop_settle_trace.txt")[:, 1].astype(int)
     offsets = loop.offsets_of(words)
     whole = loop.measure.corrected_phase_deg(np.zeros(len(offsets)), offsets, loop.FRAC, T_VCO, T, centred=True)
-    assert loop.first_edge_shift(len(words) - 1) == pytest.approx(whole[0])
-    assert loop.first_edge_shift(len(words) - 1) == pytest.approx(12.23, abs=0.01)
+    assert loop.first_edge_shift(len(words) - 1, dither=0) == pytest.approx(whole[0])
+    assert loop.first_edge_shift(len(words) - 1, dither=0) == pytest.approx(12.23, abs=0.01)
 
 
 def test_first_fb_edge_moves_with_the_ratio_bits_and_the_frequency():
@@ -517,3 +539,46 @@ def test_settling_run_started_off_lock_follows_the_model_with_its_offsets():
     assert model[0] == pytest.approx(step)
     assert loop.settle_agreement({"phase": phase, "ref": ref}, offset_tail, {})[0] > 2
 
+
+
+# COUNTS FROM THE LAUNCHING EDGE
+
+def clock_and_fb(ratios, delay, period=0.4e-9, jitter=()):
+    """Clock edges and the fb edges that the clock edges launch after delay, with ratios between them."""
+    clock = np.arange(sum(ratios) + 40) * period + 1e-9
+    launches = 5 + np.concatenate([[0], np.cumsum(ratios)])
+    fb = clock[launches] + delay
+    for index, shift in jitter:
+        fb[index] += shift
+    return clock, fb
+
+
+@pytest.mark.parametrize("sides", [(+2e-12, -2e-12), (-2e-12, +2e-12)])
+def test_fb_edges_either_side_of_a_clock_edge_count_right(sides):
+    ratios = [23, 24, 22, 25, 23, 24]
+    jitter = [(index, sides[index % 2]) for index in range(len(ratios) + 1)]
+    clock, fb = clock_and_fb(ratios, 0.4e-9, jitter=jitter)
+    # Counting between fb crossings reads these cycles one long and one short.
+    assert list(loop.measure.edge_counts(clock, fb)) != ratios
+    assert list(loop.launched_counts(clock, fb)) == ratios
+    assert loop.counts_right(clock, fb, ratios) == (True, None)
+
+
+def test_a_real_miscount_still_fails():
+    clock, fb = clock_and_fb([23, 24, 22, 25], 0.4e-9, jitter=[(0, 2e-12), (1, -2e-12), (2, 2e-12)])
+    assert loop.counts_right(clock, fb, [23, 24, 23, 25]) == (False, 2)
+    assert loop.counts_right(clock, fb, [24, 24, 22, 25]) == (False, 0)
+
+
+def test_counts_do_not_depend_on_the_delay():
+    for delay in (0.05e-9, 0.2e-9, 0.399e-9, 0.8e-9):
+        clock, fb = clock_and_fb([20, 28, 23], delay)
+        assert list(loop.launched_counts(clock, fb)) == [20, 28, 23]
+
+
+def test_counts_need_fb_inside_the_clock_edges():
+    clock, fb = clock_and_fb([23, 24], 0.4e-9)
+    with pytest.raises(ValueError):
+        loop.launched_counts(clock[10:], fb)
+    with pytest.raises(ValueError):
+        loop.counts_right(clock, fb, [23])

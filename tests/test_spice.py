@@ -65,3 +65,66 @@ def test_cosh_overflow_counts_only_after_the_operating_point():
     assert spice._failure("run", 0, searching + "Initial Transient Solution\nNo. of Data Rows : 10\n") is None
     assert spice._failure("run", 0, searching)
     assert spice._failure("run", 0, "Initial Transient Solution\nError: 12.5 out of range for cosh\n")
+
+
+# PARALLEL FINGERS
+
+FINGERS = """.subckt pair a b vdd vss
+X0 out g vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.5 pd=3 as=1.0 ps=6 w=2 l=1
+X1 vdd g out vdd sky130_fd_pr__pfet_01v8_lvt ad=0.25 pd=1.5 as=0.5 ps=3 w=2 l=1
+X2 out g vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.5 pd=3 as=0.5 ps=3 w=2 l=1
+X3 out g vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.5
+X4 out h vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.5 pd=3 as=0.5 ps=3 w=2 l=1
+X5 out g vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.5 pd=3 as=0.5 ps=3 w=2 l=1 m=2
+X6 a vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+C0 out vss 1e-15
+.ends pair
+.subckt other out g vdd
+X7 out g vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.5 pd=3 as=1.0 ps=6 w=2 l=1
+.ends other
+"""
+
+
+def fets(text):
+    return {line.split()[0]: line for line in text.split("\n") if spice.FET.match(line)}
+
+
+def words(line):
+    return dict(word.split("=") for word in line.split()[6:])
+
+
+def test_parallel_fingers_merge_with_their_junctions_summed():
+    merged = fets(spice.merge_parallel(FINGERS))
+    assert set(merged) == {"X0", "X3", "X4", "X5", "X7"}
+    first = words(merged["X0"])
+    assert merged["X0"].split()[1:5] == ["out", "g", "vdd", "vdd"]
+    assert (first["m"], first["mult"]) == ("3", "3")
+    # X1 has drain and source the other way round, so its source side adds to the drain side.
+    assert 3 * float(first["ad"]) == pytest.approx(0.5 + 0.5 + 0.5)
+    assert 3 * float(first["as"]) == pytest.approx(1.0 + 0.25 + 0.5)
+    assert 3 * float(first["pd"]) == pytest.approx(3 + 3 + 3)
+    assert 3 * float(first["ps"]) == pytest.approx(6 + 1.5 + 3)
+    assert (first["w"], first["l"]) == ("2", "1")
+
+
+def test_other_sizes_nets_multipliers_and_cells_stay_apart():
+    merged = spice.merge_parallel(FINGERS)
+    devices = fets(merged)
+    for name in ("X3", "X4", "X7"):
+        assert "m" not in words(devices[name])
+    assert devices["X5"] == FINGERS.split("\n")[6]
+    assert "X6 a vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10" in merged
+    assert "C0 out vss 1e-15" in merged
+
+
+def test_the_merged_netlist_is_used_only_without_mismatch(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FINGERS)
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n")
+    assert spice.merged_netlist(header, netlist) == netlist
+    header.write_text(".param MC_MM_SWITCH=0\n")
+    merged = Path(spice.merged_netlist(header, netlist))
+    assert merged != netlist
+    assert merged.read_text() == spice.merge_parallel(FINGERS)

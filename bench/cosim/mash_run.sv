@@ -11,6 +11,7 @@ module mash_run #(
 
     logic [4:0]  nint  = NINT;
     logic [19:0] frac  = FRAC;
+    logic        dither = 1'b1;
     logic        rst_n = 1'b1;
     logic        early = 1'b0;
     logic        running = 1'b0;
@@ -25,6 +26,7 @@ module mash_run #(
     initial begin
         void'($value$plusargs("nint:%d", nint));
         void'($value$plusargs("frac:%h", frac));
+        void'($value$plusargs("dither:%d", dither));
         void'($value$plusargs("advance:%d", advance));
         if ($value$plusargs("trace:%s", trace_name)) trace = $fopen(trace_name, "w");
 
@@ -57,7 +59,7 @@ module mash_run #(
         .rst_n  (rst_n),
         .nint   (nint),
         .frac   (frac),
-        .dither (1'b0),
+        .dither (dither),
         .p      (word)
     );
 
