@@ -14,7 +14,6 @@ from spice import ROOT, SimulationFailed, corner, folder, preamble, run, vdd  # 
 STEP = 5e-12            # 80 steps a cycle at 2.5 GHz
 SETTLE = 10e-9          # start-up, then the varactor gates back at their taps
 WINDOW = 5e-9           # about 12 cycles
-PARALLEL = 4
 
 FINE_MID = 0.75
 COARSE_LOW, COARSE_MID, COARSE_HIGH = 0.3, 0.75, 1.2
@@ -30,6 +29,7 @@ OSCILLATOR_PROBES = ("v(clk)", "v(outp)", "v(outn)", "v(ct)", "i(vvco)", "i(vbuf
 
 sweep_seconds = 0.0
 _mid_band = {}
+_measured = {}
 
 
 def nodesets(prefix):
@@ -115,20 +115,25 @@ def oscillator_point(path):
 
 
 def sweep(points, tag):
-    """Run points as oscillator_deck takes them, PARALLEL processes at a time. Returns one dict a point."""
+    """Run points as oscillator_deck takes them, one process a point. Returns one dict a point.
+
+    A point already run in this bench is not run again, because its deck would be the same.
+    """
     global sweep_seconds
-    names = [f"{tag}{index}" for index in range(len(points))]
-    seconds = 0.0
+    seconds, found = 0.0, []
 
     # Each point gets its own process. ngspice, asked for a second operating point in one
     # session, can settle into a latched tank that has no DC meaning.
-    for start in range(0, len(points), PARALLEL):
-        jobs = [(name, oscillator_deck(point, name)) for name, point in zip(names[start:start + PARALLEL],
-                                                                            points[start:start + PARALLEL])]
-        seconds += sum(cpu for _, cpu in spice.run_many(jobs).values())
+    for index, point in enumerate(points):
+        key = tuple(float(value) for value in point)
+        if key not in _measured:
+            name = f"{tag}{index}"
+            seconds += spice.run(name, oscillator_deck(point, name))[1]
+            _measured[key] = oscillator_point(folder() / f"{name}.dat")
+        found.append(dict(_measured[key]))
     print(f"{tag}: {len(points)} points, {seconds:.1f} CPU s", file=sys.stderr)
     sweep_seconds += seconds
-    return [oscillator_point(folder() / f"{name}.dat") for name in names]
+    return found
 
 
 def frequency(band, vtune_f, vtune_c):

@@ -47,8 +47,9 @@ KICK_A = 25e-3
 
 # ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE device, which rejected a quarter of the
 # ten-cycle runs' steps at the digital edges. The step is held to 50 a VCO cycle by the maximum
-# step anyway, so the runs keep the default trtol. KLU factors the matrix in half the time.
-SOLVER = ".option klu xtrtol=7"
+# step anyway, so the runs keep the default trtol. KLU is not used: with the merged fingers it lost
+# a varactor node of the early run at 1.3 ns (timestep too small), where the default solver did not.
+TRTOL = ".option xtrtol=7"
 
 
 # VCO MODEL
@@ -197,7 +198,7 @@ xbfb fb_model 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 cw_fb fb 0 30f
 
 {pump_start(start, "xpath.")}
-{SOLVER}
+{TRTOL}
 .save {probes} i(vdd)
 .control
 set num_threads=1
@@ -569,7 +570,7 @@ abits [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] level_vdd
 * swing across the tank starts it within about 2 ns of its settled swing instead.
 ikick xcore.outn xcore.outp pulse(0 {KICK_A:g} 20p 10p 10p 80p 1)
 {chain}
-{SOLVER}
+{TRTOL}
 
 .save {probes} i(vdd)
 .control
@@ -796,9 +797,27 @@ def settle_agreement(history, phase_step, params, offsets=None):
     offsets holds vtune_f and vtune_c at the start less their lock values, because the settling
     run starts from preset voltages rather than in lock.
     """
-    phase, ref = history["phase"], history["ref"]
+    import model as model_bench
+
+    phase, ref, fb = history["phase"], history["ref"], history["fb"]
     final = float(np.mean(phase[-LOCK_WINDOW:]))
     step = float(phase[0] - final)
+
+    # The run's oscillator is the surface fitted over 0.55 to 0.95 V of vtune_f, whose fine gain is
+    # that span's chord, several per cent under the vco bench's slope over 0.1 V either side. The
+    # model takes the gain of the run's own oscillator, read back from its fb periods.
+    table = history["table"]
+    try:
+        gain = model_bench.run_fine_gain(fb, NINT + history["offsets"][1:len(fb)], table["time"],
+                                         table["v(vtune_f)"], table["v(vtune_c)"], params["k_vc_hz_per_v"])
+    except ValueError as error:
+        raise SimulationFailed(f"settling run's oscillator gain: {error}") from None
+    params = {key: value for key, value in params.items() if key != "k_vf_by_n"} | {"k_vf_hz_per_v": gain}
+
+    # The pumps see the raw phase, which the modulator's ratio steps move by up to 30 degrees from
+    # one cycle to the next. The model's pumps take the same steps, the delay of fb that the
+    # corrected phase adds back.
+    modulator = phase - measure.phase_deg(ref, fb[history["nearest"]], T_REF)
 
     # A lead of fb is a reference step of the opposite sign in the model. The transistor's final
     # phase is known only as the mean of its last LOCK_WINDOW cycles, where the dual-path tail has
@@ -807,10 +826,10 @@ def settle_agreement(history, phase_step, params, offsets=None):
     times = ref - ref[0]
     unit = -np.asarray(phase_step(params, times, -1.0, NINT + FRAC))
     start = -np.asarray(phase_step(params, times, 0.0, NINT + FRAC, start=offsets))
-    unit_tail = float(np.mean(unit[-LOCK_WINDOW:]))
-    start_tail = float(np.mean(start[-LOCK_WINDOW:]))
-    model_step = (step - start[0] + start_tail) / (1 - unit_tail)
-    model = model_step * unit + start
+    ripple = -np.asarray(phase_step(params, times, 0.0, NINT + FRAC, modulator_deg=modulator))
+    unit_tail, start_tail, ripple_tail = (float(np.mean(wave[-LOCK_WINDOW:])) for wave in (unit, start, ripple))
+    model_step = (step - start[0] - ripple[0] + start_tail + ripple_tail) / (1 - unit_tail)
+    model = model_step * unit + start + ripple
     model_deviation = model - float(np.mean(model[-LOCK_WINDOW:]))
     return agreement_pct(phase - final, model_deviation, step), step, model_deviation
 

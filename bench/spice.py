@@ -70,18 +70,19 @@ def merge_parallel(text):
         if {key.lower() for key in values} & {"m", "mult"}:
             lines.append(line)
             continue
+        given = bool({key.lower() for key in values} & set(JUNCTION))
         junction = {key: float(values.pop(key, 0)) for key in JUNCTION}
         if drain > source:
             drain, source = source, drain
             junction = {"ad": junction["as"], "as": junction["ad"], "pd": junction["ps"], "ps": junction["pd"]}
-        key = (model.lower(), drain, gate, source, bulk, tuple(sorted(values.items())))
+        key = (model.lower(), drain, gate, source, bulk, given, tuple(sorted(values.items())))
         if key in groups:
             group = groups[key]
             group["count"] += 1
             for part in JUNCTION:
                 group[part] += junction[part]
             continue
-        groups[key] = group = {"count": 1, "line": len(lines), **junction}
+        groups[key] = group = {"count": 1, "given": given, **junction}
         lines.append((name, drain, gate, source, bulk, model, values, group))
     text = []
     for line in lines:
@@ -90,10 +91,10 @@ def merge_parallel(text):
             continue
         name, drain, gate, source, bulk, model, values, group = line
         count = group["count"]
-        sizes = " ".join(f"{part}={group[part] / count:.6g}" for part in JUNCTION)
-        rest = " ".join(f"{key}={value}" for key, value in values.items())
-        multiple = f" m={count} mult={count}" if count > 1 else ""
-        text.append(f"{name} {drain} {gate} {source} {bulk} {model} {sizes} {rest}{multiple}")
+        words = [f"{part}={group[part] / count:.6g}" for part in JUNCTION] if group["given"] else []
+        words += [f"{key}={value}" for key, value in values.items()]
+        words += [f"m={count}", f"mult={count}"] if count > 1 else []
+        text.append(" ".join([name, drain, gate, source, bulk, model, *words]))
     return "\n".join(text)
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by three passes that had only the specification and the plan. They worked concrete cases by hand and with short scripts on the kit's model equations, and simulated no circuit. A second reading of the plan added cases 14 to 17, and a further pass over the plan for the logic, the model and the trim, with the first loop's netlists, benches and results, added 18 to 26. Each row gives the failing case, its severity, what we changed, and the bench, row or test that covers it. Rows marked *planned* name the work that will add the cover.
+The plan was reviewed before design work by three passes that had only the specification and the plan. They worked concrete cases by hand and with short scripts on the kit's model equations, and simulated no circuit. A second reading of the plan added cases 14 to 17, and a further pass over the plan for the logic, the model and the trim, with the first loop's netlists, benches and results, added 18 to 26. One pass over the plan's second phase (CI time, margins, the pump figures of the paper, the integer-N mode and the drawn oscillator) added 27 to 31. Each row gives the failing case, its severity, what we changed, and the bench, row or test that covers it. Rows marked *planned* name the work that will add the cover.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,28 @@ The plan was reviewed before design work by three passes that had only the speci
      - minor
      - The deadline is 2 · N / Δf.
      - logic bench case at a steady 5 MHz error; tests/lock_trim_tb.sv
+   * - 27
+     - A third filter pole near 8 MHz, with R3 and C3 loading C2 and the dual-path zero moved to f_c/8, costs 9.8 to 13.3° and takes the worst corner from 61.7° to 48 to 52°. A four-times larger Cc to rescue it stretches the coarse time constant to 30 µs, and the 40 µs trim wait then leaves -9.5° at the first decision.
+     - serious
+     - Any filter change is sized from the loaded ladder at the worst corner and keeps the margin at 57° or more. If Cc changes, the trim wait and the lock timeout follow five coarse time constants at the lowest K_vc. No filter change is made in this revision.
+     - model bench, rows bandwidth and phase_margin at every corner (unchanged filter); the filter change and its logic bench trim cases are not built yet
+   * - 28
+     - The CI budget did not close on its own lines, and the ten-cycle runs cost 69 ms a time step, six times what their devices predict. The serial chain of a loop corner was 27.5 minutes, and benches started up to four ngspice processes on one core token, so CI ran 16 processes on 8 cores and lost benches to their time-outs.
+     - serious
+     - ngspice's own counts showed two causes: the extraction gives every unit finger of the pump pair as its own device (509 in place of 108), and an XSPICE device in a deck cuts trtol from 7 to 1, which rejected a quarter of the steps at digital edges. The benches merge parallel fingers as LVS does (not under mismatch), the loop's decks keep trtol at 7 with the step held at 50 a VCO cycle, and every bench runs one ngspice process at a time. Time-outs are twice the wall time of a measured run.
+     - profile.txt in every bench folder; loop bench figures cpu_*_s; the README's CPU table; ci_time in signoff/pending until a clean clone meets 30 minutes
+   * - 29
+     - Nothing clears mash111's accumulators at a word change, so after a dithered 23.4 a switch to 24.0 with dither off leaves 70 % of the outputs nonzero. The integer-N mode keeps the modulator's noise.
+     - serious
+     - A zero-fraction word loaded with dither off clears the accumulators and the output delay flops in the fb domain. Not built yet.
+     - planned: a logic bench case that checks p on every cycle after the load, the integer-N jitter from the model's own modulator output, and a planted fault that drops the clear
+   * - 30
+     - In lock the coarse path forces the pump's DN on-time to I_os2/I_cp2, so a sensor on the pump's drive nets reads the current ratio, and the phase at the PFD inputs lands at the tap less the drivers' skew (7.5 to 14.2°). The die at ss, -40 °C and 1.71 V trims to 48.4 to 49.8°.
+     - serious
+     - The sensor is fed from ahead of the loaded drivers, and its offset from the input phase is printed at every corner and crossing. Not built yet.
+     - planned: trim bench at every corner and the crossing runs of the sensor, trim and loop benches
+   * - 31
+     - At 0.7 ps and 24.9 mW the jitter FOM is -229.1 dB, not -230 dB, and a bias filter lowers the reference's noise but not the tail device's own 0.37 ps.
+     - minor
+     - The tail's own noise is lowered too, and the targets are set together at 0.8 ps and -228 dB. Not built yet.
+     - planned: model bench jitter_ps and the FOM goal at tt
