@@ -276,3 +276,58 @@ def rail_excursion(waves, low, high):
         values = _array(f"wave {name}", values)
         beyond[name] = max(values.max() - high, low - values.min())
     return worst(beyond)
+
+
+# PUMP FIGURES OF KUCHARSKI AND HERZEL
+
+def curvature_per_rad(phases_deg, current, centre_deg, half_width_deg=10.0):
+    """Normalised curvature (d2I/dphi2)/(dI/dphi) at centre_deg, in 1/rad.
+
+    The gain dI/dphi is taken between neighbouring phases within half_width_deg of the centre and
+    placed at their midpoints. A line fitted to it gives d2I/dphi2 as its slope and dI/dphi as its
+    value at the centre. The phases may come in any order.
+    """
+    phases, current = _array("phases_deg", phases_deg, 2), _array("current", current, 2)
+    if len(phases) != len(current):
+        raise ValueError(f"phases_deg has {len(phases)} values but current has {len(current)}")
+    centre = _number("centre_deg", centre_deg)
+    half = _number("half_width_deg", half_width_deg, positive=True)
+    order = np.argsort(phases, kind="stable")
+    phases, current = phases[order], current[order]
+    if np.any(np.diff(phases) == 0):
+        raise ValueError("a phase is given twice")
+
+    inside = np.abs(phases - centre) <= half * (1 + 1e-9)
+    if np.count_nonzero(inside) < 4:
+        raise ValueError(f"{np.count_nonzero(inside)} phases within {half:g} degrees of {centre:g}, at least 4 needed")
+    x, y = np.radians(phases[inside]), current[inside]
+    gain = np.diff(y) / np.diff(x)
+    slope, intercept = np.polyfit((x[1:] + x[:-1]) / 2, gain, 1)
+    at_centre = slope * np.radians(centre) + intercept
+    if abs(at_centre) <= 1e-12 * np.max(np.abs(y)):
+        raise ValueError("the current does not change with the phase")
+    return float(slope / at_centre)
+
+
+def density_at(f_hz, density, at_hz):
+    """Density at one frequency inside a sweep, interpolated on log scales between its points."""
+    f = _in_order("f_hz", _array("f_hz", f_hz, 2))
+    density = _array("density", density, 2)
+    at = _number("at_hz", at_hz, positive=True)
+    if len(f) != len(density):
+        raise ValueError(f"f_hz has {len(f)} values but density has {len(density)}")
+    if f[0] <= 0 or np.any(density <= 0):
+        raise ValueError("frequencies and densities must be positive")
+    if not f[0] <= at <= f[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the sweep, {f[0]:g} to {f[-1]:g} Hz")
+    return float(np.exp(np.interp(np.log(at), np.log(f), np.log(density))))
+
+
+def noise_fom(one_sided_a2_per_hz, current_a, duty):
+    """S_CP / (I_CP alpha) in A/Hz, with S_CP the two-sided density, half the one-sided one from ngspice."""
+    density = _number("one_sided_a2_per_hz", one_sided_a2_per_hz, positive=True)
+    current = _number("current_a", current_a, positive=True)
+    duty = _number("duty", duty, positive=True)
+    if duty >= 1:
+        raise ValueError(f"duty {duty:g} is not below 1")
+    return density / 2 / (current * duty)

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-from measure import crossings  # noqa: E402
+from measure import crossings, density_at, noise_fom  # noqa: E402
 from spice import SimulationFailed, read_complex  # noqa: E402
 
 # SWEEP
@@ -283,8 +283,11 @@ def pump_deck(name):
               "op", "print v(vcp)"]
     for state, levels in STATES.items():
         lines += [f"alter @elevel_{net}[gain]={1 if level == 'vcp' else 0}" for net, level in levels.items()]
+
+        # The supply current leaves out the sensor's and the oscillator's shares of the bias.
         lines += ["op", f"let {state}_cp = i(vmeter_f)", f"let {state}_cpc = i(vmeter_c)",
-                  f"print {state}_cp {state}_cpc"]
+                  f"let {state}_supply = i(vload_s) + i(vload_v) - i(vsup)",
+                  f"print {state}_cp {state}_cpc {state}_supply"]
         analyses = [("cp", "v(sense_f)"), ("cpc", "v(sense_c)")] + ([("vcp", "v(vcp)")] if state == "idle" else [])
         for output, vector in analyses:
             lines += [f"noise {vector} vref_bg {SWEEP} 1", "setplot previous", f"write {name}_{state}_{output}.raw"]
@@ -627,6 +630,89 @@ def _printed(log, name):
     return float(values[0])
 
 
+def _netlists():
+    """The block netlist's text, the pump path's lines and the plan of the edges."""
+    try:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    except (KeyError, OSError) as error:
+        raise SimulationFailed(f"the block netlist cannot be read ({error})") from None
+    pump_path = subckt_lines((spice.ROOT / "spice" / "pump_path.spice").read_text(), "pump_path")
+    return netlist, pump_path, edge_plan(pump_path, subckt_lines(netlist, "pfd"), netlist)
+
+
+def lock_state(pump_log, pfd_run, vcp_v):
+    """Share of the period in each pump state in lock, and those shares in words.
+
+    The loop settles where the coarse pump's mean current is zero, which sets the time of DN alone.
+    """
+    widths = pulse_widths(pfd_run, vcp_v / 2)
+    overlap = (widths["up"] + widths["upb"]) / 2
+    currents = {state: _printed(pump_log, f"{state}_cpc") for state in STATES}
+    dn_alone = lock_duty(currents["idle"], currents["dn"], currents["both"], overlap / PERIOD)
+    fractions = state_fractions((dn_alone * PERIOD + overlap), overlap)
+    on_time = (f"{fractions['dn']:.3f} of the period DN alone, where the coarse pump's static currents "
+               f"balance, and {fractions['both']:.3f} both, the PFD overlap of {overlap * 1e9:.2f} ns")
+    return fractions, on_time
+
+
+def state_spectra(folder, name):
+    """Frequency, the noise groups at each held node in each state, and the bias transfers there."""
+    spectra, transfers = {}, {}
+    for node in ("cp", "cpc"):
+        for state in STATES:
+            f, spectra[node, state] = noise_groups(folder / f"{name}_{state}_{node}.raw")
+            injected = read_complex(folder / f"{name}_{state}_inject_{node}.txt")
+            meter = "i(vmeter_f)" if node == "cp" else "i(vmeter_c)"
+            if meter not in injected or not np.allclose(injected["frequency"], f, rtol=1e-6):
+                raise SimulationFailed(f"the injection run of the {state} state lacks {meter} or its sweep differs")
+            transfers[node, state] = injected[meter]
+    return f, spectra, transfers
+
+
+# FINE PUMP FIGURES
+# Kucharski and Herzel's figures (section 3.2, Eq. 5) take the two-sided density, half of what
+# .noise gives, of everything that feeds the pump node: the pump, its bias, the regulator and the
+# output divider. The lock mean is the same weighting over the states that the budget uses.
+
+FIGURE_HZ = 1e6
+FINE_GROUPS = ("pump", "bias", "regulator", "divider")
+
+
+def pump_figures(pump_log, fractions, f, spectra, transfers):
+    """The fine pump's noise FOM, its parts and the pumps' DC current in lock, from the pump-state runs."""
+    def part(group):
+        return {state: spectra["cp", state].get(group, np.zeros_like(f)) for state in STATES}
+
+    cp = {state: _printed(pump_log, f"{state}_cp") for state in STATES}
+    supply = {state: _printed(pump_log, f"{state}_supply") for state in STATES}
+    current = cp["idle"] - cp["dn"]
+    duty = fractions["dn"] + fractions["both"]
+
+    lock = sum(pump_split(fractions, f, part("pump")).values())
+    lock = lock + bias_weighting(fractions, f, {state: transfers["cp", state] for state in STATES}, part("bias"))[0]
+    lock = lock + weighted(fractions, part("regulator")) + weighted(fractions, part("divider"))
+    on = sum(part(group)["dn"] for group in FINE_GROUPS)
+
+    one_sided = density_at(f, lock, FIGURE_HZ)
+    return {"fine_noise_a2_per_hz": one_sided / 2,
+            "fine_noise_on_a2_per_hz": density_at(f, on, FIGURE_HZ) / 2,
+            "fine_icp_ma": current * 1e3,
+            "fine_duty": duty,
+            "fine_fom_a_per_hz": noise_fom(one_sided, current, duty),
+            "pump_dc_ma": weighted(fractions, supply) * 1e3}
+
+
+def fine_pump_figures():
+    """Runs the PFD and pump-state decks of this corner alone and returns pump_figures."""
+    folder = spice.folder()
+    _, pump_path, plan = _netlists()
+    logs = spice.run_many([("noise_pfd", pfd_deck("noise_pfd", pump_path, plan)),
+                           ("noise_pumps", pump_deck("noise_pumps"))])
+    log = logs["noise_pumps"][0]
+    fractions, _ = lock_state(log, spice.read_table(folder / "noise_pfd.dat"), _printed(log, "v(vcp)"))
+    return pump_figures(log, fractions, *state_spectra(folder, "noise_pumps"))
+
+
 def circuit_sources(params, clock=None):
     """Noise sources of the pumps, filters, regulator, bias, PFD and buffers at this corner, as the budget takes them.
 
@@ -634,14 +720,8 @@ def circuit_sources(params, clock=None):
     """
     lap = clock.lap if clock else (lambda name: None)
     folder = spice.folder()
-    try:
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except (KeyError, OSError) as error:
-        raise SimulationFailed(f"the block netlist cannot be read ({error})") from None
-    pump_path = subckt_lines((spice.ROOT / "spice" / "pump_path.spice").read_text(), "pump_path")
-    pfd = subckt_lines(netlist, "pfd")
+    netlist, pump_path, plan = _netlists()
     outbuf = subckt_lines(netlist, "outbuf")
-    plan = edge_plan(pump_path, pfd, netlist)
 
     # RUNS
     logs = spice.run_many([("noise_pfd", pfd_deck("noise_pfd", pump_path, plan)),
@@ -663,27 +743,11 @@ def circuit_sources(params, clock=None):
     lap("noise_edges")
 
     # ON-TIME
-    # The loop settles where the coarse pump's mean current is zero, which sets the time of DN alone.
     pfd_run = spice.read_table(folder / "noise_pfd.dat")
-    widths = pulse_widths(pfd_run, vcp_v / 2)
-    overlap = (widths["up"] + widths["upb"]) / 2
-    currents = {(state, node): _printed(logs["noise_pumps"][0], f"{state}_{node}") for state in STATES
-                for node in ("cp", "cpc")}
-    dn_alone = lock_duty(currents["idle", "cpc"], currents["dn", "cpc"], currents["both", "cpc"], overlap / PERIOD)
-    fractions = state_fractions((dn_alone * PERIOD + overlap), overlap)
-    on_time = (f"{fractions['dn']:.3f} of the period DN alone, where the coarse pump's static currents "
-               f"balance, and {fractions['both']:.3f} both, the PFD overlap of {overlap * 1e9:.2f} ns")
+    fractions, on_time = lock_state(logs["noise_pumps"][0], pfd_run, vcp_v)
 
     # READ EACH STATE
-    spectra, transfers = {}, {}
-    for node in ("cp", "cpc"):
-        for state in STATES:
-            f, spectra[node, state] = noise_groups(folder / f"noise_pumps_{state}_{node}.raw")
-            injected = read_complex(folder / f"noise_pumps_{state}_inject_{node}.txt")
-            meter = "i(vmeter_f)" if node == "cp" else "i(vmeter_c)"
-            if meter not in injected or not np.allclose(injected["frequency"], f, rtol=1e-6):
-                raise SimulationFailed(f"the injection run of the {state} state lacks {meter} or its sweep differs")
-            transfers[node, state] = injected[meter]
+    f, spectra, transfers = state_spectra(folder, "noise_pumps")
     band = slice(0, int(np.searchsorted(f, COVER_HZ[1] * (1 - 1e-3))) + 1)
 
     def part(node, group):

@@ -7,13 +7,21 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks
 import spice
-from measure import cycle_means, fundamental, line_fit, spur_dbc, zero_crossing
+import noise
+from measure import curvature_per_rad, cycle_means, fundamental, line_fit, spur_dbc, zero_crossing
 
 # SWEEP
 PERIOD = 10e-9
 F_REF = 1 / PERIOD
 PHASES = np.arange(18, 91, 9)       # fb leading ref, degrees
 LOCK_PHASE = 54
+CURVE_HALF_WIDTH = 10
+
+# The curvature points go on from the fine hold's sweep, down from 90 by 4.5 degrees, and the fit
+# takes 63 to 45. Every window still holds about 0.1 uA of the hold's ringing after its last step,
+# against 5 nA of bend for 0.01 /rad over +-10 degrees, so the fitted points must all follow the
+# same step with the turn at 90 rung out. A jump from 90 to 72 left 0.01 /rad of error.
+CURVE_PHASES = (85.5, 81, 76.5, 72, 67.5, 63, 58.5, 54, 49.5, 45)
 CODE = 8
 START = 2e-9                        # first fb edge
 WARMUP = 3                          # cycles at the first phase before it settles as the others
@@ -21,6 +29,7 @@ SETTLE = 2                          # cycles after each phase step
 WINDOW = 2                          # cycles averaged at each phase
 QUIET = 2e-9                        # windows open this long before an fb edge
 STEP = 20e-12
+FINE_RUN_STEP = 30e-12              # largest step of the bench's run at the 0.75 V coarse hold
 
 # CLOCK SOURCES
 EDGE = 100e-12
@@ -75,7 +84,7 @@ def _feed(phases, cp, offset):
     return _pwl(points)
 
 
-def _deck(name, coarse_hold, code=CODE, phases=PHASES, sensor=False):
+def _deck(name, coarse_hold, code=CODE, phases=PHASES, sensor=False, max_step=STEP):
     stop = START + cycle_count(phases) * PERIOD
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     scale = 0.75 + code / 32          # offset trim, 1 at code 8
@@ -133,7 +142,7 @@ def _deck(name, coarse_hold, code=CODE, phases=PHASES, sensor=False):
 
     extra = " v(xsensor.upb_drive) v(xsensor.dnb_drive) v(vcp)" if sensor else ""
     lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-              f"tran {STEP:.3e} {stop:.6e}",
+              f"tran {STEP:.3e} {stop:.6e}" + (f" 0 {max_step:.3e}" if max_step != STEP else ""),
               f"wrdata {name}.dat i(vmeter_f) i(vmeter_c) v(cp) v(vtune_f) v(cpc) v(vtune_c){extra}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -179,18 +188,30 @@ def analyse(phases, current):
     return Sweep(np.asarray(current), zero_crossing(phases, current), -slope * 1e6, percent)
 
 
-def sweep(code=CODE, phases=PHASES, coarse_holds=tuple(COARSE_HOLDS.values()), name="pump", sensor=False):
-    """sweep(code, phases, coarse_holds, name="pump", sensor=False) -> {hold: {"fine": Sweep, "coarse": Sweep, "table": columns}}
+def sweep(code=CODE, phases=PHASES, coarse_holds=tuple(COARSE_HOLDS.values()), name="pump", sensor=False, tails=None,
+          max_steps=None):
+    """sweep(code, phases, coarse_holds, name="pump", sensor=False, tails=None, max_steps=None) -> {hold: {"fine": Sweep, "coarse": Sweep, "table": columns, "tail": currents}}
 
     One transient for each coarse hold voltage, side by side, with the fine node held at 0.75 V and
     the trim code fixed. phases are the fb lead over ref in degrees, in sweep order. sensor=True puts
     the static-phase sensor on the PFD outputs as on the die, in the order that the trim bench needs.
+    max_steps maps a hold to the largest time step of its run, and the other runs take STEP.
+    tails maps a hold to phases that its run steps through after the sweep, whose mean fine pump
+    currents come back under "tail". The sweep's own windows are not moved by them.
     """
     phases = np.asarray(phases, dtype=float)
     holds = np.atleast_1d(np.asarray(coarse_holds, dtype=float))
+    tails = {float(hold): np.asarray(extra, dtype=float) for hold, extra in (tails or {}).items()}
     if not 0 <= code <= 15 or len(phases) < 2:
         raise ValueError(f"code {code} outside 0 to 15 or fewer than two phases")
-    jobs = [(f"{name}_{hold_label(hold)}", _deck(f"{name}_{hold_label(hold)}", hold, code, phases, sensor))
+    if set(tails) - set(holds.tolist()):
+        raise ValueError(f"tails for holds {sorted(set(tails) - set(holds.tolist()))} that are not swept")
+    caps = {float(hold): float(step) for hold, step in (max_steps or {}).items()}
+    if set(caps) - set(holds.tolist()):
+        raise ValueError(f"time steps for holds {sorted(set(caps) - set(holds.tolist()))} that are not swept")
+    stepped = {float(hold): np.concatenate((phases, tails.get(float(hold), []))) for hold in holds}
+    jobs = [(f"{name}_{hold_label(hold)}", _deck(f"{name}_{hold_label(hold)}", hold, code, stepped[float(hold)], sensor,
+                                                    caps.get(float(hold), STEP)))
             for hold in holds]
     runs = spice.run_many(jobs)
     print(f"{name}: {len(jobs)} runs, {sum(cpu for _, cpu in runs.values()):.1f} CPU s", file=sys.stderr)
@@ -198,9 +219,11 @@ def sweep(code=CODE, phases=PHASES, coarse_holds=tuple(COARSE_HOLDS.values()), n
     results = {}
     for hold, (run, _) in zip(holds, jobs):
         table = spice.read_table(spice.folder() / f"{run}.dat")
-        results[float(hold)] = {"fine": analyse(phases, _means(table, "i(vmeter_f)", phases)),
+        fine = _means(table, "i(vmeter_f)", stepped[float(hold)])
+        results[float(hold)] = {"fine": analyse(phases, fine[:len(phases)]),
                                 "coarse": analyse(phases, _means(table, "i(vmeter_c)", phases)),
-                                "table": table}
+                                "table": table,
+                                "tail": fine[len(phases):]}
     return results
 
 
@@ -210,7 +233,9 @@ def _listing(name, sweep_result, phases):
 
 
 def main():
-    results = sweep()
+    # The runs at the 0.3 and 1.2 V holds keep STEP. At ff a 30 ps cap moved their coarse linearity
+    # by up to 0.08 points against the 20 ps runs, and that of the 0.75 V run by 0.026 at most.
+    results = sweep(tails={COARSE_HOLDS["0v75"]: CURVE_PHASES}, max_steps={COARSE_HOLDS["0v75"]: FINE_RUN_STEP})
 
     figures, worst = {}, 0.0
     for label, hold in COARSE_HOLDS.items():
@@ -227,8 +252,13 @@ def main():
             figures[f"gain_{name}_ua_per_deg"] = found.gain_ua_per_deg
             _listing(name, found, PHASES)
 
-        # RIPPLE IN LOCK
         if label == "0v75":
+            # CURVATURE AT THE STATIC PHASE
+            beta = curvature_per_rad(CURVE_PHASES, result["tail"], LOCK_PHASE, CURVE_HALF_WIDTH)
+            pairs = " ".join(f"{p:g}: {i * 1e6:.4f}" for p, i in zip(CURVE_PHASES, result["tail"]))
+            print(f"fine curvature run (degrees: uA) {pairs}", file=sys.stderr)
+
+            # RIPPLE IN LOCK
             table = result["table"]
             start = window_start(list(PHASES).index(LOCK_PHASE)) + (WINDOW - 1) * PERIOD
             ripple_f = fundamental(table["time"], table["v(vtune_f)"], start, PERIOD)
@@ -250,6 +280,11 @@ def main():
     spice.figure("ref_spur_fine_dbc", spur_f)
     spice.figure("ref_spur_coarse_dbc", spur_c)
     spice.figure("ref_spur_dbc", spur)
+
+    # FINE PUMP BESIDE KUCHARSKI AND HERZEL
+    spice.figure("beta_per_rad", beta)
+    for name, value in noise.fine_pump_figures().items():
+        spice.figure(name, value)
 
 
 if __name__ == "__main__":

@@ -3,9 +3,10 @@ import re
 import numpy as np
 
 import measure
+import pump
 import spice
 from spice import SimulationFailed, figure, folder, preamble, read_table, run, vdd
-from measure import fundamental, worst, zero_crossing
+from measure import crossings, fundamental, worst, zero_crossing
 
 F_LOW, F_HIGH = 100.0, 1e6
 CP_LOCKED = 0.75
@@ -15,10 +16,8 @@ DN_ON = 0.17       # DN duty in lock, 54 deg and the 200 ps reset
 # PULSED RUN
 TONE = 40e-3       # peak on vdd at F_HIGH, where the small-signal sweep is worst
 SETTLE, WINDOW = 1.5e-6, 3e-6
-PERIOD = 10e-9
-DN_WIDTH = 1.5e-9
-RESET = 200e-12
-EDGE = 50e-12
+PERIOD = pump.PERIOD
+FB_RISE = pump.START
 
 # REGULATOR ALONE
 LOAD = 2e-3
@@ -28,26 +27,35 @@ STEP_DOWN, STEP_UP, STOP = 50e-9, 250e-9, 450e-9
 SETTLED = 3e-3
 
 
+def clock_source(name, rise):
+    """A square clock at the pump bench's level and edges, first rising at rise."""
+    high = PERIOD / 2 - pump.EDGE
+    return (f"v{name}_src {name}_src 0 pulse(0 {pump.LEVEL} {rise:.4e} {pump.EDGE:.3e} {pump.EDGE:.3e} "
+            f"{high:.4e} {PERIOD:.3e})")
+
+
 def pulsed_deck():
-    up = f"{PERIOD - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {RESET - EDGE:.4e} {PERIOD:.3e}"
-    dn = f"{PERIOD - DN_WIDTH - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {DN_WIDTH + RESET - EDGE:.4e} {PERIOD:.3e}"
+    ref_rise = FB_RISE + pump.LOCK_PHASE / 360 * PERIOD
     return f"""supply rejection at the fine node with the pump pulsing
 {preamble()}
 
-* The locked PFD outputs come from sources through kit drivers on vcp. cp finds its own level.
+* The PFD makes the pump's pulses from ref and fb as in the pump bench, with fb leading by the
+* lock phase. cp finds its own level.
 vbg vbg 0 {{vbg}}
 vsupply vdd 0 dc {{vdd}} sin({{vdd}} {TONE} {F_HIGH:.6g})
 xldo vdd vbg vcp 0 ldo
 xbias vcp vbg iref_f iref_c vcp vdd 0 bias
-vup up_source 0 pulse(0 1.5 {up})
-vupb upb_source 0 pulse(1.5 0 {up})
-vdn dn_source 0 pulse(0 1.5 {dn})
-vdnb dnb_source 0 pulse(1.5 0 {dn})
-xbup up_source 0 0 vcp vcp up sky130_fd_sc_hd__buf_4
-xbupb upb_source 0 0 vcp vcp upb sky130_fd_sc_hd__buf_4
-xbdn dn_source 0 0 vcp vcp dn sky130_fd_sc_hd__buf_4
-xbdnb dnb_source 0 0 vcp vcp dnb sky130_fd_sc_hd__buf_4
-xpump up upb dn dnb vcp vcp 0 0 0 iref_f iref_c cp cpc vcp 0 cp_pair
+
+* en rises after the operating point, so the PFD starts in reset.
+ven en 0 pwl(0 0 0.5n 0 0.6n {pump.LEVEL})
+{clock_source("fb", FB_RISE)}
+{clock_source("ref", ref_rise)}
+rfb fb_src fb_in {pump.SOURCE_OHMS}
+rref ref_src ref_in {pump.SOURCE_OHMS}
+xbuf_fb fb_in 0 0 vcp vcp fb sky130_fd_sc_hd__buf_2
+xbuf_ref ref_in 0 0 vcp vcp ref sky130_fd_sc_hd__buf_2
+xpfd ref fb en up upb dn dnb vcp 0 pfd
+xpump up upb dn dnb en vcp 0 0 0 iref_f iref_c cp cpc vcp 0 cp_pair
 vcpc cpc 0 {CPC_LOCKED}
 xfilter cp vtune_f vcp 0 filter_fine
 
@@ -63,7 +71,10 @@ tran 0.1n {SETTLE + WINDOW:.4e} 0 0.2n
 let vtune_f_v = v(vtune_f)
 let vcp_v = v(vcp)
 let vdd_v = v(vdd)
-wrdata {folder() / 'supply_pulsed.txt'} vtune_f_v vcp_v vdd_v
+let cp_v = v(cp)
+let up_v = v(up)
+let dn_v = v(dn)
+wrdata {folder() / 'supply_pulsed.txt'} vtune_f_v cp_v vcp_v vdd_v up_v dn_v
 .endc
 .end
 """
@@ -176,6 +187,20 @@ def ripple_mv(t, v, t0, period, cycles):
     return 1e3 * worst(spans)[1]
 
 
+def pulse_widths(t, v, level, start, stop):
+    """Widths of the pulses of v above level that rise and fall between start and stop, in seconds."""
+    rises = crossings(t, v, level, True)
+    falls = crossings(t, v, level, False)
+    rises = rises[(rises >= start) & (rises < stop)]
+    ends = np.searchsorted(falls, rises)
+    complete = ends < len(falls)
+    widths = falls[ends[complete]] - rises[complete]
+    widths = widths[rises[complete] + widths <= stop]
+    if len(widths) == 0:
+        raise SimulationFailed(f"no complete pulse above {level:.3g} V between {start:.4g} and {stop:.4g} s")
+    return widths
+
+
 def load_step(table):
     """(worst deviation in mV, longest settling time in ns) over the steps down and up."""
     t, v = table["time"], table["vcp_alone"]
@@ -219,17 +244,32 @@ def main():
     if abs(supplied / TONE - 1) > 0.01:
         raise SimulationFailed(f"tone on vdd reads {supplied:.4g} V, not {TONE} V")
     pumped = fundamental(pulsed["time"], pulsed["vtune_f_v"], *window)
+    at_pump = fundamental(pulsed["time"], pulsed["cp_v"], *window)
     regulated = fundamental(pulsed["time"], pulsed["vcp_v"], *window)
     vcp_ripple = ripple_mv(pulsed["time"], pulsed["vcp_v"], SETTLE, PERIOD, round(WINDOW / PERIOD))
+
+    # PFD PULSES
+    # Every cycle of the window must carry one pulse on each switch, at half the regulated level.
+    cycles = round(WINDOW / PERIOD)
+    middle = float(np.mean(pulsed["vcp_v"][pulsed["time"] >= SETTLE])) / 2
+    widths = {}
+    for net in ("up", "dn"):
+        found = pulse_widths(pulsed["time"], pulsed[f"{net}_v"], middle, SETTLE, SETTLE + WINDOW)
+        if abs(len(found) - cycles) > 1:
+            raise SimulationFailed(f"{net} pulsed {len(found)} times in {cycles} cycles")
+        widths[net] = float(np.mean(found))
 
     point = {"vcp_v": operating_point(held_log, "vcp_v"), "supply_a": operating_point(alone_log, "supply_a")}
     step_mv, settle_ns = load_step(read_table(folder() / "supply_step.txt"))
 
     figure("psrr_db", 20 * np.log10(TONE / pumped))
+    figure("psrr_cp_db", 20 * np.log10(TONE / at_pump))
     figure("psrr_held_db", held_worst)
     figure("ldo_psrr_db", ldo_worst)
     figure("ldo_psrr_pulsed_db", 20 * np.log10(TONE / regulated))
     figure("vcp_ripple_mv", vcp_ripple)
+    figure("up_width_ns", widths["up"] * 1e9)
+    figure("dn_width_ns", widths["dn"] * 1e9)
     figure("dropout_mv", dropout_mv(read_table(folder() / "supply_dc.txt"), vdd()))
     figure("quiescent_ua", 1e6 * (point["supply_a"] - LOAD))
     figure("vcp_v", point["vcp_v"])

@@ -6,9 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
-from measure import (corrected_phase_deg, count_ok, crossings, cycle_means, edge_counts, frequency,
-                     fundamental, line_fit, periods, phase_deg, rail_excursion, settled, spur_dbc, worst,
-                     zero_crossing)
+from measure import (corrected_phase_deg, count_ok, crossings, curvature_per_rad, cycle_means, density_at,
+                     edge_counts, frequency, fundamental, line_fit, noise_fom, periods, phase_deg, rail_excursion,
+                     settled, spur_dbc, worst, zero_crossing)
 
 T_REF = 10e-9
 T_VCO = 1 / 2.4e9
@@ -463,3 +463,97 @@ def test_rail_excursion_rejects_bad_input(waves, low, high):
     with pytest.raises(ValueError):
         rail_excursion(waves, low, high)
 
+
+
+# CURVATURE
+
+SWEEP_DEG = np.array([18, 27, 36, 45, 54, 63, 72, 81, 90, 49.5, 58.5])
+
+
+def parabola(phases_deg, gain=-1e-3 / (2 * np.pi), bend=2e-5):
+    """Mean pump current falling by 1 mA a turn, with bend A/rad^2 of curvature."""
+    phi = np.radians(phases_deg)
+    return 150e-6 + gain * phi + bend * phi ** 2
+
+
+def test_curvature_of_a_parabola():
+    gain, bend = -1e-3 / (2 * np.pi), 2e-5
+    expected = 2 * bend / (gain + 2 * bend * np.radians(54))
+    assert curvature_per_rad(SWEEP_DEG, parabola(SWEEP_DEG), 54) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(-0.3293, abs=1e-4)
+
+
+def test_curvature_of_an_upward_bend_is_positive():
+    found = curvature_per_rad(SWEEP_DEG, parabola(SWEEP_DEG, bend=-2e-5), 54)
+    assert found == pytest.approx(0.2032, abs=1e-4)
+
+
+def test_curvature_of_a_line_is_zero():
+    assert abs(curvature_per_rad(SWEEP_DEG, parabola(SWEEP_DEG, bend=0.0), 54)) < 1e-9
+
+
+def test_curvature_keeps_to_its_window():
+    current = parabola(SWEEP_DEG, bend=0.0)
+    current[SWEEP_DEG < 40] += 50e-6
+    current[SWEEP_DEG > 70] += 50e-6
+    assert abs(curvature_per_rad(SWEEP_DEG, current, 54)) < 1e-9
+    assert abs(curvature_per_rad(SWEEP_DEG, current, 54, half_width_deg=20)) > 0.1
+
+
+def test_curvature_is_the_same_in_any_order():
+    order = np.argsort(SWEEP_DEG)
+    assert curvature_per_rad(SWEEP_DEG[order], parabola(SWEEP_DEG[order]), 54) == pytest.approx(
+        curvature_per_rad(SWEEP_DEG[order][::-1], parabola(SWEEP_DEG[order][::-1]), 54), rel=1e-9)
+
+
+@pytest.mark.parametrize("phases, current, message", [
+    (SWEEP_DEG, None, "current is missing"),
+    (SWEEP_DEG, parabola(SWEEP_DEG)[:-1], "has 11 values but current has 10"),
+    (SWEEP_DEG, np.where(SWEEP_DEG == 54, np.nan, parabola(SWEEP_DEG)), "NaN"),
+    (np.arange(18, 91, 9.0), parabola(np.arange(18, 91, 9.0)), "3 phases within 10 degrees"),
+    (np.append(SWEEP_DEG, 54.0), parabola(np.append(SWEEP_DEG, 54.0)), "given twice"),
+    (SWEEP_DEG, np.full(len(SWEEP_DEG), 1e-4), "does not change"),
+    (SWEEP_DEG, ["1e-4"] * 10 + ["1e-4x"], "not a list of numbers"),
+])
+def test_curvature_rejects_bad_input(phases, current, message):
+    with pytest.raises(ValueError, match=message):
+        curvature_per_rad(phases, current, 54)
+
+
+# NOISE FIGURE OF MERIT
+
+def test_density_at_a_sweep_point_and_between():
+    f = np.logspace(4, 8, 21)
+    assert density_at(f, np.full_like(f, 2e-23), 1e6) == pytest.approx(2e-23, rel=1e-12)
+    assert density_at(f, 1e-20 / f, 3e6) == pytest.approx(1e-20 / 3e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("f, density, at, message", [
+    (np.logspace(4, 8, 21), np.full(21, 2e-23), 2e8, "outside the sweep"),
+    (np.logspace(4, 8, 21), np.full(20, 2e-23), 1e6, "has 21 values but density has 20"),
+    (np.logspace(8, 4, 21), np.full(21, 2e-23), 1e6, "goes backwards"),
+    (np.logspace(4, 8, 21), np.full(21, -2e-23), 1e6, "must be positive"),
+    (None, np.full(21, 2e-23), 1e6, "f_hz is missing"),
+])
+def test_density_at_rejects_bad_input(f, density, at, message):
+    with pytest.raises(ValueError, match=message):
+        density_at(f, density, at)
+
+
+def test_fom_of_a_white_source():
+    # 2e-23 A^2/Hz one-sided is 1e-23 two-sided, over 1 mA at 15 % duty
+    assert noise_fom(2e-23, 1e-3, 0.15) == pytest.approx(1e-23 / 1.5e-4, rel=1e-9)
+
+
+def test_fom_of_the_papers_nmos_pump():
+    # 9e-20 A/Hz at 4 mA and 15 % duty is 5.4e-23 A^2/Hz two-sided, 1.08e-22 as ngspice prints it
+    assert noise_fom(1.08e-22, 4e-3, 0.15) == pytest.approx(9e-20, rel=1e-9)
+
+
+@pytest.mark.parametrize("density, current, duty", [
+    (2e-23, 1e-3, 0.0), (2e-23, 1e-3, 1.0), (2e-23, 0.0, 0.15), (2e-23, -1e-3, 0.15),
+    (-2e-23, 1e-3, 0.15), (float("nan"), 1e-3, 0.15), (None, 1e-3, 0.15), ("2e-23x", 1e-3, 0.15),
+])
+def test_fom_rejects_bad_input(density, current, duty):
+    with pytest.raises(ValueError):
+        noise_fom(density, current, duty)

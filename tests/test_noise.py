@@ -306,3 +306,68 @@ def test_folded_takes_the_largest_density_above():
     falling = np.where(f > 9e7, 1.0, 5.0)
     assert np.allclose(noise.folded(f, rising)[f < 1e6], 5.0)
     assert noise.folded(f, falling)[0] == pytest.approx(1.0, rel=0.01)
+
+
+# FINE PUMP FIGURES
+
+def _fine_case(log_text=None):
+    """White pump and divider noise at cp, with the DN switch adding 6e-23 A^2/Hz one-sided."""
+    f = np.geomspace(1e4, 1e8, 21)
+    white = np.ones_like(f)
+    pump = {"idle": 1e-24 * white, "dn": 61e-24 * white, "both": 61e-24 * white}
+    spectra = {("cp", state): {"pump": pump[state], "bias": 0 * white, "regulator": 0 * white,
+                               "divider": 2e-24 * white, "r2": 1e-20 * white} for state in noise.STATES}
+    transfers = {("cp", state): np.full(f.shape, 1.0 + 0j) for state in noise.STATES}
+    fractions = {"idle": 0.83, "dn": 0.15, "both": 0.02}
+    log = (CASES / "pump_states.log").read_text() if log_text is None else log_text
+    return log, fractions, f, spectra, transfers
+
+
+def test_fine_pump_figures_of_white_noise():
+    found = noise.pump_figures(*_fine_case())
+
+    # One-sided lock mean 1e-24 + 0.17 * 6e-23 + 2e-24, halved; R2 is the filter's, not the pump's
+    assert found["fine_noise_a2_per_hz"] == pytest.approx(6.6e-24, rel=1e-6)
+    assert found["fine_noise_on_a2_per_hz"] == pytest.approx(3.15e-23, rel=1e-6)
+    assert found["fine_icp_ma"] == pytest.approx(1.0, rel=1e-9)
+    assert found["fine_duty"] == pytest.approx(0.17, rel=1e-9)
+    assert found["fine_fom_a_per_hz"] == pytest.approx(6.6e-24 / (1e-3 * 0.17), rel=1e-6)
+    assert found["pump_dc_ma"] == pytest.approx(0.83 * 1.4 + 0.15 * 1.3 + 0.02 * 1.35, rel=1e-9)
+
+
+def test_fine_pump_figures_with_swapped_states_fail():
+    log, *rest = _fine_case()
+    swapped = log.replace("idle_cp = 1.5", "idle_cp = -8.5").replace("dn_cp = -8.5", "dn_cp = 1.5")
+    with pytest.raises(ValueError, match="current_a must be positive"):
+        noise.pump_figures(swapped, *rest)
+
+
+@pytest.mark.parametrize("change, error, message", [
+    (("dn_supply = 1.300000e-03\n", ""), SimulationFailed, "dn_supply was not printed once"),
+    (("idle_cp = 1.500000e-04", "idle_cp = 1.5000O0e-04"), ValueError, "could not convert"),
+    (("both_cp = 1.450000e-04\n", "both_cp = 1.450000e-04\nboth_cp = 1.450000e-04\n"), SimulationFailed,
+     "both_cp was not printed once"),
+])
+def test_fine_pump_figures_with_a_missing_or_garbled_line_fail(change, error, message):
+    log, *rest = _fine_case()
+    assert change[0] in log
+    with pytest.raises(error, match=message):
+        noise.pump_figures(log.replace(*change), *rest)
+
+
+def test_fine_pump_figures_need_the_sweep_to_reach_the_figure():
+    log, fractions, f, spectra, transfers = _fine_case()
+    cut = f <= 5e5
+    spectra = {key: {group: value[cut] for group, value in groups.items()} for key, groups in spectra.items()}
+    transfers = {key: value[cut] for key, value in transfers.items()}
+    with pytest.raises(ValueError, match="outside the sweep"):
+        noise.pump_figures(log, fractions, f[cut], spectra, transfers)
+
+
+def test_pump_deck_prints_the_supply_of_each_state(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = noise.pump_deck("p")
+    for state in noise.STATES:
+        assert f"let {state}_supply = i(vload_s) + i(vload_v) - i(vsup)" in deck
+        assert f"print {state}_cp {state}_cpc {state}_supply" in deck

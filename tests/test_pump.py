@@ -129,3 +129,57 @@ def test_sweep_rejects_bad_requests():
         pump.sweep(16, PHASES, 0.75)
     with pytest.raises(ValueError, match="fewer than two"):
         pump.sweep(8, [54.0], 0.75)
+    with pytest.raises(ValueError, match=r"tails for holds \[0.5\]"):
+        pump.sweep(8, PHASES, 0.75, tails={0.5: pump.CURVE_PHASES})
+
+
+# CURVATURE POINTS
+
+def test_tail_leaves_the_sweep_alone(cells):
+    plain = pump._deck("p", 0.75, phases=PHASES)
+    tailed = pump._deck("p", 0.75, phases=np.concatenate((PHASES, pump.CURVE_PHASES)))
+    count = pump.cycle_count(PHASES)
+    for source in ("vref_src", "vfb_src"):
+        assert np.array_equal(rises(plain, source)[:count], rises(tailed, source)[:count])
+    lag = rises(tailed, "vref_src") - rises(tailed, "vfb_src")
+    for step, phase in enumerate(pump.CURVE_PHASES, start=len(PHASES)):
+        window = pump.WARMUP + step * (pump.SETTLE + pump.WINDOW) + pump.SETTLE
+        assert lag[window] == pytest.approx(phase / 360 * pump.PERIOD, rel=1e-4)
+
+
+def test_curvature_run_steps_evenly_through_its_window():
+    steps = np.diff(pump.CURVE_PHASES)
+    assert np.all(steps == steps[0]) and pump.CURVE_PHASES[0] == PHASES[-1] + steps[0]
+    near = [phase for phase in pump.CURVE_PHASES if abs(phase - pump.LOCK_PHASE) <= pump.CURVE_HALF_WIDTH]
+    assert len(near) >= 4 and pump.CURVE_PHASES.index(near[0]) >= 2
+
+
+# TIME STEP
+
+def test_step_cap_changes_only_the_bench_runs(cells):
+    stop = pump.START + pump.cycle_count(PHASES) * pump.PERIOD
+    assert lines_of(pump._deck("p", 0.75), "tran ") == [f"tran 2.000e-11 {stop:.6e}"]
+    assert lines_of(pump._deck("p", 0.75, max_step=30e-12), "tran ") == [f"tran 2.000e-11 {stop:.6e} 0 3.000e-11"]
+
+
+class Captured(Exception):
+    pass
+
+
+def test_sweep_caps_the_step_of_the_named_hold_only(cells, monkeypatch):
+    decks = {}
+
+    def capture(jobs):
+        decks.update(jobs)
+        raise Captured
+
+    monkeypatch.setattr(pump.spice, "run_many", capture)
+    with pytest.raises(Captured):
+        pump.sweep(8, PHASES, (0.3, 0.75, 1.2), max_steps={0.75: 30e-12})
+    capped = {name: lines_of(deck, "tran ")[0].endswith(" 0 3.000e-11") for name, deck in decks.items()}
+    assert capped == {"pump_0v3": False, "pump_0v75": True, "pump_1v2": False}
+
+
+def test_sweep_rejects_a_step_for_a_hold_not_swept():
+    with pytest.raises(ValueError, match=r"time steps for holds \[0.5\]"):
+        pump.sweep(8, PHASES, 0.75, max_steps={0.5: 30e-12})

@@ -162,3 +162,78 @@ def test_ripple_needs_a_cycle():
     t, v = pulsed_vcp([0.05] * 2)
     with pytest.raises(ValueError, match="whole number"):
         supply.ripple_mv(t, v, 0, 10e-9, 0)
+
+
+# PFD DRIVE
+
+@pytest.fixture
+def cells(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* models\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def rise_of(deck, source):
+    line = next(line for line in deck.split("\n") if line.startswith(source))
+    words = line[line.index("pulse(") + 6:line.index(")")].split()
+    return float(words[2])
+
+
+def test_pfd_drives_the_pair(cells):
+    deck = supply.pulsed_deck()
+    assert "spice/pfd.spice" not in deck    # the bench lists pfd, so its cells file holds it
+    assert "xpfd ref fb en up upb dn dnb vcp 0 pfd" in deck
+    assert "xpump up upb dn dnb en " in deck
+    assert "buf_4" not in deck and "up_source" not in deck
+
+
+def test_fb_leads_ref_by_the_lock_phase(cells):
+    deck = supply.pulsed_deck()
+    lead = rise_of(deck, "vref_src") - rise_of(deck, "vfb_src")
+    assert lead == pytest.approx(54 / 360 * 10e-9, rel=1e-3)
+
+
+def test_clocks_pass_through_the_source_resistance(cells):
+    deck = supply.pulsed_deck()
+    assert "rfb fb_src fb_in 50" in deck and "rref ref_src ref_in 50" in deck
+    assert "xbuf_ref ref_in 0 0 vcp vcp ref sky130_fd_sc_hd__buf_2" in deck
+
+
+def pulse_train(widths, period=10e-9, start=2e-9, edge=50e-12, step=10e-12, high=1.5):
+    """Trapezoid pulses of the given widths at mid-level, one a period."""
+    t = np.arange(0, start + len(widths) * period + step / 2, step)
+    v = np.zeros_like(t)
+    for k, width in enumerate(widths):
+        rise = start + k * period
+        v = np.maximum(v, np.clip(np.minimum((t - rise) / edge + 0.5, (rise + width - t) / edge + 0.5), 0, 1) * high)
+    return t, v
+
+
+@pytest.mark.parametrize("widths", [[1.5e-9, 0.4e-9, 2e-9], [2e-9, 0.4e-9, 1.5e-9]])
+def test_pulse_widths_at_mid_level(widths):
+    t, v = pulse_train(widths)
+    assert supply.pulse_widths(t, v, 0.75, 0, t[-1]) == pytest.approx(widths, abs=1e-12)
+
+
+def test_pulse_cut_by_the_window_is_left_out():
+    t, v = pulse_train([1e-9, 1e-9, 3e-9])
+    assert supply.pulse_widths(t, v, 0.75, 0, 23e-9) == pytest.approx([1e-9, 1e-9], abs=1e-12)
+    assert supply.pulse_widths(t, v, 0.75, 3e-9, t[-1]) == pytest.approx([1e-9, 3e-9], abs=1e-12)
+
+
+def test_pulse_below_the_level_fails():
+    t, v = pulse_train([1e-9, 1e-9], high=0.71)
+    with pytest.raises(SimulationFailed, match="no complete pulse"):
+        supply.pulse_widths(t, v, 0.75, 0, t[-1])
+
+
+def test_pulse_widths_reject_garbled_input():
+    t, v = pulse_train([1e-9, 1e-9])
+    v[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        supply.pulse_widths(t, v, 0.75, 0, t[-1])
+    t, v = pulse_train([1e-9, 1e-9])
+    with pytest.raises(ValueError, match="samples"):
+        supply.pulse_widths(t, v[:-1], 0.75, 0, t[-1])
