@@ -2,8 +2,10 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -236,9 +238,17 @@ def read_complex(path, least_rows=1):
 
 
 def bench_main(main, name):
-    """Run a bench's main and turn a failed simulation or measurement into a message and exit 1."""
+    """Run a bench's main and turn a failed simulation or measurement into a message and exit 1.
+
+    A bench that ends well also prints its wall time and the CPU time of itself and its runs, for
+    the CI budget.
+    """
+    began = time.monotonic()
     try:
         main()
     except (SimulationFailed, ValueError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("bench_cpu_s", own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime, 5)
+    figure("bench_wall_s", time.monotonic() - began, 5)
