@@ -76,6 +76,10 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Settling run started at 32.5°.** The modulator's phase at the first compared edge (+12.2°) was not taken off the start error. The word sequence is computed in the bench and checked against the co-simulation trace.
 - **Rectified offset on the fine node.** The fine varactor holds vtune_f about 5.5 mV above cp in the core, which the first pass now measures and the start state includes.
 - **Model compared from the wrong start.** The settling run starts from preset voltages, 15 to 19 mV below the lock value of vtune_f and 6 to 7 mV above that of vtune_c, while the model started in lock. The model now starts from the same offsets, and both curves are referred to the mean of their last 50 cycles.
+- **Steps rejected at digital edges.** An XSPICE device in a deck makes ngspice cut trtol from 7 to 1. In the all-transistor core that rejected 1879 of 7325 time points of the first pass and 6261 of 25975 in an early run at tt, where the maximum step alone asks for about 4100 and 13700. The loop's decks set `xtrtol=7`, which keeps the default, and the step stays at 50 a VCO cycle. The early run then took 15290 points with 186 rejected.
+- **Unit fingers of the extraction.** The drawn pair's 490 unit fingers are separate devices in the extraction, and each bench that held the pair spent most of its time evaluating them (the pump bench's run at the 0.3 V hold took 460 s with 3546 equations). The benches now include a copy of the netlist in which parallel fingers of equal size are one device of m = count with their junctions summed, as LVS merges them. The same run takes 98 s with 1236 equations, and its figures agree to 4 or 5 digits. Runs with mismatch keep every finger, because a merged device would take one random draw for all of them.
+- **KLU lost a varactor node.** With the merged fingers and KLU, the early run at tt stopped at 1.3 ns with a cosh overflow in a fine varactor and "timestep too small". The same deck ran with the default solver, and so did the unmerged one with KLU. The loop runs use the default solver.
+- **Benches beyond their core.** signoff gives each bench one core, but the vco, pump, sensor and loop benches ran two to four ngspice processes each, so CI ran up to 16 on 8 cores and benches ran past their time-outs on an idle machine. Every bench now runs its decks one after another.
 
 ## Control logic
 
