@@ -283,8 +283,15 @@ def main():
 
     # FINE PUMP BESIDE KUCHARSKI AND HERZEL
     spice.figure("beta_per_rad", beta)
-    for name, value in noise.fine_pump_figures().items():
+    fine = noise.fine_pump_figures()
+    for name, value in fine.items():
         spice.figure(name, value)
+
+    # The supply bench's pulsed run measures the rejection at ss alone, so this small-signal
+    # figure at 1 MHz stands beside the paper's at every corner.
+    import supply
+
+    spice.figure("psrr_1mhz_db", supply.held_rejection_db(fine["fine_duty"]))
 
 
 if __name__ == "__main__":

@@ -219,6 +219,21 @@ def load_step(table):
     return 1e3 * deviation, 1e9 * settle
 
 
+def held_rejection_db(duty, f_hz=F_HIGH):
+    """Small-signal rejection at f_hz from vdd to vtune_f, the two held states weighted by the DN duty."""
+    duty = measure._number("duty", duty)
+    if not 0 < duty < 1:
+        raise ValueError(f"a DN duty of {duty} is outside 0 to 1")
+    run("supply_held", held_deck())
+    sweep = read_table(folder() / "supply_ac.txt")
+    at = int(np.argmin(np.abs(sweep["frequency"] - f_hz)))
+    if abs(sweep["frequency"][at] / f_hz - 1) > 1e-3:
+        raise SimulationFailed(f"the ac sweep has no point at {f_hz:.4g} Hz")
+    locked = ((1 - duty) * (sweep["off_re"][at] + 1j * sweep["off_im"][at])
+              + duty * (sweep["on_re"][at] + 1j * sweep["on_im"][at]))
+    return float(-20 * np.log10(np.abs(locked)))
+
+
 def main():
     held_log, held_seconds = run("supply_held", held_deck())
     alone_log, alone_seconds = run("supply_ldo", regulator_deck())

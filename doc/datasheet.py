@@ -248,6 +248,29 @@ def jitter_table(figures):
     return "\n".join(lines)
 
 
+# Kucharski and Herzel, "Charge pump design in 130 nm SiGe BiCMOS technology for low-noise fractional-N
+# PLLs", Table 1, nMOS pump
+PAPER_NMOS = {"beta_per_rad": "-6e-05", "fine_fom_a_per_hz": "9e-20", "psrr_1mhz_db": "30",
+              "pump_dc_ma": "2.9 (4 mA peak)"}
+PAPER_ROWS = (("beta_per_rad", "normalised curvature β within ±10° of the static phase", "1/rad"),
+              ("fine_fom_a_per_hz", "noise FOM S_CP / (I_CP α) at 1 MHz, S_CP two-sided in lock", "A/Hz"),
+              ("psrr_1mhz_db", "supply rejection at 1 MHz, small-signal, held states weighted by α", "dB"),
+              ("pump_dc_ma", "DC current of the pumps with their bias and regulator", "mA"),
+              ("fine_icp_ma", "fine pump current I_CP", "mA"),
+              ("fine_duty", "DN duty cycle in lock α", ""))
+
+
+def paper_table(by_corner):
+    """The fine pump's figures at each corner beside the paper's nMOS pump, or '' when none was printed."""
+    if not any(by_corner.values()):
+        return ""
+    lines = ["| figure | unit | tt | ss | ff | paper, nMOS |", "|---|---|---|---|---|---|"]
+    for name, label, unit in PAPER_ROWS:
+        cells = [number(by_corner[corner][name]) if name in by_corner[corner] else "missing" for corner in CORNERS]
+        lines.append(f"| {label} | {unit} | {' | '.join(cells)} | {PAPER_NMOS.get(name, '')} |")
+    return "\n".join(lines)
+
+
 def ports_table(readme):
     match = re.search(r"## Ports\n\n(\|.*?\n)\n", readme, re.S)
     if not match:
@@ -305,6 +328,15 @@ def build(build_dir, readme_path, out_path, run_name=None):
         "",
         missing(figure_table({k: v for k, v in pair["report"].get("figures", {}).items() if k.startswith("cp_pair.")},
                              "cp_pair.", "figure of the drawn pair"), "figure of the drawn pair"),
+        "",
+        "## Fine pump beside the paper",
+        "",
+        missing(paper_table({corner: bench_figures(pll["folder"], "pump", corner) for corner in CORNERS}),
+                "figure of the fine pump"),
+        "",
+        "The pump bench prints these at every corner, on the extracted pair. The noise comes from ngspice .noise "
+        "of each pump state with the offset, regulator and bias, weighted by the state's time in lock. The "
+        "paper's row is its Table 1.",
         "",
         "## Noise at tt, an estimate",
         "",

@@ -111,3 +111,16 @@ def test_readme_without_markers_fails(tmp_path):
     path.write_text("## Ports\n\n| port | direction |\n|---|---|\n| ref | input |\n\nno markers\n")
     out = tmp_path / "d.md"
     assert datasheet.main(["--build", str(CASES / "datasheet"), "--readme", str(path), "--out", str(out)]) == 1
+
+
+def test_paper_table_puts_each_corner_beside_the_paper():
+    figures = {"tt": {"beta_per_rad": 0.007, "fine_fom_a_per_hz": 3.4e-18, "psrr_1mhz_db": 36.5, "pump_dc_ma": 1.86,
+                      "fine_icp_ma": 1.0, "fine_duty": 0.2},
+               "ss": {"beta_per_rad": -0.0024}, "ff": {}}
+    lines = datasheet.paper_table(figures).split("\n")
+    assert lines[0] == "| figure | unit | tt | ss | ff | paper, nMOS |"
+    beta = [cell.strip() for cell in lines[2].strip("|").split("|")]
+    assert beta[2:] == [datasheet.number(0.007), datasheet.number(-0.0024), "missing", "-6e-05"]
+    fom = [cell.strip() for cell in lines[3].strip("|").split("|")]
+    assert fom[1] == "A/Hz" and fom[5] == "9e-20"
+    assert datasheet.paper_table({"tt": {}, "ss": {}, "ff": {}}) == ""

@@ -237,3 +237,34 @@ def test_pulse_widths_reject_garbled_input():
     t, v = pulse_train([1e-9, 1e-9])
     with pytest.raises(ValueError, match="samples"):
         supply.pulse_widths(t, v[:-1], 0.75, 0, t[-1])
+
+
+# REJECTION AT 1 MHZ
+
+def held_sweep(monkeypatch, tmp_path, frequencies, off, on):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(supply, "run", lambda name, deck: ("", 0.0))
+    monkeypatch.setattr(supply, "held_deck", lambda: "")
+    rows = ["frequency ldo_re ldo_im off_re off_im on_re on_im"]
+    rows += [f"{f:g} 0.1 0 {off:g} 0 {on:g} 0" for f in frequencies]
+    (tmp_path / "supply_ac.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_held_rejection_weights_the_states_by_the_duty(monkeypatch, tmp_path):
+    held_sweep(monkeypatch, tmp_path, [1e5, 1e6], off=0.01, on=0.03)
+    assert supply.held_rejection_db(0.25) == pytest.approx(-20 * np.log10(0.75 * 0.01 + 0.25 * 0.03))
+    assert supply.held_rejection_db(0.75) == pytest.approx(-20 * np.log10(0.25 * 0.01 + 0.75 * 0.03))
+    assert supply.held_rejection_db(0.25) - supply.held_rejection_db(0.75) == pytest.approx(4.437, abs=1e-3)
+
+
+@pytest.mark.parametrize("duty", [0, 1, -0.2, float("nan"), None])
+def test_held_rejection_needs_a_duty_inside_the_period(monkeypatch, tmp_path, duty):
+    held_sweep(monkeypatch, tmp_path, [1e5, 1e6], off=0.01, on=0.03)
+    with pytest.raises(ValueError):
+        supply.held_rejection_db(duty)
+
+
+def test_held_rejection_needs_its_frequency_in_the_sweep(monkeypatch, tmp_path):
+    held_sweep(monkeypatch, tmp_path, [1e4, 1e5], off=0.01, on=0.03)
+    with pytest.raises(SimulationFailed):
+        supply.held_rejection_db(0.2)
