@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import pump  # noqa: E402
 import spice  # noqa: E402
+import measure  # noqa: E402
 from measure import line_fit  # noqa: E402
 from spice import ROOT, SimulationFailed, figure  # noqa: E402
 
@@ -42,6 +43,8 @@ PUMP_CODE = 8
 FIT_BAND_HZ = (10e3, 10e6)
 FIT_LIMIT = 0.02                    # largest error of a fitted impedance over FIT_BAND_HZ
 AC_POINTS = "dec 20 1k 1g"
+LEAK_STEP_V = 0.05                  # fine node either side of FINE_MID for the pump's leak
+RUN_GAIN_SPAN_V = 0.02              # least spread of vtune_f over a run for its oscillator's gain
 
 # Sensor taps at 13.3, 15 and 16.7 % of the period. The model bench does not run the sensor,
 # whose ramps cost over a CPU minute, so the trim model uses these design thresholds.
@@ -262,6 +265,75 @@ def pump_parameters(phases_deg, current_a, prefix):
             f"linearity_{prefix}_pct": linearity}
 
 
+def leak_deck():
+    """.dc of the fine pump's current into its node held about FINE_MID, with DN held on and then off."""
+    sweep = f"dc vnode {FINE_MID - LEAK_STEP_V:.3f} {FINE_MID + LEAK_STEP_V:.3f} {LEAK_STEP_V:.3f}"
+    trim = "\n".join(f"vtrim{bit} trim{bit} 0 {pump.LEVEL if (PUMP_CODE >> bit) & 1 else 0}" for bit in (3, 2, 1, 0))
+    return f"""* fine pump against its node voltage
+{spice.preamble()}
+vdd vdd 0 {{vdd}}
+vbg vbg 0 {{vbg}}
+xldo vdd vbg vcp 0 ldo
+xbias vcp vbg iref_f iref_c iref_s iref_v 0 bias
+vload_v iref_v vdd 0
+vload_s iref_s vcp 0
+ven en 0 {pump.LEVEL}
+{trim}
+vup up 0 0
+vupb upb 0 {pump.LEVEL}
+vdn dn 0 {pump.LEVEL}
+vdnb dnb 0 0
+xpair up upb dn dnb en trim3 trim2 trim1 trim0 iref_f iref_c cp cpc vcp 0 cp_pair
+vnode cp 0 {FINE_MID}
+vnode_c cpc 0 {COARSE_MID}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+{sweep}
+wrdata model_leak_on.txt i(vnode)
+alter vdn dc=0
+alter vdnb dc={pump.LEVEL}
+{sweep}
+wrdata model_leak_off.txt i(vnode)
+.endc
+"""
+
+
+def pump_leak(volts, current_on, current_off, duty):
+    """Conductance in S that the fine pump adds at its node in lock, from its current with DN on and off.
+
+    The offset source is always on and the DN source for duty of each period, so the mean current
+    into the node is I_off - duty (I_off - I_on). Its fall with the node's voltage is a leak.
+    """
+    volts = measure._in_order("volts", measure._array("volts", volts, 2))
+    on = measure._array("current_on", current_on, len(volts))
+    off = measure._array("current_off", current_off, len(volts))
+    if len(on) != len(volts) or len(off) != len(volts):
+        raise ValueError(f"{len(volts)} voltages against {len(on)} and {len(off)} currents")
+    duty = measure._number("duty", duty)
+    if not 0 < duty < 1:
+        raise ValueError(f"duty {duty} is outside 0 to 1")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("the node voltages must rise")
+    if np.any(off - on <= 0):
+        raise ValueError("the DN source does not draw current from the node")
+    mean = off - duty * (off - on)
+    return float(-np.polyfit(volts, mean, 1)[0])
+
+
+def measure_leak(duty, clock):
+    spice.run("model_leak", leak_deck())
+    on = spice.read_table(spice.folder() / "model_leak_on.txt")
+    off = spice.read_table(spice.folder() / "model_leak_off.txt")
+    clock.lap("leak")
+    volts = on[next(iter(on))]
+    try:
+        return pump_leak(volts, on["i(vnode)"], off["i(vnode)"], duty)
+    except ValueError as error:
+        raise SimulationFailed(f"fine pump leak: {error}") from None
+
+
 def measure_pumps(clock):
     phases = np.array(PUMP_PHASES, dtype=float)
     spice.run("model_pump", pump._deck("model_pump", COARSE_MID, PUMP_CODE, phases))
@@ -271,12 +343,42 @@ def measure_pumps(clock):
             | pump_parameters(phases, pump._means(table, "i(vmeter_c)", phases), "coarse"))
 
 
+# OSCILLATOR OF A RUN
+
+def run_fine_gain(fb, ratios, time, vtune_f, vtune_c, k_vc):
+    """Fine gain in Hz/V of the oscillator in a run, from its fb edges and the tuning waveforms.
+
+    Each cycle's mean frequency is its ratio over its length, fitted against the cycle's mean
+    vtune_f. vtune_c's share is taken off at k_vc first, because the coarse node moves too little
+    in a run to be told apart from the fine one.
+    """
+    fb = measure._in_order("fb", measure._array("fb", fb, 4))
+    ratios = measure._array("ratios", ratios, 3)
+    if len(ratios) != len(fb) - 1:
+        raise ValueError(f"{len(ratios)} ratios for {len(fb) - 1} fb cycles")
+    time, fine = measure._waveform(time, vtune_f, ("time", "vtune_f"))
+    _, coarse = measure._waveform(time, vtune_c, ("time", "vtune_c"))
+    k_vc = measure._number("k_vc", k_vc)
+    if fb[0] < time[0] or fb[-1] > time[-1]:
+        raise ValueError("the fb edges run past the waveforms")
+
+    lengths = np.diff(fb)
+    fine_means = np.array([measure.cycle_means(time, fine, start, length, 1)[0] for start, length in zip(fb, lengths)])
+    coarse_means = np.array([measure.cycle_means(time, coarse, start, length, 1)[0]
+                             for start, length in zip(fb, lengths)])
+    if np.ptp(fine_means) < RUN_GAIN_SPAN_V:
+        raise ValueError(f"vtune_f spans only {1e3 * np.ptp(fine_means):.1f} mV over the run")
+    slope, _ = np.polyfit(fine_means, ratios / lengths - k_vc * coarse_means, 1)
+    return float(slope)
+
+
 # PARAMETERS
 
 def measure_parameters(clock=None):
     """Block figures of this corner as the loop model and the real-number model take them.
 
-    Measured: pump gains, currents and offsets (a sweep of three phases on transistors), K_vf at
+    Measured: pump gains, currents and offsets (a sweep of three phases on transistors), the fine
+    pump's leak (its current against the node's voltage with DN held on and off), K_vf at
     the bands of both word ends, K_vc over 0.3 to 1.2 V, the tuning-port loads, the preset voltage
     and the frequencies of bands 0 and 15 and of the two in use. Fitted to the .ac run: R_th, C1,
     R2, C2, Cc, and the leak and the link's lag at vtune_c. Interpolated: the other bands. Scaled:
@@ -291,6 +393,9 @@ def measure_parameters(clock=None):
     params |= {"c_load_fine_f": loads["fine"], "c_load_coarse_f": loads["coarse"]}
     params |= measure_filters(loads, clock)
     params |= measure_pumps(clock)
+
+    # In lock the DN source is on for the share of each period at which the coarse pump's mean is zero.
+    params["g_pump_fine_s"] = measure_leak(params["zero_phase_coarse_deg"] / 360, clock)
 
     # Bands at the preset, where the real-number model starts each search
     table = band_table(params.pop("measured_bands"))
@@ -394,6 +499,7 @@ def main():
     figure("c2_pf", params["c2_f"] * 1e12)
     figure("cc_pf", params["cc_f"] * 1e12)
     figure("coarse_leak_ns", params["g_coarse_s"] * 1e9)
+    figure("fine_pump_leak_us", params["g_pump_fine_s"] * 1e6)
     figure("coarse_lag_ps", params["tau_coarse_s"] * 1e12)
     figure("fit_error_fine_pct", params["fit_error_fine_pct"])
     figure("fit_error_coarse_pct", params["fit_error_coarse_pct"])

@@ -9,11 +9,12 @@ BANDWIDTH_TARGET_MHZ = 1.0
 NUMBERS = ("k_pd_fine_a_per_rad", "k_pd_coarse_a_per_rad", "r_thevenin_ohm", "c1_f", "r2_ohm", "c2_f",
            "cc_f", "g_coarse_s", "tau_coarse_s", "k_vf_hz_per_v", "k_vc_hz_per_v")
 POSITIVE = ("r_thevenin_ohm", "cc_f")
+OPTIONAL = {"g_pump_fine_s": 0.0}   # the fine pump's leak, which the filters' own .ac run does not hold
 
 SEARCH_LOW_HZ, SEARCH_HIGH_HZ = 1e3, 1e9
 SEARCH_POINTS = 2401            # 400 a decade
 BISECTIONS = 60
-DELAY_STEPS = 50                # time steps in half a reference period
+SUBSTEPS = 50                   # time points a reference period in the step responses
 
 
 # INPUT CHECKS
@@ -38,7 +39,8 @@ def _check(params):
     missing = [key for key in NUMBERS if key not in params]
     if missing:
         raise ValueError(f"params lacks {', '.join(missing)}")
-    return {key: _number(key, params[key], strict=key in POSITIVE) for key in NUMBERS}
+    values = {key: _number(key, params[key], strict=key in POSITIVE) for key in NUMBERS}
+    return values | {key: _number(key, params.get(key, default)) for key, default in OPTIONAL.items()}
 
 
 def _table(name, rows, width):
@@ -88,14 +90,16 @@ def k_vc_range_at(params, n):
 
 
 # FILTERS
-# Fine filter: R_th and C1 on the pump node, R2 into C2 on vtune_f.
-#   Z_f(s) = 1 / (C1 R2 C2 s^2 + (C1 + C2 + R2 C2 / R_th) s + 1 / R_th)
+# Fine filter: R_th, the pump's leak g_p and C1 on the pump node, R2 into C2 on vtune_f. With
+# G = 1 / R_th + g_p,
+#   Z_f(s) = 1 / (C1 R2 C2 s^2 + (C1 + C2 + R2 C2 G) s + G)
 # Coarse filter: Cc with its leak G_c, and the link to the varactor line as a lag tau_c.
 #   Z_c(s) = 1 / (Cc tau_c s^2 + Cc s + G_c)
 
 def fine_denominator(values):
-    r_th, c1, r2, c2 = (values[key] for key in ("r_thevenin_ohm", "c1_f", "r2_ohm", "c2_f"))
-    return np.array([c1 * r2 * c2, c1 + c2 + r2 * c2 / r_th, 1 / r_th])
+    r_th, c1, r2, c2, leak = (values[key] for key in ("r_thevenin_ohm", "c1_f", "r2_ohm", "c2_f", "g_pump_fine_s"))
+    conductance = 1 / r_th + leak
+    return np.array([c1 * r2 * c2, c1 + c2 + r2 * c2 * conductance, conductance])
 
 
 def coarse_denominator(values):
@@ -182,6 +186,12 @@ def margins(params):
 
 
 # CLOSED LOOP IN TIME
+# The PFD compares the edges once a reference period, and its pulse carries the error in its
+# width. The loop is therefore stepped as a sampled system: the charge K_PD e_k T of comparison k
+# lands as one packet at reference edge k, and the filters and the oscillator run freely between
+# packets. The e^(-sT/2) of the open loop stands for this sampling in the margins only. The packet
+# sits at the reference edge rather than at the fb edge that opens the pulse, because the
+# ten-cycle transistor runs follow the former more closely.
 
 def _expm(matrix):
     """Matrix exponential by scaling, a Taylor series and squaring."""
@@ -207,68 +217,92 @@ def _states(denominator):
     return np.zeros((0, 0)), np.zeros(0), np.zeros(0), 1 / a0
 
 
-def _step_run(params, times_s, step_deg, n, start=None):
-    """Samples of the phase error and of vtune_f, then the requested times, after a reference step.
+def _system(params, n):
+    """x' = A x between packets and x += B e at a comparison with an error of e rad.
 
-    The pump current follows the PFD error half a reference period late. It is held over each time
-    step, and holding adds about half a step, so DELAY_STEPS whole steps and the hold make T/2.
+    x holds the fine filter's states, the coarse filter's and the divided phase in rad, and C reads
+    vtune_f from x. A fine filter without capacitors passes the packet straight to the oscillator,
+    which moves the divided phase at once.
     """
     values = _check(params)
     n = _ratio(n)
-    step = _number("step_deg", step_deg, minimum=-np.inf)
-    try:
-        times = np.asarray(times_s, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError("times_s is not a list of numbers") from None
-    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
-        raise ValueError("times_s must be a list of finite times")
-
-    # STATE MODEL
-    # x = (fine filter states, coarse filter states, divided phase in rad), driven by the delayed
-    # error u in rad. Cc never vanishes, so the coarse filter has no direct term.
     a_f, b_f, c_f, d_f = _states(fine_denominator(values))
     a_c, b_c, c_c, _ = _states(coarse_denominator(values))
-    k_f, k_c = values["k_pd_fine_a_per_rad"], values["k_pd_coarse_a_per_rad"]
     k_vf, k_vc = k_vf_at(params, n), values["k_vc_hz_per_v"]
     order, coarse = len(b_f), len(b_c)
     size = order + coarse + 1
     a = np.zeros((size, size))
     b = np.zeros(size)
     a[:order, :order] = a_f
-    b[:order] = b_f * k_f
+    b[:order] = b_f * values["k_pd_fine_a_per_rad"] * T_REF
     a[order:-1, order:-1] = a_c
-    b[order:-1] = b_c * k_c
+    b[order:-1] = b_c * values["k_pd_coarse_a_per_rad"] * T_REF
     a[-1, :order] = 2 * np.pi * k_vf * c_f / n
     a[-1, order:-1] = 2 * np.pi * k_vc * c_c / n
-    b[-1] = 2 * np.pi * k_vf * d_f * k_f / n
+    b[-1] = 2 * np.pi * k_vf * d_f * values["k_pd_fine_a_per_rad"] * T_REF / n
+    c = np.zeros(size)
+    c[:order] = c_f
+    return a, b, c, d_f, order
 
-    # EXACT STEPS WITH THE INPUT HELD
-    h = T_REF / (2 * DELAY_STEPS + 1)
-    count = int(np.ceil(max(times.max(), 0) / h)) + 2
-    joint = np.zeros((size + 1, size + 1))
-    joint[:size, :size] = a * h
-    joint[:size, size] = b * h
-    both = _expm(joint)
-    phi, gamma = both[:size, :size], both[:size, size]
+
+def _times(times_s):
+    try:
+        times = np.asarray(times_s, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("times_s is not a list of numbers") from None
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise ValueError("times_s must be a list of finite times")
+    return times
+
+
+def _modulator(modulator_deg):
+    if modulator_deg is None:
+        return np.zeros(0)
+    try:
+        values = np.asarray(modulator_deg, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("modulator_deg is not a list of numbers") from None
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise ValueError("modulator_deg must be a list of finite phases")
+    return values
+
+
+def _step_run(params, times_s, step_deg, n, start=None, modulator_deg=None):
+    """Grid times from the first packet, the error before each grid point and vtune_f on it, after a
+    reference step."""
+    step = _number("step_deg", step_deg, minimum=-np.inf)
+    times = _times(times_s)
+    modulator = np.radians(_modulator(modulator_deg))
+    a, b, c, d_f, order = _system(params, n)
+    size = len(b)
+
+    h = T_REF / SUBSTEPS
+    cycles = int(np.ceil(max(times.max(), 0) / T_REF)) + 1
+    propagate = _expm(a * h)
 
     # START STATE
     # A start off lock puts vtune_f and vtune_c away from their lock values, which the first
     # state of each filter holds.
-    error = np.zeros(count)
-    fine = np.zeros(count)
     x = np.zeros(size)
     offsets = _start(start)
     if order:
         x[0] = offsets["vtune_f"]
     x[order] = offsets["vtune_c"]
+
     reference = np.radians(step)
-    for k in range(count):
-        error[k] = reference - x[-1]
-        u = error[k - DELAY_STEPS] if k >= DELAY_STEPS else 0.0
-        fine[k] = (c_f @ x[:order] if order else 0.0) + d_f * k_f * u
-        x = phi @ x + gamma * u
+    count = cycles * SUBSTEPS + 1
+    error = np.zeros(count)
+    fine = np.zeros(count)
+    for index in range(count):
+        error[index] = reference - x[-1]
+        if index % SUBSTEPS == 0:
+            cycle = index // SUBSTEPS
+            extra = modulator[cycle] if cycle < len(modulator) else 0.0
+            x = x + b * (error[index] + extra)
+        fine[index] = c @ x
+        x = propagate @ x
     grid = h * np.arange(count)
-    return grid, np.degrees(error), fine, times
+    return grid, np.degrees(error), fine, times, d_f
 
 
 def _start(start):
@@ -280,19 +314,24 @@ def _start(start):
     return {name: _number(name, start.get(name, 0.0), minimum=-np.inf) for name in ("vtune_f", "vtune_c")}
 
 
-def phase_step(params, times_s, step_deg, n, start=None):
-    """Phase error at the PFD in degrees after the reference moves ahead by step_deg at t = 0.
+def phase_step(params, times_s, step_deg, n, start=None, modulator_deg=None):
+    """Phase error in degrees that the PFD sees at a reference edge at each time, after the reference moves
+    ahead by step_deg at t = 0.
 
     The error is the reference phase less the divided phase. It is step_deg at t = 0 and decays to
     0, and it is 0 before the step. A positive step is a fall in fb's lead over ref. It adds charge
     to both filters, so vtune_f rises. start gives vtune_f and vtune_c less their lock values at
-    t = 0, for a loop that does not start in lock.
+    t = 0, for a loop that does not start in lock. modulator_deg[k] is the delay of fb at reference
+    edge k that the modulator's own ratio steps make. The pumps see it, the returned error leaves it
+    out, as the bench's corrected phase does.
     """
-    grid, error, _, times = _step_run(params, times_s, step_deg, n, start)
+    grid, error, _, times, _ = _step_run(params, times_s, step_deg, n, start, modulator_deg)
     return np.where(times < 0, 0.0, np.interp(times, grid, error))
 
 
 def fine_node_step(params, times_s, step_deg, n):
     """Change of vtune_f in volts after the same reference step."""
-    grid, _, fine, times = _step_run(params, times_s, step_deg, n)
+    grid, _, fine, times, direct = _step_run(params, times_s, step_deg, n)
+    if direct:
+        raise ValueError("a fine filter without C1 and C2 carries the pump pulses to vtune_f unfiltered")
     return np.where(times < 0, 0.0, np.interp(times, grid, fine))

@@ -359,28 +359,6 @@ def test_garbled_agreement_inputs_fail(measured, model, scale):
         loop.agreement_pct(measured, model, scale)
 
 
-def decay(params, times, step, n, start=None):
-    """Stand-in step response: the error falls from step with a 0.2 us time constant."""
-    times = np.asarray(times, dtype=float)
-    return np.where(times < 0, 0.0, step * np.exp(-times / 0.2e-6))
-
-
-def test_settling_run_that_follows_the_model_agrees():
-    ref = np.arange(300) * T
-    phase = 53.0 + 25.0 * np.exp(-(ref - ref[0]) / 0.2e-6)
-    error, step, _ = loop.settle_agreement({"phase": phase, "ref": ref}, decay, {})
-    assert step == pytest.approx(25.0, abs=1e-3)
-    assert error < 0.01
-
-
-def test_settling_run_off_the_model_by_a_tenth_reads_ten_percent():
-    ref = np.arange(300) * T
-    phase = 53.0 + 25.0 * np.exp(-(ref - ref[0]) / 0.2e-6)
-    phase[40] += 2.5
-    error, _, _ = loop.settle_agreement({"phase": phase, "ref": ref}, decay, {})
-    assert error == pytest.approx(10.0, abs=0.1)
-
-
 def rise(params, times, step, n):
     times = np.asarray(times, dtype=float)
     return np.where(times < 0, 0.0, 7.5e-3 * step * (1 - np.exp(-times / 50e-9)))
@@ -505,42 +483,6 @@ def test_first_fb_edge_moves_with_the_ratio_bits_and_the_frequency():
     assert loop.shifted_first_fb(10e-9, 2.34e9, 2.34e9 * 1.001, loop.RESET_P, 0.0) < 10e-9
 
 
-def tailed(params, times, step, n, start=None):
-    """Stand-in with a dual-path tail: a fast decay through zero, then a slow return from 5 % below."""
-    times = np.asarray(times, dtype=float)
-    return np.where(times < 0, 0.0, step * (1.05 * np.exp(-times / 0.2e-6) - 0.05 * np.exp(-times / 3e-6)))
-
-
-def test_settling_run_and_model_are_both_taken_from_their_last_cycles():
-    ref = np.arange(151) * T
-    truth = tailed({}, ref - ref[0], 20.0, 23.4)
-    phase = 53.0 + truth
-    error, step, model = loop.settle_agreement({"phase": phase, "ref": ref}, tailed, {})
-    assert error < 1e-6
-    assert model[0] == pytest.approx(step)
-
-    phase[30] += 2.0
-    assert loop.settle_agreement({"phase": phase, "ref": ref}, tailed, {})[0] == pytest.approx(200 / step, rel=1e-6)
-
-
-def offset_tail(params, times, step, n, start=None):
-    """Stand-in whose start offset on vtune_c adds a slow error of -100 deg a volt, decaying in 1 us."""
-    times = np.asarray(times, dtype=float)
-    slow = -100 * (start or {}).get("vtune_c", 0.0) * np.exp(-times / 1e-6)
-    return np.where(times < 0, 0.0, step * np.exp(-times / 0.2e-6) + slow)
-
-
-def test_settling_run_started_off_lock_follows_the_model_with_its_offsets():
-    ref = np.arange(151) * T
-    offsets = {"vtune_f": 0.0, "vtune_c": -0.02}
-    phase = 53.0 - offset_tail({}, ref - ref[0], -20.0, 23.4, offsets)
-    error, step, model = loop.settle_agreement({"phase": phase, "ref": ref}, offset_tail, {}, offsets)
-    assert error < 1e-6
-    assert model[0] == pytest.approx(step)
-    assert loop.settle_agreement({"phase": phase, "ref": ref}, offset_tail, {})[0] > 2
-
-
-
 # COUNTS FROM THE LAUNCHING EDGE
 
 def clock_and_fb(ratios, delay, period=0.4e-9, jitter=()):
@@ -582,3 +524,106 @@ def test_counts_need_fb_inside_the_clock_edges():
         loop.launched_counts(clock[10:], fb)
     with pytest.raises(ValueError):
         loop.counts_right(clock, fb, [23])
+
+
+# SETTLING RUN AGAINST THE MODEL
+
+K_VF_RUN = 29e6
+
+
+def settling_history(phase, ref):
+    """A settling run whose corrected phase at the ref edges is phase, with no modulator steps.
+
+    fb edges lead ref by phase, every cycle counts 23.4, and vtune_f holds, over each fb cycle, the
+    level at which an oscillator of K_VF_RUN runs that cycle at its length.
+    """
+    fb = ref - phase / 360 * T
+    hz = (loop.NINT + loop.FRAC) / np.diff(fb)
+    levels = 0.75 + (hz - hz[-1]) / K_VF_RUN
+    time = np.repeat(fb, 2)[1:-1]
+    table = {"time": time, "v(vtune_f)": np.repeat(levels, 2), "v(vtune_c)": np.full(len(time), 0.9)}
+    return {"phase": phase, "ref": ref, "fb": fb, "nearest": np.arange(len(fb)),
+            "offsets": np.full(len(fb), loop.FRAC), "table": table}
+
+
+def decay(params, times, step, n, start=None, modulator_deg=None):
+    """Stand-in step response: the error falls from step with a 0.2 us time constant."""
+    times = np.asarray(times, dtype=float)
+    return np.where(times < 0, 0.0, step * np.exp(-times / 0.2e-6))
+
+
+def tailed(params, times, step, n, start=None, modulator_deg=None):
+    """Stand-in with a dual-path tail: a fast decay through zero, then a slow return from 5 % below."""
+    times = np.asarray(times, dtype=float)
+    return np.where(times < 0, 0.0, step * (1.05 * np.exp(-times / 0.2e-6) - 0.05 * np.exp(-times / 3e-6)))
+
+
+def offset_tail(params, times, step, n, start=None, modulator_deg=None):
+    """Stand-in whose start offset on vtune_c adds a slow error of -100 deg a volt, decaying in 1 us."""
+    times = np.asarray(times, dtype=float)
+    slow = -100 * (start or {}).get("vtune_c", 0.0) * np.exp(-times / 1e-6)
+    return np.where(times < 0, 0.0, step * np.exp(-times / 0.2e-6) + slow)
+
+
+PARAMS = {"k_vc_hz_per_v": 0.0}
+
+
+def test_settling_run_that_follows_the_model_agrees():
+    ref = np.arange(300) * T
+    phase = 53.0 + 25.0 * np.exp(-(ref - ref[0]) / 0.2e-6)
+    error, step, _ = loop.settle_agreement(settling_history(phase, ref), decay, PARAMS)
+    assert step == pytest.approx(25.0, abs=1e-3)
+    assert error < 0.01
+
+
+def test_settling_run_off_the_model_by_a_tenth_reads_ten_percent():
+    ref = np.arange(300) * T
+    phase = 53.0 + 25.0 * np.exp(-(ref - ref[0]) / 0.2e-6)
+    phase[40] += 2.5
+    error, _, _ = loop.settle_agreement(settling_history(phase, ref), decay, PARAMS)
+    assert error == pytest.approx(10.0, abs=0.1)
+
+
+def test_settling_run_and_model_are_both_taken_from_their_last_cycles():
+    ref = np.arange(151) * T
+    truth = tailed({}, ref - ref[0], 20.0, 23.4)
+    phase = 53.0 + truth
+    error, step, model = loop.settle_agreement(settling_history(phase, ref), tailed, PARAMS)
+    assert error < 1e-6
+    assert model[0] == pytest.approx(step)
+
+    phase[30] += 2.0
+    assert loop.settle_agreement(settling_history(phase, ref), tailed, PARAMS)[0] == pytest.approx(200 / step, rel=1e-6)
+
+
+def test_settling_run_started_off_lock_follows_the_model_with_its_offsets():
+    ref = np.arange(151) * T
+    offsets = {"vtune_f": 0.0, "vtune_c": -0.02}
+    phase = 53.0 - offset_tail({}, ref - ref[0], -20.0, 23.4, offsets)
+    error, step, model = loop.settle_agreement(settling_history(phase, ref), offset_tail, PARAMS, offsets)
+    assert error < 1e-6
+    assert model[0] == pytest.approx(step)
+    assert loop.settle_agreement(settling_history(phase, ref), offset_tail, PARAMS)[0] > 2
+
+
+def test_settling_run_hands_the_model_its_own_oscillator_gain_and_steps():
+    seen = {}
+
+    def recording(params, times, step, n, start=None, modulator_deg=None):
+        seen["k_vf"] = params["k_vf_hz_per_v"]
+        if modulator_deg is not None:
+            seen["modulator"] = np.asarray(modulator_deg)
+        return decay(params, times, step, n)
+
+    ref = np.arange(300) * T
+    phase = 53.0 + 25.0 * np.exp(-(ref - ref[0]) / 0.2e-6)
+    loop.settle_agreement(settling_history(phase, ref), recording, PARAMS | {"k_vf_by_n": [[23.4, 1.0]]})
+    assert seen["k_vf"] == pytest.approx(K_VF_RUN, rel=1e-6)
+    assert np.allclose(seen["modulator"], 0.0, atol=1e-9)
+
+
+def test_settling_run_with_a_flat_fine_node_fails():
+    ref = np.arange(300) * T
+    phase = np.full(len(ref), 53.0)
+    with pytest.raises(SimulationFailed):
+        loop.settle_agreement(settling_history(phase, ref), decay, PARAMS)

@@ -102,6 +102,20 @@ def test_filter_impedance_matches_its_elements():
     assert loop.fine_impedance(params, f) == pytest.approx(expected, rel=1e-9)
 
 
+def test_pump_leak_lowers_the_fine_impedance():
+    params = first_order(1e6) | {"r_thevenin_ohm": 5e3, "c1_f": 6e-12, "r2_ohm": 16e3, "c2_f": 1.4e-12}
+    plain = loop.fine_impedance(params, [1e3])[0]
+    leaky = loop.fine_impedance(params | {"g_pump_fine_s": 10e-6}, [1e3])[0]
+    assert plain.real == pytest.approx(5e3, rel=1e-4)
+    assert leaky.real == pytest.approx(1 / (1 / 5e3 + 10e-6), rel=1e-4)
+
+
+@pytest.mark.parametrize("leak", [-1e-6, "10 uS", float("nan")])
+def test_bad_pump_leak_raises(leak):
+    with pytest.raises(ValueError):
+        loop.fine_impedance(first_order(1e6) | {"g_pump_fine_s": leak}, [1e3])
+
+
 # WORST CASE
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -131,58 +145,77 @@ def test_margins_take_the_lowest_margin_over_the_coarse_range(ends):
 
 # TIME DOMAIN
 
-def delayed_exponential(w, t):
-    """x' = -w x(t - TAU) with x = 1 up to t = TAU, summed step by step over the delay."""
-    s = t - TAU
-    if s <= 0:
-        return 1.0
-    spans = [s - (k - 1) * TAU for k in range(int(s // TAU) + 2)]
-    return sum((-1) ** k * math.exp(k * math.log(w * span) - math.lgamma(k + 1)) if k else 1.0
-               for k, span in enumerate(spans) if span > 0)
-
-
-def test_first_order_step_decays_with_the_crossover():
+def test_first_order_error_falls_by_the_same_share_each_comparison():
+    # Each packet moves the divided phase by 2 pi f_c T of the error at once, through R alone.
     f_c = 0.5e6
-    w_c = 2 * math.pi * f_c
-    times = np.array([0.0, TAU / 2, TAU + 1 / w_c, TAU + 2 / w_c])
+    share = 2 * math.pi * f_c * T
+    times = np.array([0.0, T / 2, T, 2 * T, 5 * T])
     error = loop.phase_step(first_order(f_c), times, 10.0, N)
-    assert error[:2] == pytest.approx([10.0, 10.0], abs=1e-9)
-    assert error[2:] == pytest.approx([10 * delayed_exponential(w_c, t) for t in times[2:]], rel=0.003)
-    assert error[2:] == pytest.approx(10 * np.exp([-1, -2]), rel=0.05)
+    assert error == pytest.approx(10 * (1 - share) ** np.array([0, 1, 1, 2, 5]), rel=1e-9)
+    assert loop.phase_step(first_order(f_c), [-1e-9], 10.0, N)[0] == 0.0
 
 
-def test_first_order_fine_node_follows_the_pump():
-    # vtune_f = R K_PD times the error, once the sampling lag has passed
-    times = np.array([-1e-9, TAU / 2, TAU + 1e-9])
-    fine = loop.fine_node_step(first_order(0.2e6), times, -10.0, N)
-    assert fine[:2] == pytest.approx([0.0, 0.0], abs=1e-12)
-    assert fine[2] == pytest.approx(-R * K_PD * math.radians(10), rel=0.01)
+def test_fine_node_sums_the_packets_through_c1():
+    # With a negligible oscillator gain the error stays at the step, and each packet K_PD e T lifts
+    # the pump node by its charge over C1, which R drains with R C1.
+    c1 = 6e-12
+    params = first_order(1e6) | {"c1_f": c1, "k_vf_hz_per_v": 1.0}
+    tau = R * c1
+    times = np.array([-T, T / 2, 1.5 * T, 2.5 * T])
+    fine = loop.fine_node_step(params, times, 10.0, N)
+    packet = K_PD * math.radians(10) * T / c1
+    expected = [0.0] + [packet * sum(math.exp(-(time - k * T) / tau) for k in range(int(time // T) + 1))
+                        for time in times[1:]]
+    assert fine == pytest.approx(expected, rel=1e-6)
+
+
+def test_fine_node_needs_a_filter_capacitor():
+    with pytest.raises(ValueError, match="unfiltered"):
+        loop.fine_node_step(first_order(0.2e6), [1e-9], 10.0, N)
+
+
+def test_modulator_phase_drives_the_pumps_but_stays_out_of_the_error():
+    # A delay m of fb at the first edge gives a packet of m alone: the error is then -share m and
+    # falls geometrically from there.
+    f_c = 0.5e6
+    share = 2 * math.pi * f_c * T
+    times = T * np.arange(4)
+    error = loop.phase_step(first_order(f_c), times, 0.0, N, modulator_deg=[4.0, 0.0])
+    assert error == pytest.approx([0.0] + [-share * 4.0 * (1 - share) ** k for k in range(3)], rel=1e-9)
+    both = loop.phase_step(first_order(f_c), times, 10.0, N, modulator_deg=[4.0])
+    assert both == pytest.approx(error + loop.phase_step(first_order(f_c), times, 10.0, N), rel=1e-9)
+
+
+@pytest.mark.parametrize("modulator", [["a"], [[1.0]], [float("nan")], "4"])
+def test_garbled_modulator_phase_raises(modulator):
+    with pytest.raises(ValueError):
+        loop.phase_step(first_order(1e6), [1e-9], 10.0, N, modulator_deg=modulator)
 
 
 def test_critically_damped_second_order_step():
     # w_z = w1 / 4 gives E(s) = step s / (s + w1/2)^2, so e(t) = step (1 - w1 t / 2) exp(-w1 t / 2)
+    # in the continuous limit, which a loop 50 times slower than its reference approaches.
     f_1 = 0.2e6
     w_1 = 2 * math.pi * f_1
     params, _ = second_order(f_1, 0.25)
     times = np.linspace(0, 6 / w_1, 13)[1:]
-    late = np.maximum(times - TAU, 0)
-    expected = 20 * (1 - w_1 * late / 2) * np.exp(-w_1 * late / 2)
-    assert loop.phase_step(params, times, 20.0, N) == pytest.approx(expected, abs=0.2)
+    expected = 20 * (1 - w_1 * times / 2) * np.exp(-w_1 * times / 2)
+    assert loop.phase_step(params, times, 20.0, N) == pytest.approx(expected, abs=0.15)
 
 
 def test_critically_damped_filter_pole_step():
     # Z = R / (1 + s / wp) with wp = 4 w1 gives E(s) = step (s + 4 w1) / (s + 2 w1)^2, so
-    # e(t) = step (1 + 2 w1 t) exp(-2 w1 t) and vtune_f = K_PD R step 4 w1 t exp(-2 w1 t).
+    # e(t) = step (1 + 2 w1 t) exp(-2 w1 t) and vtune_f = K_PD R step 4 w1 t exp(-2 w1 t)
+    # in the continuous limit.
     f_1 = 0.1e6
     w_1 = 2 * math.pi * f_1
     params = first_order(f_1) | {"c1_f": 1 / (4 * w_1 * R)}
     times = np.linspace(0, 3 / w_1, 13)[1:]
-    late = np.maximum(times - TAU, 0)
-    decay = np.exp(-2 * w_1 * late)
+    decay = np.exp(-2 * w_1 * times)
     error = loop.phase_step(params, times, 10.0, N)
     fine = loop.fine_node_step(params, times, 10.0, N)
-    assert error == pytest.approx(10 * (1 + 2 * w_1 * late) * decay, abs=0.05)
-    assert fine == pytest.approx(K_PD * R * math.radians(10) * 4 * w_1 * late * decay, abs=1e-3)
+    assert error == pytest.approx(10 * (1 + 2 * w_1 * times) * decay, abs=0.03)
+    assert fine == pytest.approx(K_PD * R * math.radians(10) * 4 * w_1 * times * decay, abs=1e-3)
 
 
 def test_step_settles_to_zero():
@@ -191,7 +224,7 @@ def test_step_settles_to_zero():
 
 
 def test_coarse_start_offset_drifts_the_phase_until_the_loop_answers():
-    # Before the sampling lag has passed, only the held vtune_c offset acts: e = -360 K_vc dv t / N.
+    # Before the second comparison only the held vtune_c offset acts: e = -360 K_vc dv t / N.
     params, k_vc = second_order(0.2e6, 0.25)
     times = np.array([1e-9, 2e-9, 4e-9])
     error = loop.phase_step(params, times, 0.0, N, start={"vtune_c": 0.01})
@@ -298,6 +331,37 @@ def test_pump_current_rising_with_lead_raises():
         bench.pump_parameters(phases, -150e-6 + 1e-3 * phases / 360, "coarse")
 
 
+def leak_currents(volts):
+    """Offset source losing 6 uS, DN source of 1 mA gaining 10 uS, about 0.75 V."""
+    off = 150e-6 - 6e-6 * (volts - 0.75)
+    return off - 1e-3 - 10e-6 * (volts - 0.75), off
+
+
+def test_pump_leak_from_the_offset_and_the_dn_share():
+    volts = np.array([0.7, 0.75, 0.8])
+    on, off = leak_currents(volts)
+    assert bench.pump_leak(volts, on, off, 0.15) == pytest.approx(6e-6 + 0.15 * 10e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["swapped", "nan", "short", "duty", "falling"])
+def test_pump_leak_of_garbled_sweeps_raises(case):
+    volts = np.array([0.7, 0.75, 0.8])
+    on, off = leak_currents(volts)
+    duty = 0.15
+    if case == "swapped":
+        on, off = off, on
+    elif case == "nan":
+        on[1] = np.nan
+    elif case == "short":
+        off = off[:2]
+    elif case == "duty":
+        duty = 1.5
+    else:
+        volts = volts[::-1]
+    with pytest.raises(ValueError):
+        bench.pump_leak(volts, on, off, duty)
+
+
 def fine_filter(f, r_th=5e3, c1=6e-12, r2=16e3, c2=1.3e-12):
     s = 2j * np.pi * f
     z_cp = 1 / (1 / r_th + s * c1 + s * c2 / (1 + s * r2 * c2))
@@ -386,3 +450,43 @@ def test_coarse_slopes():
         bench.coarse_slopes(volts[::-1], [2.30e9, 2.31e9, 2.325e9, 2.34e9, 2.35e9])
     with pytest.raises(ValueError):
         bench.coarse_slopes(volts, [2.35e9, 2.34e9, 2.325e9, 2.31e9, 2.30e9])
+
+
+# OSCILLATOR OF A RUN
+
+def linear_run(k_vf, k_vc, cycles=60):
+    """fb edges of an oscillator f0 + K_vf vtune_f + K_vc vtune_c, with ratios of 23 and 24."""
+    time = np.linspace(0, (cycles + 2) * T, (cycles + 2) * 400 + 1)
+    fine = 0.75 - 0.2 * np.sin(np.pi * time / time[-1])
+    coarse = 0.9 - 0.005 * time / time[-1]
+    hz = 2.2e9 + k_vf * fine + k_vc * coarse
+    cycles_done = np.concatenate(([0.0], np.cumsum(np.diff(time) * (hz[1:] + hz[:-1]) / 2)))
+    ratios = np.where(np.arange(cycles) % 5 < 2, 24.0, 23.0)
+    fb = np.interp(np.concatenate(([10.0], 10.0 + np.cumsum(ratios))), cycles_done, time)
+    return fb, ratios, time, fine, coarse
+
+
+def test_run_fine_gain_reads_the_oscillator_back():
+    fb, ratios, time, fine, coarse = linear_run(29e6, 70e6)
+    assert bench.run_fine_gain(fb, ratios, time, fine, coarse, 70e6) == pytest.approx(29e6, rel=1e-3)
+
+
+def test_run_fine_gain_with_ratios_off_by_one_cycle_fails_to_match():
+    fb, ratios, time, fine, coarse = linear_run(29e6, 70e6)
+    assert bench.run_fine_gain(fb, np.roll(ratios, 1), time, fine, coarse, 70e6) != pytest.approx(29e6, rel=0.05)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "flat", "outside"])
+def test_run_fine_gain_of_garbled_runs_raises(case):
+    fb, ratios, time, fine, coarse = linear_run(29e6, 70e6)
+    if case == "short":
+        ratios = ratios[:-1]
+    elif case == "nan":
+        fine = fine.copy()
+        fine[100] = np.nan
+    elif case == "flat":
+        fine = np.full_like(fine, 0.75)
+    else:
+        fb = fb + T
+    with pytest.raises(ValueError):
+        bench.run_fine_gain(fb, ratios, time, fine, coarse, 70e6)
