@@ -24,7 +24,11 @@ TAPS = ("low", "search", "high")
 # prediction at the chosen code (deg)
 CODE_OFFSETS = (-9.0, -3.0, 3.0, 9.0)
 WINDOW_MOVES = 2
-FINE_OFFSETS = (-3.0, -1.5, 0.0, 1.5, 3.0)
+FINE_OFFSETS = (-1.5, 0.0, 1.5)     # the line lands within 0.2 deg of the zero
+
+# Longest time step of the pump runs, against the pump bench's 20 ps. At 30 and 40 ps the figures
+# of two samples moved by up to 0.19 deg either way, and at 100 ps by over 0.3 deg.
+PUMP_MAX_STEP = 40e-12
 
 # Sensor ramps, wider than the sensor bench's so that a sample's offset stays inside them
 SENSOR_SPAN = 8.0          # deg either side of the expected threshold
@@ -198,6 +202,21 @@ def moved_window(phases, current):
     return -intercept / slope + np.array(CODE_OFFSETS)
 
 
+def coarse_sweep(code, phases, name):
+    """coarse_sweep(code, phases, name) -> (coarse pump's Sweep, the run's columns)
+
+    The pump bench's deck at code with the sensor on the PFD outputs and the coarse node held at
+    COARSE_HOLD, run with steps of up to PUMP_MAX_STEP. The run and its table are named name_0v75.
+    """
+    if not 0 <= code <= 15 or len(phases) < 2:
+        raise ValueError(f"code {code} outside 0 to 15 or fewer than two phases")
+    run = f"{name}_{pump.hold_label(COARSE_HOLD)}"
+    _, seconds = spice.run(run, pump._deck(run, COARSE_HOLD, code, phases, sensor=True, max_step=PUMP_MAX_STEP))
+    print(f"{name}: 1 runs, {seconds:.1f} CPU s", file=sys.stderr)
+    table = spice.read_table(spice.folder() / f"{run}.dat")
+    return pump.analyse(phases, pump._means(table, "i(vmeter_c)", phases)), table
+
+
 def zero_phase(code, phases, name):
     """(coarse pump's sweep, PFD skew in each window, phases swept) at code.
 
@@ -208,7 +227,7 @@ def zero_phase(code, phases, name):
     for move in range(WINDOW_MOVES + 1):
         run = name if move == 0 else f"{name}_moved{move}"
         try:
-            result = pump.sweep(code, phases, COARSE_HOLD, name=run, sensor=True)[COARSE_HOLD]
+            coarse, table = coarse_sweep(code, phases, run)
             break
         except ValueError as error:
             if "never changes sign" not in str(error) or move == WINDOW_MOVES:
@@ -216,10 +235,9 @@ def zero_phase(code, phases, name):
             table = spice.read_table(spice.folder() / f"{run}_{pump.hold_label(COARSE_HOLD)}.dat")
             phases = moved_window(phases, pump._means(table, "i(vmeter_c)", phases))
             print(f"{run}: no zero in the window, moved to {phases[0]:.2f} to {phases[-1]:.2f} deg", file=sys.stderr)
-    coarse = result["coarse"]
     listing = " ".join(f"{phase:.2f}: {current * 1e6:.3f}" for phase, current in zip(phases, coarse.current))
     print(f"{name}, code {code} (deg: uA) {listing}", file=sys.stderr)
-    return coarse, pfd_skew(result["table"], phases), phases
+    return coarse, pfd_skew(table, phases), phases
 
 
 def die_figures(prefix=""):

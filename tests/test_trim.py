@@ -270,3 +270,88 @@ def test_moved_window_centres_on_the_line_zero():
 def test_moved_window_refuses_a_rising_current():
     with pytest.raises(ValueError):
         trim.moved_window([40, 46, 52, 58], [-1e-6, 0.5e-6, 2e-6, 3.5e-6])
+
+
+# PUMP RUNS
+
+def test_trim_pump_runs_take_the_longer_step(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    plain = pump._deck("p", trim.COARSE_HOLD, 3, [50.0, 54.0], sensor=True).split("\n")
+    longer = pump._deck("p", trim.COARSE_HOLD, 3, [50.0, 54.0], sensor=True, max_step=trim.PUMP_MAX_STEP).split("\n")
+    changed = [(old, new) for old, new in zip(plain, longer) if old != new]
+    assert len(plain) == len(longer) and len(changed) == 1
+    old, new = changed[0]
+    assert old.startswith(f"tran {pump.STEP:.3e} ") and new == old + " 0 4.000e-11"
+
+
+def pump_table(phases, zero, gain=0.26e-6, step=10e-12):
+    """Coarse current of gain per degree through zero in each phase's cycles, flat between edges."""
+    stop = pump.START + pump.cycle_count(phases) * pump.PERIOD
+    time = np.arange(0, stop + step / 2, step)
+    cycle = np.floor((time - pump.START + pump.QUIET) / pump.PERIOD).astype(int)
+    phase = np.array([pump.phase_at(phases, max(index, 0)) for index in cycle])
+    return {"time": time, "i(vmeter_c)": -gain * (phase - zero), "v(xsensor.upb_drive)": np.full_like(time, 1.5),
+            "v(xsensor.dnb_drive)": np.full_like(time, 1.5), "v(vcp)": np.full_like(time, 1.5)}
+
+
+def fake_runs(monkeypatch, tmp_path, zero, phases_of):
+    """spice.run replaced by one that writes pump_table for phases_of(run name). Returns the decks by name."""
+    decks = {}
+
+    def run(name, deck):
+        decks[name] = deck
+        table = pump_table(phases_of(name), zero)
+        rows = np.column_stack(list(table.values()))
+        np.savetxt(tmp_path / f"{name}.dat", rows, header=" ".join(table), comments="")
+        return "", 1.0
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(trim.spice, "run", run)
+    return decks
+
+
+SWEPT = [45.0, 48.0, 51.0, 54.0]
+
+
+@pytest.mark.parametrize("zero", [51.2, 49.1])
+def test_coarse_sweep_finds_the_zero(monkeypatch, tmp_path, zero):
+    decks = fake_runs(monkeypatch, tmp_path, zero, lambda name: SWEPT)
+    found, _ = trim.coarse_sweep(3, SWEPT, "code3")
+    assert found.zero_deg == pytest.approx(zero, abs=1e-3)
+    assert found.gain_ua_per_deg == pytest.approx(0.26, rel=1e-3)
+    assert list(decks) == ["code3_0v75"]
+    assert f" 0 {trim.PUMP_MAX_STEP:.3e}\n" in decks["code3_0v75"]
+    assert "vtrim1 trim1 0 1.5" in decks["code3_0v75"] and "vtrim2 trim2 0 0.0" in decks["code3_0v75"]
+
+
+def test_coarse_sweep_without_a_zero_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, 60.0, lambda name: SWEPT)
+    with pytest.raises(ValueError, match="never changes sign"):
+        trim.coarse_sweep(3, SWEPT, "code3")
+
+
+def test_coarse_sweep_rejects_a_code_out_of_range(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, 46.0, lambda name: SWEPT)
+    with pytest.raises(ValueError, match="code 16"):
+        trim.coarse_sweep(16, SWEPT, "code16")
+
+
+def test_zero_phase_moves_a_window_that_missed(monkeypatch, tmp_path):
+    first = trim.expected_phase(8) + np.array(trim.FINE_OFFSETS)
+    moved = 58.0 + np.array(trim.CODE_OFFSETS)
+    decks = fake_runs(monkeypatch, tmp_path, 58.0, lambda name: first if name == "trimmed_0v75" else moved)
+    found, skews, phases = trim.zero_phase(8, first, "trimmed")
+    assert list(decks) == ["trimmed_0v75", "trimmed_moved1_0v75"]
+    assert phases == pytest.approx(moved)
+    assert found.zero_deg == pytest.approx(58.0, abs=1e-3)
+    assert skews == pytest.approx(-phases)
+
+
+def test_coarse_sweep_without_its_table_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, 50.0, lambda name: SWEPT)
+    monkeypatch.setattr(trim.spice, "run", lambda name, deck: ("", 1.0))
+    with pytest.raises(SimulationFailed, match="code3_0v75.dat was not written"):
+        trim.coarse_sweep(3, SWEPT, "code3")
