@@ -179,7 +179,7 @@ The pair is drawn by `layout/cp_pair.py` from the devices of `spice/cp_pair.spic
 | PFD skew seen by the sensor (deg) | 6.6 | 8.2 |
 | loop bench CPU (s) | 1585 | 2481 |
 
-The schematic column comes from runs of the pump and loop benches with `--schematic` outside CI, the extracted column from the same benches run alone on the extraction. The extraction adds 4.3 pF of wiring, and splits every finger into its own device (509 devices in place of 108), so each bench that holds the pair takes 1.5 to 7 times the CPU.
+The schematic column comes from runs of the pump and loop benches with `--schematic` outside CI, the extracted column from the same benches run alone on the extraction. The extraction adds 4.3 pF of wiring and gives every finger as its own device (509 devices in place of 108). In that run each bench that held the pair took 1.5 to 7 times the CPU. The benches now merge parallel fingers, which brings the pump bench's run at the 0.3 V hold from 3546 to 1236 equations and from 460 to 98 CPU s with figures equal to 4 or 5 digits (pump bench at tt, outside CI).
 
 ### Sensor taps
 
@@ -240,9 +240,11 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 The two commands to run are:
 
 - `make check`: the pytest tests of the bench measurements and models, the modulator's testbench, the lock-detect and trim testbench, synthesis of the logic with Yosys (no latch, no warning), the reset test and the model's assertions (`make model`).
-- `make loop` (or `make loop CORNER=ss`): the loop bench at one corner. The settling run keeps the regulator, bias, PFD, pumps and filters as transistors with the oscillator and divider fitted to their own benches at that corner. The trim figures and the model's parameters are measured beside it, and two ten-cycle runs of the whole core on transistors then start in lock, 10° early and 10° late, at the trim code that the logic chooses.
+- `make loop` (or `make loop CORNER=ss`): the loop bench at one corner. The settling run keeps the regulator, bias, PFD, pumps and filters as transistors with the oscillator and divider fitted to their own benches at that corner. Its modulator runs with dither on, as the product resets. A first pass of the core, the model's parameters and the trim figures follow it, one run at a time, and two ten-cycle runs of the whole core on transistors then start in lock, 10° early and 10° late, at the trim code that the logic chooses.
 
-Both install the Python packages that they use. `make bench BLOCK=cp CORNER=ff` runs one block bench: cp (the pump bench), ldo (the supply bench), div (the divider bench), pair (the extracted pump pair alone), or any bench's own name (vco, pump, divider, supply, sensor, loop, model, trim, logic). `make model` runs the real-number model with its assertions, `make trim-closed` runs the trim with every decision taken by the transistor sensor (outside CI, about 50 CPU minutes), and `make plots` redraws `doc/tuning_tt.png` and `doc/lock_tt.png`. `make gds` draws the pump pair into `build/cp_pair.gds` with `$PYTHON_EXE` (a Python with the klayout module), and `make layout` then runs `signoff run signoff/cp_pair.toml` (DRC, LVS, extraction and the pair bench). `make crossings` runs the pump and loop benches on the extracted pair and the vco bench with the coil's Q at 7.5 at the crossings of `bench/crossings.py`, outside CI. `make flow` places and routes the control logic with the stock OpenROAD flow (`flow/run.sh`, part of `make build`, about 17 CPU minutes), and the flow bench times the routed result. `make budget` runs the model bench at tt, which measures every noise source and computes the jitter, and draws `doc/phase_noise_tt.png`. `make datasheet` writes `doc/datasheet.md` and the rows table of this file from the last `signoff run` left in `build/`.
+Both install the Python packages that they use. `make bench BLOCK=cp CORNER=ff` runs one block bench: cp (the pump bench), ldo (the supply bench), div (the divider bench), pair (the extracted pump pair alone), or any bench's own name (vco, pump, divider, supply, sensor, loop, model, trim, logic, flow). Each bench target builds only what its bench reads, so the vco bench on a fresh clone does not wait for the flow. `make model` runs the real-number model with its assertions, `make trim-closed` runs the trim with every decision taken by the transistor sensor (outside CI, about 50 CPU minutes), and `make plots` redraws `doc/tuning_tt.png` and `doc/lock_tt.png`. `make gds` draws the pump pair into `build/cp_pair.gds` with `$PYTHON_EXE` (a Python with the klayout module), and `make layout` then runs `signoff run signoff/cp_pair.toml` (DRC, LVS, extraction and the pair bench). `make crossings` runs the pump and loop benches on the extracted pair and the vco bench with the coil's Q at 7.5 at the crossings of `bench/crossings.py`, outside CI. `make flow` places and routes the control logic with the stock OpenROAD flow (`flow/run.sh`, part of `make build`, about 17 CPU minutes), and the flow bench times the routed result. `make budget` runs the model bench at tt, which measures every noise source and computes the jitter, and draws `doc/phase_noise_tt.png`. `make datasheet` writes `doc/datasheet.md` and the rows table of this file from the last `signoff run` left in `build/`.
+
+Every bench runs one ngspice process at a time, because signoff gives each bench one core. Each bench folder gets `profile.txt`, one line a run with its CPU seconds and ngspice's own counts (time points, rejected steps, Newton iterations, load and factor time), and each bench prints `bench_cpu_s` and `bench_wall_s`. A deck that holds the drawn pair includes a copy of the extracted netlist in which parallel fingers of equal size are merged into one device of m = count with their junctions summed, as LVS merges them; runs with mismatch keep every finger.
 
 ## Registers
 
