@@ -1,9 +1,6 @@
 import importlib.util
 import json
 import math
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -135,19 +132,10 @@ def test_sequence_spectrum_follows_the_formula(dither):
     assert np.mean(density[inside]) / np.mean(budget.mash_density(f[inside])) == pytest.approx(1.0, abs=0.03)
 
 
-def test_python_modulator_matches_the_rtl(tmp_path):
-    compiler, runner = os.environ.get("IVERILOG", "iverilog"), os.environ.get("VVP", "vvp")
-    if shutil.which(compiler) is None or shutil.which(runner) is None:
-        pytest.fail(f"{compiler} or {runner} is not installed, so the RTL cannot be compared")
-    image = tmp_path / "trace.vvp"
-    subprocess.run([compiler, "-g2012", "-o", str(image), str(ROOT / "rtl" / "mash111.sv"),
-                    str(CASES / "mash111_trace_tb.sv")], check=True)
+def test_python_modulator_matches_the_rtl(rtl_words):
     # 40000 edges run past one period of the dither LFSR.
     for nint, frac_word, dither, count in ((24, 0x9999A, 1, 40000), (23, 0x66666, 0, 5000)):
-        run = subprocess.run([runner, "-n", str(image), f"+nint:{nint}", f"+frac:{frac_word:x}",
-                              f"+dither:{dither}", f"+cycles:{count}"], check=True, capture_output=True, text=True)
-        words = [int(line) for line in run.stdout.splitlines() if line.strip().isdigit()]
-        assert len(words) == count
+        words = rtl_words(nint, frac_word, dither, count)
         assert list(budget.mash_sequence(count, nint, frac_word, bool(dither))) == words
     assert list(budget.mash_sequence(count, nint, frac_word, True)) != words
 

@@ -1,6 +1,3 @@
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -445,18 +442,9 @@ def test_mash_words_follow_the_cosimulated_modulator():
 
 
 @pytest.mark.parametrize("nint, frac_word", [(23, 0x66666), (24, 0x9999A)])
-def test_dithered_mash_words_follow_the_rtl(tmp_path, nint, frac_word):
-    compiler, runner = os.environ.get("IVERILOG", "iverilog"), os.environ.get("VVP", "vvp")
-    if shutil.which(compiler) is None or shutil.which(runner) is None:
-        pytest.fail(f"{compiler} or {runner} is not installed, so the RTL cannot be compared")
-    image = tmp_path / "trace.vvp"
-    subprocess.run([compiler, "-g2012", "-o", str(image), str(ROOT / "rtl" / "mash111.sv"),
-                    str(CASES / "mash111_trace_tb.sv")], check=True)
+def test_dithered_mash_words_follow_the_rtl(rtl_words, nint, frac_word):
     count = 4096
-    run = subprocess.run([runner, "-n", str(image), f"+nint:{nint}", f"+frac:{frac_word:x}", "+dither:1",
-                          f"+cycles:{count}"], check=True, capture_output=True, text=True)
-    words = [int(line) for line in run.stdout.splitlines() if line.strip().isdigit()]
-    assert len(words) == count
+    words = rtl_words(nint, frac_word, 1, count)
     assert list(loop.mash_words(count, nint, frac_word)) == words
     assert list(loop.mash_words(count, nint, frac_word, dither=0)) != words
 
