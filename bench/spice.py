@@ -33,13 +33,16 @@ def temperature():
     return float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 
-def preamble(*parents):
-    """Model header, the bench's cells, the kit's logic cells and the parent subcircuits that the deck needs."""
+def preamble(*parents, kit_fingers=False):
+    """Model header, the bench's cells, the kit's logic cells and the parent subcircuits that the deck needs.
+
+    kit_fingers keeps every finger of the kit's logic cells, which merged_netlist merges otherwise.
+    """
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise SimulationFailed(f"{missing.args[0]} is not set; run the bench through signoff sim or signoff run") from None
-    netlist = merged_netlist(header, netlist)
+    netlist = merged_netlist(header, netlist, kit_fingers)
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     lines = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"']
     lines += [f'.include "{ROOT / "spice" / (parent + ".spice")}"' for parent in parents]
@@ -57,14 +60,19 @@ FET = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]
 JUNCTION = ("ad", "as", "pd", "ps")
 
 
-def merge_parallel(text):
-    """Netlist text with parallel MOSFETs of equal model, nets and size as one device each."""
-    lines, groups = [], {}
+def merge_parallel(text, kit_fingers=False):
+    """Netlist text with parallel MOSFETs of equal model, nets and size as one device each.
+
+    kit_fingers leaves the subcircuits of the kit's logic cells (sky130_fd_sc_*) as they are.
+    """
+    lines, groups, kit = [], {}, False
     for line in text.split("\n"):
         found = FET.match(line)
-        if line.lstrip().lower().startswith((".subckt", ".ends")):
+        tokens = line.split()
+        if tokens and tokens[0].lower() in (".subckt", ".ends"):
             groups = {}
-        if not found:
+            kit = tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower().startswith("sky130_fd_sc_")
+        if not found or (kit and kit_fingers):
             lines.append(line)
             continue
         name, drain, gate, source, bulk, model, words = found.groups()
@@ -100,7 +108,7 @@ def merge_parallel(text):
     return "\n".join(text)
 
 
-def merged_netlist(header, netlist):
+def merged_netlist(header, netlist, kit_fingers=False):
     """Path of the netlist to include: the merged copy in the bench folder unless mismatch is on.
 
     A header or netlist that is not there is left for ngspice's include to report.
@@ -109,9 +117,9 @@ def merged_netlist(header, netlist):
         return netlist
     if re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", Path(header).read_text(), re.M | re.I) is None:
         return netlist
-    merged = folder() / "merged_cells.spice"
+    merged = folder() / ("merged_pair_cells.spice" if kit_fingers else "merged_cells.spice")
     if not merged.exists():
-        merged.write_text(merge_parallel(Path(netlist).read_text()))
+        merged.write_text(merge_parallel(Path(netlist).read_text(), kit_fingers))
     return str(merged)
 
 

@@ -36,8 +36,10 @@ def clock_source(name, rise):
 
 def pulsed_deck():
     ref_rise = FB_RISE + pump.LOCK_PHASE / 360 * PERIOD
+    # The tone's response is a fraction of a millivolt on a switching node, and merging the PFD's
+    # kit-cell fingers moved it by 0.6 dB at ss, so this run keeps them as drawn.
     return f"""supply rejection at the fine node with the pump pulsing
-{preamble()}
+{preamble(kit_fingers=True)}
 
 * The PFD makes the pump's pulses from ref and fb as in the pump bench, with fb leading by the
 * lock phase. cp finds its own level.

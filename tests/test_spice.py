@@ -128,3 +128,11 @@ def test_the_merged_netlist_is_used_only_without_mismatch(tmp_path, monkeypatch)
     merged = Path(spice.merged_netlist(header, netlist))
     assert merged != netlist
     assert merged.read_text() == spice.merge_parallel(FINGERS)
+
+
+def test_kit_cells_keep_their_fingers_when_asked():
+    kit = FINGERS.replace(".subckt pair a b vdd vss", ".subckt sky130_fd_sc_hd__buf_8 a b vdd vss").replace(
+        ".ends pair", ".ends sky130_fd_sc_hd__buf_8")
+    assert spice.merge_parallel(kit, kit_fingers=True).split("\n")[:8] == kit.split("\n")[:8]
+    assert "m=3" in spice.merge_parallel(kit)
+    assert "m=3" in spice.merge_parallel(FINGERS, kit_fingers=True)
