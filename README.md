@@ -91,7 +91,7 @@ That run ended SIGNOFF PASS for both `signoff/pll.toml` and `signoff/cp_pair.tom
 | sensor_high: DN - UP phase from ideal sources at which the sensor trips with the upper verify tap: 16.7 % plus 8.2 deg for the PFD skew, 0.3 deg less than the other taps to hold the crossings inside the row (sensor bench) | at least 67.5, at most 69.5 | deg | 68.08 | 67.8 | 67.94 | sensor bench, schematic | met |
 <!-- end of datasheet rows -->
 
-The trim logic chose codes 10, 9 and 10 at tt, ss and ff, and codes 9 to 11 over the mismatch samples, with cal_fail low everywhere. The untrimmed phase sits at 48.7 to 51.1°, because the reference and the offset legs of each pump are drawn as fingers of one width (see the failure note on model bins), and the trim lifts it by one to two codes. The model agreement is the worse of the settling run's recovery from its start and the ten-cycle runs' half difference of the fine node. The ten-cycle runs put the routed fb to p delay of the logic (1.31 ns at the ss library) on the modulator's output, and count right at every corner. The fractional spur comes from the model with dither on, its reset value. Without dither the modulator's periodic sequence gave -49.8, -53.2 and -47.5 dBc in the previous revision.
+The trim logic chose codes 10, 9 and 10 at tt, ss and ff, and codes 9 to 11 over the mismatch samples, with cal_fail low everywhere. The untrimmed phase sits at 48.7 to 51.1°, because the reference and the offset legs of each pump are drawn as fingers of one width (see the failure note on model bins), and the trim lifts it by one to two codes. The model agreement is the worse of the settling run's recovery from its start and the ten-cycle runs' half difference of the fine node. The linear model steps the loop as a sampled system, in which each comparison's charge lands as one packet at the reference edge, and keeps the half-period lag only for the margins. It takes the settling oscillator's own fine gain, read back from the run's fb periods, the modulator's ratio steps, and the fine pump's leak at its node (8.1 µS at tt from a .dc sweep of the pair). Against the previous model that took the error from 15.1, 12.9 and 18.7 % to 3.6, 3.3 and 4.1 % at tt, ss and ff in loop bench runs alone on this revision, outside CI. The bandwidth fell by 3.5 % and the margin rose by about 1° with the leak. The ten-cycle runs put the routed fb to p delay of the logic (1.31 ns at the ss library) on the modulator's output, and count right at every corner. The fractional spur comes from the model with dither on, its reset value. Without dither the modulator's periodic sequence gave -49.8, -53.2 and -47.5 dBc in the previous revision.
 
 ![Settling run at tt](doc/lock_tt.png)
 
@@ -180,6 +180,20 @@ The pair is drawn by `layout/cp_pair.py` from the devices of `spice/cp_pair.spic
 | loop bench CPU (s) | 1585 | 2481 |
 
 The schematic column comes from runs of the pump and loop benches with `--schematic` outside CI, the extracted column from the same benches run alone on the extraction. The extraction adds 4.3 pF of wiring and gives every finger as its own device (509 devices in place of 108). In that run each bench that held the pair took 1.5 to 7 times the CPU. The benches now merge parallel fingers, which brings the pump bench's run at the 0.3 V hold from 3546 to 1236 equations and from 460 to 98 CPU s with figures equal to 4 or 5 digits (pump bench at tt, outside CI).
+
+### Fine pump beside the paper
+
+Kucharski and Herzel compare their pumps in Table 1 of their paper (section 5.4). The pump bench prints the same figures for our fine pump at every corner, on the extracted pair. The curvature β = (d²I/dφ²)/(dI/dφ) comes from a linear fit to the gain curve within ±10° of the 54° static phase, from a second sweep in 4.5° steps on the 0.75 V hold. The noise FOM is S_CP/(I_CP · α) at 1 MHz, with S_CP the two-sided density at the fine node from ngspice .noise of each pump state with the offset, regulator and bias, weighted by its time in lock, and α the DN duty in lock. The supply rejection is the small-signal one at 1 MHz with the two held states weighted by α. The supply bench's pulsed run at ss, which the psrr row judges, also carries the charge that the switching nodes take from vcp.
+
+| figure | tt | ss | ff | paper, nMOS pump |
+|---|---|---|---|---|
+| β (1/rad) | 0.0070 | -0.0024 | 0.0112 | -6 · 10⁻⁵ |
+| noise FOM (A/Hz) | 3.42 · 10⁻¹⁸ | 3.79 · 10⁻¹⁸ | 3.30 · 10⁻¹⁸ | 9 · 10⁻²⁰ |
+| supply rejection at 1 MHz (dB) | 49.7 | 38.0 | 54.3 | 30 |
+| DC current of the pumps with bias and regulator (mA) | 1.86 | 1.57 | 2.24 | 2.9 at 4 mA peak |
+| I_CP (mA) and α | 1.00, 0.20 | 0.86, 0.22 | 1.17, 0.19 | 4, 0.15 |
+
+The figures come from the pump bench in the CI run of 8486e44 (extracted pair, schematic other blocks). The bend that β measures is a few nA over ±10°, against 30 to 80 nA of numerical error in each point, so β is resolved only to about ±0.003 /rad: positive at tt and ff and not resolved at ss. Our |β| is then some 100 times the paper's. The FOM is about 40 times the paper's, because at 1 MHz the DN source is still in its flicker region, from the 50 µA reference mirrored by 20 (82 % of S_CP at tt). The DC current is 1.9 times I_CP, against 0.73 in the paper, because both sources steer into the dump node between pulses instead of switching off.
 
 ### Sensor taps
 
