@@ -207,11 +207,19 @@ def coarse_sweep(code, phases, name):
 
     The pump bench's deck at code with the sensor on the PFD outputs and the coarse node held at
     COARSE_HOLD, run with steps of up to PUMP_MAX_STEP. The run and its table are named name_0v75.
+    A mismatch sample stopped once with "Timestep too small" at that step (sample 7 at tt, in the
+    trimmed sweep), so a run that stops so is run again at the pump bench's own step.
     """
     if not 0 <= code <= 15 or len(phases) < 2:
         raise ValueError(f"code {code} outside 0 to 15 or fewer than two phases")
     run = f"{name}_{pump.hold_label(COARSE_HOLD)}"
-    _, seconds = spice.run(run, pump._deck(run, COARSE_HOLD, code, phases, sensor=True, max_step=PUMP_MAX_STEP))
+    try:
+        _, seconds = spice.run(run, pump._deck(run, COARSE_HOLD, code, phases, sensor=True, max_step=PUMP_MAX_STEP))
+    except SimulationFailed as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"{run}: {error}; run again with steps of up to {pump.STEP:.3g} s", file=sys.stderr)
+        _, seconds = spice.run(run, pump._deck(run, COARSE_HOLD, code, phases, sensor=True))
     print(f"{name}: 1 runs, {seconds:.1f} CPU s", file=sys.stderr)
     table = spice.read_table(spice.folder() / f"{run}.dat")
     return pump.analyse(phases, pump._means(table, "i(vmeter_c)", phases)), table

@@ -355,3 +355,25 @@ def test_coarse_sweep_without_its_table_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(trim.spice, "run", lambda name, deck: ("", 1.0))
     with pytest.raises(SimulationFailed, match="code3_0v75.dat was not written"):
         trim.coarse_sweep(3, SWEPT, "code3")
+
+
+def test_a_run_that_stops_on_its_step_runs_again_at_the_pump_bench_step(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, 51.2, lambda name: SWEPT)
+    quick = trim.spice.run
+
+    def stopping(name, deck):
+        if " 0 4.000e-11" in deck:
+            raise SimulationFailed(f"{name}: ngspice exit 1: doAnalyses: TRAN:  Timestep too small; time = 1e-07")
+        return quick(name, deck)
+
+    monkeypatch.setattr(trim.spice, "run", stopping)
+    coarse, _ = trim.coarse_sweep(8, SWEPT, "again")
+    assert coarse.zero_deg == pytest.approx(51.2, abs=0.01)
+    assert " 0 4.000e-11" not in decks["again_0v75"]
+
+
+def test_other_failures_of_a_run_still_fail(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, 51.2, lambda name: SWEPT)
+    monkeypatch.setattr(trim.spice, "run", lambda name, deck: (_ for _ in ()).throw(SimulationFailed("no such command")))
+    with pytest.raises(SimulationFailed, match="no such command"):
+        trim.coarse_sweep(8, SWEPT, "again")
