@@ -218,7 +218,8 @@ def coarse_sweep(code, phases, name):
     except SimulationFailed as error:
         if "Timestep too small" not in str(error):
             raise
-        print(f"{run}: {error}; run again with steps of up to {pump.STEP:.3g} s", file=sys.stderr)
+        print(f"{run}: the run with steps of up to {PUMP_MAX_STEP:.3g} s stopped short of its end; "
+              f"run again with steps of up to {pump.STEP:.3g} s", file=sys.stderr)
         _, seconds = spice.run(run, pump._deck(run, COARSE_HOLD, code, phases, sensor=True))
     print(f"{name}: 1 runs, {seconds:.1f} CPU s", file=sys.stderr)
     table = spice.read_table(spice.folder() / f"{run}.dat")
