@@ -80,6 +80,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Unit fingers of the extraction.** The drawn pair's 490 unit fingers are separate devices in the extraction, and each bench that held the pair spent most of its time evaluating them (the pump bench's run at the 0.3 V hold took 460 s with 3546 equations). The benches now include a copy of the netlist in which parallel fingers of equal size are one device of m = count with their junctions summed, as LVS merges them. The same run takes 98 s with 1236 equations, and its figures agree to 4 or 5 digits. Runs with mismatch keep every finger, because a merged device would take one random draw for all of them.
 - **KLU lost a varactor node.** With the merged fingers and KLU, the early run at tt stopped at 1.3 ns with a cosh overflow in a fine varactor and "timestep too small". The same deck ran with the default solver, and so did the unmerged one with KLU. The loop runs use the default solver.
 - **Benches beyond their core.** signoff gives each bench one core, but the vco, pump, sensor and loop benches ran two to four ngspice processes each, so CI ran up to 16 on 8 cores and benches ran past their time-outs on an idle machine. Every bench now runs its decks one after another.
+- **Trim sample stopped at 40 ps.** With the trim bench's pump runs at steps of up to 40 ps, mismatch sample 7 at tt stopped with "Timestep too small" at 113.6 ns of its sweep at the chosen code, on the coarse meter's branch, in the CI run of 8486e44, and the mismatch row had no value. The same deck runs at 20 ps. A run that stops so is now run again at 20 ps, which gave code 10 and 51.81° for that sample. The first form of the retry echoed ngspice's words in the bench's own output, which signoff reads as a failed run, so the message now only says that the run stopped short. Why the 40 ps run stops on that die alone was not found.
+- **Supply rejection moved by an exact change.** Merging the parallel fingers of the PFD's kit cells moved the supply bench's pulsed rejection at ss from 37.44 to 38.08 dB, although the netlists are equal device for device. The figure is a fraction of a millivolt on a switching node, so its numerical error is about that size. The pulsed run keeps the kit cells' fingers.
 
 ## Control logic
 
