@@ -117,7 +117,7 @@ datasheet:
 
 flow: $(FLOW_RESULT)
 
-$(FLOW_RESULT): $(RTL) flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl
+$(FLOW_RESULT): $(RTL) flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/fastroute.tcl
 	rm -rf build/flow/orfs
 	NUM_CORES=$$(nproc) flow/run.sh build/flow/orfs
 

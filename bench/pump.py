@@ -140,10 +140,14 @@ def _deck(name, coarse_hold, code=CODE, phases=PHASES, sensor=False, max_step=ST
               f"ifeed_c cpc 0 {_feed(phases, COARSE_CP, COARSE_OS * scale)}",
               f".ic v(cp)={FINE_HOLD} v(vtune_f)={FINE_HOLD} v(cpc)={coarse_hold} v(vtune_c)={coarse_hold}"]
 
-    extra = " v(xsensor.upb_drive) v(xsensor.dnb_drive) v(vcp)" if sensor else ""
-    lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+    # OUTPUT
+    # Only the written columns are saved. Keeping every node and branch cost about a twentieth of
+    # each run's CPU and does not change a single time point.
+    written = "i(vmeter_f) i(vmeter_c) v(cp) v(vtune_f) v(cpc) v(vtune_c)"
+    written += " v(xsensor.upb_drive) v(xsensor.dnb_drive) v(vcp)" if sensor else ""
+    lines += [f".save {written}", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
               f"tran {STEP:.3e} {stop:.6e}" + (f" 0 {max_step:.3e}" if max_step != STEP else ""),
-              f"wrdata {name}.dat i(vmeter_f) i(vmeter_c) v(cp) v(vtune_f) v(cpc) v(vtune_c){extra}",
+              f"wrdata {name}.dat {written}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -54,16 +54,21 @@ def preamble(*parents, kit_fingers=False):
 # and the model evaluation of each one is the largest cost of every run that holds the pair.
 # Fingers that share model, nets and size are merged into one device of m = count, as LVS merges
 # them, with their junction areas and perimeters summed. That is exact for the kit's symmetric
-# devices. Under mismatch the merged device would take one random draw for all its fingers, so a
-# run with mismatch on keeps every finger.
+# devices. The merged device also gets mult = count, because every mismatch term of the families
+# below is divided by sqrt(l*w*mult) and the kit's instance takes no m from mult. Under mismatch
+# its single draw then has the spread of the fingers' total area, which the sum of their own draws
+# also has to first order. Other families keep their fingers when mismatch is on.
 FET = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)((?:\s+\w+=\S+)*)\s*$", re.I)
 JUNCTION = ("ad", "as", "pd", "ps")
+MISMATCH_MERGED = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
+                   "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt")
 
 
-def merge_parallel(text, kit_fingers=False):
+def merge_parallel(text, kit_fingers=False, families=None):
     """Netlist text with parallel MOSFETs of equal model, nets and size as one device each.
 
-    kit_fingers leaves the subcircuits of the kit's logic cells (sky130_fd_sc_*) as they are.
+    kit_fingers leaves the subcircuits of the kit's logic cells (sky130_fd_sc_*) as they are, and
+    families, when given, names the only models whose fingers are merged.
     """
     lines, groups, kit = [], {}, False
     for line in text.split("\n"):
@@ -72,7 +77,7 @@ def merge_parallel(text, kit_fingers=False):
         if tokens and tokens[0].lower() in (".subckt", ".ends"):
             groups = {}
             kit = tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower().startswith("sky130_fd_sc_")
-        if not found or (kit and kit_fingers):
+        if not found or (kit and kit_fingers) or (families is not None and found.group(6).lower() not in families):
             lines.append(line)
             continue
         name, drain, gate, source, bulk, model, words = found.groups()
@@ -109,17 +114,17 @@ def merge_parallel(text, kit_fingers=False):
 
 
 def merged_netlist(header, netlist, kit_fingers=False):
-    """Path of the netlist to include: the merged copy in the bench folder unless mismatch is on.
+    """Path of the merged copy of the netlist in the bench folder, to include in its place.
 
-    A header or netlist that is not there is left for ngspice's include to report.
+    With mismatch on, only the families of MISMATCH_MERGED are merged. A header or netlist that is
+    not there is left for ngspice's include to report.
     """
     if not (Path(header).is_file() and Path(netlist).is_file()):
         return netlist
-    if re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", Path(header).read_text(), re.M | re.I) is None:
-        return netlist
+    nominal = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", Path(header).read_text(), re.M | re.I)
     merged = folder() / ("merged_pair_cells.spice" if kit_fingers else "merged_cells.spice")
     if not merged.exists():
-        merged.write_text(merge_parallel(Path(netlist).read_text(), kit_fingers))
+        merged.write_text(merge_parallel(Path(netlist).read_text(), kit_fingers, None if nominal else MISMATCH_MERGED))
     return str(merged)
 
 

@@ -68,6 +68,14 @@ def test_ref_lags_fb_by_the_phase(cells, phases):
         assert lag[window] == pytest.approx(phase / 360 * pump.PERIOD, rel=1e-4)
 
 
+@pytest.mark.parametrize("sensor", [False, True])
+def test_deck_saves_only_what_it_writes(cells, sensor):
+    deck = pump._deck("p", 0.75, sensor=sensor)
+    saved = lines_of(deck, ".save ")[0].split()[1:]
+    written = lines_of(deck, "wrdata ")[0].split()[2:]
+    assert saved == written and len(written) == (9 if sensor else 6)
+
+
 # MEASUREMENT
 
 def pump_current(phases, offset=15e-6, cp=100e-6):

@@ -117,6 +117,16 @@ def test_phase_plan_structure():
         assert phases[start + 100] == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("span, rate, step", [(4.0, 4.0, 0.04), (8.0, 8.0, 0.08)])
+def test_phase_plan_ramps_cover_the_span_both_ways(span, rate, step):
+    phases, marks = sensor.phase_plan(None, span, rate)
+    for (_, _, expected), (start, turn, end) in zip(sensor.TAPS, marks):
+        up, down = phases[start:turn + 1], phases[turn:end]
+        assert up[0] == pytest.approx(expected - span) and up[-1] == pytest.approx(expected + span)
+        assert down[-1] == pytest.approx(expected - span + step)
+        assert np.allclose(np.diff(up), step) and np.allclose(np.diff(down), -step)
+
+
 # PWL
 
 def test_pwl_writes_time_then_value():

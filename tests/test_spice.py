@@ -117,17 +117,34 @@ def test_other_sizes_nets_multipliers_and_cells_stay_apart():
     assert "C0 out vss 1e-15" in merged
 
 
-def test_the_merged_netlist_is_used_only_without_mismatch(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(FINGERS)
-    header = tmp_path / "header.spice"
-    header.write_text(".param MC_MM_SWITCH=1\n")
-    assert spice.merged_netlist(header, netlist) == netlist
-    header.write_text(".param MC_MM_SWITCH=0\n")
+def merged_copy(where, monkeypatch, switch, text):
+    where.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(where))
+    netlist = where / "cells.spice"
+    netlist.write_text(text)
+    header = where / "header.spice"
+    header.write_text(f".param MC_MM_SWITCH={switch}\n")
     merged = Path(spice.merged_netlist(header, netlist))
     assert merged != netlist
-    assert merged.read_text() == spice.merge_parallel(FINGERS)
+    return merged.read_text()
+
+
+@pytest.mark.parametrize("switch", [0, 1])
+def test_runs_with_and_without_mismatch_get_the_merged_netlist(tmp_path, monkeypatch, switch):
+    assert merged_copy(tmp_path / "run", monkeypatch, switch, FINGERS) == spice.merge_parallel(FINGERS)
+
+
+def test_an_unlisted_family_keeps_its_fingers_under_mismatch(tmp_path, monkeypatch):
+    thick = ("XT0 out g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1\n"
+             "XT1 out g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1\n")
+    text = FINGERS.replace(".ends pair", thick + ".ends pair")
+    assert "sky130_fd_pr__pfet_g5v0d10v5" not in spice.MISMATCH_MERGED
+    sampled = fets(merged_copy(tmp_path / "sample", monkeypatch, 1, text))
+    assert "m" not in words(sampled["XT0"]) and "m" not in words(sampled["XT1"])
+    assert (words(sampled["X0"])["m"], words(sampled["X0"])["mult"]) == ("3", "3")
+    nominal = fets(merged_copy(tmp_path / "nominal", monkeypatch, 0, text))
+    assert "XT1" not in nominal
+    assert (words(nominal["XT0"])["m"], words(nominal["XT0"])["mult"]) == ("2", "2")
 
 
 def test_kit_cells_keep_their_fingers_when_asked():

@@ -162,6 +162,42 @@ def test_noise_file_missing_or_cut(tmp_path):
         vco_noise.read_noise(cut)
 
 
+def test_kick_run_alone_takes_klu(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    deck, plan, _ = vco_noise.kick_deck(10, PERIOD)
+    netlist, _, control = deck.partition(".control")
+    assert ".option klu" in netlist.split("\n")
+    saved = next(line for line in netlist.split("\n") if line.startswith(".save ")).split()[1:]
+    written = next(line for line in control.split("\n") if line.startswith("wrdata ")).split()[2:]
+    assert saved == written and len(saved) == 3 + len(vco_noise.COUPLED)
+    assert ".option klu" not in vco_noise.noise_deck(10, [], 1 / PERIOD).split("\n")
+
+
+def test_kick_run_stopped_by_klu_runs_again_without_it(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decks = []
+
+    def run(name, deck):
+        decks.append(deck)
+        if ".option klu" in deck.split("\n"):
+            raise SimulationFailed(f"{name}: ngspice exit 1: doAnalyses: TRAN:  Timestep too small; time = 2e-17")
+        return "", 4.0
+
+    monkeypatch.setattr(vco_noise.spice, "run", run)
+    assert vco_noise._run_kicks("* kicks\nr1 a 0 1\n.option klu\n.control\n.endc\n.end") == 4.0
+    assert decks[1] == "* kicks\nr1 a 0 1\n.control\n.endc\n.end"
+
+
+def test_kick_run_failing_otherwise_raises(monkeypatch):
+    def run(name, deck):
+        raise SimulationFailed(f"{name}: ngspice exit 1: singular matrix")
+
+    monkeypatch.setattr(vco_noise.spice, "run", run)
+    with pytest.raises(SimulationFailed, match="singular"):
+        vco_noise._run_kicks("* kicks\n.option klu\n.control\n.endc\n.end")
+
+
 def test_sources_fail_without_the_kick_run(tmp_path, monkeypatch):
     """A run that writes no waveform must raise, never return a partial list."""
     shutil.copy(CASES / "baseband.txt", tmp_path / "vco_noise_carrier0.txt")

@@ -299,7 +299,7 @@ Rows not yet met or not yet built are listed in `signoff/pending` with their rea
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. It judges every row of the specification from `signoff/pll.toml`, which includes the locked limits in `signoff/pll.limits.toml`, and the drawn pump pair from `signoff/cp_pair.toml`, which includes `signoff/cp_pair.limits.toml` and checks the pair's DRC, LVS, extraction and pair bench. The last line of a run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. `.ci/run` builds everything, runs `make check`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. It judges every row of the specification from `signoff/pll.toml`, which includes the locked limits in `signoff/pll.limits.toml`, and the drawn pump pair from `signoff/cp_pair.toml`, which includes `signoff/cp_pair.limits.toml` and checks the pair's DRC, LVS, extraction and pair bench. The last line of a run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. `.ci/run` builds everything and runs `signoff run` on each configuration in `signoff/`. The routed logic is the one long build step and only the loop configuration reads it, so `make check` and the pump pair's configuration run while the flow routes, and `.ci/run` then prints `signoff/pending` and runs the loop configuration on every core.
 
 ## Use
 
@@ -310,7 +310,7 @@ The two commands to run are:
 
 Both install the Python packages that they use. `make bench BLOCK=cp CORNER=ff` runs one block bench: cp (the pump bench), ldo (the supply bench), div (the divider bench), pair (the extracted pump pair alone), or any bench's own name (vco, pump, divider, supply, sensor, loop, model, trim, logic, flow). Each bench target builds only what its bench reads, so the vco bench on a fresh clone does not wait for the flow. `make model` runs the real-number model with its assertions, `make trim-closed` runs the trim with every decision taken by the transistor sensor (outside CI, about 50 CPU minutes), and `make plots` redraws `doc/tuning_tt.png` and `doc/lock_tt.png`. `make gds` draws the pump pair into `build/cp_pair.gds` with `$PYTHON_EXE` (a Python with the klayout module), and `make layout` then runs `signoff run signoff/cp_pair.toml` (DRC, LVS, extraction and the pair bench). `make crossings` runs the pump and loop benches on the extracted pair and the vco bench with the coil's Q at 7.5 at the crossings of `bench/crossings.py`, outside CI. `make flow` places and routes the control logic with the stock OpenROAD flow (`flow/run.sh`, part of `make build`, about 17 CPU minutes), and the flow bench times the routed result. `make budget` runs the model bench at tt, which measures every noise source and computes the jitter, and draws `doc/phase_noise_tt.png`. `make datasheet` writes `doc/datasheet.md` and the rows table of this file from the last `signoff run` left in `build/`.
 
-Every bench runs one ngspice process at a time, because signoff gives each bench one core. Each bench folder gets `profile.txt`, one line a run with its CPU seconds and ngspice's own counts (time points, rejected steps, Newton iterations, load and factor time), and each bench prints `bench_cpu_s` and `bench_wall_s`. A deck that holds the drawn pair includes a copy of the extracted netlist in which parallel fingers of equal size are merged into one device of m = count with their junctions summed, as LVS merges them; runs with mismatch keep every finger.
+Every bench runs one ngspice process at a time, because signoff gives each bench one core. Each bench folder gets `profile.txt`, one line a run with its CPU seconds and ngspice's own counts (time points, rejected steps, Newton iterations, load and factor time), and each bench prints `bench_cpu_s` and `bench_wall_s`. A deck that holds the drawn pair includes a copy of the extracted netlist in which parallel fingers of equal size are merged into one device of m = count with their junctions summed, as LVS merges them. The merged device also takes mult = count, and the kit divides every mismatch term of its core devices by sqrt(l·w·mult), so a run with mismatch on merges them too and draws each merged device with the spread of its fingers' total area.
 
 ## Registers
 
@@ -331,7 +331,7 @@ The states are idle 0, wait 1, search 2, locking 3, trim 4, track 5 and failed 6
 | `spice/` | one hand-written subcircuit a block, plus the parents `divider`, `pump_path` and `pll_core` |
 | `layout/` | `cp_pair.py`, the klayout.db script that draws the pump pair from its schematic's devices |
 | `rtl/` | the control logic, one module a file, with the modulator `mash111.sv` |
-| `flow/` | `synth.ys`, the Yosys check of the logic, and `run.sh`, `config.mk`, `constraint.sdc` and `post_cts.tcl`, which take it through the stock OpenROAD flow (see `flow/README.md`) |
+| `flow/` | `synth.ys`, the Yosys check of the logic, and `run.sh`, `config.mk`, `constraint.sdc`, `post_cts.tcl` and `fastroute.tcl`, which take it through the stock OpenROAD flow (see `flow/README.md`) |
 | `model/` | `loop.py`, the linear loop, `budget.py`, the noise budget, `area.py`, the area estimate, and `rnm/` with `rnm.py`, the real-number model around the real logic |
 | `bench/` | bench scripts run by `signoff`, their measurement code (`measure.py`, `spice.py`, `blocks.py`), the noise runs (`noise.py`, `vco_noise.py`), the flow bench (`flow.py`) and the co-simulation tops in `bench/cosim/` |
 | `tests/` | pytest tests, the logic testbenches, test inputs in `tests/cases/` and planted faults in `tests/faults/` |

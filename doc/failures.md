@@ -53,6 +53,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Mismatch order.** The kit draws mismatch in instance order, so a sample's devices differ between decks whose instances come in another order. The sensor comes first in every trim deck, so it keeps the same devices in every run of a sample.
 - **Closed trim run out of memory.** The closed-loop trim run kept every node and took 8.3 GB. Its deck saves only the nodes it reads.
 - **Optimistic rejection figure.** A small-signal run with the pump held still gave 36.3 dB at ss where the pump pulsing gives 31.8 dB, because it leaves out the charge that the switched nodes take from vcp at every edge. The supply bench judges the pulsed transient, with reltol 1e-4 so that the numerical floor stays below the response.
+- **Shorter sensor runs read high.** Each threshold flip falls about 1.4 µs after its ramp start or turn, the averagers' settling, whatever the ramp rate. Every shorter plan tried (a faster ramp with a narrower span, a 30-cycle lead after the first tap, no lead) read one tap 0.1 to 0.2° higher, and a 2 ns largest step let the latch resolve 4 ns after the edge at ff, exactly when the bench reads trip. The sensor run keeps its plan and its 0.5 ns step.
 - **Kit resistor facts.** res_high_po is about 325 Ω a square (the 0p35 size about 1 kΩ per µm plus about 1 kΩ of contacts), not the 2 kΩ of res_xhigh_po, and `m=` on a res_high_po instance is ignored while it does multiply cap_mim_m3_1.
 
 ## Modulator and co-simulation
@@ -77,8 +78,10 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Rectified offset on the fine node.** The fine varactor holds vtune_f about 5.5 mV above cp in the core, which the first pass now measures and the start state includes.
 - **Model compared from the wrong start.** The settling run starts from preset voltages, 15 to 19 mV below the lock value of vtune_f and 6 to 7 mV above that of vtune_c, while the model started in lock. The model now starts from the same offsets, and both curves are referred to the mean of their last 50 cycles.
 - **Steps rejected at digital edges.** An XSPICE device in a deck makes ngspice cut trtol from 7 to 1. In the all-transistor core that rejected 1879 of 7325 time points of the first pass and 6261 of 25975 in an early run at tt, where the maximum step alone asks for about 4100 and 13700. The loop's decks set `xtrtol=7`, which keeps the default, and the step stays at 50 a VCO cycle. The early run then took 15290 points with 186 rejected.
-- **Unit fingers of the extraction.** The drawn pair's 490 unit fingers are separate devices in the extraction, and each bench that held the pair spent most of its time evaluating them (the pump bench's run at the 0.3 V hold took 460 s with 3546 equations). The benches now include a copy of the netlist in which parallel fingers of equal size are one device of m = count with their junctions summed, as LVS merges them. The same run takes 98 s with 1236 equations, and its figures agree to 4 or 5 digits. Runs with mismatch keep every finger, because a merged device would take one random draw for all of them.
+- **Unit fingers of the extraction.** The drawn pair's 490 unit fingers are separate devices in the extraction, and each bench that held the pair spent most of its time evaluating them (the pump bench's run at the 0.3 V hold took 460 s with 3546 equations). The benches now include a copy of the netlist in which parallel fingers of equal size are one device of m = count with their junctions summed, as LVS merges them. The same run takes 98 s with 1236 equations, and its figures agree to 4 or 5 digits. Runs with mismatch first kept every finger, on the reasoning that a merged device takes one random draw for all of them. The kit divides each mismatch term by sqrt(l·w·mult), so that draw has the spread of the fingers' total area, and the mismatch runs now merge them too (see below).
 - **KLU lost a varactor node.** With the merged fingers and KLU, the early run at tt stopped at 1.3 ns with a cosh overflow in a fine varactor and "timestep too small". The same deck ran with the default solver, and so did the unmerged one with KLU. The loop runs use the default solver.
+- **KLU in the oscillator runs.** With KLU, the oscillator's free-running runs stopped at the first step ("timestep too small" at a varactor node, once a cosh overflow). KLU is used only in the model bench's kick run, which runs again with the default solver if it stops, and its waveforms agree to 1.1 µV.
+- **Trim samples on every finger.** The trim bench's pump runs under mismatch kept all 509 devices of the extraction and cost about 34 ms a step, against 8 ms merged. The kit divides every mismatch term of its core devices by sqrt(l·w·mult), so a merged device of m = mult = N draws the spread of its fingers' total area. Over 337 samples of the pair alone the fine and coarse currents agreed in mean and sigma within their sampling errors (largest difference 1.7 combined errors, in the coarse DN sigma), and the mismatch runs now merge those families. A trim sample fell from about 690 to 355 CPU s. Over 8 samples the trimmed phase read 52.64 ± 0.66° merged against 53.30 ± 0.53° before, a difference that 8 samples cannot resolve.
 - **Benches beyond their core.** signoff gives each bench one core, but the vco, pump, sensor and loop benches ran two to four ngspice processes each, so CI ran up to 16 on 8 cores and benches ran past their time-outs on an idle machine. Every bench now runs its decks one after another.
 - **Trim sample stopped at 40 ps.** With the trim bench's pump runs at steps of up to 40 ps, mismatch sample 7 at tt stopped with "Timestep too small" at 113.6 ns of its sweep at the chosen code, on the coarse meter's branch, in the CI run of 8486e44, and the mismatch row had no value. The same deck runs at 20 ps. A run that stops so is now run again at 20 ps, which gave code 10 and 51.81° for that sample. The first form of the retry echoed ngspice's words in the bench's own output, which signoff reads as a failed run, so the message now only says that the run stopped short. Why the 40 ps run stops on that die alone was not found.
 - **Supply rejection moved by an exact change.** Merging the parallel fingers of the PFD's kit cells moved the supply bench's pulsed rejection at ss from 37.44 to 38.08 dB, although the netlists are equal device for device. The figure is a fraction of a millivolt on a switching node, so its numerical error is about that size. The pulsed run keeps the kit cells' fingers.
@@ -116,6 +119,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Ripple carries.** The kit's full-adder map made the modulator's 20-bit adders ripple carries of 16 ns at the slow library. The adder map is off, and hierarchical synthesis keeps ABC from turning the parallel-prefix carries back into chains (-2.4 ns when flattened).
 - **Late ratio bits.** The set flip-flops' 1.35 ns clock-to-output and 0.8 ns of fb tree made p miss its 2.0 ns by 0.67 ns. Set flip-flops are not used, and the p registers are clocked from the fb port net ahead of the tree.
 - **Band search decision too long.** The pair decision subtracted the window start, took five times the step and compared, 9.7 ns of logic, and missed setup by 0.18 ns at the slow library. The second count is registered and judged one cycle later (+0.27 ns).
+- **Routes on met1.** At the kit's 0.2 routing adjustment, global routing left half of the wire on met1 among the cell pins, and detailed routing began with 1330 shorts and spacing violations and took five iterations and 3.7 minutes in CI. met1 is adjusted by 0.9 in `flow/fastroute.tcl`, so detailed routing begins with 699. Pin access also ran twice (about 2 minutes at two threads in global routing, and again in detailed routing), so detailed routing takes `-no_pin_access` and reuses the access points that global routing kept current.
 - **Stock ABC has no delay target.** ABC_CLOCK_PERIOD_IN_PS changed nothing, and the stock flow reads the literal `$ref_period` from the SDC. Recorded, not worked round.
 
 ## Pump pair layout

@@ -20,9 +20,11 @@ The RTL is read by the stock synthesis with `SYNTH_HDL_FRONTEND = slang`, so Yos
 | ADDER_MAP_FILE | empty | the kit's full adders form a 20-bit ripple carry of 16 ns at the slow corner |
 | SYNTH_HIERARCHICAL | 1 | ABC maps each module alone and keeps the modulator's parallel-prefix carries |
 | DONT_USE_CELLS | adds dfstp, dfsbp, dfbbp, dfbbn | set flip-flops take 1.35 ns from clock to output at the slow corner, so registers that reset to 1 become reset flip-flops between inverters |
-| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | routes with no violation on the first pass |
+| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | routes with no violation, and a larger die shortens routing little (see Run time) |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | port budgets follow the clock tree, so timing is repaired after the SDC is read again on the built tree |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns | repair aims slightly past zero at both corners |
+| FASTROUTE_TCL | `flow/fastroute.tcl` | the kit's script with met1 held back to 0.9, so global routing puts the long horizontal wires on met3 instead of among the cell pins |
+| DETAILED_ROUTE_ARGS | the stock arguments and `-no_pin_access` | detailed routing reuses the pin access of the global routing step, which its repairs keep up to date |
 
 `flow/post_cts.tcl` also moves the clock pins of the four p registers from their leaf of the fb tree to the fb port net ahead of the root buffer. The tree takes about 0.8 ns at the slow corner, and without this skew the ratio bits miss their budget by 0.65 ns. The paths into those registers give up the same time and keep at least 0.71 ns of slack.
 
@@ -64,22 +66,39 @@ ref and fb are asynchronous. The fb count crosses into ref in Gray code through 
 
 ## Results
 
-Last run: `flow/run.sh` from an empty work folder with NUM_CORES=2, then `bench/flow.py`, on the RTL whose band search registers its second pair count (run 8 below) and whose dither bit resets to 1.
+Last run: `flow/run.sh` from an empty work folder with NUM_CORES=2, then `bench/flow.py`, on the RTL whose band search registers its second pair count (run 8 below) and whose dither bit resets to 1, with the routing settings of run F under Run time.
 
 | figure | value |
 |---|---|
-| setup slack, slow (ns) | +0.311 |
-| hold slack, fast (ns) | +0.132 |
+| setup slack, slow (ns) | +0.270 |
+| hold slack, fast (ns) | +0.102 |
 | routing and antenna violations | 0 |
-| cell area (µm²) | 29675 |
-| cells | 2888 |
+| cell area (µm²) | 29651 |
+| cells | 2877 |
 | die (µm²) | 68301, 261 µm square |
-| clock to p, slow (ns) | 1.309, against 1.98 allowed |
-| hold slack, slow, and setup slack, fast (ns) | +0.346, +1.325 |
-| flow CPU and wall time | 718 s (696 user, 22 system), 7 min 17 s |
-| bench CPU | 9 s |
+| clock to p, slow (ns) | 1.331, against 1.98 allowed |
+| hold slack, slow, and setup slack, fast (ns) | +0.286, +1.312 |
+| flow CPU and wall time | 876 s (849 user, 27 system), 9 min 0 s |
+| bench CPU | 12 s |
 
-The flow takes 12 to 17 CPU minutes against the 10 budgeted, most of them in detailed and global routing.
+The flow takes about 15 CPU minutes against the 10 budgeted. Pin access, run once in global routing, takes 2 minutes of it at two threads and detailed routing 3 minutes. These times were measured with other jobs on the machine and vary by about 15 % from run to run.
+
+### Run time
+
+We measured each change with NUM_CORES=2 from an empty work folder. Every run routed with no violation, and the flow's final report gave positive setup and hold slack in each.
+
+| run | change | global route (s) | detailed route (s) | whole flow (s) | first-pass violations |
+|---|---|---|---|---|---|
+| A | CORE_UTILIZATION 40, PLACE_DENSITY 0.60 | 141 | 382 | 619 | 1330 |
+| B | A with PLACE_DENSITY 0.50 | 135 | 366 | 598 | 1259 |
+| C | A with CORE_UTILIZATION 30 and PLACE_DENSITY 0.40, a 301 µm die | 159 | 310 | 572 | 1207 |
+| D | A with met1 held back to 0.9 in global routing | 158 | 324 | 579 | 699 |
+| E | D without routability-driven placement | 171 | 429 | 703 | 775 |
+| F | D with the pin access of global routing reused (this configuration) | 183 | 204 | 506 | 699 |
+| G | F without timing-driven placement | 166 | 207 | 487 | 618 |
+| H | F with PLACE_DENSITY 0.50 | 197 | 260 | 582 | 728 |
+
+Global routing overflows nowhere even in run A (18 % of its capacity in use), so a larger die barely helps. The first-pass violations are met1 shorts and spacing among the cell pins, and they fall only when the global routes leave met1. Run F gives the same netlist and parasitics as run D. Run G saves a few seconds of placement, which is within the spread between runs, and its repair adds 430 µm² of cells, so timing-driven placement stays on.
 
 ### Attempts
 
