@@ -50,9 +50,9 @@ turret-synth makes the 2.34 to 2.46 GHz fabric clock of a network-switch die fro
 
 ## Results
 
-The rows table, the fine pump's table and the CPU table come from the CI run of `.ci/run` on a clean clone of commit 8486e44, and the other tables from the CI run of eeb5b11 unless a row names another run. The pump pair is simulated from its Magic extraction (capacitance only) in every bench that holds it (pump, supply, trim, model and loop), and the other blocks from their schematics. Model figures come from the model with its parameters measured on those netlists. The benches run at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). `make datasheet` writes the table below and `doc/datasheet.md` from that run.
+The rows table, the fine pump's table and the CPU table come from the CI run of `.ci/run` on a clean clone of commit b60c63c, and the other tables from the CI run of eeb5b11 unless a row names another run. The pump pair is simulated from its Magic extraction (capacitance only) in every bench that holds it (pump, supply, trim, model and loop), and the other blocks from their schematics. Model figures come from the model with its parameters measured on those netlists. The benches run at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). `make datasheet` writes the table below and `doc/datasheet.md` from that run.
 
-That run ended SIGNOFF FAIL for `signoff/pll.toml`, because trim sample 7 stopped with "Timestep too small" at the 40 ps step of its trimmed sweep, so static_phase_mismatch had no value. Every other row and own row was met, the own goal on the model agreement was met, and the three planted faults were caught. `signoff/cp_pair.toml` ended SIGNOFF PASS with its layout fault caught. The trim bench now repeats such a run at the pump bench's 20 ps step. The release's run of eeb5b11 ended SIGNOFF PASS for both configurations. What stays open is listed in `signoff/pending`.
+That run ended SIGNOFF PASS for both configurations. Every row and own row was met, the own goal on the model agreement was met, the three planted faults of the loop configuration were caught, and the pump pair's layout fault was caught. What stays open is listed in `signoff/pending`.
 
 ### Specification rows
 
@@ -64,14 +64,14 @@ That run ended SIGNOFF FAIL for `signoff/pll.toml`, because trim sample 7 stoppe
 | band_overlap (3) | tt, ss, ff | 94.73 | 128 | 134.9 | % | vco bench, schematic | met |
 | ref_spur (4) | tt, ss, ff | -61.61 | -57.02 | -52.75 | dBc | pump bench, schematic with extracted cp_pair | met |
 | pump_linearity (5) | tt, ss, ff | 0.08131 | 0.08131 | 0.3046 | % | pump bench, schematic with extracted cp_pair | met |
-| static_phase_mismatch (6) | tt, 0 of 8 mismatch samples |  | missing |  | deg | trim bench, schematic with extracted cp_pair | missing |
-| psrr (7) | ss |  | 38.08 |  | dB | supply bench, schematic with extracted cp_pair | met |
+| static_phase_mismatch (6) | tt, 8 mismatch samples | 49.64 | 52.64 | 54.86 | deg | trim bench, schematic with extracted cp_pair | met |
+| psrr (7) | ss |  | 37.44 |  | dB | supply bench, schematic with extracted cp_pair | met |
 | lock_typical (8) | tt |  | 1 |  |  | loop bench, schematic with extracted cp_pair | met |
 | lock (9) | tt, ss, ff | 1 | 1 | 1 |  | loop bench, schematic with extracted cp_pair | met |
 | static_phase (10) | tt, ss, ff | 52.14 | 53.92 | 53.92 | deg | loop bench, schematic with extracted cp_pair | met |
 | static_phase_untrimmed (11) | tt, ss, ff | 48.55 | 50.33 | 50.97 | deg | loop bench, schematic with extracted cp_pair | measured, stretch |
 | power (12) | tt |  | 24.94 |  | mW | loop bench, schematic with extracted cp_pair | met |
-| model_agreement (13) | tt, ss, ff | 3.268 | 3.619 | 4.151 | % | loop bench, schematic with extracted cp_pair | met |
+| model_agreement (13) | tt, ss, ff | 3.268 | 3.61 | 4.147 | % | loop bench, schematic with extracted cp_pair | met |
 | bandwidth (14) | tt, ss, ff | 0.8593 | 0.9284 | 0.9284 | MHz | model from block simulations, extracted cp_pair | met |
 | phase_margin (15) | tt, ss, ff | 62.97 | 65.77 | 69.06 | deg | model from block simulations, extracted cp_pair | met |
 | jitter (16) | tt |  | 1.167 |  | ps | model from block simulations, extracted cp_pair | met |
@@ -80,8 +80,8 @@ That run ended SIGNOFF FAIL for `signoff/pll.toml`, because trim sample 7 stoppe
 | area (19) | tt, ss, ff | 0.3962 | 0.3962 | 0.3962 | mm2 | model from block simulations, extracted cp_pair | measured, stretch |
 | logic_bench (20) | tt |  | 0 |  |  | logic bench (Icarus) | met |
 | logic_reset (21) | tt |  | 0 |  |  | logic bench (Icarus) | met |
-| flow_setup (22) | tt |  | 0.3109 |  | ns | OpenROAD (routed logic) | met |
-| flow_hold (23) | tt |  | 0.1323 |  | ns | OpenROAD (routed logic) | met |
+| flow_setup (22) | tt |  | 0.2703 |  | ns | OpenROAD (routed logic) | met |
+| flow_hold (23) | tt |  | 0.1022 |  | ns | OpenROAD (routed logic) | met |
 | flow_violations (24) | tt |  | 0 |  |  | OpenROAD (routed logic) | met |
 | divider_count (25) | tt, ss, ff | 1 | 1 | 1 |  | divider bench, schematic | met |
 | coarse_margin (26) | tt, ss, ff | 3.772 | 11.26 | 11.26 | MHz | vco bench, schematic | met |
@@ -224,7 +224,7 @@ Kucharski and Herzel compare their pumps in Table 1 of their paper (section 5.4)
 | DC current of the pumps with bias and regulator (mA) | 1.86 | 1.57 | 2.24 | 2.9 at 4 mA peak |
 | I_CP (mA) and α | 1.00, 0.20 | 0.86, 0.22 | 1.17, 0.19 | 4, 0.15 |
 
-The figures come from the pump bench in the CI run of 8486e44 (extracted pair, schematic other blocks). The bend that β measures is a few nA over ±10°, against 30 to 80 nA of numerical error in each point, so β is resolved only to about ±0.003 /rad: positive at tt and ff and not resolved at ss. Our |β| is then some 100 times the paper's. The FOM is about 40 times the paper's, because at 1 MHz the DN source is still in its flicker region, from the 50 µA reference mirrored by 20 (82 % of S_CP at tt). The DC current is 1.9 times I_CP, against 0.73 in the paper, because both sources steer into the dump node between pulses instead of switching off.
+The figures come from the pump bench in the CI run of b60c63c (extracted pair, schematic other blocks), equal to every digit to those of 8486e44. The bend that β measures is a few nA over ±10°, against 30 to 80 nA of numerical error in each point, so β is resolved only to about ±0.003 /rad: positive at tt and ff and not resolved at ss. Our |β| is then some 100 times the paper's. The FOM is about 40 times the paper's, because at 1 MHz the DN source is still in its flicker region, from the 50 µA reference mirrored by 20 (82 % of S_CP at tt). The DC current is 1.9 times I_CP, against 0.73 in the paper, because both sources steer into the dump node between pulses instead of switching off.
 
 ### Sensor taps
 
@@ -272,28 +272,34 @@ The pump, loop, supply and sensor benches on the extracted pair, and the vco ben
 
 ### CPU
 
-Every bench runs one ngspice process at a time on the one core that signoff gives it, and signoff runs eight benches at once on the 8 cores of this machine. The table is the budget as measured in the CI run of `.ci/run` on a clean clone of 8486e44 (wall minutes of each bench and corner, and the CPU minutes of the bench and its runs). CPU seconds are not a fixed cost here: the same sensor run took 245 s on a quiet machine and 356 s with seven other runs beside it, so the budget is kept in wall time.
+Every bench runs one ngspice process at a time on the one core that signoff gives it, and signoff runs eight benches at once on the 8 cores of this machine. The table is the budget as measured in the CI run of `.ci/run` on a clean clone of b60c63c, with the run of 8486e44 beside it (wall minutes of each bench and corner, and the bench's CPU minutes). CPU seconds are not a fixed cost here: the same loop bench took 29.7 CPU minutes at tt in one run and 35.0 in the next with more runs beside it, so the budget is kept in wall time.
 
-| step | tt | ss | ff | CPU (min) |
-|---|---|---|---|---|
-| make build (flow with 8 threads, co-simulation images, pair GDS) | 9.0 | | | |
-| make check (pytest, testbenches, synthesis, reset test, model) | 2.6 | | | |
-| vco bench | 8.8 | 7.4 | 9.0 | 22.1 |
-| pump bench | 11.3 | 11.3 | 11.6 | 31.2 |
-| trim bench, 8 samples at tt | 11.6 to 14.6 a sample | | | 89 for 7 samples |
-| supply bench | | 9.3 | | 9.2 |
-| loop bench | 29.7 | 28.5 | 32.1 | 90.2 |
-| model bench | 5.4 | 3.3 | 3.1 | 11.8 |
-| sensor bench | 3.8 | 3.6 | 4.2 | 11.6 |
-| divider bench | 2.0 | 1.7 | 1.8 | 5.5 |
-| logic bench (no corners) | 1.4 | | | 1.4 |
-| flow bench (no corners) | 0.2 | | | 0.2 |
-| loop configuration's spec check, all benches | 53.6 | | | |
-| faults of the loop configuration (3, 2 cores each) | 8.6 | | | |
-| pump pair configuration beside it (DRC, LVS, extraction, pair bench at 2.5 to 3.0 a corner, fault) | 7.1 | | | 6.9 |
-| whole `.ci/run` | 73.8 | | | 348 (user and system) |
+| step | tt | ss | ff | CPU (min) | 8486e44 (wall, tt ss ff) |
+|---|---|---|---|---|---|
+| make build up to the flow (co-simulation images, pair GDS) | 0.1 | | | | |
+| flow (8 threads, beside make check and the pair's configuration) | 9.1 | | | 26.0 | 9.0 |
+| make check (pytest, testbenches, synthesis, reset test, model), beside the flow | 3.9 | | | | 2.6 |
+| pump pair configuration (DRC, LVS, extraction, pair bench at 2.2 to 2.8 a corner, fault), beside the flow | 5.7 | | | 7.3 | 7.1 |
+| vco bench | 7.6 | 6.7 | 7.8 | 22.0 | 8.8, 7.4, 9.0 |
+| pump bench | 8.6 | 8.5 | 8.6 | 25.7 | 11.3, 11.3, 11.6 |
+| trim bench, 8 samples at tt | 7.0 to 7.6 a sample | | | 58.1 | 11.6 to 14.6 a sample |
+| supply bench | | 13.3 | | 13.3 | 9.3 |
+| loop bench | 35.0 | 30.8 | 34.6 | 100.4 | 29.7, 28.5, 32.1 |
+| model bench | 4.9 | 3.1 | 3.0 | 11.0 | 5.4, 3.3, 3.1 |
+| sensor bench | 4.7 | 4.4 | 4.6 | 13.7 | 3.8, 3.6, 4.2 |
+| divider bench | 1.6 | 2.1 | 2.5 | 6.2 | 2.0, 1.7, 1.8 |
+| logic bench (no corners) | 1.7 | | | 1.7 | 1.4 |
+| flow bench (no corners) | 0.1 | | | 0.1 | 0.2 |
+| loop configuration's spec check, all benches | 49.3 | | | 259 (every bench of both configurations) | 53.6 |
+| faults of the loop configuration (3, 2 cores each) | 6.4 | | | | 8.6 |
+| whole `.ci/run` | 65.0 | | | | 73.8 |
 
-The loop bench's rows come after the vco, pump, trim and supply rows in the locked limits, so its three corners started 15 to 22 minutes into the spec check, and its serial chain of about 30 minutes (fit 4, settling run 5, first pass 3, model parameters 2, trim figures 8, early and late runs 8 to 10 each) then set the end of the check. That is why CI is still far from its 30-minute aim, which stays in `signoff/pending`. Trim sample 7 stopped in that run with "Timestep too small" at the 40 ps step of its trimmed sweep, and such a run is now repeated at the pump bench's 20 ps.
+The cuts of b60c63c were these, each measured beside the slower form:
+- The trim bench's mismatch samples run on the merged fingers, because the kit divides every mismatch term of its core devices by sqrt(l·w·mult). A sample fell from 11.6 to 14.6 minutes to 7.0 to 7.6 (pump runs from about 34 to 9 ms a step), so the loop bench's corners started 8.8, 14.4 and 14.6 minutes into the spec check instead of 14.8, 20.0 and 21.4.
+- The flow adjusts met1 by 0.9 and runs pin access once, which took it from 619 to 506 s at two threads with the same die and zero violations (`flow/README.md`), and `make check` and the pump pair's configuration now run beside it. With 8 threads beside those runs, global placement took 150 s against 16 s at two threads on a quieter machine, so the flow did not get shorter in CI.
+- The pump bench saves only the nodes that it writes (figures equal to every digit), and the model bench runs its kick run with KLU and reads the die area from the routed DEF (figures equal to 6 digits).
+
+The loop bench now sets the end of the spec check by itself. Its corner at ff ran 34.6 minutes from its start at 14.6 minutes, and its chain of runs on one core (at tt fit 5.0, settling run 4.8, first pass 2.7, model parameters 1.3, trim figures 5.9, early run 8.1 and late run 7.1 CPU minutes) is longer than CI's 30-minute aim on its own. The ten-cycle runs cannot be shortened without dropping cycles or steps a VCO cycle, so the aim stays in `signoff/pending`.
 
 Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -308,7 +314,7 @@ The two commands to run are:
 - `make check`: the pytest tests of the bench measurements and models, the modulator's testbench, the lock-detect and trim testbench, synthesis of the logic with Yosys (no latch, no warning), the reset test and the model's assertions (`make model`).
 - `make loop` (or `make loop CORNER=ss`): the loop bench at one corner. The settling run keeps the regulator, bias, PFD, pumps and filters as transistors with the oscillator and divider fitted to their own benches at that corner. Its modulator runs with dither on, as the product resets. A first pass of the core, the model's parameters and the trim figures follow it, one run at a time, and two ten-cycle runs of the whole core on transistors then start in lock, 10° early and 10° late, at the trim code that the logic chooses.
 
-Both install the Python packages that they use. `make bench BLOCK=cp CORNER=ff` runs one block bench: cp (the pump bench), ldo (the supply bench), div (the divider bench), pair (the extracted pump pair alone), or any bench's own name (vco, pump, divider, supply, sensor, loop, model, trim, logic, flow). Each bench target builds only what its bench reads, so the vco bench on a fresh clone does not wait for the flow. `make model` runs the real-number model with its assertions, `make trim-closed` runs the trim with every decision taken by the transistor sensor (outside CI, about 50 CPU minutes), and `make plots` redraws `doc/tuning_tt.png` and `doc/lock_tt.png`. `make gds` draws the pump pair into `build/cp_pair.gds` with `$PYTHON_EXE` (a Python with the klayout module), and `make layout` then runs `signoff run signoff/cp_pair.toml` (DRC, LVS, extraction and the pair bench). `make crossings` runs the pump and loop benches on the extracted pair and the vco bench with the coil's Q at 7.5 at the crossings of `bench/crossings.py`, outside CI. `make flow` places and routes the control logic with the stock OpenROAD flow (`flow/run.sh`, part of `make build`, about 17 CPU minutes), and the flow bench times the routed result. `make budget` runs the model bench at tt, which measures every noise source and computes the jitter, and draws `doc/phase_noise_tt.png`. `make datasheet` writes `doc/datasheet.md` and the rows table of this file from the last `signoff run` left in `build/`.
+Both install the Python packages that they use. `make bench BLOCK=cp CORNER=ff` runs one block bench: cp (the pump bench), ldo (the supply bench), div (the divider bench), pair (the extracted pump pair alone), or any bench's own name (vco, pump, divider, supply, sensor, loop, model, trim, logic, flow). Each bench target builds only what its bench reads, so the vco bench on a fresh clone does not wait for the flow. `make model` runs the real-number model with its assertions, `make trim-closed` runs the trim with every decision taken by the transistor sensor (outside CI, about 50 CPU minutes), and `make plots` redraws `doc/tuning_tt.png` and `doc/lock_tt.png`. `make gds` draws the pump pair into `build/cp_pair.gds` with `$PYTHON_EXE` (a Python with the klayout module), and `make layout` then runs `signoff run signoff/cp_pair.toml` (DRC, LVS, extraction and the pair bench). `make crossings` runs the pump and loop benches on the extracted pair and the vco bench with the coil's Q at 7.5 at the crossings of `bench/crossings.py`, outside CI. `make flow` places and routes the control logic with the stock OpenROAD flow (`flow/run.sh`, part of `make build`, about 26 CPU minutes with 8 threads in CI), and the flow bench times the routed result. `make budget` runs the model bench at tt, which measures every noise source and computes the jitter, and draws `doc/phase_noise_tt.png`. `make datasheet` writes `doc/datasheet.md` and the rows table of this file from the last `signoff run` left in `build/`.
 
 Every bench runs one ngspice process at a time, because signoff gives each bench one core. Each bench folder gets `profile.txt`, one line a run with its CPU seconds and ngspice's own counts (time points, rejected steps, Newton iterations, load and factor time), and each bench prints `bench_cpu_s` and `bench_wall_s`. A deck that holds the drawn pair includes a copy of the extracted netlist in which parallel fingers of equal size are merged into one device of m = count with their junctions summed, as LVS merges them. The merged device also takes mult = count, and the kit divides every mismatch term of its core devices by sqrt(l·w·mult), so a run with mismatch on merges them too and draws each merged device with the spread of its fingers' total area.
 
