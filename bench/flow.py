@@ -159,10 +159,28 @@ def clock_to_p_ns(text):
     return max(found[bit] for bit in RATIO_BITS)
 
 
-@functools.lru_cache(maxsize=None)
-def routed_figures():
-    """Cell area, cell count and die area of the routed logic, for the area estimate."""
-    return design_figures(session("slow", DESIGN))
+def die_area_um2(path=None):
+    """Die area of the routed logic in um2, from the DIEAREA rectangle in the header of its DEF.
+
+    The area estimate reads the DEF, because a timing session costs about 6 CPU s for the same number.
+    """
+    path = Path(path) if path else WORK / RESULTS / "6_final.def"
+    if not path.is_file():
+        raise SimulationFailed(f"{path} is missing; run make flow first")
+    units = corners = None
+    with path.open() as stream:
+        for line in stream:
+            words = line.split()
+            if words[:3] == ["UNITS", "DISTANCE", "MICRONS"] and len(words) > 3:
+                units = float(words[3])
+            elif words[:1] == ["DIEAREA"]:
+                corners = [float(word) for word in words[1:] if word not in ("(", ")", ";")]
+            elif words[:1] == ["COMPONENTS"]:
+                break
+    if not units or corners is None or len(corners) != 4:
+        raise SimulationFailed(f"{path.name} holds no rectangular DIEAREA with its units")
+    left, bottom, right, top = corners
+    return abs(right - left) * abs(top - bottom) / units ** 2
 
 
 @functools.lru_cache(maxsize=None)

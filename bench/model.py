@@ -434,36 +434,13 @@ def _plain(value):
     raise TypeError(f"{type(value).__name__} is not serialisable")
 
 
-def die_area_um2(path):
-    """Area in um2 of the DIEAREA rectangle in the header of a DEF file."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationFailed(f"{path} is missing; run make flow first")
-    units = corners = None
-    with path.open() as stream:
-        for line in stream:
-            words = line.split()
-            if words[:3] == ["UNITS", "DISTANCE", "MICRONS"] and len(words) > 3:
-                units = float(words[3])
-            elif words[:1] == ["DIEAREA"]:
-                corners = [float(word) for word in words[1:] if word not in ("(", ")", ";")]
-            elif words[:1] == ["COMPONENTS"]:
-                break
-    if not units or corners is None or len(corners) != 4:
-        raise SimulationFailed(f"{path.name} holds no rectangular DIEAREA with its units")
-    left, bottom, right, top = corners
-    return abs(right - left) * abs(top - bottom) / units ** 2
-
-
 def ip_area():
     """Estimated area of the whole IP from the drawn pair, the routed logic and the other blocks' devices."""
     import flow
 
-    # The die is read from the routed DEF rather than through flow.routed_figures, whose timing
-    # session costs about 6 CPU s at every corner for the same number.
     try:
         drawn = area.drawn_area_um2(ROOT / "build" / "cp_pair.gds")
-        return area.estimate(drawn, die_area_um2(flow.WORK / flow.RESULTS / "6_final.def"))
+        return area.estimate(drawn, flow.die_area_um2())
     except area.AreaFailed as error:
         raise SimulationFailed(f"area: {error}") from None
 

@@ -128,3 +128,26 @@ def test_design_figures_missing_raises():
 def test_missing_routed_design_raises(tmp_path):
     with pytest.raises(SimulationFailed):
         flow.routed(tmp_path)
+
+
+# DIE AREA
+
+def test_die_area_from_the_def_header(tmp_path):
+    path = tmp_path / "6_final.def"
+    path.write_text("VERSION 5.8 ;\nDESIGN pll_ctrl ;\nUNITS DISTANCE MICRONS 1000 ;\n"
+                    "DIEAREA ( 0 0 ) ( 261345 261345 ) ;\nCOMPONENTS 1 ;\nDIEAREA ( 0 0 ) ( 1 1 ) ;\n")
+    assert flow.die_area_um2(path) == pytest.approx(68301.21, abs=0.01)
+
+
+@pytest.mark.parametrize("header", ["", "UNITS DISTANCE MICRONS 1000 ;\n",
+                                    "UNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 10 0 ) ( 10 10 ) ;\n"])
+def test_die_area_without_a_rectangle_raises(tmp_path, header):
+    path = tmp_path / "6_final.def"
+    path.write_text("VERSION 5.8 ;\n" + header + "COMPONENTS 1 ;\n")
+    with pytest.raises(SimulationFailed, match="rectangular"):
+        flow.die_area_um2(path)
+
+
+def test_die_area_of_a_missing_def_raises(tmp_path):
+    with pytest.raises(SimulationFailed, match="missing"):
+        flow.die_area_um2(tmp_path / "6_final.def")

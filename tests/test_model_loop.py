@@ -331,27 +331,6 @@ def test_pump_current_rising_with_lead_raises():
         bench.pump_parameters(phases, -150e-6 + 1e-3 * phases / 360, "coarse")
 
 
-def test_die_area_from_the_def_header(tmp_path):
-    path = tmp_path / "6_final.def"
-    path.write_text("VERSION 5.8 ;\nDESIGN pll_ctrl ;\nUNITS DISTANCE MICRONS 1000 ;\n"
-                    "DIEAREA ( 0 0 ) ( 261345 261345 ) ;\nCOMPONENTS 1 ;\nDIEAREA ( 0 0 ) ( 1 1 ) ;\n")
-    assert bench.die_area_um2(path) == pytest.approx(68301.21, abs=0.01)
-
-
-@pytest.mark.parametrize("header", ["", "UNITS DISTANCE MICRONS 1000 ;\n",
-                                    "UNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 10 0 ) ( 10 10 ) ;\n"])
-def test_die_area_without_a_rectangle_raises(tmp_path, header):
-    path = tmp_path / "6_final.def"
-    path.write_text("VERSION 5.8 ;\n" + header + "COMPONENTS 1 ;\n")
-    with pytest.raises(SimulationFailed, match="rectangular"):
-        bench.die_area_um2(path)
-
-
-def test_die_area_of_a_missing_def_raises(tmp_path):
-    with pytest.raises(SimulationFailed, match="missing"):
-        bench.die_area_um2(tmp_path / "6_final.def")
-
-
 def leak_currents(volts):
     """Offset source losing 6 uS, DN source of 1 mA gaining 10 uS, about 0.75 V."""
     off = 150e-6 - 6e-6 * (volts - 0.75)
