@@ -299,6 +299,8 @@ The cuts of b60c63c were these, each measured beside the slower form:
 - The flow adjusts met1 by 0.9 and runs pin access once, which took it from 619 to 506 s at two threads with the same die and zero violations (`flow/README.md`), and `make check` and the pump pair's configuration now run beside it. With 8 threads beside those runs, global placement took 150 s against 16 s at two threads on a quieter machine, so the flow did not get shorter in CI.
 - The pump bench saves only the nodes that it writes (figures equal to every digit), and the model bench runs its kick run with KLU and reads the die area from the routed DEF (figures equal to 6 digits).
 
+A second clean-clone run of the same benches (commit 5cb9d0e, whose only code change reads the die area in the flow module) gave every figure equal and took 58.4 minutes: build 7.1 (the flow ended 425 s after the build began), spec check 45.0, faults 6.3, with the loop bench's corners starting 7.8, 10.9 and 12.1 minutes into the spec check and running 29.2, 28.6 and 32.8 minutes. The same commit's times differ by about 10 % between runs on this machine.
+
 The loop bench now sets the end of the spec check by itself. Its corner at ff ran 34.6 minutes from its start at 14.6 minutes, and its chain of runs on one core (at tt fit 5.0, settling run 4.8, first pass 2.7, model parameters 1.3, trim figures 5.9, early run 8.1 and late run 7.1 CPU minutes) is longer than CI's 30-minute aim on its own. The ten-cycle runs cannot be shortened without dropping cycles or steps a VCO cycle, so the aim stays in `signoff/pending`.
 
 Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list.
