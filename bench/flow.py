@@ -1,4 +1,3 @@
-import fcntl
 import functools
 import os
 import re
@@ -11,8 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import ROOT, SimulationFailed, bench_main, figure, folder  # noqa: E402
 
 WORK = ROOT / "build" / "flow" / "orfs"
-# .ci/run starts the flow beside the loop configuration and holds this lock until the flow ends.
-LOCK = ROOT / "build" / "flow.lock"
 RESULTS = Path("results/sky130hd/pll_ctrl/base")
 LOGS = Path("logs/sky130hd/pll_ctrl/base")
 SDC = ROOT / "flow" / "constraint.sdc"
@@ -127,21 +124,8 @@ puts "design die_area_um2 [format %.2f [expr {double([$die dx]) * [$die dy] / $d
 """
 
 
-def flow_ended(lock=None):
-    """Wait while a flow still holds the lock, so that a bench reads its results only once it has ended.
-
-    Without a lock file nothing waits: outside CI the flow is run before the benches (make flow).
-    """
-    lock = lock or LOCK
-    if lock.is_file():
-        with lock.open() as stream:
-            fcntl.flock(stream, fcntl.LOCK_SH)
-
-
 def routed(work=WORK):
     """Paths of the routed database and its parasitics; fails when the flow has not run."""
-    if work == WORK:
-        flow_ended()
     odb, spef = work / RESULTS / "6_final.odb", work / RESULTS / "6_final.spef"
     for path in (odb, spef):
         if not path.is_file() or path.stat().st_size == 0:
@@ -180,8 +164,6 @@ def die_area_um2(path=None):
 
     The area estimate reads the DEF, because a timing session costs about 6 CPU s for the same number.
     """
-    if not path:
-        flow_ended()
     path = Path(path) if path else WORK / RESULTS / "6_final.def"
     if not path.is_file():
         raise SimulationFailed(f"{path} is missing; run make flow first")

@@ -1,7 +1,5 @@
-import fcntl
 import re
 import sys
-import threading
 from pathlib import Path
 
 import pytest
@@ -153,34 +151,3 @@ def test_die_area_without_a_rectangle_raises(tmp_path, header):
 def test_die_area_of_a_missing_def_raises(tmp_path):
     with pytest.raises(SimulationFailed, match="missing"):
         flow.die_area_um2(tmp_path / "6_final.def")
-
-
-# A FLOW STILL RUNNING
-
-DEF = "UNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 261345 261345 ) ;\nCOMPONENTS 1 ;\n"
-
-
-def test_die_area_waits_for_the_flow_that_holds_the_lock(tmp_path, monkeypatch):
-    monkeypatch.setattr(flow, "WORK", tmp_path / "orfs")
-    monkeypatch.setattr(flow, "LOCK", tmp_path / "flow.lock")
-    found = []
-    with open(flow.LOCK, "w") as held:
-        fcntl.flock(held, fcntl.LOCK_EX)
-        reader = threading.Thread(target=lambda: found.append(flow.die_area_um2()))
-        reader.start()
-        reader.join(0.5)
-        assert reader.is_alive() and not found
-        path = flow.WORK / flow.RESULTS / "6_final.def"
-        path.parent.mkdir(parents=True)
-        path.write_text(DEF)
-    reader.join()
-    assert found == [pytest.approx(68301.21, abs=0.01)]
-
-
-def test_without_a_lock_a_missing_flow_fails_at_once(tmp_path, monkeypatch):
-    monkeypatch.setattr(flow, "WORK", tmp_path / "orfs")
-    monkeypatch.setattr(flow, "LOCK", tmp_path / "flow.lock")
-    with pytest.raises(SimulationFailed, match="missing"):
-        flow.die_area_um2()
-    with pytest.raises(SimulationFailed, match="missing"):
-        flow.routed(flow.WORK)

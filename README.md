@@ -307,7 +307,7 @@ Rows not yet met or not yet built are listed in `signoff/pending` with their rea
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. It judges every row of the specification from `signoff/pll.toml`, which includes the locked limits in `signoff/pll.limits.toml`, and the drawn pump pair from `signoff/cp_pair.toml`, which includes `signoff/cp_pair.limits.toml` and checks the pair's DRC, LVS, extraction and pair bench. The last line of a run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. `.ci/run` builds everything and runs `signoff run` on each configuration in `signoff/`. The loop bench runs for about half an hour a corner on one core, so `.ci/run` prints `signoff/pending` and starts the loop configuration on every core as soon as the co-simulation images and the pair's GDS are built. The flow routes the logic beside it and holds `build/flow.lock` until it ends, and the flow, model and loop benches, which read the routed logic, wait on that lock before they read it (about ten minutes into the sign-off, when the loop bench first needs the routed delay to the ratio bits). `make check` and the pump pair's configuration run beside them at the lowest priority, on the cores that the loop configuration leaves idle once its short benches have ended. Every background log is printed whole at the end.
+The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. It judges every row of the specification from `signoff/pll.toml`, which includes the locked limits in `signoff/pll.limits.toml`, and the drawn pump pair from `signoff/cp_pair.toml`, which includes `signoff/cp_pair.limits.toml` and checks the pair's DRC, LVS, extraction and pair bench. The last line of a run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. `.ci/run` builds everything and runs `signoff run` on each configuration in `signoff/`. The routed logic is the one long build step and only the loop configuration reads it, so `make check` and the pump pair's configuration run while the flow routes, and `.ci/run` then prints `signoff/pending` and runs the loop configuration on every core.
 
 ## Use
 
