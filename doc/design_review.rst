@@ -150,8 +150,8 @@ The plan was reviewed before design work by three passes that had only the speci
    * - 28
      - The CI budget did not close on its own lines, and the ten-cycle runs cost 69 ms a time step, six times what their devices predict. The serial chain of a loop corner was 27.5 minutes, and benches started up to four ngspice processes on one core token, so CI ran 16 processes on 8 cores and lost benches to their time-outs.
      - serious
-     - ngspice's own counts showed two causes: the extraction gives every unit finger of the pump pair as its own device (509 in place of 108), and an XSPICE device in a deck cuts trtol from 7 to 1, which rejected a quarter of the steps at digital edges. The benches merge parallel fingers as LVS does, under mismatch too, because the kit divides every mismatch term of its core devices by sqrt(l·w·mult). The loop's decks keep trtol at 7 with the step held at 50 a VCO cycle, and every bench runs one ngspice process at a time. Time-outs are twice the wall time of a measured run. With the trim samples at half their cost, the loop bench's own chain of about 31 to 35 minutes on one core now sets the spec check's end, so the aim is not met (65.0 minutes in the CI run of b60c63c).
-     - profile.txt in every bench folder; loop bench figures cpu_*_s; the README's CPU table; ci_time in signoff/pending until a clean clone meets 30 minutes
+     - ngspice's own counts showed two causes: the extraction gives every unit finger of the pump pair as its own device (509 in place of 108), and an XSPICE device in a deck cuts trtol from 7 to 1, which rejected a quarter of the steps at digital edges. The benches merge parallel fingers as LVS does, under mismatch too, because the kit divides every mismatch term of its core devices by sqrt(l·w·mult). The loop's decks keep trtol at 7 with the step held at 50 a VCO cycle, and every bench runs one ngspice process at a time. Time-outs are twice the wall time of a measured run. With the trim samples at half their cost, the loop bench's own chain of about 31 to 35 minutes on one core now sets the spec check's end, so the aim is not met: 65.0 and 58.4 minutes in the CI runs of b60c63c and 5cb9d0e, and 63.1 minutes with the loop configuration started first and the flow beside it (42609f2, not kept). With one core a bench and the loop's rows after 15 earlier runs, about 42 minutes remain even with the build hidden, so the aim stays listed with its three attempts.
+     - profile.txt in every bench folder; loop bench figures cpu_*_s; the README's CPU table; ci_time in signoff/pending with its three attempts and best figure
    * - 29
      - Nothing clears mash111's accumulators at a word change, so after a dithered 23.4 a switch to 24.0 with dither off leaves 70 % of the outputs nonzero. The integer-N mode keeps the modulator's noise.
      - serious

@@ -157,15 +157,17 @@ Phase noise at tt by block, an estimate from the model bench of the CI run (devi
 
 `flow/run.sh` takes `pll_ctrl` with `mash111` through the stock OpenROAD flow on sky130hd at the kit's ss 100 °C 1.60 V and ff -40 °C 1.95 V libraries with a 5 % derate. The flow bench times the routed design with one library loaded at a time. Details and the attempts are in `flow/README.md`.
 
+Figures from the flow bench of the CI run of 42609f2, whose flow is that of b60c63c and of this revision:
+
 | figure | value |
 |---|---|
-| setup slack, ss library, 5 % derate (ns) | +0.311 |
-| hold slack, ff library, 5 % derate (ns) | +0.132 |
+| setup slack, ss library, 5 % derate (ns) | +0.270 |
+| hold slack, ff library, 5 % derate (ns) | +0.102 |
 | routing and antenna violations | 0 |
-| cells, without fill and well taps | 2888 |
-| cell area and die (µm²) | 29675 and 68301 (40 % utilisation) |
-| routed fb to p delay, ss library (ns) | 1.309, against the 1.98 ns that the divider allows |
-| flow time | 3 min 45 s of wall time in CI's build with 8 threads, 12 CPU minutes in a 2-thread run outside CI |
+| cells, without fill and well taps | 2877 |
+| cell area and die (µm²) | 29651 and 68301 (core utilisation set to 40 %) |
+| routed fb to p delay, ss library (ns) | 1.331, against the 1.98 ns that the divider allows |
+| flow time | 425 s of wall time with 8 threads in the CI run of 5cb9d0e, beside `make check` and the pair's configuration; 298 s alone with 8 threads and 506 s at two threads outside CI (`flow/README.md`) |
 
 ### Area
 
@@ -301,7 +303,9 @@ The cuts of b60c63c were these, each measured beside the slower form:
 
 A second clean-clone run of the same benches (commit 5cb9d0e, whose only code change reads the die area in the flow module) gave every figure equal and took 58.4 minutes: build 7.1 (the flow ended 425 s after the build began), spec check 45.0, faults 6.3, with the loop bench's corners starting 7.8, 10.9 and 12.1 minutes into the spec check and running 29.2, 28.6 and 32.8 minutes. The same commit's times differ by about 10 % between runs on this machine.
 
-The loop bench now sets the end of the spec check by itself. Its corner at ff ran 34.6 minutes from its start at 14.6 minutes, and its chain of runs on one core (at tt fit 5.0, settling run 4.8, first pass 2.7, model parameters 1.3, trim figures 5.9, early run 8.1 and late run 7.1 CPU minutes) is longer than CI's 30-minute aim on its own. The ten-cycle runs cannot be shortened without dropping cycles or steps a VCO cycle, so the aim stays in `signoff/pending`.
+A third attempt (commit 42609f2) started the loop configuration at once, with the flow routing beside it on every core and holding a lock that the benches reading the routed logic waited on, and `make check` and the pump pair's configuration beside at the lowest priority. It took 63.1 minutes and failed. The flow slowed the eight first benches from 6 to 7.3 minutes to 10 to 12.6 (vco and pump CPU minutes rose by a third as well), so the loop bench's corners started 12.7, 15.7 and 16.5 minutes into the spec check and ran 35.7, 36.1 and 40.9 minutes, and the pair's bench at tt, at the lowest priority beside eight busy cores, ran past its 10 minutes of wall time. Every figure of the loop configuration was equal to the earlier runs. `.ci/run` is back to the schedule of 5cb9d0e, whose 58.4 minutes stay the best figure.
+
+The loop bench sets the end of the spec check by itself, and the aim is out of reach for this design of CI. signoff gives each bench command one core; the locked rows put the loop's after the vco, pump, trim and supply rows, so its corners start only once 8 to 10 of those 15 runs have ended (7.8 minutes at best); its chain on one core (at tt in the run of b60c63c fit 5.0, settling run 4.8, first pass 2.7, model parameters 1.3, trim figures 5.9, early run 8.1 and late run 7.1 CPU minutes) took 28.6 to 40.9 minutes in the three runs; and the faults follow the spec check (5.5 to 6.4 minutes). With the build hidden entirely that leaves about 42 minutes. The ten-cycle runs cannot be shortened without dropping cycles or steps a VCO cycle, which the specification's ten reference cycles and the loop runs' 50 steps a VCO cycle rule out, so ci_time stays in `signoff/pending` with its three attempts.
 
 Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list.
 

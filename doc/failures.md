@@ -120,7 +120,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Late ratio bits.** The set flip-flops' 1.35 ns clock-to-output and 0.8 ns of fb tree made p miss its 2.0 ns by 0.67 ns. Set flip-flops are not used, and the p registers are clocked from the fb port net ahead of the tree.
 - **Band search decision too long.** The pair decision subtracted the window start, took five times the step and compared, 9.7 ns of logic, and missed setup by 0.18 ns at the slow library. The second count is registered and judged one cycle later (+0.27 ns).
 - **Routes on met1.** At the kit's 0.2 routing adjustment, global routing left half of the wire on met1 among the cell pins, and detailed routing began with 1330 shorts and spacing violations and took five iterations and 3.7 minutes in CI. met1 is adjusted by 0.9 in `flow/fastroute.tcl`, so detailed routing begins with 699. Pin access also ran twice (about 2 minutes at two threads in global routing, and again in detailed routing), so detailed routing takes `-no_pin_access` and reuses the access points that global routing kept current.
-- **Flow beside other runs.** With `make check` and the pump pair's configuration beside it in CI, the flow with 8 threads took 552 s, and global placement alone 151 s (513 CPU s). Alone on the same machine it took 298 s, with 15 s of global placement, so its threads lost most of their time to the runs beside them, and the build phase did not get shorter. Not mended yet: the order in `.ci/run` stays until a CI run measures the flow alone first.
+- **Flow beside other runs.** With `make check` and the pump pair's configuration beside it in CI, the flow with 8 threads took 552 s, and global placement alone 151 s (513 CPU s). Alone on the same machine it took 298 s, with 15 s of global placement, so its threads lost most of their time to the runs beside them, and the build phase did not get shorter. The order in `.ci/run` stays: the reverse order, with the flow beside the loop configuration's first benches, measured worse (next note).
+- **Flow beside the loop configuration.** With the loop configuration started at once and the flow routing beside it on every core (CI run of 42609f2), the flow took 616 s, and the eight benches beside it took 10 to 12.6 minutes in place of 6 to 7.3, so the loop bench's corners started 12.7 to 16.5 minutes in, later than the 7.8 to 12.1 of the run with the flow first. CI took 63.1 minutes against 58.4. Not kept: `.ci/run` builds the flow first again.
+- **A sign-off run at the lowest priority.** In the same run the pump pair's configuration ran at nice 19 beside the loop configuration's eight benches, and its pair bench at tt had not ended after its 10 minutes, so the configuration failed. signoff's time-outs are wall time, so a configuration whose benches can time out never runs at a lower priority than the runs beside it. `make check`, which has no time-out, ran at nice 19 and passed in 1540 s.
 - **Stock ABC has no delay target.** ABC_CLOCK_PERIOD_IN_PS changed nothing, and the stock flow reads the literal `$ref_period` from the SDC. Recorded, not worked round.
 
 ## Pump pair layout
