@@ -303,7 +303,7 @@ The cuts of b60c63c were these, each measured beside the slower form:
 
 A second clean-clone run of the same benches (commit 5cb9d0e, whose only code change reads the die area in the flow module) gave every figure equal and took 58.4 minutes: build 7.1 (the flow ended 425 s after the build began), spec check 45.0, faults 6.3, with the loop bench's corners starting 7.8, 10.9 and 12.1 minutes into the spec check and running 29.2, 28.6 and 32.8 minutes. The same commit's times differ by about 10 % between runs on this machine.
 
-A third attempt (commit 42609f2) started the loop configuration at once, with the flow routing beside it on every core and holding a lock that the benches reading the routed logic waited on, and `make check` and the pump pair's configuration beside at the lowest priority. It took 63.1 minutes and failed. The flow slowed the eight first benches from 6 to 7.3 minutes to 10 to 12.6 (vco and pump CPU minutes rose by a third as well), so the loop bench's corners started 12.7, 15.7 and 16.5 minutes into the spec check and ran 35.7, 36.1 and 40.9 minutes, and the pair's bench at tt, at the lowest priority beside eight busy cores, ran past its 10 minutes of wall time. Every figure of the loop configuration was equal to the earlier runs. `.ci/run` is back to the schedule of 5cb9d0e, whose 58.4 minutes stay the best figure.
+A third attempt (commit 42609f2) started the loop configuration at once, with the flow routing beside it on every core and holding a lock that the benches reading the routed logic waited on, and `make check` and the pump pair's configuration beside at the lowest priority. It took 63.1 minutes and failed. The flow slowed the eight first benches from 6 to 7.3 minutes to 10 to 12.6 (vco and pump CPU minutes rose by a third as well), so the loop bench's corners started 12.7, 15.7 and 16.5 minutes into the spec check and ran 35.7, 36.1 and 40.9 minutes, and the pair's bench at tt, at the lowest priority beside eight busy cores, ran past its 10 minutes of wall time. Every figure of the loop configuration was equal to the earlier runs. `.ci/run` is back to the schedule of 5cb9d0e, whose 58.4 minutes stay the best figure. The same schedule on a clean clone of 574685f, this revision's code, took 66.3 minutes and 312 CPU minutes on the machine's counters (build 6.1 with the flow ending 368 s in, spec check 54.5, faults 5.7), with the loop bench's corners starting 9.2, 13.0 and 14.3 minutes in and running 40.1, 36.7 and 40.1 minutes: every figure was equal, and the loop bench's CPU minutes at tt were 38.5 against 29.1 in the run of 5cb9d0e, so the machine, not the schedule, moved most of the difference.
 
 The loop bench sets the end of the spec check by itself, and the aim is out of reach for this design of CI. signoff gives each bench command one core; the locked rows put the loop's after the vco, pump, trim and supply rows, so its corners start only once 8 to 10 of those 15 runs have ended (7.8 minutes at best); its chain on one core (at tt in the run of b60c63c fit 5.0, settling run 4.8, first pass 2.7, model parameters 1.3, trim figures 5.9, early run 8.1 and late run 7.1 CPU minutes) took 28.6 to 40.9 minutes in the three runs; and the faults follow the spec check (5.5 to 6.4 minutes). With the build hidden entirely that leaves about 42 minutes. The ten-cycle runs cannot be shortened without dropping cycles or steps a VCO cycle, which the specification's ten reference cycles and the loop runs' 50 steps a VCO cycle rule out, so ci_time stays in `signoff/pending` with its three attempts.
 
