@@ -157,7 +157,7 @@ Phase noise at tt by block, an estimate from the model bench of the CI run (devi
 
 `flow/run.sh` takes `pll_ctrl` with `mash111` through the stock OpenROAD flow on sky130hd at the kit's ss 100 °C 1.60 V and ff -40 °C 1.95 V libraries with a 5 % derate. The flow bench times the routed design with one library loaded at a time. Details and the attempts are in `flow/README.md`.
 
-Figures from the flow bench of the CI run of 42609f2, whose flow is that of b60c63c and of this revision:
+Figures from the flow bench of the clean-clone CI run of 574685f, whose flow is that of b60c63c:
 
 | figure | value |
 |---|---|
@@ -167,7 +167,7 @@ Figures from the flow bench of the CI run of 42609f2, whose flow is that of b60c
 | cells, without fill and well taps | 2877 |
 | cell area and die (µm²) | 29651 and 68301 (core utilisation set to 40 %) |
 | routed fb to p delay, ss library (ns) | 1.331, against the 1.98 ns that the divider allows |
-| flow time | 425 s of wall time with 8 threads in the CI run of 5cb9d0e, beside `make check` and the pair's configuration; 298 s alone with 8 threads and 506 s at two threads outside CI (`flow/README.md`) |
+| flow time | 368 s and 425 s of wall time with 8 threads in the CI runs of 574685f and 5cb9d0e, beside `make check` and the pair's configuration; 298 s alone with 8 threads and 506 s at two threads outside CI (`flow/README.md`) |
 
 ### Area
 
@@ -301,7 +301,7 @@ The cuts of b60c63c were these, each measured beside the slower form:
 - The flow adjusts met1 by 0.9 and runs pin access once, which took it from 619 to 506 s at two threads with the same die and zero violations (`flow/README.md`), and `make check` and the pump pair's configuration now run beside it. With 8 threads beside those runs, global placement took 150 s against 16 s at two threads on a quieter machine, so the flow did not get shorter in CI.
 - The pump bench saves only the nodes that it writes (figures equal to every digit), and the model bench runs its kick run with KLU and reads the die area from the routed DEF (figures equal to 6 digits).
 
-A second clean-clone run of the same benches (commit 5cb9d0e, whose only code change reads the die area in the flow module) gave every figure equal and took 58.4 minutes: build 7.1 (the flow ended 425 s after the build began), spec check 45.0, faults 6.3, with the loop bench's corners starting 7.8, 10.9 and 12.1 minutes into the spec check and running 29.2, 28.6 and 32.8 minutes. The same commit's times differ by about 10 % between runs on this machine.
+A second clean-clone run of the same benches (commit 5cb9d0e, whose only code change reads the die area in the flow module) gave every figure equal and took 58.4 minutes: build 7.1 (the flow ended 425 s after the build began), spec check 45.0, faults 6.3, with the loop bench's corners starting 7.8, 10.9 and 12.1 minutes into the spec check and running 29.2, 28.6 and 32.8 minutes. The same commit's times differ by 10 to 14 % between runs on this machine (58.4 to 66.3 minutes for the schedule of 5cb9d0e).
 
 A third attempt (commit 42609f2) started the loop configuration at once, with the flow routing beside it on every core and holding a lock that the benches reading the routed logic waited on, and `make check` and the pump pair's configuration beside at the lowest priority. It took 63.1 minutes and failed. The flow slowed the eight first benches from 6 to 7.3 minutes to 10 to 12.6 (vco and pump CPU minutes rose by a third as well), so the loop bench's corners started 12.7, 15.7 and 16.5 minutes into the spec check and ran 35.7, 36.1 and 40.9 minutes, and the pair's bench at tt, at the lowest priority beside eight busy cores, ran past its 10 minutes of wall time. Every figure of the loop configuration was equal to the earlier runs. `.ci/run` is back to the schedule of 5cb9d0e, whose 58.4 minutes stay the best figure. The same schedule on a clean clone of 574685f, this revision's code, took 66.3 minutes and 312 CPU minutes on the machine's counters (build 6.1 with the flow ending 368 s in, spec check 54.5, faults 5.7), with the loop bench's corners starting 9.2, 13.0 and 14.3 minutes in and running 40.1, 36.7 and 40.1 minutes: every figure was equal, and the loop bench's CPU minutes at tt were 38.5 against 29.1 in the run of 5cb9d0e, so the machine, not the schedule, moved most of the difference.
 

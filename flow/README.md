@@ -100,7 +100,7 @@ We measured each change with NUM_CORES=2 from an empty work folder. Every run ro
 
 Global routing overflows nowhere even in run A (18 % of its capacity in use), so a larger die barely helps. The first-pass violations are met1 shorts and spacing among the cell pins, and they fall only when the global routes leave met1. Run F gives the same netlist and parasitics as run D. Run G saves a few seconds of placement, which is within the spread between runs, and its repair adds 430 µm² of cells, so timing-driven placement stays on.
 
-In the CI run of b60c63c the flow ran with 8 threads beside `make check` and the pump pair's configuration and took 9.1 minutes, as long as before the change. Global placement took 151 s and 513 CPU s there against 18 s and 27 CPU s at two threads, global routing 93 s and detailed routing 129 s. Alone on the same machine after that run, `flow/run.sh` of b60c63c took 298 s with 8 threads (global placement 15 s and 44 CPU s, global routing 75 s, detailed routing 100 s) and 329 s with 4, so the flow's threads lose most of their time to the runs beside them. The order in `.ci/run` has not been changed on that measurement yet.
+In the CI run of b60c63c the flow ran with 8 threads beside `make check` and the pump pair's configuration and took 9.1 minutes, as long as before the change. Global placement took 151 s and 513 CPU s there against 18 s and 27 CPU s at two threads, global routing 93 s and detailed routing 129 s. Alone on the same machine after that run, `flow/run.sh` of b60c63c took 298 s with 8 threads (global placement 15 s and 44 CPU s, global routing 75 s, detailed routing 100 s) and 329 s with 4, so the flow's threads lose most of their time to the runs beside them. The reverse order, with the loop configuration started first and the flow beside its eight first benches, was measured in the CI run of 42609f2: the flow took 616 s there, the benches beside it slowed by about half, and CI took longer (63.1 against 58.4 minutes), so `.ci/run` keeps the flow first.
 
 ### Attempts
 
