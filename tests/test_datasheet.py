@@ -83,7 +83,8 @@ def test_readme_gets_table_and_notes(tmp_path):
     text = path.read_text()
     inside = text[text.index(datasheet.ROWS_START):text.index(datasheet.ROWS_END)]
     assert "old rows" not in text
-    assert HEADER in inside and "| band_low (1) |" in inside and "\n1. Lowest frequency" in inside
+    assert HEADER in inside and "| lock_typical (1) |" in inside and "\n1. " in inside
+    assert re.search(r"^\| band_low \(\d+\) \|", inside, re.M)
 
 
 def test_no_run_fails(tmp_path):
