@@ -41,6 +41,14 @@ module mash111 (
              + {3'd0, carry2_d1} - {3'd0, carry2_d2}
              + {3'd0, sum3[20]} - {2'd0, carry3_d1, 1'b0} + {3'd0, carry3_d2};
 
+    // INTEGER MODE
+    // A zero fraction with dither off holds every accumulator and carry flop at zero and
+    // p at nint, because residue from an earlier word would keep stages 2 and 3 moving.
+    // The LFSR steps on regardless, so a run from reset keeps its sequence.
+    logic integer_mode;
+
+    assign integer_mode = (frac == 20'd0) && !dither;
+
     // REGISTERS
     // nint[4] drops out of p because nint - 16 + y and nint + y agree modulo 16.
     // p resets to 7 (ratio 23) because an asynchronous reset cannot load nint - 16.
@@ -58,17 +66,30 @@ module mash111 (
             lfsr      <= LFSR_SEED;
             p         <= 4'd7;
         end else begin
-            acc1      <= sum1[19:0];
-            acc2      <= sum2[19:0];
-            acc3      <= sum3[19:0];
-            carry1_d1 <= sum1[20];
-            carry1_d2 <= carry1_d1;
-            carry2_d1 <= sum2[20];
-            carry2_d2 <= carry2_d1;
-            carry3_d1 <= sum3[20];
-            carry3_d2 <= carry3_d1;
-            lfsr      <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
-            p         <= nint[3:0] + y;
+            lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            if (integer_mode) begin
+                acc1      <= '0;
+                acc2      <= '0;
+                acc3      <= '0;
+                carry1_d1 <= 1'b0;
+                carry1_d2 <= 1'b0;
+                carry2_d1 <= 1'b0;
+                carry2_d2 <= 1'b0;
+                carry3_d1 <= 1'b0;
+                carry3_d2 <= 1'b0;
+                p         <= nint[3:0];
+            end else begin
+                acc1      <= sum1[19:0];
+                acc2      <= sum2[19:0];
+                acc3      <= sum3[19:0];
+                carry1_d1 <= sum1[20];
+                carry1_d2 <= carry1_d1;
+                carry2_d1 <= sum2[20];
+                carry2_d2 <= carry2_d1;
+                carry3_d1 <= sum3[20];
+                carry3_d2 <= carry3_d1;
+                p         <= nint[3:0] + y;
+            end
         end
     end
 

@@ -4,6 +4,8 @@ module mash111_tb;
 
     localparam int     CYCLES  = 1 << 20;
     localparam longint MODULUS = 1 << 20;
+    localparam int     INTEGER_LEAD = 1 << 16;
+    localparam int     INTEGER_HOLD = 1 << 16;
 
     logic        fb;
     logic        rst_n;
@@ -112,6 +114,57 @@ module mash111_tb;
                              changed, CYCLES));
     endtask
 
+    // INTEGER MODE
+    // After 2^16 dithered cycles at 23.4 the inputs switch to 24.0 with dither off, either
+    // by the word (dither already off) or by dither (word already 24.0). p must read 8 from
+    // the first edge that sees both. A fractional word that follows must repeat its
+    // sequence from reset, which the last run_word left in undithered_y.
+    task automatic integer_switch(input string label, input bit dither_last,
+                                  input logic [19:0] next_fraction);
+        int moved = 0, first_moved = -1, differs = 0, first_differs = -1;
+        int y;
+
+        restart(5'd23, 20'h66666, 1'b1);
+        repeat (INTEGER_LEAD) @(negedge fb);
+
+        if (dither_last) begin
+            nint = 5'd24;
+            frac = 20'h00000;
+        end else begin
+            dither = 1'b0;
+        end
+        repeat (1000) @(negedge fb);
+        if (dither_last) dither = 1'b0;
+        else begin
+            nint = 5'd24;
+            frac = 20'h00000;
+        end
+
+        for (int k = 0; k < INTEGER_HOLD; k++) begin
+            @(negedge fb);
+            if (p !== 4'd8) begin
+                if (first_moved < 0) first_moved = k;
+                moved++;
+            end
+        end
+        report({label, " holds"}, moved == 0,
+               $sformatf("%0d of %0d outputs other than ratio 24, first at %0d", moved,
+                         INTEGER_HOLD, first_moved));
+
+        frac = next_fraction;
+        for (int k = 0; k < INTEGER_HOLD; k++) begin
+            @(negedge fb);
+            y = int'(p) + 16 - 24;
+            if (y != int'(undithered_y[k])) begin
+                if (first_differs < 0) first_differs = k;
+                differs++;
+            end
+        end
+        report({label, " leaves"}, differs == 0,
+               $sformatf("%0d of %0d outputs differ from the sequence from reset, first at %0d",
+                         differs, INTEGER_HOLD, first_differs));
+    endtask
+
     initial begin
         // POWER-UP AND ASYNCHRONOUS RESET
         rst_n = 1'b1;
@@ -131,6 +184,10 @@ module mash111_tb;
         run_word("23 + 0x66666 with dither", 5'd23, 20'h66666, 1'b1);
         run_word("23 + 0xfffff",            5'd23, 20'hFFFFF, 1'b0);
         run_word("24 + 0x8f5c3",            5'd24, 20'h8F5C3, 1'b0);
+
+        // INTEGER MODE
+        integer_switch("24 + 0 by the word",   1'b0, 20'h8F5C3);
+        integer_switch("24 + 0 by dither off", 1'b1, 20'h8F5C3);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed > 0) $fatal(1, "%0d checks failed", failed);
