@@ -232,6 +232,49 @@ def refused_word(name, params, check, where, figures):
     frequency_right(result, word, name, check, span_us=10.0)
 
 
+def integer_entry(ratios, whole):
+    """Index of the first fb edge whose modulator inputs read whole + 0 with dither off, and the p of later edges.
+
+    That edge's own p still comes from the inputs before it, so the later edges are the ones to judge.
+    """
+    entry = next((index for index, (_, _, nint, frac, dither) in enumerate(ratios)
+                  if (nint, frac, dither) == (whole, 0, 0)), None)
+    if entry is None:
+        return None, []
+    return entry, [(t, p) for t, p, *_ in ratios[entry + 1:]]
+
+
+def integer_mode(name, params, check, where, figures, dither_last):
+    """Locked at a dithered 23.4, then 24.0 with dither off, in either order of the two writes."""
+    word = 24.0
+    whole = word_bits(word) >> 20
+    dither_off = rnm.ENABLE | rnm.TRIM_OVERRIDE
+    switch = [write("divide", word_bits(word)), "wait 1", write("control", dither_off)]
+    if not dither_last:
+        switch = switch[::-1]
+    script = start(23.4, trim=8) + ["wait 55", "ratio 1", "wait 0.5"] + switch + ["wait 62"]
+    result = rnm.run(make_case(name, script), params, where)
+    first_write = min(result.written_us("divide"), result.written_us("control"))
+    check(f"{name}.locked_before", result.level("lock", first_write - 0.5) == 1, "lock before the switch")
+
+    entry, after = integer_entry(result.ratios, whole)
+    if entry is None:
+        check(f"{name}.ratio", False, f"the modulator never read {word} with dither off")
+        return
+    before = sorted({p for _, p, *_ in result.ratios[:entry]})
+    check(f"{name}.moving_before", len(before) > 1, f"p read {before} before the switch")
+    wrong = [t for t, p in after if p != whole % 16]
+    began = f"fb edges after integer mode began at {result.ratios[entry][0]:.3f} us"
+    if not after or after[-1][0] < result.end_us - 1.0:
+        check(f"{name}.ratio", False, "the fb record stopped before the end of the run")
+    elif wrong:
+        check(f"{name}.ratio", False,
+              f"p left {whole % 16} on {len(wrong)} of {len(after)} {began}, first at {wrong[0]:.3f} us")
+    else:
+        check(f"{name}.ratio", True, f"p read {whole % 16} (ratio {whole}) on all {len(after)} {began}")
+    relocked(params, result, word, result.written_us("divide"), name, check)
+
+
 def cases(params):
     listed = [(f"cold_{word:.4f}".replace(".", "p"), partial(cold_start, word=word)) for word in channels(params)]
     listed += [
@@ -249,6 +292,8 @@ def cases(params):
         ("override_unreachable", unreachable_override),
         ("reset_mid_search", reset_in_search),
         ("refused_word", refused_word),
+        ("integer_by_word", partial(integer_mode, dither_last=False)),
+        ("integer_by_dither", partial(integer_mode, dither_last=True)),
     ]
     return listed
 

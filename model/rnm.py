@@ -213,6 +213,7 @@ class Run:
     def __init__(self, name, text):
         self.name = name
         self.events, self.samples, self.trace, self.reads, self.writes = [], [], [], [], []
+        self.ratios = []
         self.end_us = None
         self.cpu_s = 0.0
         self._parse(text)
@@ -236,6 +237,9 @@ class Run:
                     self.samples.append([float(word) for word in words[1:]])
                 elif kind == "P" and len(words) == 3:
                     self.trace.append((float(words[1]), float(words[2])))
+                elif kind == "F" and len(words) == 6:
+                    self.ratios.append((float(words[1]), int(words[2]), int(words[3]), int(words[4], 16),
+                                        int(words[5])))
                 elif kind == "R" and len(words) == 4:
                     self.reads.append((float(words[1]), int(words[2], 16), int(words[3], 16)))
                 elif kind == "W" and len(words) == 4:

@@ -187,3 +187,22 @@ def test_shifted_bands_place_the_target(band, offset):
     moved = logic.shifted(rnm.defaults(), band, 24.6, offset)
     assert 24.6 * rnm.REF_HZ - moved["band_hz"][band] == pytest.approx(offset)
     assert np.diff(moved["band_hz"]) == pytest.approx(np.diff(rnm.defaults()["band_hz"]))
+
+
+def fb_record(lines):
+    return LOG.replace("END 10.010000\n", "".join(line + "\n" for line in lines) + "END 10.010000\n")
+
+
+def test_fb_record_reads_back():
+    run = rnm.Run("case", fb_record(["F 9.000000 7 23 66666 1", "F 9.010000 8 24 00000 0"]))
+    assert run.ratios == [(9.0, 7, 23, 0x66666, 1), (9.01, 8, 24, 0, 0)]
+    for line in ("F 9.000000 x 23 66666 1", "F 9.000000 7 23 66666", "F 9.000000 7 23 66666 z"):
+        with pytest.raises(RnmFailed):
+            rnm.Run("case", fb_record([line]))
+
+
+def test_integer_entry_skips_the_edge_that_loads():
+    ratios = [(1.0, 7, 23, 0x66666, 1), (1.01, 9, 24, 0, 1), (1.02, 6, 24, 0, 0), (1.03, 8, 24, 0, 0),
+              (1.04, 8, 24, 0, 0)]
+    assert logic.integer_entry(ratios, 24) == (2, [(1.03, 8), (1.04, 8)])
+    assert logic.integer_entry(ratios[:2], 24) == (None, [])

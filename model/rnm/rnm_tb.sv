@@ -74,6 +74,7 @@ module rnm_tb;
     // LOG
     integer log_file = 0;
     logic   trace_ref = 1'b0;
+    logic   trace_fb  = 1'b0;
 
     function automatic real now_us();
         return $realtime / 1000.0;
@@ -92,6 +93,16 @@ module rnm_tb;
     always @(posedge ref_clk)
         if (trace_ref && log_file != 0)
             $fdisplay(log_file, "P %.6f %.9f", now_us(), loop.divider.phase_at($realtime));
+
+    // p is logged when the divider reads it, beside the modulator's inputs after the same edge.
+    always @(posedge fb)
+        if (trace_fb && log_file != 0) begin
+            real edge_us;
+            edge_us = now_us();
+            #(loop.divider.LOAD_NS);
+            $fdisplay(log_file, "F %.6f %0d %0d %05h %b", edge_us, p, ctrl.modulator.nint,
+                      ctrl.modulator.frac, ctrl.modulator.dither);
+        end
 
     // REGISTER BUS
     task automatic bus_write(input logic [4:0] address, input logic [31:0] data);
@@ -126,7 +137,8 @@ module rnm_tb;
     endtask
 
     // SCRIPT
-    // One command a line: wait US, write ADDR DATA, read ADDR, reset LEVEL, trace LEVEL, stop.
+    // One command a line: wait US, write ADDR DATA, read ADDR, reset LEVEL, trace LEVEL,
+    // ratio LEVEL, stop.
     // Addresses and data are hexadecimal, and reset 1 holds the logic in reset.
     initial begin
         string script_name, log_name, command;
@@ -161,6 +173,9 @@ module rnm_tb;
             end else if (command == "trace") begin
                 if ($fscanf(script, "%h", data) != 1) $fatal(1, "rnm: trace without a level");
                 trace_ref = data[0];
+            end else if (command == "ratio") begin
+                if ($fscanf(script, "%h", data) != 1) $fatal(1, "rnm: ratio without a level");
+                trace_fb = data[0];
             end else if (command == "stop") begin
                 $fdisplay(log_file, "END %.6f", now_us());
                 $fclose(log_file);

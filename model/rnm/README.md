@@ -45,9 +45,10 @@ A script holds one command a line. Addresses and data are hexadecimal.
 | `write ADDR DATA`, `read ADDR` | one register bus transfer |
 | `reset 1`, `reset 0` | assert or release rst_n on a ref falling edge |
 | `trace 1`, `trace 0` | log the VCO phase at every ref rising edge |
+| `ratio 1`, `ratio 0` | log p and the modulator's inputs at every fb rising edge |
 | `stop` | close the log and finish |
 
-The log holds status changes (`E`: lock, cal_fail, search_fail, en, preset, band, trim, tap, rst_n), a sample every 200 ns (`S`: VCO phase in cycles, frequency, vtune_f, vtune_c, cp, sensed phase), bus transfers (`W`, `R`), traced phases (`P`) and a closing `END` line. A run without `END`, or with a line that does not parse, raises `RnmFailed`.
+The log holds status changes (`E`: lock, cal_fail, search_fail, en, preset, band, trim, tap, rst_n), a sample every 200 ns (`S`: VCO phase in cycles, frequency, vtune_f, vtune_c, cp, sensed phase), bus transfers (`W`, `R`), traced phases (`P`), fb edges (`F`: p as the divider reads it 0.05 ns after the edge, then nint, frac in hexadecimal and dither as the modulator sees them after that edge) and a closing `END` line. A run without `END`, or with a line that does not parse, raises `RnmFailed`.
 
 ## Use
 
