@@ -155,8 +155,8 @@ The plan was reviewed before design work by three passes that had only the speci
    * - 29
      - Nothing clears mash111's accumulators at a word change, so after a dithered 23.4 a switch to 24.0 with dither off leaves 70 % of the outputs nonzero. The integer-N mode keeps the modulator's noise.
      - serious
-     - A zero-fraction word loaded with dither off clears the accumulators and the output delay flops in the fb domain. Not built yet.
-     - planned: a logic bench case that checks p on every cycle after the load, the integer-N jitter from the model's own modulator output, and a planted fault that drops the clear
+     - While the fraction is zero and dither is off, mash111 holds its accumulators and carry alignment flops at zero and p at nint on every fb edge, so the clear acts whether the word or the dither bit reaches the fb domain last. The LFSR steps on, so every sequence from reset is unchanged.
+     - logic bench cases integer_by_word and integer_by_dither (p on every fb edge after the entry, from a locked, dithered 23.4); tests/mash111_tb.sv; fault tests/faults/mash_integer_clear_dropped.patch on logic_bench; planned: the integer-N jitter from the model's own modulator output
    * - 30
      - In lock the coarse path forces the pump's DN on-time to I_os2/I_cp2, so a sensor on the pump's drive nets reads the current ratio, and the phase at the PFD inputs lands at the tap less the drivers' skew (7.5 to 14.2°). The die at ss, -40 °C and 1.71 V trims to 48.4 to 49.8°.
      - serious

@@ -334,7 +334,7 @@ Every bench runs one ngspice process at a time, because signoff gives each bench
 | 0x0c | trim | 3:0 override value, 11:8 code in use |
 | 0x10 | status | 3:0 state, 4 lock, 5 cal_fail, 6 search_fail, 7 word_error, 15:8 loss-of-lock count |
 
-The states are idle 0, wait 1, search 2, locking 3, trim 4, track 5 and failed 6. A refused word sets word_error, keeps the word in use and leaves the loop locked, and the next accepted word clears it. A new word starts a new search once its handshake into the fb domain completes. A search that fails, or a second lock timeout 100 µs after release, ends in the failed state with search_fail set, en low and preset high, until a restart, a new word, an enable toggle or a reset.
+The states are idle 0, wait 1, search 2, locking 3, trim 4, track 5 and failed 6. A refused word sets word_error, keeps the word in use and leaves the loop locked, and the next accepted word clears it. A new word starts a new search once its handshake into the fb domain completes. A zero fraction with dither off puts the modulator in integer mode: from the first fb edge at which it sees both, whichever of the word and the dither bit arrives last, its accumulators and carry flops stay at zero and p holds nint, so the ratio is the integer part on every cycle. A search that fails, or a second lock timeout 100 µs after release, ends in the failed state with search_fail set, en low and preset high, until a restart, a new word, an enable toggle or a reset.
 
 ## Files
 

@@ -65,6 +65,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Repeated fb edges in co-simulation.** When ngspice backs up over a rejected time step it replays the bridge event, and the Icarus shim cannot take the first one back. The modulator in the all-transistor runs stepped twice per fb edge, which showed as every second value of the expected sequence. The co-simulation top drops an fb edge within 2 ns of the last one it accepted. The settling run's counts are checked against the fitted oscillator every cycle for the same reason.
 - **Slip hidden by pairing.** The first pairing of ref and fb edges dropped a ref edge that had no fb partner, so a missing fb edge went unnoticed. The corrected phase now also requires consecutive ref edges, and a test removes one fb edge.
 - **Spur of a start state.** With dither reset to on, the model's spur case still wrote the control register without the dither bit when it set its trim override, so dither ran only for the first cycles after reset. The spur read -61.3 dBc, not the -49.3 dBc of a modulator without dither from reset, because a periodic sequence's spurs depend on the accumulators' start state. Overrides in the model's scripts now keep enable and dither at their reset values (-62.0 dBc with dither on throughout).
+- **Residue in integer mode.** A switch from a dithered 23.4 to 24.0 with dither off left p moving, because the first accumulator kept the residue of the earlier word and fed it to the second and third stages on every cycle. In `tests/mash111_tb.sv`, 48588 of the 65536 outputs after the switch (74 %) were not ratio 24, and in the logic bench 4238 of 6225 fb edges. mash111 now holds its accumulators and carry flops at zero and p at nint while the fraction is zero and dither is off, and both check p on every fb edge after the entry.
 
 ## Loop runs
 
