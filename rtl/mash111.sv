@@ -33,21 +33,30 @@ module mash111 (
     logic carry2_d1, carry2_d2;
     logic carry3_d1, carry3_d2;
 
-    // NOISE SHAPING
-    // y = c1'' + (c2' - c2'') + (c3 - 2 c3' + c3''), -3 to +4, exact in 4-bit two's complement
-    logic [3:0] y;
-
-    assign y = {3'd0, carry1_d2}
-             + {3'd0, carry2_d1} - {3'd0, carry2_d2}
-             + {3'd0, sum3[20]} - {2'd0, carry3_d1, 1'b0} + {3'd0, carry3_d2};
-
     // INTEGER MODE
-    // A zero fraction with dither off holds every accumulator and carry flop at zero and
-    // p at nint, because residue from an earlier word would keep stages 2 and 3 moving.
+    // A zero fraction with dither off holds every accumulator and carry flop at zero, because
+    // residue from an earlier word would keep stages 2 and 3 moving. The carries are masked
+    // out of y too, so p reads nint from the first such edge, while the residue is still there.
     // The LFSR steps on regardless, so a run from reset keeps its sequence.
     logic integer_mode;
 
     assign integer_mode = (frac == 20'd0) && !dither;
+
+    // NOISE SHAPING
+    // y = c1'' + (c2' - c2'') + (c3 - 2 c3' + c3''), -3 to +4, exact in 4-bit two's complement
+    logic       shaped1_d2, shaped2_d1, shaped2_d2, shaped3, shaped3_d1, shaped3_d2;
+    logic [3:0] y;
+
+    assign shaped1_d2 = carry1_d2 & !integer_mode;
+    assign shaped2_d1 = carry2_d1 & !integer_mode;
+    assign shaped2_d2 = carry2_d2 & !integer_mode;
+    assign shaped3    = sum3[20]  & !integer_mode;
+    assign shaped3_d1 = carry3_d1 & !integer_mode;
+    assign shaped3_d2 = carry3_d2 & !integer_mode;
+
+    assign y = {3'd0, shaped1_d2}
+             + {3'd0, shaped2_d1} - {3'd0, shaped2_d2}
+             + {3'd0, shaped3} - {2'd0, shaped3_d1, 1'b0} + {3'd0, shaped3_d2};
 
     // REGISTERS
     // nint[4] drops out of p because nint - 16 + y and nint + y agree modulo 16.
@@ -67,6 +76,7 @@ module mash111 (
             p         <= 4'd7;
         end else begin
             lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            p    <= nint[3:0] + y;
             if (integer_mode) begin
                 acc1      <= '0;
                 acc2      <= '0;
@@ -77,7 +87,6 @@ module mash111 (
                 carry2_d2 <= 1'b0;
                 carry3_d1 <= 1'b0;
                 carry3_d2 <= 1'b0;
-                p         <= nint[3:0];
             end else begin
                 acc1      <= sum1[19:0];
                 acc2      <= sum2[19:0];
@@ -88,7 +97,6 @@ module mash111 (
                 carry2_d2 <= carry2_d1;
                 carry3_d1 <= sum3[20];
                 carry3_d2 <= carry3_d1;
-                p         <= nint[3:0] + y;
             end
         end
     end
