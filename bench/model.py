@@ -39,6 +39,11 @@ FINE_MID, COARSE_MID = 0.75, 0.75
 FINE_STEP = 0.1
 COARSE_VOLTS = (0.3, 0.525, 0.75, 0.975, 1.2)
 PUMP_PHASES = (45, 54, 63)          # fb lead, degrees, either side of lock
+
+# At tt the sweep goes on down to 0 for the curve that folds the modulator's noise, which visits
+# the static phase +-47 deg at 24.6. Each kept point follows the same 9 deg step, so the hold's
+# ringing after it shifts them alike. The first phase only leads in and is dropped.
+CURVE_PHASES = tuple(range(108, -1, -9))
 PUMP_CODE = 8
 FIT_BAND_HZ = (10e3, 10e6)
 FIT_LIMIT = 0.02                    # largest error of a fitted impedance over FIT_BAND_HZ
@@ -334,13 +339,19 @@ def measure_leak(duty, clock):
         raise SimulationFailed(f"fine pump leak: {error}") from None
 
 
-def measure_pumps(clock):
-    phases = np.array(PUMP_PHASES, dtype=float)
+def measure_pumps(clock, curve=False):
+    """Gains and offsets of both pumps from PUMP_PHASES, and with curve the fine pump's mean current at CURVE_PHASES."""
+    phases = np.array(CURVE_PHASES if curve else PUMP_PHASES, dtype=float)
     spice.run("model_pump", pump._deck("model_pump", COARSE_MID, PUMP_CODE, phases))
     table = spice.read_table(spice.folder() / "model_pump.dat")
     clock.lap("pumps")
-    return (pump_parameters(phases, pump._means(table, "i(vmeter_f)", phases), "fine")
-            | pump_parameters(phases, pump._means(table, "i(vmeter_c)", phases), "coarse"))
+    fine, coarse = (pump._means(table, column, phases) for column in ("i(vmeter_f)", "i(vmeter_c)"))
+    around = np.isin(phases, PUMP_PHASES)
+    found = (pump_parameters(phases[around], fine[around], "fine")
+             | pump_parameters(phases[around], coarse[around], "coarse"))
+    if curve:
+        found["fine_pump_curve"] = [[float(phase), float(current)] for phase, current in zip(phases[1:], fine[1:])]
+    return found
 
 
 # OSCILLATOR OF A RUN
@@ -377,12 +388,13 @@ def run_fine_gain(fb, ratios, time, vtune_f, vtune_c, k_vc):
 def measure_parameters(clock=None):
     """Block figures of this corner as the loop model and the real-number model take them.
 
-    Measured: pump gains, currents and offsets (a sweep of three phases on transistors), the fine
-    pump's leak (its current against the node's voltage with DN held on and off), K_vf at
-    the bands of both word ends, K_vc over 0.3 to 1.2 V, the tuning-port loads, the preset voltage
-    and the frequencies of bands 0 and 15 and of the two in use. Fitted to the .ac run: R_th, C1,
-    R2, C2, Cc, and the leak and the link's lag at vtune_c. Interpolated: the other bands. Scaled:
-    K_vc at the upper band. Design values: the sensor thresholds.
+    Measured: pump gains, currents and offsets (a sweep of three phases on transistors, at tt
+    part of the fine pump's curve from 99 to 0 deg), the fine pump's leak (its current against
+    the node's voltage with DN held on and off), K_vf at the bands of both word ends, K_vc over
+    0.3 to 1.2 V, the tuning-port loads, the preset voltage and the frequencies of bands 0 and 15
+    and of the two in use. Fitted to the .ac run: R_th, C1, R2, C2, Cc, and the leak and the link's
+    lag at vtune_c. Interpolated: the other bands. Scaled: K_vc at the upper band. Design values:
+    the sensor thresholds.
     """
     import loop as loop_bench       # at call time, because the loop bench imports this module
 
@@ -392,7 +404,7 @@ def measure_parameters(clock=None):
     clock.lap("loads")
     params |= {"c_load_fine_f": loads["fine"], "c_load_coarse_f": loads["coarse"]}
     params |= measure_filters(loads, clock)
-    params |= measure_pumps(clock)
+    params |= measure_pumps(clock, curve=spice.corner() == "tt")
 
     # In lock the DN source is on for the share of each period at which the coarse pump's mean is zero.
     params["g_pump_fine_s"] = measure_leak(params["zero_phase_coarse_deg"] / 360, clock)
@@ -418,12 +430,13 @@ def noise_budget(params, clock):
     sources += vco_noise.vco_sources(params, clock)
     try:
         result = budget.worst(params, sources)
+        integer = budget.integer_n(params, sources)
     except ValueError as error:
         raise SimulationFailed(f"noise budget: {error}") from None
     clock.lap("budget")
-    record = {"corner": spice.corner(), "params": params, "sources": sources, "result": result}
+    record = {"corner": spice.corner(), "params": params, "sources": sources, "result": result, "integer_n": integer}
     (spice.folder() / "budget.json").write_text(json.dumps(record, indent=1, default=_plain))
-    return result
+    return budget.figures(result, integer)
 
 
 def _plain(value):
@@ -448,6 +461,8 @@ def ip_area():
 def main():
     clock = Clock()
     params = measure_parameters(clock)
+    record = {"corner": spice.corner(), "params": params}
+    (spice.folder() / "params.json").write_text(json.dumps(record, indent=1, default=_plain))
     found = margins(params)
     clock.lap("model")
 
@@ -478,7 +493,7 @@ def main():
     # Integrated jitter is specified at typical only, and its device-noise runs would lengthen the
     # bench at every corner that the model's fault reruns.
     if spice.corner() == "tt":
-        for name, value in budget.figures(noise_budget(params, clock)).items():
+        for name, value in noise_budget(params, clock).items():
             figure(name, value)
 
     # MEASURED AND FITTED PARAMETERS

@@ -31,7 +31,7 @@ FRACTION_BITS = 20
 LFSR_SEED = 0x4A6D
 RESET_P = 7
 
-BLOCKS = ("pumps", "resistors", "regulator", "vco", "divider", "pfd", "buffers", "modulator")
+BLOCKS = ("pumps", "resistors", "regulator", "vco", "divider", "pfd", "buffers", "modulator", "folding")
 POINTS = {                      # point: unit of density
     "current_fine": "A^2/Hz",
     "current_coarse": "A^2/Hz",
@@ -46,6 +46,14 @@ NAME = re.compile(r"[a-z0-9]+(_[a-z0-9]+)*")
 MASH_NAME = "mash_quantisation"
 MASH_RULE = ("MASH 1-1-1 quantisation of the divider phase, (2 pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^4 "
              "times 2 for one side, white approximation")
+
+FOLD_NAME = "fine_pump_folding"
+FOLD_RULE = ("fine pump current that the tangent at the static phase does not carry, from a cubic fit to its "
+             "mean current against phase on transistors, driven by the modulator's real detector phase "
+             "({start}) at this word")
+FOLD_DEGREE = 3
+FOLD_PER_DECADE = 10            # points of the folded density, each the mean of the bins around it
+INTEGER_WORD = 24.0
 
 COVER_TOLERANCE = 1e-6
 FLOOR = 1e-300                  # stands in for a zero density in log-log interpolation
@@ -179,8 +187,11 @@ def _k_vc(params):
     return params["k_vc_hz_per_v"]
 
 
-def budget(params, sources, n, k_vc=None, f_hz=None):
-    """Output phase noise of every source and block at ratio n, with its jitter over the span of f_hz."""
+def budget(params, sources, n, k_vc=None, f_hz=None, modulator=True):
+    """Output phase noise of every source and block at ratio n, with its jitter over the span of f_hz.
+
+    modulator=False leaves out the modulator's white quantisation, for a word whose sequence is known.
+    """
     check_sources(sources)
     if k_vc is None:
         k_vc = _k_vc(params)
@@ -192,8 +203,9 @@ def budget(params, sources, n, k_vc=None, f_hz=None):
 
     # EACH SOURCE AT THE OUTPUT
     shaped = [(source, paths[source["point"]] * density_at(source, f)) for source in sources]
-    mash = {"name": MASH_NAME, "block": "modulator", "point": "modulator", "rule": MASH_RULE}
-    shaped.append((mash, paths["modulator"] * mash_density(f)))
+    if modulator:
+        mash = {"name": MASH_NAME, "block": "modulator", "point": "modulator", "rule": MASH_RULE}
+        shaped.append((mash, paths["modulator"] * mash_density(f)))
 
     # SUMS BY BLOCK
     by_block = {}
@@ -225,16 +237,34 @@ def pick_worst(cases):
 
 
 def worst(params, sources, words=loop.WORDS):
-    """Budget at each end of the divide range, keeping the one with the larger jitter."""
-    cases = [budget(params, sources, n) for n in words]
+    """Budget at each end of the divide range with the pump's folding at that word, keeping the larger jitter."""
+    cases = [budget(params, [*sources, fold_source(params, n)], n) for n in words]
     return pick_worst(cases) | {"cases": [{"n": case["n"], "jitter_ps": case["jitter_ps"]} for case in cases]}
 
 
-def figures(result):
+def integer_n(params, sources, n=INTEGER_WORD):
+    """Jitter at an integer word with dither off, the modulator's and the folding's terms from its own output.
+
+    The logic clears the accumulators and the carry flops when such a word is loaded, so the
+    sequence is the one from a cleared state.
+    """
+    if n != np.floor(n):
+        raise ValueError(f"{n} is not an integer word")
+    fold = fold_source(params, n, dither=False, cleared=True)
+    others = budget(params, [*sources, fold], n, modulator=False)["jitter_ps"]
+    modulator = sequence_jitter_ps(params, n, dither=False, cleared=True)
+    return {"n": float(n), "jitter_ps": float(np.hypot(others, modulator)), "others_ps": others,
+            "modulator_ps": modulator}
+
+
+def figures(result, integer=None):
     """name = value figures of a result: the total, each block and each source, in ps rms."""
     found = {"jitter_ps": result["jitter_ps"], "jitter_n": result["n"]}
     found |= {f"jitter_{block}_ps": value for block, value in result["blocks"].items()}
     found |= {f"jitter_source_{name}_ps": entry["jitter_ps"] for name, entry in result["sources"].items()}
+    if integer is not None:
+        found |= {"jitter_integer_n_ps": integer["jitter_ps"], "jitter_integer_n_others_ps": integer["others_ps"],
+                  "jitter_integer_n_modulator_ps": integer["modulator_ps"]}
     return found
 
 
@@ -275,32 +305,112 @@ def mash_sequence(count, nint, frac_word, dither=False):
     return (nint + y) & 15
 
 
-def sequence_density(n, dither=False, cycles=SEQUENCE_CYCLES, segment=SEGMENT):
-    """One-sided density of the modulator's phase at ratio n, rad^2/Hz, from its real sequence."""
+def _delay_cycles(n, dither, cycles, cleared):
+    """Delay of each fb edge behind the mean ratio's edge, in oscillator cycles, from the real sequence.
+
+    From reset the first cycle runs at the reset ratio. From a cleared state the ratio in force
+    before the first load is the one that the cleared modulator loads, so the sequence starts settled.
+    """
     nint = int(np.floor(n))
     frac_word = int(round((n - nint) * (1 << FRACTION_BITS)))
     p = mash_sequence(cycles, nint, frac_word, dither)
-    offsets = np.concatenate([[RESET_P], p[:-1]]) + 16 - nint
-    phase = 2 * np.pi * np.cumsum(offsets - offsets.mean())
+    offsets = np.concatenate([[p[0] if cleared else RESET_P], p[:-1]]) + 16 - nint
+    return np.cumsum(offsets - offsets.mean())
 
+
+def _welch(values, segment=SEGMENT):
+    """One-sided density of a sequence taken once a reference period, per Hz, with its bins in Hz."""
     # WELCH, HANN, HALF OVERLAP
     window = np.hanning(segment)
-    starts = range(0, cycles - segment + 1, segment // 2)
+    starts = range(0, len(values) - segment + 1, segment // 2)
     power = np.zeros(segment // 2 + 1)
     for start in starts:
-        piece = phase[start:start + segment]
+        piece = values[start:start + segment]
         power += np.abs(np.fft.rfft((piece - piece.mean()) * window)) ** 2
     power *= 2 / (F_REF * np.sum(window ** 2) * len(starts))
     return np.fft.rfftfreq(segment, 1 / F_REF)[1:], power[1:]
 
 
-def sequence_jitter_ps(params, n, dither=False, band=BAND_HZ):
+def sequence_density(n, dither=False, cycles=SEQUENCE_CYCLES, segment=SEGMENT, cleared=False):
+    """One-sided density of the modulator's phase at ratio n, rad^2/Hz, from its real sequence."""
+    return _welch(2 * np.pi * _delay_cycles(n, dither, cycles, cleared), segment)
+
+
+def sequence_jitter_ps(params, n, dither=False, band=BAND_HZ, cleared=False):
     """Modulator jitter at the output from its real sequence, summed over the bins in the band."""
-    f, density = sequence_density(n, dither)
+    f, density = sequence_density(n, dither, cleared=cleared)
     inside = (f >= band[0]) & (f <= band[1])
     f, density = f[inside], density[inside]
     shaped = transfers(params, f, n, _k_vc(params))["modulator"] * density
     return float(np.sqrt(np.sum(shaped) * (f[1] - f[0])) / (2 * np.pi * n * F_REF) * 1e12)
+
+
+def detector_phase_deg(n, dither=True, cycles=SEQUENCE_CYCLES, cleared=False):
+    """fb lead over its mean at each reference edge, in degrees, that the modulator's ratio steps make."""
+    delay = _delay_cycles(n, dither, cycles, cleared)
+    return -360 * (delay - delay.mean()) / n
+
+
+# FOLDING BY THE PUMP'S CURVATURE
+
+def pump_curve(params):
+    """Phases in degrees, ascending, and the fine pump's mean current at each in A, from params."""
+    if not isinstance(params, dict) or "fine_pump_curve" not in params or "zero_phase_coarse_deg" not in params:
+        raise ValueError("params lacks fine_pump_curve or zero_phase_coarse_deg")
+    rows = params["fine_pump_curve"]
+    if not isinstance(rows, (list, tuple)) or any(not isinstance(row, (list, tuple)) or len(row) != 2 for row in rows):
+        raise ValueError("fine_pump_curve must be a list of [phase_deg, current_a] pairs")
+    phase = _numbers("fine_pump_curve phases", [row[0] for row in rows])
+    current = _numbers("fine_pump_curve currents", [row[1] for row in rows])
+    if len(phase) < FOLD_DEGREE + 3:
+        raise ValueError(f"fine_pump_curve holds {len(phase)} points, fewer than {FOLD_DEGREE + 3}")
+    order = np.argsort(phase)
+    phase, current = phase[order], current[order]
+    if np.any(np.diff(phase) <= 0):
+        raise ValueError("fine_pump_curve repeats a phase")
+    if np.any(np.diff(current) >= 0):
+        raise ValueError("the fine pump's mean current does not fall at every step of its lead")
+    return phase, current
+
+
+def folded_current(params, deviation_deg):
+    """Fine pump current at each comparison that the tangent to the fitted curve at the static phase does not carry."""
+    phase, current = pump_curve(params)
+    static = _numbers("zero_phase_coarse_deg", [params["zero_phase_coarse_deg"]])[0]
+    visited = static + np.asarray(deviation_deg, dtype=float)
+    if visited.min() < phase[0] or visited.max() > phase[-1]:
+        raise ValueError(f"the detector visits {visited.min():.1f} to {visited.max():.1f} deg, and the pump "
+                         f"curve covers only {phase[0]:g} to {phase[-1]:g} deg")
+    curve = np.poly1d(np.polyfit(np.radians(phase - static), current, FOLD_DEGREE))
+    x = np.radians(visited - static)
+    return curve(x) - curve(0) - curve.deriv()(0) * x
+
+
+def _bands(f, density, band=BAND_HZ, per_decade=FOLD_PER_DECADE):
+    """Mean density of the bins around each point of a coarse grid over the band."""
+    centres = grid(band, per_decade)
+    half = np.sqrt(centres[1] / centres[0])
+    means = []
+    for centre in centres:
+        inside = (f >= centre / half) & (f < centre * half)
+        if not np.any(inside):
+            raise ValueError(f"no bin of the sequence's spectrum lies near {centre:g} Hz")
+        means.append(float(np.mean(density[inside])))
+    return centres, np.array(means)
+
+
+def folded_density(residual):
+    """One-sided density in A^2/Hz of a folded current taken once a reference period, on a coarse grid."""
+    return _bands(*_welch(np.asarray(residual, dtype=float)))
+
+
+def fold_source(params, n, dither=True, cleared=False):
+    """The fine pump's folded current at ratio n as a source at its output."""
+    pump_curve(params)
+    f, density = folded_density(folded_current(params, detector_phase_deg(n, dither, cleared=cleared)))
+    start = f"{'cleared' if cleared else 'reset'} state, dither {'on' if dither else 'off'}"
+    return {"name": FOLD_NAME, "block": "folding", "point": "current_fine", "f_hz": f.tolist(),
+            "density": density.tolist(), "rule": FOLD_RULE.format(start=start)}
 
 
 # PLOT
@@ -349,8 +459,12 @@ def main(argv=None):
         params, sources = stored["params"], stored["sources"]
     except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
         raise SystemExit(f"budget: cannot read {arguments.budget_json}: {error}")
-    result = worst(params, sources)
-    for name, value in figures(result).items():
+    try:
+        result = worst(params, sources)
+        integer = integer_n(params, sources)
+    except ValueError as error:
+        raise SystemExit(f"budget: {error}")
+    for name, value in figures(result, integer).items():
         print(f"{name} = {value:.6g}")
     if arguments.sequence:
         for dither in (False, True):

@@ -9,7 +9,9 @@ BANDWIDTH_TARGET_MHZ = 1.0
 NUMBERS = ("k_pd_fine_a_per_rad", "k_pd_coarse_a_per_rad", "r_thevenin_ohm", "c1_f", "r2_ohm", "c2_f",
            "cc_f", "g_coarse_s", "tau_coarse_s", "k_vf_hz_per_v", "k_vc_hz_per_v")
 POSITIVE = ("r_thevenin_ohm", "cc_f")
-OPTIONAL = {"g_pump_fine_s": 0.0}   # the fine pump's leak, which the filters' own .ac run does not hold
+# The fine pump's leak, which the filters' own .ac run does not hold, and a third pole R3 into C3
+# after C2, which a filter without it leaves at zero.
+OPTIONAL = {"g_pump_fine_s": 0.0, "r3_ohm": 0.0, "c3_f": 0.0}
 
 SEARCH_LOW_HZ, SEARCH_HIGH_HZ = 1e3, 1e9
 SEARCH_POINTS = 2401            # 400 a decade
@@ -90,16 +92,23 @@ def k_vc_range_at(params, n):
 
 
 # FILTERS
-# Fine filter: R_th, the pump's leak g_p and C1 on the pump node, R2 into C2 on vtune_f. With
-# G = 1 / R_th + g_p,
-#   Z_f(s) = 1 / (C1 R2 C2 s^2 + (C1 + C2 + R2 C2 G) s + G)
+# Fine filter: R_th, the pump's leak g_p and C1 on the pump node, R2 into C2, and R3 into C3 on
+# vtune_f when the filter has a third pole. With G = 1 / R_th + g_p and D3 = 1 + s R3 C3,
+#   Z_f(s) = 1 / ((G + s C1) (D3 (1 + s R2 C2) + s R2 C3) + s C2 D3 + s C3)
+# which without R3 and C3 is 1 / (C1 R2 C2 s^2 + (C1 + C2 + R2 C2 G) s + G).
 # Coarse filter: Cc with its leak G_c, and the link to the varactor line as a lag tau_c.
 #   Z_c(s) = 1 / (Cc tau_c s^2 + Cc s + G_c)
 
 def fine_denominator(values):
-    r_th, c1, r2, c2, leak = (values[key] for key in ("r_thevenin_ohm", "c1_f", "r2_ohm", "c2_f", "g_pump_fine_s"))
+    """Coefficients of 1 / Z_f in s, highest power first, without leading zeros."""
+    r_th, c1, r2, c2, leak, r3, c3 = (values[key] for key in ("r_thevenin_ohm", "c1_f", "r2_ohm", "c2_f",
+                                                               "g_pump_fine_s", "r3_ohm", "c3_f"))
     conductance = 1 / r_th + leak
-    return np.array([c1 * r2 * c2, c1 + c2 + r2 * c2 * conductance, conductance])
+    third = np.array([r3 * c3, 1.0])
+    ladder = np.polyadd(np.polymul(third, [r2 * c2, 1.0]), [r2 * c3, 0.0])
+    branch = np.polyadd(np.polymul([c2, 0.0], third), [c3, 0.0])
+    denominator = np.polyadd(np.polymul([c1, conductance], ladder), branch)
+    return np.trim_zeros(denominator, "f")
 
 
 def coarse_denominator(values):
@@ -208,13 +217,19 @@ def _expm(matrix):
 
 
 def _states(denominator):
-    """(A, B, C, D) of 1 / (a2 s^2 + a1 s + a0) in controllable form, one state fewer for each zero term."""
-    a2, a1, a0 = denominator
-    if a2 > 0:
-        return np.array([[0, 1], [-a0 / a2, -a1 / a2]]), np.array([0, 1 / a2]), np.array([1.0, 0]), 0.0
-    if a1 > 0:
-        return np.array([[-a0 / a1]]), np.array([1 / a1]), np.array([1.0]), 0.0
-    return np.zeros((0, 0)), np.zeros(0), np.zeros(0), 1 / a0
+    """(A, B, C, D) of 1 / (a_m s^m + ... + a0) in controllable form, with C reading the output."""
+    coefficients = np.trim_zeros(np.asarray(denominator, dtype=float), "f")
+    order = len(coefficients) - 1
+    if order == 0:
+        return np.zeros((0, 0)), np.zeros(0), np.zeros(0), 1 / coefficients[0]
+    lead = coefficients[0]
+    a = np.eye(order, k=1)
+    a[-1] = -coefficients[:0:-1] / lead
+    b = np.zeros(order)
+    b[-1] = 1 / lead
+    c = np.zeros(order)
+    c[0] = 1.0
+    return a, b, c, 0.0
 
 
 def _system(params, n):

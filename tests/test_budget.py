@@ -29,6 +29,18 @@ def first_order(f_c, n=N):
             "k_vf_hz_per_v": f_c * n / (K_PD * R), "k_vc_hz_per_v": 0.0}
 
 
+STATIC_DEG = 50.0
+CURVE_DEG = np.arange(-30.0, 131.0, 10.0)
+
+
+def with_curve(params, curvature=0.0, static=STATIC_DEG):
+    """params with a fine pump curve I_os - K_PD phi + curvature (phi - static)^2, phi in rad."""
+    x = np.radians(CURVE_DEG - static)
+    current = 150e-6 - K_PD * np.radians(CURVE_DEG) + curvature * x ** 2
+    return params | {"fine_pump_curve": [[float(a), float(b)] for a, b in zip(CURVE_DEG, current)],
+                     "zero_phase_coarse_deg": static}
+
+
 def source(name="fine_pump_up", block="pumps", point="current_fine", f_hz=(1e6,), density=(1e-22,), **changes):
     listed = [list(values) if isinstance(values, (list, tuple)) else values for values in (f_hz, density)]
     return {"name": name, "block": block, "point": point, "f_hz": listed[0], "density": listed[1],
@@ -140,6 +152,111 @@ def test_python_modulator_matches_the_rtl(rtl_words):
     assert list(budget.mash_sequence(count, nint, frac_word, True)) != words
 
 
+def test_cleared_integer_word_holds_its_ratio():
+    assert set(budget.mash_sequence(5000, 24, 0, False)) == {8}
+    assert not np.any(budget.detector_phase_deg(24.0, dither=False, cleared=True))
+    f, density = budget.sequence_density(24.0, cleared=True)
+    assert len(f) and not np.any(density)
+
+
+def test_reset_state_steps_the_integer_word_once():
+    # From reset the first cycle divides by 23, so the phase steps by one oscillator cycle.
+    phase = budget.detector_phase_deg(24.0, dither=False, cycles=1000)
+    assert np.ptp(phase) == pytest.approx(360 / 24.0, rel=2e-3)
+
+
+# INTEGER-N
+
+def test_integer_n_is_the_other_sources_at_its_word():
+    params = with_curve(first_order(F_C), curvature=0.5e-6)
+    noisy_reference = [source("reference_buffer", "buffers", "input", density=[1e-14])]
+    found = budget.integer_n(params, noisy_reference)
+    plain = budget.budget(params, noisy_reference, 24.0, modulator=False)
+    assert found["modulator_ps"] == 0.0
+    assert found["jitter_ps"] == pytest.approx(plain["jitter_ps"], rel=1e-12)
+    assert found["others_ps"] == found["jitter_ps"]
+    assert "mash_quantisation" not in plain["sources"]
+
+
+def test_integer_n_needs_an_integer_word():
+    with pytest.raises(ValueError):
+        budget.integer_n(with_curve(first_order(F_C)), [], 24.5)
+
+
+# FOLDING
+
+def test_straight_curve_folds_nothing():
+    params = with_curve(first_order(F_C, 23.4))
+    fold = budget.fold_source(params, 23.4)
+    assert fold["point"] == "current_fine" and fold["block"] == "folding"
+    assert max(fold["density"]) < 1e-40
+    assert budget.worst(params, [])["blocks"]["folding"] < 1e-9
+
+
+def test_known_quadratic_folds_a_known_density():
+    # c x^2 of a white Gaussian x of sigma rad is white with variance 2 c^2 sigma^4, one-sided 4 c^2 sigma^4 / f_ref.
+    curvature, sigma_deg = 2e-6, 12.0
+    params = with_curve(first_order(F_C), curvature)
+    deviation = np.random.default_rng(7).normal(0.0, sigma_deg, budget.SEQUENCE_CYCLES)
+    residual = budget.folded_current(params, deviation)
+    np.testing.assert_allclose(residual, curvature * np.radians(deviation) ** 2, rtol=1e-6, atol=1e-15)
+    f, density = budget.folded_density(residual)
+    expected = 4 * curvature ** 2 * np.radians(sigma_deg) ** 4 / F_REF
+    assert np.mean(density) == pytest.approx(expected, rel=0.02)
+    assert np.all(np.abs(density / expected - 1) < 0.5)
+    assert f[0] <= F1 and f[-1] >= F2
+
+
+def test_folding_grows_as_the_square_of_the_curvature():
+    one = budget.fold_source(with_curve(first_order(F_C, 23.4), 1e-6), 23.4)
+    two = budget.fold_source(with_curve(first_order(F_C, 23.4), 2e-6), 23.4)
+    assert np.array(two["density"]) == pytest.approx(4 * np.array(one["density"]), rel=1e-6, abs=0)
+    assert one["f_hz"] == two["f_hz"]
+
+
+def test_folded_source_enters_the_budget_at_the_fine_pump():
+    params = with_curve(first_order(F_C, 23.4), 2e-6)
+    result = budget.worst(params, [])
+    fold = budget.fold_source(params, result["n"])
+    alone = budget.budget(params, [fold], result["n"])
+    assert result["blocks"]["folding"] == pytest.approx(alone["sources"]["fine_pump_folding"]["jitter_ps"], rel=1e-12)
+    assert result["blocks"]["folding"] > 0
+
+
+def garbled(rows=None, **changes):
+    params = with_curve(first_order(F_C, 23.4), 1e-6) | changes
+    if rows is not None:
+        params["fine_pump_curve"] = rows
+    return params
+
+
+@pytest.mark.parametrize("params", [
+    first_order(F_C, 23.4),
+    garbled(rows=[]),
+    garbled(rows="0 1e-4 90 0"),
+    garbled(rows=[[0, 1e-4], [45, 0.5e-4], [90]]),
+    garbled(rows=[[phase, 1e-4 - 1e-6 * phase] for phase in (0, 30, 60, 90)]),
+    garbled(rows=[[phase, 1e-4 + 1e-6 * phase] for phase in range(-30, 131, 10)]),
+    garbled(rows=[[phase, 1e-4 - 1e-6 * phase + 15e-6 * (phase == 40)] for phase in range(-30, 131, 10)]),
+    garbled(rows=[[phase, float("nan") if phase == 40 else 1e-4 - 1e-6 * phase] for phase in range(-30, 131, 10)]),
+    garbled(rows=[[phase // 20 * 20, 1e-4 - 1e-6 * phase] for phase in range(-30, 131, 10)]),
+    garbled(rows=[[phase, 1e-4 - 1e-6 * phase] for phase in range(20, 91, 10)]),
+    garbled(rows=[[str(phase), 1e-4 - 1e-6 * phase] for phase in range(-30, 131, 10)]),
+    garbled(zero_phase_coarse_deg="50"),
+])
+def test_garbled_or_missing_curve_raises(params):
+    with pytest.raises(ValueError):
+        budget.worst(params, [])
+
+
+def test_command_line_fails_without_a_curve(tmp_path):
+    stored = tmp_path / "budget.json"
+    stored.write_text(json.dumps({"params": first_order(F_C), "sources": []}))
+    with pytest.raises(SystemExit) as stop:
+        budget.main([str(stored)])
+    assert stop.value.code != 0
+
+
 # SOURCES
 
 def test_interpolation_is_exact_for_a_power_law():
@@ -207,7 +324,7 @@ def test_pick_worst_takes_the_larger_jitter(order):
 def test_worst_word(words, k_vf_ratio, expected):
     # White reference noise gives a jitter that grows with the bandwidth. With one K_vf that is wider
     # at 23.4. Three times K_vf at 24.6 makes 24.6 the wider one.
-    params = first_order(F_C, 23.4)
+    params = with_curve(first_order(F_C, 23.4))
     k_vf = params["k_vf_hz_per_v"]
     params["k_vf_by_n"] = [[23.4, k_vf], [24.6, k_vf * k_vf_ratio]]
     noisy_reference = source("reference_buffer", "buffers", "input", density=[1e-14])
@@ -242,7 +359,7 @@ def test_default_grid_is_within_one_percent_of_a_finer_one():
 
 
 def test_command_line_prints_the_worst_case(tmp_path, capsys):
-    params = json.loads((CASES / "budget_params_tt.json").read_text())
+    params = with_curve(json.loads((CASES / "budget_params_tt.json").read_text()), curvature=0.5e-6)
     stored = tmp_path / "budget.json"
     stored.write_text(json.dumps({"params": params, "sources": measured_like()}))
     budget.main([str(stored)])
@@ -250,7 +367,10 @@ def test_command_line_prints_the_worst_case(tmp_path, capsys):
     expected = budget.worst(params, measured_like())
     assert float(lines["jitter_ps"]) == pytest.approx(expected["jitter_ps"], rel=1e-5)
     assert float(lines["jitter_n"]) == expected["n"]
-    assert {"jitter_pumps_ps", "jitter_modulator_ps", "jitter_source_vco_tank_ps"} <= set(lines)
+    assert {"jitter_pumps_ps", "jitter_modulator_ps", "jitter_folding_ps", "jitter_source_vco_tank_ps",
+            "jitter_source_fine_pump_folding_ps", "jitter_integer_n_ps"} <= set(lines)
+    assert float(lines["jitter_integer_n_ps"]) == pytest.approx(budget.integer_n(params, measured_like())["jitter_ps"],
+                                                                rel=1e-5)
 
 
 def test_command_line_fails_on_a_garbled_file(tmp_path):

@@ -490,3 +490,31 @@ def test_run_fine_gain_of_garbled_runs_raises(case):
         fb = fb + T
     with pytest.raises(ValueError):
         bench.run_fine_gain(fb, ratios, time, fine, coarse, 70e6)
+
+
+# THIRD POLE
+
+def test_third_pole_matches_the_ladder_solved_node_by_node():
+    params = first_order(1e6) | {"c1_f": 6e-12, "r2_ohm": 16e3, "c2_f": 1e-12, "r3_ohm": 8e3, "c3_f": 0.5e-12,
+                                 "g_pump_fine_s": 8e-6}
+    f = np.array([1e4, 1e6, 5e6, 3e7])
+    s = 2j * np.pi * f
+    # Unit current into the pump node, vtune_f on C3: nodal equations of cp, the node between R2 and R3, vtune_f
+    expected = []
+    for point in s:
+        g2, g3 = 1 / 16e3, 1 / 8e3
+        matrix = np.array([[1 / R + 8e-6 + point * 6e-12 + g2, -g2, 0],
+                           [-g2, g2 + g3 + point * 1e-12, -g3],
+                           [0, -g3, g3 + point * 0.5e-12]])
+        expected.append(np.linalg.solve(matrix, [1, 0, 0])[2])
+    assert loop.fine_impedance(params, f) == pytest.approx(np.array(expected), rel=1e-9)
+
+
+def test_third_pole_steps_like_its_transfer():
+    # The sampled loop takes the third state and still settles, on a path of its own.
+    params = first_order(1e6) | {"c1_f": 6e-12, "r2_ohm": 16e3, "c2_f": 1e-12, "r3_ohm": 8e3, "c3_f": 0.5e-12}
+    times = np.arange(0, 400) * T
+    error = loop.phase_step(params, times, 10.0, N)
+    assert abs(error[-1]) < 1e-3 and error[0] == pytest.approx(10.0)
+    plain = loop.phase_step(params | {"r3_ohm": 0.0, "c3_f": 0.0}, times, 10.0, N)
+    assert not np.allclose(error[:20], plain[:20])
