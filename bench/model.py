@@ -38,12 +38,20 @@ F_REF = 1 / linear.T_REF
 FINE_MID, COARSE_MID = 0.75, 0.75
 FINE_STEP = 0.1
 COARSE_VOLTS = (0.3, 0.525, 0.75, 0.975, 1.2)
-PUMP_PHASES = (45, 54, 63)          # fb lead, degrees, either side of lock
+PUMP_PHASES = (63, 54, 45)          # fb lead, degrees, either side of lock
 
-# At tt the sweep goes on down to 0 for the curve that folds the modulator's noise, which visits
-# the static phase +-47 deg at 24.6. Each kept point follows the same 9 deg step, so the hold's
-# ringing after it shifts them alike. The first phase only leads in and is dropped.
-CURVE_PHASES = tuple(range(108, -1, -9))
+# Each sweep falls in 9 deg steps from two lead-in phases, which are dropped. The pumps still
+# settle by 0.5 to 1 uA a cycle over the first phases after the operating point, which in a sweep
+# of three phases alone put the first point off the line (0.38 % against 0.02 %) and the fine gain
+# 3 % under the pump bench's.
+SWEEP_STEP = 9
+LEAD_IN = 2
+
+# The model bench's sweep at tt goes on to 0 deg for the curve that folds the modulator's noise,
+# because the detector phase visits the static phase +-47 deg at 24.6. It runs at the pump
+# bench's larger step for its curve, which cuts a quarter of the points and moves the gain by
+# under 0.1 %.
+CURVE_PHASES = tuple(range(99, -1, -SWEEP_STEP))
 PUMP_CODE = 8
 FIT_BAND_HZ = (10e3, 10e6)
 FIT_LIMIT = 0.02                    # largest error of a fitted impedance over FIT_BAND_HZ
@@ -339,18 +347,28 @@ def measure_leak(duty, clock):
         raise SimulationFailed(f"fine pump leak: {error}") from None
 
 
+def sweep_phases(kept):
+    """The kept phases, falling, behind their lead-in phases."""
+    kept = np.asarray(kept, dtype=float)
+    if len(kept) < 2 or np.any(np.diff(kept) != -SWEEP_STEP):
+        raise ValueError(f"pump phases must fall in steps of {SWEEP_STEP} deg, got {kept.tolist()}")
+    return np.concatenate([kept[0] + SWEEP_STEP * np.arange(LEAD_IN, 0, -1), kept])
+
+
 def measure_pumps(clock, curve=False):
     """Gains and offsets of both pumps from PUMP_PHASES, and with curve the fine pump's mean current at CURVE_PHASES."""
-    phases = np.array(CURVE_PHASES if curve else PUMP_PHASES, dtype=float)
-    spice.run("model_pump", pump._deck("model_pump", COARSE_MID, PUMP_CODE, phases))
+    phases = sweep_phases(CURVE_PHASES if curve else PUMP_PHASES)
+    step = pump.FINE_RUN_STEP if curve else pump.STEP
+    spice.run("model_pump", pump._deck("model_pump", COARSE_MID, PUMP_CODE, phases, max_step=step))
     table = spice.read_table(spice.folder() / "model_pump.dat")
     clock.lap("pumps")
-    fine, coarse = (pump._means(table, column, phases) for column in ("i(vmeter_f)", "i(vmeter_c)"))
+    fine, coarse = (pump._means(table, column, phases)[LEAD_IN:] for column in ("i(vmeter_f)", "i(vmeter_c)"))
+    phases = phases[LEAD_IN:]
     around = np.isin(phases, PUMP_PHASES)
     found = (pump_parameters(phases[around], fine[around], "fine")
              | pump_parameters(phases[around], coarse[around], "coarse"))
     if curve:
-        found["fine_pump_curve"] = [[float(phase), float(current)] for phase, current in zip(phases[1:], fine[1:])]
+        found["fine_pump_curve"] = [[float(phase), float(current)] for phase, current in zip(phases, fine)]
     return found
 
 
@@ -385,10 +403,10 @@ def run_fine_gain(fb, ratios, time, vtune_f, vtune_c, k_vc):
 
 # PARAMETERS
 
-def measure_parameters(clock=None):
+def measure_parameters(clock=None, curve=False):
     """Block figures of this corner as the loop model and the real-number model take them.
 
-    Measured: pump gains, currents and offsets (a sweep of three phases on transistors, at tt
+    Measured: pump gains, currents and offsets (a sweep of three phases on transistors, with curve
     part of the fine pump's curve from 99 to 0 deg), the fine pump's leak (its current against
     the node's voltage with DN held on and off), K_vf at the bands of both word ends, K_vc over
     0.3 to 1.2 V, the tuning-port loads, the preset voltage and the frequencies of bands 0 and 15
@@ -404,7 +422,7 @@ def measure_parameters(clock=None):
     clock.lap("loads")
     params |= {"c_load_fine_f": loads["fine"], "c_load_coarse_f": loads["coarse"]}
     params |= measure_filters(loads, clock)
-    params |= measure_pumps(clock, curve=spice.corner() == "tt")
+    params |= measure_pumps(clock, curve)
 
     # In lock the DN source is on for the share of each period at which the coarse pump's mean is zero.
     params["g_pump_fine_s"] = measure_leak(params["zero_phase_coarse_deg"] / 360, clock)
@@ -460,7 +478,7 @@ def ip_area():
 
 def main():
     clock = Clock()
-    params = measure_parameters(clock)
+    params = measure_parameters(clock, curve=spice.corner() == "tt")
     record = {"corner": spice.corner(), "params": params}
     (spice.folder() / "params.json").write_text(json.dumps(record, indent=1, default=_plain))
     found = margins(params)

@@ -518,3 +518,17 @@ def test_third_pole_steps_like_its_transfer():
     assert abs(error[-1]) < 1e-3 and error[0] == pytest.approx(10.0)
     plain = loop.phase_step(params | {"r3_ohm": 0.0, "c3_f": 0.0}, times, 10.0, N)
     assert not np.allclose(error[:20], plain[:20])
+
+
+# PUMP SWEEP
+
+def test_sweep_leads_in_with_two_steps_above_the_kept_phases():
+    assert bench.sweep_phases(bench.PUMP_PHASES).tolist() == [81, 72, 63, 54, 45]
+    curve = bench.sweep_phases(bench.CURVE_PHASES)
+    assert curve[:3].tolist() == [117, 108, 99] and curve[-1] == 0
+
+
+@pytest.mark.parametrize("kept", [[45, 54, 63], [63, 50, 45], [63]])
+def test_sweep_of_uneven_phases_raises(kept):
+    with pytest.raises(ValueError):
+        bench.sweep_phases(kept)
