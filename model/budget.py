@@ -49,8 +49,8 @@ MASH_RULE = ("MASH 1-1-1 quantisation of the divider phase, (2 pi)^2 / (12 f_ref
 
 FOLD_NAME = "fine_pump_folding"
 FOLD_RULE = ("fine pump current that the tangent at the static phase does not carry, from a cubic fit to its "
-             "mean current against phase on transistors, driven by the modulator's real detector phase "
-             "({start}) at this word")
+             "mean current against phase on transistors, driven by the modulator's real sequence ({start}) at "
+             "this word through the loop's error transfer")
 FOLD_DEGREE = 3
 FOLD_PER_DECADE = 10            # points of the folded density, each the mean of the bins around it
 INTEGER_WORD = 24.0
@@ -345,10 +345,27 @@ def sequence_jitter_ps(params, n, dither=False, band=BAND_HZ, cleared=False):
     return float(np.sqrt(np.sum(shaped) * (f[1] - f[0])) / (2 * np.pi * n * F_REF) * 1e12)
 
 
-def detector_phase_deg(n, dither=True, cycles=SEQUENCE_CYCLES, cleared=False):
+def modulator_phase_deg(n, dither=True, cycles=SEQUENCE_CYCLES, cleared=False):
     """fb lead over its mean at each reference edge, in degrees, that the modulator's ratio steps make."""
     delay = _delay_cycles(n, dither, cycles, cleared)
     return -360 * (delay - delay.mean()) / n
+
+
+def loop_error_deg(params, n, phase_deg):
+    """A phase that the divider adds at each reference edge, as the detector sees it through 1 / (1 + G)."""
+    phase = np.asarray(phase_deg, dtype=float)
+    f = np.fft.rfftfreq(len(phase), 1 / F_REF)
+    spectrum = np.fft.rfft(phase - phase.mean())
+    spectrum[1:] /= 1 + loop.open_loop(params, f[1:], n, _k_vc(params))
+    return np.fft.irfft(spectrum, len(phase))
+
+
+def detector_phase_deg(params, n, dither=True, cycles=SEQUENCE_CYCLES, cleared=False):
+    """fb lead over the static phase at each reference edge from the modulator, after the loop has followed it.
+
+    The loop follows the sequence's slow wander, so at 23.4 the swing narrows from +-40 to +-30 deg.
+    """
+    return loop_error_deg(params, n, modulator_phase_deg(n, dither, cycles, cleared))
 
 
 # FOLDING BY THE PUMP'S CURVATURE
@@ -407,7 +424,7 @@ def folded_density(residual):
 def fold_source(params, n, dither=True, cleared=False):
     """The fine pump's folded current at ratio n as a source at its output."""
     pump_curve(params)
-    f, density = folded_density(folded_current(params, detector_phase_deg(n, dither, cleared=cleared)))
+    f, density = folded_density(folded_current(params, detector_phase_deg(params, n, dither, cleared=cleared)))
     start = f"{'cleared' if cleared else 'reset'} state, dither {'on' if dither else 'off'}"
     return {"name": FOLD_NAME, "block": "folding", "point": "current_fine", "f_hz": f.tolist(),
             "density": density.tolist(), "rule": FOLD_RULE.format(start=start)}

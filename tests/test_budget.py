@@ -47,6 +47,10 @@ def source(name="fine_pump_up", block="pumps", point="current_fine", f_hz=(1e6,)
             "rule": "written for the test"} | changes
 
 
+def loop_gain(params, f_hz, n=N):
+    return budget.loop.open_loop(params, f_hz, n, params["k_vc_hz_per_v"])
+
+
 def jitter_of(result, name):
     return result["sources"][name]["jitter_ps"]
 
@@ -154,15 +158,35 @@ def test_python_modulator_matches_the_rtl(rtl_words):
 
 def test_cleared_integer_word_holds_its_ratio():
     assert set(budget.mash_sequence(5000, 24, 0, False)) == {8}
-    assert not np.any(budget.detector_phase_deg(24.0, dither=False, cleared=True))
+    assert not np.any(budget.modulator_phase_deg(24.0, dither=False, cleared=True))
+    assert not np.any(budget.detector_phase_deg(first_order(F_C), 24.0, dither=False, cleared=True))
     f, density = budget.sequence_density(24.0, cleared=True)
     assert len(f) and not np.any(density)
 
 
 def test_reset_state_steps_the_integer_word_once():
     # From reset the first cycle divides by 23, so the phase steps by one oscillator cycle.
-    phase = budget.detector_phase_deg(24.0, dither=False, cycles=1000)
+    phase = budget.modulator_phase_deg(24.0, dither=False, cycles=1000)
     assert np.ptp(phase) == pytest.approx(360 / 24.0, rel=2e-3)
+
+
+def test_detector_sees_the_modulator_through_the_error_transfer():
+    # A tone that repeats exactly in the record comes out scaled and turned by 1 / (1 + G).
+    params = first_order(F_C)
+    cycles, bins = 1 << 14, (16, 3000)
+    k = np.arange(cycles)
+    for tone in bins:
+        f = tone / cycles * F_REF
+        seen = budget.loop_error_deg(params, N, 10 * np.cos(2 * np.pi * tone * k / cycles))
+        expected = np.real(10 / (1 + loop_gain(params, f)) * np.exp(2j * np.pi * tone * k / cycles))
+        np.testing.assert_allclose(seen, expected, atol=1e-9)
+
+
+def test_loop_narrows_the_detector_swing():
+    params = json.loads((CASES / "budget_params_tt.json").read_text())
+    raw = budget.modulator_phase_deg(24.6)
+    seen = budget.detector_phase_deg(params, 24.6)
+    assert np.ptp(seen) < 0.9 * np.ptp(raw) and np.std(seen) < 0.8 * np.std(raw)
 
 
 # INTEGER-N
