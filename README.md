@@ -134,20 +134,54 @@ The jitter row is an estimate. ngspice has no periodic noise analysis and its de
 
 | block | how its noise is made | jitter, ps rms | plan |
 |---|---|---|---|
-| pumps | .noise of each source at its on-state bias, gated by its on-time | 0.62 | 0.15 with the resistors |
-| modulator | quantisation of the MASH 1-1-1, computed | 0.80 | 1.0 |
-| oscillator | impulse sensitivity function from charge kicks, .noise at 12 bias points | 0.55 | 0.2 |
-| regulator | .noise of the regulator and bias through the pumps and the varactor ladder | 0.19 | 0.05 |
-| resistors | .noise of the fine filter's divider and R2, the coarse filter's link | 0.05 | with the pumps |
+| pumps | .noise of each source at its on-state bias, gated by its on-time | 0.61 | 0.15 with the resistors |
+| modulator | quantisation of the MASH 1-1-1, computed | 0.62 | 0.6 |
+| oscillator | impulse sensitivity function from charge kicks, .noise at 12 bias points | 0.56 | 0.2 |
+| regulator | .noise of the regulator and bias through the pumps and the varactor ladder | 0.20 | 0.05 |
+| resistors | .noise of the fine filter's divider and R2, the coarse filter's link | 0.06 | with the pumps |
 | PFD | .noise of the up and dn drivers at their thresholds over the slew | 0.04 | 0.1 with the buffers and divider |
+| folding | the modulator's detector phase through the fine pump's measured curve, computed | 0.03 | 0.3 |
 | buffers | the reference and fb receivers and the output buffer, likewise | 0.02 | |
-| **total** | root of the summed squares of every source | **1.17** | 1.1, with 0.3 for folding |
+| **total** | root of the summed squares of every source | **1.05** | 0.8 |
+
+The figures come from the model bench at tt run alone on commit aaeb2af, the filter of this revision, outside CI.
 
 - **Pumps.** Each source of each pump comes from ngspice .noise into its output held at the lock voltage, with the switch it feeds on, the regulator and bias as transistors, split by device. A gated source counts d² of its density plus (d - d²) of the white density folded from above the reference frequency, where d is its on-time (0.157 for DN alone, where the coarse pump's currents balance, and 0.044 for the PFD's overlap). For white noise this is the plain on-time weighting. The fine DN source's reference mirror dominates. With plain on-time weighting at every offset the pumps and their bias would come to 2.1 ps, and the total would miss 1.5 ps.
 - **Oscillator.** 36 charge kicks of 0.33 % of q_max into outp, outn and the tail node in one transient give the impulse sensitivity function (Γ_rms 0.36 on each side, 0.72 differential). .noise at 12 bias points of the cycle, each weighted by Γ², gives the white part, and the flicker of the tail and its bias reference enters through the slow mean of Γ from a DC current step into the tail node. Free running, L is -78 dBc/Hz at 100 kHz, -116 at 1 MHz and -144 at 10 MHz. The regulator reaches the varactors through the coarse ladder.
-- **Modulator.** The MASH 1-1-1 quantisation, 2 (2π)² / (12 f_ref) (2 sin(π f / f_ref))⁴, through G / (1 + G). The modulator's real sequence at 23.4, dither on or off, agrees with it within 0.2 % (tests/test_budget.py).
+- **Modulator.** The MASH 1-1-1 quantisation, 2 (2π)² / (12 f_ref) (2 sin(π f / f_ref))⁴, through G / (1 + G). The modulator's real sequence at 23.4, dither on or off, agrees with it within 0.2 % (tests/test_budget.py). Above the bandwidth this noise passes the fine filter's skirt up to its second pole, so R2 went from 16.5 to 26.5 kΩ, which moves the loaded poles from 3.8 and 10.8 MHz to 3.2 and 7.9 MHz. The options below were compared in the loop model with each corner's parameters from the model bench runs at tt, ss and ff on the 16.5 kΩ filter (outside CI), and the modulator column is the larger of the two word ends. R2, R3 and the capacitors scale with each corner's fitted resistor and MIM values, and the oscillator's load moves onto C3 where there is one. ss has the lowest margin in every option.
+- **Folding.** The fine pump's curvature turns the modulator's high-frequency phase into noise near the carrier. The model bench at tt reads the fine pump's mean current on transistors at 12 phases from 99 to 0° (code 8, coarse node at 0.75 V), and the budget fits a cubic to it. The detector phase is the modulator's real sequence at the word (reset state, dither on) through the loop's error transfer 1 / (1 + G), which swings ±30° at 23.4 and -29 to +45° at 24.6 about the static phase. The current that the tangent at the static phase does not carry enters as a source at the fine pump. It comes to 0.026 ps. The cubic leaves 83 nA rms between the curve's points, about the scatter of a point, and fits of degree 2 to 5 to the same curve give 0.025 to 0.046 ps.
+- **Integer-N.** With a zero fraction and dither off the logic clears the modulator, whose output is then constant. Its own term and the folding are zero, and the mode's jitter is that of the other sources at N = 24.0, 0.84 ps (jitter_integer_n_ps).
 - **Edges.** The reference and fb receivers, the PFD's up and dn drivers and the output buffer, from .noise of each stage held at its threshold, referred to its input and divided by the slew.
-- **Not in the figure.** The divider chain's and the PFD flip-flops' own jitter (a regenerative latch has no operating point on its edge, and no kick run was built for them), the varactors' series resistance (noiseless in the kit's model, about 12 % of the tank loss, which is 0.04 ps), the reference clock and the bandgap, which lie outside the IP, and the plan's 0.3 ps for noise folded by the pump's residual curvature. 100 fs rms of white jitter on every fb edge would add 19 fs through the same transfer (budget run on that one source), and the 0.3 ps allowance in quadrature would take the total to 1.21 ps.
+- **Not in the figure.** The divider chain's and the PFD flip-flops' own jitter (a regenerative latch has no operating point on its edge, and no kick run was built for them), the varactors' series resistance (noiseless in the kit's model, about 12 % of the tank loss, which is 0.04 ps), the reference clock and the bandgap, which lie outside the IP, and the coarse pump's curvature, which folds 0.009 ps through the coarse path (computed outside the bench from the coarse current of the same tt run). 100 fs rms of white jitter on every fb edge would add 19 fs through the same transfer (budget run on that one source).
+
+#### Filter options
+
+| option | modulator tt, ss, ff (ps) | phase margin tt, ss, ff (deg) | bandwidth tt, ss, ff (MHz) |
+|---|---|---|---|
+| R2 16.5 kΩ, C2 1 pF, C1 6 pF (before) | 0.84, 0.55, 1.11 | 65.4, 62.5, 68.9 | 0.954, 0.885, 0.939 |
+| R2 24.8 kΩ | 0.67, 0.44, 0.88 | 62.0, 58.8, 66.1 | 0.946, 0.875, 0.934 |
+| **R2 26.5 kΩ (kept)** | 0.64, 0.42, 0.85 | 61.4, 58.0, 65.5 | 0.944, 0.872, 0.933 |
+| R2 27.9 kΩ | 0.62, 0.41, 0.82 | 60.8, 57.5, 65.1 | 0.943, 0.870, 0.932 |
+| R2 29.8 kΩ | 0.59, 0.39, 0.79 | 60.1, 56.7, 64.5 | 0.940, 0.868, 0.931 |
+| C2 1.5 pF | 0.67, 0.44, 0.91 | 61.9, 58.4, 66.3 | 0.944, 0.871, 0.933 |
+| C2 2 pF | 0.56, 0.36, 0.77 | 58.7, 54.7, 63.8 | 0.932, 0.854, 0.927 |
+| C1 8 pF | 0.69, 0.45, 0.92 | 62.3, 58.9, 66.5 | 0.944, 0.871, 0.934 |
+| C1 10 pF | 0.59, 0.39, 0.79 | 59.4, 55.7, 64.2 | 0.933, 0.856, 0.928 |
+| R3 16.5 kΩ, C3 0.3 pF | 0.62, 0.41, 0.82 | 60.0, 56.6, 64.5 | 0.945, 0.873, 0.934 |
+| R3 8.3 kΩ, C3 0.5 pF | 0.61, 0.39, 0.82 | 59.8, 56.1, 64.5 | 0.941, 0.867, 0.932 |
+| R3 8.3 kΩ, C3 1 pF | 0.49, 0.31, 0.67 | 55.4, 51.1, 61.0 | 0.925, 0.846, 0.922 |
+| R2 24.8 kΩ, R3 8.3 kΩ, C3 0.1 pF | 0.61, 0.40, 0.81 | 60.0, 56.7, 64.4 | 0.942, 0.870, 0.932 |
+| both pump gains × 0.9 | 0.75, 0.49, 0.99 | 67.1, 64.4, 70.1 | 0.863, 0.802, 0.848 |
+| both pump gains × 0.85 | 0.71, 0.47, 0.94 | 67.9, 65.4, 70.6 | 0.818, 0.761, 0.802 |
+
+R2 at 26.5 kΩ keeps a degree above the 57° goal at ss. A larger C1 or C2 or a third pole costs more margin for the same modulator term, and a lower loop gain reaches the 0.8 MHz floor at ss first. The model bench gave these figures before the change (commit 0f0fdf7) and after it (commit aaeb2af), each run alone outside CI:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth (MHz), before and after | 0.954, 0.944 | 0.885, 0.872 | 0.939, 0.933 |
+| phase margin (deg), before and after | 65.4, 61.4 | 62.5, 58.1 | 68.9, 65.6 |
+| modulator jitter at 23.4 (ps), before and after | 0.82, 0.62 | | |
+| R2 fitted to the .ac run (kΩ) | 26.4 | 32.1 | 21.7 |
 
 ![Phase noise at tt](doc/phase_noise_tt.png)
 
