@@ -114,6 +114,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **A test that could not fail.** pytest.approx keeps an absolute tolerance of 1e-12, far above densities near 1e-17, so a missing factor of 2 in L passed. Every density comparison sets abs=0.
 - **Pump gain from an unsettled first point.** The model bench's three-phase sweep started at 45° straight after the operating point, where the pumps still settle by 0.5 to 1.2 µA a cycle. That point sat off the line (linearity 0.38 % against 0.02 %), and K_PD came to 153.0 µA/rad at tt against 157.0 in the pump bench. Every sweep now starts two 9° steps above its first kept phase and drops those two, which gives 157.5 µA/rad at tt and raises the bandwidth by 2 to 3 % at the three corners.
 - **Detector swing of the raw sequence.** The modulator's phase alone swings ±40° at 23.4 and ±46° at 24.6 about its mean, because the sequence wanders slowly, and driving the pump curve with it overstated the folding. The loop follows the wander, so the budget passes the sequence through 1 / (1 + G) first, which leaves ±30° at 23.4 and -29 to +45° at 24.6 at tt. The folded noise fell from 0.044 to 0.025 ps.
+- **Modulator noise through the filter's skirt.** With R2 at 16.5 kΩ the fine filter's loaded poles sat at 3.8 and 10.8 MHz, and the modulator's noise came to 0.82 ps at tt, over its 0.6 ps line. R2 is now 26.5 kΩ, which puts the second pole at 7.9 MHz and gives 0.62 ps with 58.1° of margin at ss, the worst corner. A third pole or a larger C1 or C2 cost more margin for the same term.
 
 
 ## Logic through OpenROAD
