@@ -146,6 +146,8 @@ The jitter row is an estimate. ngspice has no periodic noise analysis and its de
 
 The figures come from the model bench at tt run alone on commit aaeb2af, the filter of this revision, outside CI.
 
+The own goals in `signoff/pll.toml` hold the jitter to 0.8 ps at tt and the jitter FOM, 10 log10((σ / 1 s)² · P / 1 mW), to -228 dB with the loop bench's power. A goal's formula has no logarithm, so that goal bounds σ² · P at 10^-22.8 s² mW, which at 24.9 mW is 0.798 ps. With 1.05 ps the FOM is -225.6 dB, and both goals are missed.
+
 - **Pumps.** Each source of each pump comes from ngspice .noise into its output held at the lock voltage, with the switch it feeds on, the regulator and bias as transistors, split by device. A gated source counts d² of its density plus (d - d²) of the white density folded from above the reference frequency, where d is its on-time (0.157 for DN alone, where the coarse pump's currents balance, and 0.044 for the PFD's overlap). For white noise this is the plain on-time weighting. The fine DN source's reference mirror dominates. With plain on-time weighting at every offset the pumps and their bias would come to 2.1 ps, and the total would miss 1.5 ps.
 - **Oscillator.** 36 charge kicks of 0.33 % of q_max into outp, outn and the tail node in one transient give the impulse sensitivity function (Γ_rms 0.36 on each side, 0.72 differential). .noise at 12 bias points of the cycle, each weighted by Γ², gives the white part, and the flicker of the tail and its bias reference enters through the slow mean of Γ from a DC current step into the tail node. Free running, L is -78 dBc/Hz at 100 kHz, -116 at 1 MHz and -144 at 10 MHz. The regulator reaches the varactors through the coarse ladder.
 - **Modulator.** The MASH 1-1-1 quantisation, 2 (2π)² / (12 f_ref) (2 sin(π f / f_ref))⁴, through G / (1 + G). The modulator's real sequence at 23.4, dither on or off, agrees with it within 0.2 % (tests/test_budget.py). Above the bandwidth this noise passes the fine filter's skirt up to its second pole, so R2 went from 16.5 to 26.5 kΩ, which moves the loaded poles from 3.8 and 10.8 MHz to 3.2 and 7.9 MHz. The options below were compared in the loop model with each corner's parameters from the model bench runs at tt, ss and ff on the 16.5 kΩ filter (outside CI), and the modulator column is the larger of the two word ends. R2, R3 and the capacitors scale with each corner's fitted resistor and MIM values, and the oscillator's load moves onto C3 where there is one. ss has the lowest margin in every option.
