@@ -393,6 +393,7 @@ def pump_curve(params):
 def folded_current(params, deviation_deg):
     """Fine pump current at each comparison that the tangent to the fitted curve at the static phase does not carry."""
     phase, current = pump_curve(params)
+    # The loop settles where the coarse pump's mean current is zero.
     static = _numbers("zero_phase_coarse_deg", [params["zero_phase_coarse_deg"]])[0]
     visited = static + np.asarray(deviation_deg, dtype=float)
     if visited.min() < phase[0] or visited.max() > phase[-1]:
