@@ -185,6 +185,8 @@ R2 at 26.5 kΩ keeps a degree above the 57° goal at ss. A larger C1 or C2 or a 
 | modulator jitter at 23.4 (ps), before and after | 0.82, 0.62 | | |
 | R2 fitted to the .ac run (kΩ) | 26.4 | 32.1 | 21.7 |
 
+The loop bench at tt on the new filter locked and trimmed to code 10, with a static phase of 54.0° after trim and 50.4° at code 8, 24.9 mW and a model agreement of 4.8 % (settling run 4.0 %, ten-cycle runs 4.8 %), run alone on commit aaeb2af outside CI.
+
 ![Phase noise at tt](doc/phase_noise_tt.png)
 
 Phase noise at tt by block, an estimate from the model bench of the CI run (device noise on the extracted pump pair and the schematic oscillator, regulator, PFD and buffers), drawn by `python3 model/budget.py budget.json --png` from that run's `budget.json`.
