@@ -44,7 +44,7 @@ def defaults():
         "preset_v": 0.75,
         "r_thevenin_ohm": 5e3,
         "c1_f": 6e-12,
-        "r2_ohm": 16e3,
+        "r2_ohm": 26.5e3,
         "c2_f": 1.4e-12,
         "cc_f": 150e-12,
         "static_phase_offset_deg": 0.0,

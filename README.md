@@ -38,7 +38,7 @@ turret-synth makes the 2.34 to 2.46 GHz fabric clock of a network-switch die fro
 | bias | `spice/bias.spice` | vbg over a res_high_po resistor, mirrored to the pumps, sensor and VCO |
 | pfd | `spice/pfd.spice` | two kit flip-flops reset through one a21oi, held in reset while en is low |
 | cp_pair | `spice/cp_pair.spice`, `layout/cp_pair.py` | the drawn pump pair: fine pump (1 mA DN and UP sources, each steered between cp and a dump node held at cp, 150 µA cascoded offset with 4-bit trim), coarse pump (the same at a tenth, dump node held at cpc) and their shared trim decode |
-| filter_fine | `spice/filter_fine.spice` | 10 kΩ divider to mid-rail, C1 6 pF, R2 16 kΩ, C2 1 pF |
+| filter_fine | `spice/filter_fine.spice` | 10 kΩ divider to mid-rail, C1 6 pF, R2 26.5 kΩ, C2 1 pF |
 | filter_coarse | `spice/filter_coarse.spice` | Cc 150 pF and the preset switch |
 | coil | `spice/coil.spice` | 2 nH pi model with Q = 10 |
 | vco | `spice/vco.spice` | NMOS cross-coupled pair, seven fine varactor slices, coarse varactor, 4-bit bank |
