@@ -145,8 +145,8 @@ The plan was reviewed before design work by three passes that had only the speci
    * - 27
      - A third filter pole near 8 MHz, with R3 and C3 loading C2 and the dual-path zero moved to f_c/8, costs 9.8 to 13.3° and takes the worst corner from 61.7° to 48 to 52°. A four-times larger Cc to rescue it stretches the coarse time constant to 30 µs, and the 40 µs trim wait then leaves -9.5° at the first decision.
      - serious
-     - Any filter change is sized from the loaded ladder at the worst corner and keeps the margin at 57° or more. If Cc changes, the trim wait and the lock timeout follow five coarse time constants at the lowest K_vc. No filter change is made in this revision.
-     - model bench, rows bandwidth and phase_margin at every corner (unchanged filter); the filter change and its logic bench trim cases are not built yet
+     - Any filter change is sized from the loaded ladder at the worst corner and keeps the margin at 57° or more. Of fifteen options run through the loop model with each corner's measured parameters, R2 at 26.5 kΩ lowers the loaded second pole from 10.8 to 7.9 MHz and the modulator term from 0.82 to 0.62 ps with 58.1° at ss. Third poles reached only 56.1 to 56.7° for the same term. Cc is unchanged, so the trim wait and the lock timeout stay.
+     - model bench, rows bandwidth and phase_margin and the own goals of 57° and 0.8 to 1.2 MHz at every corner; loop bench at tt on the new filter; the options table in the README
    * - 28
      - The CI budget did not close on its own lines, and the ten-cycle runs cost 69 ms a time step, six times what their devices predict. The serial chain of a loop corner was 27.5 minutes, and benches started up to four ngspice processes on one core token, so CI ran 16 processes on 8 cores and lost benches to their time-outs.
      - serious
@@ -165,5 +165,5 @@ The plan was reviewed before design work by three passes that had only the speci
    * - 31
      - At 0.7 ps and 24.9 mW the jitter FOM is -229.1 dB, not -230 dB, and a bias filter lowers the reference's noise but not the tail device's own 0.37 ps.
      - minor
-     - The tail's own noise is lowered too, and the targets are set together at 0.8 ps and -228 dB. Not built yet.
-     - planned: model bench jitter_ps and the FOM goal at tt
+     - The targets are set together at 0.8 ps and -228 dB as own goals, listed pending at 1.05 ps and -225.6 dB. Splitting the noise runs by device showed that the 0.37 ps given to the tail was mostly the 210 kΩ gate resistor's thermal noise (0.35 ps), with the tail device at 0.03 ps. A 1 MΩ gate filter shorted while preset is high took the oscillator to 0.16 ps in the model bench at tt, but it is not in this revision, because it has not run in the loop bench.
+     - model bench jitter_ps and the goals on jitter and the FOM (pending); the gate filter is not built yet

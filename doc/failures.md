@@ -136,3 +136,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Long coarse mirror row.** With the coarse reference and the offset legs in unit fingers, one row made the block 287 µm wide. The legs sit between two quarters of MPD, and the rest of MPD and MPN fill mirrored rows above and below.
 - **Wide capacitor strip.** The fine dump buffer's two capacitor groups made the strip of MIM capacitors 243 µm wide. The capacitors are now stacked in columns with met4 riser lanes, and the block width is chosen for the smallest enclosing square (192.6 x 206.7 µm).
 
+## Jitter margins
+
+- **Long DN fingers and latch-up.** The fine DN source and its reference at 30 µm fingers and L = 4.5 µm (pumps 0.34 ps at tt) put diffusion more than 15 µm from the tap ring, and Magic's DRC failed LU.2. At 15 µm fingers the pair passed DRC and LVS, but its pair bench stopped on a time step too small at two of its three corners, at the coarse hold's source. The resized pair is not in this revision, and the pair keeps its 1:20 DN mirror.
+- **Gate filter counted as the tail.** The oscillator's tail group held the tail device, its diode and the 210 kΩ gate resistor. Split by device, the resistor's thermal noise gave 0.35 ps and the tail 0.03 ps, so a longer tail alone would not have helped. The 1 MΩ filter with its preset switch is not in this revision, because its loop runs are not done.
