@@ -41,7 +41,7 @@ def nodesets(prefix):
     return ".nodeset " + " ".join(f"v({prefix}{name})={volts:.3g}" for name, volts in sorted(taps.items()))
 
 
-def oscillator_lines(band, fine, coarse, temperature=None):
+def oscillator_lines(band, fine, coarse, temperature=None, tail_a=0.0):
     level = vdd()
     lines = [preamble()]
     if temperature is not None:
@@ -61,13 +61,17 @@ def oscillator_lines(band, fine, coarse, temperature=None):
               for name in ("iref_f", "iref_c", "iref_s")]
 
     # OSCILLATOR AND LOADS
-    lines += ["xvco vtune_f vtune_c band3 band2 band1 band0 outp outn ct vcp vdd_vco 0 ibias vco",
+    # preset low, as after the band search, so the gate filter's switch is open.
+    lines += ["vpreset preset 0 0",
+              "xvco vtune_f vtune_c band3 band2 band1 band0 outp outn ct vcp vdd_vco 0 ibias preset vco",
               "xcoil outp outn ct coil",
               "xvbuf outp outn clk vdd_buf 0 vco_buf",
               f"cwire clk 0 {CLOCK_WIRE}",
               f"cout clk 0 {OUTBUF_INPUT}",
               "xdiv clk 0 vdd_div modout divout vdd_div 0 div23_tspc"]
     lines.append("ikick outn outp pulse(0 2m 0.1n 20p 20p 200p 1)")
+    if tail_a:
+        lines.append(f"iextra 0 ct dc {tail_a:g}")
 
     # The first Newton search can try varactor gates at hundreds of volts, where the kit varactor
     # overflows cosh() and ngspice prints an error although it converges. Starting the gates at
@@ -134,6 +138,75 @@ def sweep(points, tag):
     print(f"{tag}: {len(points)} points, {seconds:.1f} CPU s", file=sys.stderr)
     sweep_seconds += seconds
     return found
+
+
+# GATE FILTER RUN
+PRESET_OPEN = 1.5e-6    # preset falls here, once the gate has settled from vdd
+PRESET_END = 2.0e-6
+PRESET_WINDOW = 0.1e-6
+TAIL_STEP_A = 300e-6    # 5 % of the tail, into ct, for the frequency's slope against tail current
+
+
+def preset_deck(band, name):
+    """The oscillator with its tail gate starting at vdd and preset high, then preset falling.
+
+    preset comes through a kit buffer on its own supply, as in pll_core. The tank is held still,
+    so the run can take nanosecond steps.
+    """
+    level = vdd()
+    edge = PRESET_OPEN + 50e-12
+    lines = [f"* vco bench {name}"]
+    for line in oscillator_lines(band, FINE_MID, COARSE_MID):
+        if line.startswith("ikick"):
+            continue
+        if line == "vpreset preset 0 0":
+            line = "\n".join([f"vpreset preset_logic 0 pwl(0 {level:g} {PRESET_OPEN:g} {level:g} {edge:g} 0)",
+                              "vpre vdd_pre 0 {vdd}",
+                              "xbpv preset_logic 0 0 vdd_pre vdd_pre preset sky130_fd_sc_hd__buf_2"])
+        lines.append(line)
+
+    # 20 ohm across the tank is far below the pair's negative resistance. The coil shorts it at DC.
+    lines += ["rdamp outp outn 20", f".ic v(xvco.pgate)={level:g}"]
+    probes = "v(xvco.pgate) i(vvco) v(outp) v(outn)"
+    lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+              f"tran 1n {PRESET_END:g} 0 2n", f"wrdata {name}.dat {probes}", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def _mean(time, values, start, stop):
+    grid = np.linspace(start, stop, 401)
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def preset_step(band, centre_hz):
+    """Settling of the tail gate with the switch closed, and the frequency step when preset falls.
+
+    The step is the tail current's step at the opening times the slope of the frequency against
+    tail current, from a run with TAIL_STEP_A more current into ct.
+    """
+    name = "preset"
+    seconds = spice.run(name, preset_deck(band, name))[1]
+    table = spice.read_table(folder() / f"{name}.dat")
+    time, gate, current = table["time"], table["v(xvco.pgate)"], -table["i(vvco)"]
+    still = np.abs(table["v(outp)"] - table["v(outn)"])[time > PRESET_WINDOW].max()
+    if still > 0.01:
+        raise SimulationFailed(f"{name}: the damped tank swings {still:.3f} V")
+
+    closed = _mean(time, current, PRESET_OPEN - PRESET_WINDOW, PRESET_OPEN)
+    away = (time < PRESET_OPEN) & (np.abs(current - closed) > 0.01 * closed)
+    settle = float(time[away].max()) if away.any() else 0.0
+    if settle > PRESET_OPEN - 2 * PRESET_WINDOW:
+        raise SimulationFailed(f"{name}: the tail current is still {100 * abs(current[away][-1] / closed - 1):.1f} % "
+                               f"away from its level at {1e6 * settle:.2f} us")
+    after = PRESET_OPEN + PRESET_WINDOW
+    gate_step = _mean(time, gate, after, PRESET_END) - _mean(time, gate, PRESET_OPEN - PRESET_WINDOW, PRESET_OPEN)
+    tail_step = _mean(time, current, after, PRESET_END) - closed
+
+    pushed = sweep([(band, FINE_MID, COARSE_MID, spice.temperature(), TAIL_STEP_A)], "tail")[0]["frequency_hz"]
+    slope = (pushed - centre_hz) / TAIL_STEP_A
+    print(f"{name}: {seconds:.1f} CPU s", file=sys.stderr)
+    return {"settle_s": settle, "gate_step_v": gate_step, "tail_step_a": tail_step, "hz_per_a": slope,
+            "step_hz": slope * tail_step, "current_a": closed}
 
 
 def frequency(band, vtune_f, vtune_c):

@@ -96,7 +96,8 @@ rrs rs vcp 10k
 vfine vtune_f 0 dc {fine} ac {1 if port == "fine" else 0}
 vcoarse vtune_c 0 dc {coarse} ac {1 if port == "coarse" else 0}
 {bands}
-xvco vtune_f vtune_c band3 band2 band1 band0 outp outn ct vcp vdd 0 ibias vco
+vpreset preset 0 0
+xvco vtune_f vtune_c band3 band2 band1 band0 outp outn ct vcp vdd 0 ibias preset vco
 xcoil outp outn ct coil
 {blocks.nodesets("xvco.")}
 .option gminsteps=0

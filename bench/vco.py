@@ -80,6 +80,14 @@ def main():
     spice.figure("band_step_mhz", local_step / 1e6)
     spice.figure("drift_mhz", drift / 1e6)
     spice.figure("coarse_margin_mhz", (side - 0.6 * local_step - drift) / 1e6)
+
+    # Gate filter: settling from a gate at vdd with the switch closed, then the step at its opening
+    preset = blocks.preset_step(band, centre["frequency_hz"])
+    spice.figure("preset_settle_us", preset["settle_s"] * 1e6)
+    spice.figure("preset_gate_step_mv", preset["gate_step_v"] * 1e3)
+    spice.figure("preset_tail_step_ua", preset["tail_step_a"] * 1e6)
+    spice.figure("tail_khz_per_ua", preset["hz_per_a"] * 1e-9)
+    spice.figure("preset_step_khz", preset["step_hz"] / 1e3)
     print(f"total: {blocks.sweep_seconds:.1f} CPU s", file=sys.stderr)
 
 

@@ -56,7 +56,9 @@ JITTER_BAND_HZ = (10e3, 50e6)
 GROUPS = (
     ("vco_pair", "vco", r"xvco\.xnp\.", "outp"),
     ("vco_pair", "vco", r"xvco\.xnn\.", "outn"),
-    ("vco_tail", "vco", r"xvco\.x(ptail|pdiode|rgate)\.", "ct"),
+    ("vco_tail", "vco", r"xvco\.xptail\.", "ct"),
+    ("vco_tail_diode", "vco", r"xvco\.xpdiode\.", "ct"),
+    ("vco_gate_filter", "vco", r"xvco\.x(rgate|nshort)\.", "ct"),
     ("vco_bias_reference", "vco", r"(xbias|xdiref_\w+)\.", "ct"),
     ("regulator_through_vco_tail", "regulator", r"xldo\.", "ct"),
     ("vco_tank_loss", "vco", r"xcoil\.", None),

@@ -4,7 +4,7 @@
 xpath vdd vss vbg ref fb en preset trim3 trim2 trim1 trim0 cp vtune_f vtune_c up dn vcp iref_v iref_s ref_in pump_path
 
 * OSCILLATOR
-xvco vtune_f vtune_c b3 b2 b1 b0 outp outn ct vcp vdd vss iref_v vco
+xvco vtune_f vtune_c b3 b2 b1 b0 outp outn ct vcp vdd vss iref_v preset_vco vco
 xcoil outp outn ct coil
 xvbuf outp outn clk vdd vss vco_buf
 
@@ -23,6 +23,7 @@ xbb3 band3 vss vss vdd vdd b3 sky130_fd_sc_hd__buf_2
 xbb2 band2 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_2
 xbb1 band1 vss vss vdd vdd b1 sky130_fd_sc_hd__buf_2
 xbb0 band0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbpv preset vss vss vdd vdd preset_vco sky130_fd_sc_hd__buf_2
 xbp3 p3 vss vss vdd vdd q3 sky130_fd_sc_hd__buf_2
 xbp2 p2 vss vss vdd vdd q2 sky130_fd_sc_hd__buf_2
 xbp1 p1 vss vss vdd vdd q1 sky130_fd_sc_hd__buf_2

@@ -1,11 +1,18 @@
-.subckt vco vtune_f vtune_c band3 band2 band1 band0 outp outn ct vcp vdd vss ibias
+.subckt vco vtune_f vtune_c band3 band2 band1 band0 outp outn ct vcp vdd vss ibias preset
 
 * TAIL SOURCE
-xpdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ 20 uA from bias, 4 uA/um
-xptail ct pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=300     $ 6 mA at the diode's density
-xrgate ibias pgate vss sky130_fd_pr__res_high_po_0p35 l=200                                                 $ 210 kohm into 8 pF of gate, 95 kHz, so the bias flicker stays under the loop; 1.7 us settles inside the start-up wait
-xcgate pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58            $ 20 uA from bias, one finger of the tail
+xptail ct pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=300       $ 6 mA; l=1 doubles the gate capacitance of the filter and lowers the tail's flicker
 xcct ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                            $ 1.8 pF, shorts tail noise at 2 f0
+
+* GATE FILTER
+* The resistor and the tail gate make a pole near 15 kHz. Its thermal noise and the bias flicker
+* then fall off well below the loop bandwidth, but it would settle in tens of microseconds, so the
+* switch shorts it while preset is high (start-up wait and every band search). The gate sits at
+* vdd - 1.1 to 1.3 V, where a pfet switch would not turn on, so the switch is one nfet.
+xrgate ibias pgate vss sky130_fd_pr__res_high_po_0p35 l=950                                                 $ 1 Mohm
+xcgate pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                       $ 1.8 pF beside about 8 pF of tail gate
+xnshort ibias preset pgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ small, so the charge left on the gate when it opens moves f0 by kHz
 
 * CROSS-COUPLED PAIR
 xnp outp outn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9      $ starts band 15 at ss, 125 C with 0.6 V of swing

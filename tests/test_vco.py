@@ -102,6 +102,27 @@ def test_deck_writes_the_probes_the_point_reads(monkeypatch):
     assert "vtc vtune_c 0 0.3" in deck
 
 
+def test_oscillator_decks_hold_preset_low(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    lines = blocks.oscillator_deck((3, 0.75, 0.3), "freq0").split("\n")
+    assert "vpreset preset 0 0" in lines
+    assert next(line for line in lines if line.startswith("xvco ")).split()[-3:] == ["ibias", "preset", "vco"]
+    assert not any(line.startswith("iextra") for line in lines)
+    pushed = blocks.oscillator_deck((3, 0.75, 0.75, 27.0, blocks.TAIL_STEP_A), "tail0")
+    assert "iextra 0 ct dc 0.0003" in pushed.split("\n")
+
+
+def test_preset_deck_opens_the_switch_through_a_kit_buffer(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    lines = blocks.preset_deck(7, "preset").split("\n")
+    assert "vpreset preset_logic 0 pwl(0 1.8 1.5e-06 1.8 1.50005e-06 0)" in lines
+    assert "xbpv preset_logic 0 0 vdd_pre vdd_pre preset sky130_fd_sc_hd__buf_2" in lines
+    assert ".ic v(xvco.pgate)=1.8" in lines and "rdamp outp outn 20" in lines
+    assert not any(line.startswith(("ikick", "vpreset preset 0")) for line in lines)
+
+
 def test_nodesets_cover_both_sides():
     line = blocks.nodesets("xcore.xvco.")
     assert "v(xcore.xvco.finep1)=0.6" in line

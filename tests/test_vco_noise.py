@@ -144,6 +144,13 @@ def test_noise_file_keeps_device_totals():
     assert vco_noise.group_of("xnew.xm1.msky130_fd_pr__nfet_01v8")[0] == "vco_other"
 
 
+def test_tail_groups_part_the_device_from_its_gate_filter():
+    assert vco_noise.group_of("xvco.xptail.msky130_fd_pr__pfet_01v8") == ("vco_tail", "vco", "ct")
+    assert vco_noise.group_of("xvco.xpdiode.msky130_fd_pr__pfet_01v8") == ("vco_tail_diode", "vco", "ct")
+    assert vco_noise.group_of("xvco.xrgate.xr1") == ("vco_gate_filter", "vco", "ct")
+    assert vco_noise.group_of("xvco.xnshort.msky130_fd_pr__nfet_01v8") == ("vco_gate_filter", "vco", "ct")
+
+
 def test_noise_file_garbled():
     with pytest.raises(SimulationFailed, match="unreadable number"):
         vco_noise.read_noise(CASES / "baseband_garbled.txt")
