@@ -141,9 +141,11 @@ def sweep(points, tag):
 
 
 # GATE FILTER RUN
-PRESET_OPEN = 1.5e-6    # preset falls here, once the gate has settled from vdd
-PRESET_END = 2.0e-6
-PRESET_WINDOW = 0.1e-6
+PRESET_OPEN = 3.0e-6    # preset falls here, once the gate and ct have settled from vdd
+PRESET_END = 3.2e-6
+BEFORE_OPEN = (-50e-9, -1e-9)
+AFTER_OPEN = (20e-9, 100e-9)
+SETTLED_V = 1e-3        # on the gate, about 0.7 % of the tail current
 TAIL_STEP_A = 300e-6    # 5 % of the tail, into ct, for the frequency's slope against tail current
 
 
@@ -188,25 +190,27 @@ def preset_step(band, centre_hz):
     seconds = spice.run(name, preset_deck(band, name))[1]
     table = spice.read_table(folder() / f"{name}.dat")
     time, gate, current = table["time"], table["v(xvco.pgate)"], -table["i(vvco)"]
-    still = np.abs(table["v(outp)"] - table["v(outn)"])[time > PRESET_WINDOW].max()
+    still = np.abs(table["v(outp)"] - table["v(outn)"])[time > 0.1e-6].max()
     if still > 0.01:
         raise SimulationFailed(f"{name}: the damped tank swings {still:.3f} V")
 
-    closed = _mean(time, current, PRESET_OPEN - PRESET_WINDOW, PRESET_OPEN)
-    away = (time < PRESET_OPEN) & (np.abs(current - closed) > 0.01 * closed)
+    def around(values, window):
+        return _mean(time, values, PRESET_OPEN + window[0], PRESET_OPEN + window[1])
+
+    closed = around(gate, BEFORE_OPEN)
+    away = (time < PRESET_OPEN) & (np.abs(gate - closed) > SETTLED_V)
     settle = float(time[away].max()) if away.any() else 0.0
-    if settle > PRESET_OPEN - 2 * PRESET_WINDOW:
-        raise SimulationFailed(f"{name}: the tail current is still {100 * abs(current[away][-1] / closed - 1):.1f} % "
+    if settle > PRESET_OPEN / 2:
+        raise SimulationFailed(f"{name}: the tail gate is still {1e3 * abs(gate[away][-1] - closed):.1f} mV "
                                f"away from its level at {1e6 * settle:.2f} us")
-    after = PRESET_OPEN + PRESET_WINDOW
-    gate_step = _mean(time, gate, after, PRESET_END) - _mean(time, gate, PRESET_OPEN - PRESET_WINDOW, PRESET_OPEN)
-    tail_step = _mean(time, current, after, PRESET_END) - closed
+    gate_step = around(gate, AFTER_OPEN) - closed
+    tail_step = around(current, AFTER_OPEN) - around(current, BEFORE_OPEN)
 
     pushed = sweep([(band, FINE_MID, COARSE_MID, spice.temperature(), TAIL_STEP_A)], "tail")[0]["frequency_hz"]
     slope = (pushed - centre_hz) / TAIL_STEP_A
     print(f"{name}: {seconds:.1f} CPU s", file=sys.stderr)
     return {"settle_s": settle, "gate_step_v": gate_step, "tail_step_a": tail_step, "hz_per_a": slope,
-            "step_hz": slope * tail_step, "current_a": closed}
+            "step_hz": slope * tail_step, "current_a": around(current, BEFORE_OPEN)}
 
 
 def frequency(band, vtune_f, vtune_c):

@@ -1,8 +1,8 @@
 .subckt vco vtune_f vtune_c band3 band2 band1 band0 outp outn ct vcp vdd vss ibias preset
 
 * TAIL SOURCE
-xpdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58            $ 20 uA from bias, one finger of the tail
-xptail ct pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=300       $ 6 mA; l=1 doubles the gate capacitance of the filter and lowers the tail's flicker
+xpdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2        $ 20 uA from bias, two fingers of the tail
+xptail ct pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=600       $ 6 mA; 1 um keeps the overdrive of 0.5 um at four times the area
 xcct ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                            $ 1.8 pF, shorts tail noise at 2 f0
 
 * GATE FILTER

@@ -117,7 +117,7 @@ def test_preset_deck_opens_the_switch_through_a_kit_buffer(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     lines = blocks.preset_deck(7, "preset").split("\n")
-    assert "vpreset preset_logic 0 pwl(0 1.8 1.5e-06 1.8 1.50005e-06 0)" in lines
+    assert "vpreset preset_logic 0 pwl(0 1.8 3e-06 1.8 3.00005e-06 0)" in lines
     assert "xbpv preset_logic 0 0 vdd_pre vdd_pre preset sky130_fd_sc_hd__buf_2" in lines
     assert ".ic v(xvco.pgate)=1.8" in lines and "rdamp outp outn 20" in lines
     assert not any(line.startswith(("ikick", "vpreset preset 0")) for line in lines)
