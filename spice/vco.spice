@@ -2,16 +2,16 @@
 
 * TAIL SOURCE
 xpdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2        $ 20 uA from bias, two fingers of the tail
-xptail ct pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=600       $ 6 mA; 1 um keeps the overdrive of 0.5 um at four times the area
+xptail ct pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=600       $ 6 mA; at 1 um and twice the width the overdrive stays that of 0.5 um, so the bias output keeps its headroom cold at ss
 xcct ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                            $ 1.8 pF, shorts tail noise at 2 f0
 
 * GATE FILTER
-* The resistor and the tail gate make a pole near 15 kHz. Its thermal noise and the bias flicker
-* then fall off well below the loop bandwidth, but it would settle in tens of microseconds, so the
-* switch shorts it while preset is high (start-up wait and every band search). The gate sits at
-* vdd - 1.1 to 1.3 V, where a pfet switch would not turn on, so the switch is one nfet.
+* The resistor and the tail gate make a pole near 9 kHz, so its thermal noise and the bias
+* flicker fall off well below the loop bandwidth. It would take tens of microseconds to settle,
+* so the switch shorts it while preset is high (start-up wait and every band search). The gate
+* sits about 0.4 to 0.6 V above vss, where a pfet switch would not turn on, so the switch is one nfet.
 xrgate ibias pgate vss sky130_fd_pr__res_high_po_0p35 l=950                                                 $ 1 Mohm
-xcgate pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                       $ 1.8 pF beside about 8 pF of tail gate
+xcgate pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                       $ 1.8 pF beside about 16 pF of tail gate
 xnshort ibias preset pgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ small, so the charge left on the gate when it opens moves f0 by kHz
 
 * CROSS-COUPLED PAIR

@@ -41,7 +41,7 @@ turret-synth makes the 2.34 to 2.46 GHz fabric clock of a network-switch die fro
 | filter_fine | `spice/filter_fine.spice` | 10 kΩ divider to mid-rail, C1 6 pF, R2 26.5 kΩ, C2 1 pF |
 | filter_coarse | `spice/filter_coarse.spice` | Cc 150 pF and the preset switch |
 | coil | `spice/coil.spice` | 2 nH pi model with Q = 10 |
-| vco | `spice/vco.spice` | NMOS cross-coupled pair, seven fine varactor slices, coarse varactor, 4-bit bank |
+| vco | `spice/vco.spice` | NMOS cross-coupled pair on a 6 mA PMOS tail whose 1 MΩ gate filter an nfet shorts while preset is high, seven fine varactor slices, coarse varactor, 4-bit bank. |
 | vco_buf | `spice/vco_buf.spice` | AC-coupled self-biased inverters |
 | div23_tspc, div23 | `spice/div23_tspc.spice`, `spice/div23.spice` | 2/3 cells, TSPC first, chained in `spice/divider.spice` for 16 to 31 |
 | outbuf | `spice/outbuf.spice` | tapered inverters into the spine |
@@ -149,7 +149,7 @@ The figures come from the model bench at tt run alone on commit aaeb2af, the fil
 The own goals in `signoff/pll.toml` hold the jitter to 0.8 ps at tt and the jitter FOM, 10 log10((σ / 1 s)² · P / 1 mW), to -228 dB with the loop bench's power. A goal's formula has no logarithm, so that goal bounds σ² · P at 10^-22.8 s² mW, which at 24.9 mW is 0.798 ps. With 1.05 ps the FOM is -225.6 dB, and both goals are missed.
 
 - **Pumps.** Each source of each pump comes from ngspice .noise into its output held at the lock voltage, with the switch it feeds on, the regulator and bias as transistors, split by device. A gated source counts d² of its density plus (d - d²) of the white density folded from above the reference frequency, where d is its on-time (0.157 for DN alone, where the coarse pump's currents balance, and 0.044 for the PFD's overlap). For white noise this is the plain on-time weighting. The fine DN source's reference mirror dominates. With plain on-time weighting at every offset the pumps and their bias would come to 2.1 ps, and the total would miss 1.5 ps.
-- **Oscillator.** 36 charge kicks of 0.33 % of q_max into outp, outn and the tail node in one transient give the impulse sensitivity function (Γ_rms 0.36 on each side, 0.72 differential). .noise at 12 bias points of the cycle, each weighted by Γ², gives the white part, and the flicker of the tail and its bias reference enters through the slow mean of Γ from a DC current step into the tail node. Free running, L is -78 dBc/Hz at 100 kHz, -116 at 1 MHz and -144 at 10 MHz. The regulator reaches the varactors through the coarse ladder.
+- **Oscillator.** 36 charge kicks of 0.33 % of q_max into outp, outn and the tail node in one transient give the impulse sensitivity function (Γ_rms 0.34 and 0.36 on the two sides, 0.69 differential). .noise at 12 bias points of the cycle, each weighted by Γ², gives the white part, and the baseband noise of the tail device, its diode, the gate filter and the bias reference enters through the slow mean of Γ from a DC current step into the tail node. The gate filter's pole near 9 kHz leaves the oscillator at 0.16 ps, of which the gate resistor gives 0.10, the cross-coupled pair 0.09, the bias reference 0.07, the tank loss 0.04, the tail device 0.02 and its diode 0.02 (model bench at tt on this revision, outside CI). The 210 kΩ filter before it gave 0.57 ps, with 0.35 ps from the resistor and 0.40 from the bias reference (commit 548847f). Free running, L is -92 dBc/Hz at 100 kHz, -123 at 1 MHz and -145 at 10 MHz. The regulator reaches the varactors through the coarse ladder.
 - **Modulator.** The MASH 1-1-1 quantisation, 2 (2π)² / (12 f_ref) (2 sin(π f / f_ref))⁴, through G / (1 + G). The modulator's real sequence at 23.4, dither on or off, agrees with it within 0.2 % (tests/test_budget.py). Above the bandwidth this noise passes the fine filter's skirt up to its second pole, so R2 went from 16.5 to 26.5 kΩ, which moves the loaded poles from 3.8 and 10.8 MHz to 3.2 and 7.9 MHz. The options below were compared in the loop model with each corner's parameters from the model bench runs at tt, ss and ff on the 16.5 kΩ filter (outside CI), and the modulator column is the larger of the two word ends. R2, R3 and the capacitors scale with each corner's fitted resistor and MIM values, and the oscillator's load moves onto C3 where there is one. ss has the lowest margin in every option.
 - **Folding.** The fine pump's curvature turns the modulator's high-frequency phase into noise near the carrier. The model bench at tt reads the fine pump's mean current on transistors at 12 phases from 99 to 0° (code 8, coarse node at 0.75 V), and the budget fits a cubic to it. The detector phase is the modulator's real sequence at the word (reset state, dither on) through the loop's error transfer 1 / (1 + G), which swings ±30° at 23.4 and -29 to +45° at 24.6 about the static phase. The current that the tangent at the static phase does not carry enters as a source at the fine pump. It comes to 0.026 ps. The cubic leaves 83 nA rms between the curve's points, about the scatter of a point, and fits of degree 2 to 5 to the same curve give 0.025 to 0.046 ps.
 - **Integer-N.** With a zero fraction and dither off the logic clears the modulator, whose output is then constant. Its own term and the folding are zero, and the mode's jitter is that of the other sources at N = 24.0, 0.84 ps (jitter_integer_n_ps).

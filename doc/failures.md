@@ -12,6 +12,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Numerical damping.** An 8 ps step with trap gave a Newton overflow mid-run, and lowering xmu damped the tank by 15 %. Benches use a 5 ps step with plain trap.
 - **Bias flicker at the loop bandwidth.** The first noise budget put the oscillator at 0.80 ps against its 0.2 ps line, 82 % of it flicker of the bias reference mirrored 300 times into the tail. The 21 kΩ gate resistor and 8 pF of tail gate made a 0.95 MHz pole, right at the loop bandwidth. The resistor is now 210 kΩ (95 kHz, 1.7 µs, inside the start-up wait), which took the oscillator to 0.55 ps (model bench noise runs at tt, outside CI).
 - **Warm start of the tank.** A uic start fails because ngspice cannot set the body nodes of the kit MOSFETs, and `.ic` on outp and outn fails at the operating point because the coil shorts them. The all-transistor loop runs start the tank with a short current pulse of about C times the swing instead, which brings it within about 2 ns of its settled swing.
+- **Gate resistor noise taken for the tail's.** The budget's tail group held the tail device, its diode and the 210 kΩ gate resistor together, and its 0.39 ps was read as the tail device's own flicker, to be cut with a longer device. Split by device at tt, the resistor's thermal noise gave 0.35 ps, the diode 0.15 ps and the tail device 0.03 ps. The resistor is now 1 MΩ and the tail is 1 µm long at twice the width, which gives about 16 pF of gate, so the pole falls to about 9 kHz. An nfet shorts the resistor while preset is high. The oscillator fell from 0.57 to 0.16 ps (model bench at tt, outside CI), and the budget now reports the tail, its diode and the gate filter apart.
+- **Mirror headroom cold at ss.** A tail lengthened to 1 µm at the same width raised its overdrive, and the gate and the bias output fell to 0.27 V at ss, -40 °C and 1.71 V, 50 mV above that output's saturation. It also ran 2 % less current in the tank than the 0.5 µm tail, which cost 0.5 MHz of coarse margin at ss. The tail and its diode are now twice as wide, which keeps the overdrive of the 0.5 µm device and puts the gate at 0.36 V there.
 
 ## Divider
 
