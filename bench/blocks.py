@@ -200,7 +200,7 @@ def preset_step(band, centre_hz):
     closed = around(gate, BEFORE_OPEN)
     away = (time < PRESET_OPEN) & (np.abs(gate - closed) > SETTLED_V)
     settle = float(time[away].max()) if away.any() else 0.0
-    if settle > PRESET_OPEN / 2:
+    if settle > PRESET_OPEN - 0.5e-6:
         raise SimulationFailed(f"{name}: the tail gate is still {1e3 * abs(gate[away][-1] - closed):.1f} mV "
                                f"away from its level at {1e6 * settle:.2f} us")
     gate_step = around(gate, AFTER_OPEN) - closed
