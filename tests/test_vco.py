@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -121,6 +122,15 @@ def test_preset_deck_opens_the_switch_through_a_kit_buffer(monkeypatch):
     assert "xbpv preset_logic 0 0 vdd_pre vdd_pre preset sky130_fd_sc_hd__buf_2" in lines
     assert ".ic v(xvco.pgate)=1.8" in lines and "rdamp outp outn 20" in lines
     assert not any(line.startswith(("ikick", "vpreset preset 0")) for line in lines)
+
+
+def test_gate_filter_settles_inside_the_start_up_wait():
+    # Preset is high from reset through the sequencer's start-up wait and the band search.
+    # The search's first count needs the tail settled, so the run's deadline must lie inside the wait.
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "pll_ctrl.sv").read_text()
+    wait_cycles = int(re.search(r"WAIT_CYCLES\s*=\s*(\d+)", text).group(1))
+    deadline = blocks.PRESET_OPEN - 0.5e-6
+    assert deadline < wait_cycles * 10e-9
 
 
 def test_nodesets_cover_both_sides():
