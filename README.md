@@ -136,7 +136,7 @@ The jitter row is an estimate. ngspice has no periodic noise analysis and its de
 |---|---|---|---|
 | pumps | .noise of each source at its on-state bias, gated by its on-time | 0.61 | 0.15 with the resistors |
 | modulator | quantisation of the MASH 1-1-1, computed | 0.62 | 0.6 |
-| oscillator | impulse sensitivity function from charge kicks, .noise at 12 bias points | 0.16 | 0.2 |
+| oscillator | impulse sensitivity function from charge kicks, .noise at 12 bias points | 0.56 | 0.2 |
 | regulator | .noise of the regulator and bias through the pumps and the varactor ladder | 0.20 | 0.05 |
 | resistors | .noise of the fine filter's divider and R2, the coarse filter's link | 0.06 | with the pumps |
 | PFD | .noise of the up and dn drivers at their thresholds over the slew | 0.04 | 0.1 with the buffers and divider |
