@@ -156,14 +156,14 @@ The plan was reviewed before design work by three passes that had only the speci
      - Nothing clears mash111's accumulators at a word change, so after a dithered 23.4 a switch to 24.0 with dither off leaves 70 % of the outputs nonzero. The integer-N mode keeps the modulator's noise.
      - serious
      - While the fraction is zero and dither is off, mash111 holds its accumulators and carry alignment flops at zero and p at nint on every fb edge, so the clear acts whether the word or the dither bit reaches the fb domain last. The LFSR steps on, so every sequence from reset is unchanged.
-     - logic bench cases integer_by_word and integer_by_dither (p on every fb edge after the entry, from a locked, dithered 23.4); tests/mash111_tb.sv; fault tests/faults/mash_integer_clear_dropped.patch on logic_bench; planned: the integer-N jitter from the model's own modulator output
+     - logic bench cases integer_by_word and integer_by_dither (p on every fb edge after the entry, from a locked, dithered 23.4); tests/mash111_tb.sv; fault tests/faults/mash_integer_clear_dropped.patch on logic_bench; model bench figure jitter_integer_n_ps at 24.0, from the model's own modulator output
    * - 30
      - In lock the coarse path forces the pump's DN on-time to I_os2/I_cp2, so a sensor on the pump's drive nets reads the current ratio, and the phase at the PFD inputs lands at the tap less the drivers' skew (7.5 to 14.2°). The die at ss, -40 °C and 1.71 V trims to 48.4 to 49.8°.
      - serious
-     - The sensor is fed from ahead of the loaded drivers, and its offset from the input phase is printed at every corner and crossing. Not built yet.
-     - planned: trim bench at every corner and the crossing runs of the sensor, trim and loop benches
+     - Not built in this revision. A sensor with its own receivers and a replica detector trimmed the ss, -40 °C, 1.71 V crossing to 53.26° and ff, 125 °C to 52.83° in nominal trim runs (offsets 0.55 and 0.18°), but its flip-flops need a 40 ps step, which puts its bench at about 950 CPU s at tt and a trim sample at about 25 minutes. A sensor on the PFD's own flip-flop outputs ran its bench in 215 CPU s at tt, but read 4.2 to 7.6° above the input phase over 8 trim samples at tt, which trimmed them to 44.84 to 49.75°.
+     - static_phase_crossings in signoff/pending; planned: trim bench at every corner and the crossing runs of the sensor, trim and loop benches
    * - 31
      - At 0.7 ps and 24.9 mW the jitter FOM is -229.1 dB, not -230 dB, and a bias filter lowers the reference's noise but not the tail device's own 0.37 ps.
      - minor
-     - The targets are set together at 0.8 ps and -228 dB as own goals, listed pending at 1.05 ps and -225.6 dB. Splitting the noise runs by device showed that the 0.37 ps given to the tail was mostly the 210 kΩ gate resistor's thermal noise (0.35 ps), with the tail device at 0.03 ps. A 1 MΩ gate filter shorted while preset is high took the oscillator to 0.16 ps in the model bench at tt, but it is not in this revision, because it has not run in the loop bench.
-     - model bench jitter_ps and the goals on jitter and the FOM (pending); the gate filter is not built yet
+     - The targets are set together at 0.8 ps and -228 dB as own goals. Splitting the noise runs by device showed that the 0.37 ps given to the tail was mostly the 210 kΩ gate resistor's thermal noise (0.35 ps), with the tail device at 0.03 ps. The gate filter is now 1 MΩ, shorted by an nfet while preset is high, with the tail at L = 1 µm. It took the oscillator from 0.57 to 0.16 ps and the loop from 1.05 to 0.93 ps in the model bench at tt, so both goals stay pending until the pump's lower-noise DN reference lands.
+     - model bench jitter_ps, jitter_vco_ps and the goals on jitter and the FOM (pending); vco bench rows and its gate-filter settling run at every corner; loop bench rows at every corner
