@@ -84,6 +84,21 @@ The step from the search tap to the high tap is now 1.9 units of the ladder inst
 
 The coil's Q falls as it heats, so the case that matters is a die calibrated cold at Q = 10 that then runs hot at Q = 7.5. At ss the centre band runs at 2412.4 MHz at -40 °C with Q = 10 and at 2399.9 MHz at 125 °C with Q = 7.5, against 2409.2 MHz hot at Q = 10 (the CI run of ce77cf7). The lower Q moves the band 9.4 MHz down, the drift becomes 12.5 MHz, and the 7.0 MHz of coarse range beyond 0.6 step leaves it 5.6 MHz short. The case stays in `signoff/pending` as coarse_margin_hot_coil.
 
+## Oscillator with the gate filter
+
+The oscillator's 1 MΩ gate filter with its preset switch ran once at ss_cold with the coil at Q = 10 (`python3 bench/crossings.py OUT vco ss_cold`, schematic, commit bf86b89, whose oscillator is that of this revision). The slow, cold die at 1.71 V gives the switch its least gate drive.
+
+| figure | ss_cold |
+|---|---|
+| band_low, band_high (GHz) | 2.335, 2.781 |
+| overlap (% of a step) | 128 |
+| coarse_margin (MHz) | 9.85 |
+| VCO current (mA) | 7.19 |
+| gate settled with the switch closed (µs) | 1.13 |
+| VCO step when the switch opens (kHz) | -8.3 |
+
+The gate settles within 1 mV well before the 2.5 µs that the settling run allows, against 1.93 µs at ss (vco bench). band_low is 5.3 MHz inside its row.
+
 ## Earlier runs
 
 In the previous step the divider bench ran at ss, -40 °C, 1.71 V and at ff, 125 °C, 1.71 V with the passives at the transistors' extreme. It counted right at both, with 0.258 and 0.251 V of overshoot beyond the rails.
