@@ -142,6 +142,7 @@ def sweep(points, tag):
 
 # GATE FILTER RUN
 PRESET_OPEN = 3.0e-6    # preset falls here, once the gate and ct have settled from vdd
+SETTLE_BY = PRESET_OPEN - 0.5e-6    # the gate must be settled this early, well inside the start-up wait
 PRESET_END = 3.2e-6
 BEFORE_OPEN = (-50e-9, -1e-9)
 AFTER_OPEN = (20e-9, 100e-9)
@@ -200,7 +201,7 @@ def preset_step(band, centre_hz):
     closed = around(gate, BEFORE_OPEN)
     away = (time < PRESET_OPEN) & (np.abs(gate - closed) > SETTLED_V)
     settle = float(time[away].max()) if away.any() else 0.0
-    if settle > PRESET_OPEN - 0.5e-6:
+    if settle > SETTLE_BY:
         raise SimulationFailed(f"{name}: the tail gate is still {1e3 * abs(gate[away][-1] - closed):.1f} mV "
                                f"away from its level at {1e6 * settle:.2f} us")
     gate_step = around(gate, AFTER_OPEN) - closed

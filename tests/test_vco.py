@@ -129,8 +129,7 @@ def test_gate_filter_settles_inside_the_start_up_wait():
     # The search's first count needs the tail settled, so the run's deadline must lie inside the wait.
     text = (Path(__file__).resolve().parent.parent / "rtl" / "pll_ctrl.sv").read_text()
     wait_cycles = int(re.search(r"WAIT_CYCLES\s*=\s*(\d+)", text).group(1))
-    deadline = blocks.PRESET_OPEN - 0.5e-6
-    assert deadline < wait_cycles * 10e-9
+    assert blocks.SETTLE_BY < wait_cycles * 10e-9
 
 
 def test_nodesets_cover_both_sides():
