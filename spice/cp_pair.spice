@@ -34,9 +34,9 @@ xcoarse up upb dn dnb enb swb3 swb2 swb1 swb0 iref_c cpc vcp vss cp_coarse
 
 * BIAS
 XMPD iref iref vcp vcp sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=4 ad=2.175 as=2.175 pd=16.74 ps=16.74 $ takes the 20 uA from bias, fingers in the legs' width bin
-XMPN nb iref vcp vcp sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=10 ad=4.35 as=4.35 pd=33.48 ps=33.48 $ 50 uA into the nfet reference, fingers as MPD
-XMND nb nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16 $ fingers as MDN, interleaved with it
-XMNC pbc nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 20 uA for the cascode bias
+XMPN nb iref vcp vcp sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=100 ad=36.98 as=36.98 pd=284.6 ps=284.6 $ 500 uA into the nfet reference straight from MPD, fingers as MPD
+XMND nb nb vss vss sky130_fd_pr__nfet_01v8 w=300 l=4.5 nf=20 ad=47.85 as=47.85 pd=336.4 ps=336.4 $ half of MDN, so its noise reaches cp gained by 2, fingers as MDN, interleaved with it
+XMNC pbc nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 20 uA for the cascode bias, L as MND
 XMPC pbc pbc vcp vcp sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ narrow, so pbc sits about 1 V under vcp
 
 * OFFSET SOURCE
@@ -59,7 +59,7 @@ XMOW0 oc0 swb0 os0 vcp sky130_fd_pr__pfet_01v8_lvt w=0.6725 l=0.35 ad=0.195 as=0
 XMOC0 cp pbc oc0 vcp sky130_fd_pr__pfet_01v8_lvt w=2.69 l=0.5 ad=0.7801 as=0.7801 pd=5.96 ps=5.96
 
 * DN SOURCE AND STEERING
-XMDN nx nb vss vss sky130_fd_pr__nfet_01v8 w=600 l=1.5 nf=40 ad=91.35 as=91.35 pd=642.2 ps=642.2 $ 1 mA, 10 kohm down to cp = 0.43 V
+XMDN nx nb vss vss sky130_fd_pr__nfet_01v8 w=600 l=4.5 nf=40 ad=91.35 as=91.35 pd=642.2 ps=642.2 $ 1 mA, 15 um fingers, wider ones break LU.2
 XMSD cp dn nx vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ about 0.2 V at 1 mA
 XMSR dmp dnb nx vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ dump into dmp while dn is low
 
@@ -81,7 +81,7 @@ XMP1 dn1 dmp tp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XMP2 gs cp tp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as MP1
 XMN3 dn1 dn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um for gain
 XMN4 gs dn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as MN3
-XMNT tn nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 4 uA
+XMNT tn nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=4.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 4 uA, L as MND
 XMN1 dp1 dmp tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nfet pair covers the high end of cp
 XMN2 gs cp tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as MN1
 XMP3 dp1 dp1 vcp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um for gain
@@ -97,9 +97,9 @@ XCD dmp vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=4 $ 6 pF for the 1.4 pC
 
 * BIAS
 XMPD iref iref vcp vcp sky130_fd_pr__pfet_01v8_lvt w=84.96 l=2 nf=36 ad=13 as=13 pd=100.7 ps=100.7 $ 42.7 legs of the 0.47 uA LSB, 36 unit fingers in quarters, two beside the legs and one in each of the rows above and below
-XMPN nb iref vcp vcp sky130_fd_pr__pfet_01v8_lvt w=82.6 l=2 nf=35 ad=12.32 as=12.32 pd=95.4 ps=95.4 $ 19.5 uA into the nfet reference, 35 unit fingers, which puts the static phase at the fine pump's
-XMND nb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ same current density as MDN
-XMNC pbc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA for the cascode bias
+XMPN nb iref vcp vcp sky130_fd_pr__pfet_01v8_lvt w=160.48 l=2 nf=68 ad=23.95 as=23.95 pd=185.5 ps=185.5 $ 37.8 uA into the nfet reference, 68 unit fingers, which keeps MDN at its 92 uA and the static phase at the fine pump's
+XMND nb nb vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=20.88 as=20.88 pd=149.2 ps=149.2 $ 1:2.5 of MDN at its current density, L = 4 um for flicker
+XMNC pbc nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA for the cascode bias, L as MND
 XMPC pbc pbc vcp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbc 0.67 V under vcp
 
 * OFFSET SOURCE
@@ -128,7 +128,7 @@ XRX rx vss vss sky130_fd_pr__res_high_po_0p69 l=30.7 $ 15 kohm
 XCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF
 XRY vcp ry vss sky130_fd_pr__res_high_po_0p69 l=30.7 $ 15 kohm
 XMRP vcpb vcpb ry vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MCP at a tenth
-XMNF vcpb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 10 uA
+XMNF vcpb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 10 uA, L as MND
 XCP vcpb vcp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF
 
 * DUMP BUFFER
@@ -142,7 +142,7 @@ XMP1 dn1 dmp tp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XMP2 gs cpc tp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN3 dn1 dn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um for gain
 XMN4 gs dn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNT tn nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
+XMNT tn nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 5 uA, L as MND
 XMN1 dp1 dmp tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nfet pair works above cpc = 0.5 V
 XMN2 gs cpc tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP3 dp1 dp1 vcp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um for gain
@@ -153,7 +153,7 @@ XMPP dmp iref vcp vcp sky130_fd_pr__pfet_01v8_lvt w=242.4 l=2 nf=24 ad=38.08 as=
 XCD dmp vss sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 m=6 $ 10.8 pF
 
 * DN SOURCE AND STEERING
-XMDN nx nb vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=20 ad=25.52 as=25.52 pd=182.4 ps=182.4 $ 100 uA, fingers as MND, interleaved with it
+XMDN nx nb vss vss sky130_fd_pr__nfet_01v8 w=320 l=4 nf=40 ad=48.72 as=48.72 pd=348.2 ps=348.2 $ 100 uA, twice the width for twice the length, fingers as MND, interleaved with it
 XMCN nc vcn nx vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ holds MDN at 0.15 V whatever cpc is
 XMSD cpc dn nc vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 mV at 100 uA
 XMSR dmp dnb nc vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as MSD
