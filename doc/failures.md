@@ -140,6 +140,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 ## Jitter margins
 
-- **Long DN fingers and latch-up.** The fine DN source and its reference at 30 µm fingers and L = 4.5 µm (pumps 0.34 ps at tt) put diffusion more than 15 µm from the tap ring, and Magic's DRC failed LU.2. At 15 µm fingers the pair passed DRC and LVS, but its pair bench stopped on a time step too small at tt and ss, in the deck that holds the coarse output at 0.3 V, at a dn edge 122 ns in. The same tt deck runs to its end with reltol 1e-4, with trtol 1 or with gear integration, and still stops with gmin 1e-10, rshunt 1e12 or xmu 0.45, so trapezoidal integration at the default tolerances is the cause rather than the layout. None of those settings has run through the pair's and the loop's benches yet, so the resized pair is not in this revision, and the pair keeps its 1:20 DN mirror.
+- **Long DN fingers and latch-up.** The fine DN source and its reference at 30 µm fingers and L = 4.5 µm put diffusion more than 15 µm from the tap ring, and Magic's DRC failed LU.2. Both are now drawn in 15 µm fingers (MND nf = 20, MDN nf = 40), which passes DRC and LVS. The fine DN row is 303 µm long and sets the block's width (302.5 x 247.8 µm, against 192.6 x 206.7 µm with the 1:20 mirror).
+- **Time step at the 0.3 V coarse hold.** A build that kept the coarse DN source at 160 µm when its length went from 2 to 4 µm stopped in the pair bench's deck that holds cpc at 0.3 V, at the dn edge at 122.2 ns, at tt and ss ("trouble with node vhold_c#branch"). That source's Vdsat rose from 0.10 to 0.13 V, against the 0.15 V that the cascode replica leaves it. In hand decks on the extracted pair, the hold's current alternated between about +58 and -28 µA on successive steps from the 80 ns edge on while every node stood still, which is trapezoidal ringing, and the Newton iteration failed at the next dn edge. reltol 1e-4, trtol 1 or gear let the tt deck finish, but the fix is in the circuit. The coarse DN source is 320 µm wide at L = 4 µm, so it keeps its current density per square and its Vdsat of 0.10 V, and its reference is 128 µm (1:2.5). The ringing is then gone (under 0.3 µA), the deck runs to its end with no rejected step at tt, ss and ff, and the bench keeps its options.
 - **Gate filter counted as the tail.** The oscillator's tail group held the tail device, its diode and the 210 kΩ gate resistor. Split by device, the resistor's thermal noise gave 0.35 ps and the tail 0.03 ps, so a longer tail alone would not have helped. The gate resistor is now 1 MΩ, shorted while preset is high, and the tail device is at L = 1 µm.
 - **Sensor on the flip-flop outputs.** Taking the sensor's inputs from the PFD's flip-flop outputs instead of a replica detector brought its bench back to 215 CPU s at tt and a trim sample to 6 to 7 minutes. Its offset from the input phase was 4.2 to 7.6° over 8 trim samples at tt, the receivers' and flip-flops' own skew, so with the taps left at 48, 54 and 60° the samples trimmed to 44.84 to 49.75°. The change was reverted. The taps would have to move up by that offset, and its spread over corners is not measured.
