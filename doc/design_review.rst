@@ -165,5 +165,5 @@ The plan was reviewed before design work by three passes that had only the speci
    * - 31
      - At 0.7 ps and 24.9 mW the jitter FOM is -229.1 dB, not -230 dB, and a bias filter lowers the reference's noise but not the tail device's own 0.37 ps.
      - minor
-     - The targets are set together at 0.8 ps and -228 dB as own goals. Splitting the noise runs by device showed that the 0.37 ps given to the tail was mostly the 210 kΩ gate resistor's thermal noise (0.35 ps), with the tail device at 0.03 ps. The gate filter is now 1 MΩ, shorted by an nfet while preset is high, with the tail at L = 1 µm. It took the oscillator from 0.57 to 0.16 ps and the loop from 1.05 to 0.93 ps in the model bench at tt, so both goals stay pending until the pump's lower-noise DN reference lands.
-     - model bench jitter_ps, jitter_vco_ps and the goals on jitter and the FOM (pending); vco bench rows and its gate-filter settling run at every corner; loop bench rows at every corner
+     - The targets are set together at 0.8 ps and -228 dB as own goals. Splitting the noise runs by device showed that the 0.37 ps given to the tail was mostly the 210 kΩ gate resistor's thermal noise (0.35 ps), with the tail device at 0.03 ps. The gate filter is now 1 MΩ, shorted by an nfet while preset is high, with the tail at L = 1 µm. It took the oscillator from 0.57 to 0.16 ps and the loop from 1.05 to 0.93 ps in the model bench at tt. The fine pump's DN reference now carries half of the DN source's 1 mA at L = 4.5 µm, which took the pumps from 0.61 to 0.34 ps and the loop to 0.764 ps at tt (model bench on 7bd5fa6, extracted pair), and the FOM to -228.2 dB at 25.77 mW (loop bench at tt), so both goals are met.
+     - model bench jitter_ps, jitter_vco_ps, jitter_pumps_ps and the goals on jitter and the FOM; vco bench rows and its gate-filter settling run at every corner; loop bench rows at every corner
