@@ -145,7 +145,7 @@ The plan was reviewed before design work by three passes that had only the speci
    * - 27
      - A third filter pole near 8 MHz, with R3 and C3 loading C2 and the dual-path zero moved to f_c/8, costs 9.8 to 13.3° and takes the worst corner from 61.7° to 48 to 52°. A four-times larger Cc to rescue it stretches the coarse time constant to 30 µs, and the 40 µs trim wait then leaves -9.5° at the first decision.
      - serious
-     - Any filter change is sized from the loaded ladder at the worst corner and keeps the margin at 57° or more. Of fifteen options run through the loop model with each corner's measured parameters, R2 at 26.5 kΩ lowers the loaded second pole from 10.8 to 7.9 MHz and the modulator term from 0.82 to 0.62 ps with 58.1° at ss. Third poles reached only 56.1 to 56.7° for the same term. Cc is unchanged, so the trim wait and the lock timeout stay.
+     - Any filter change is sized from the loaded ladder at the worst corner and keeps the margin at 57° or more. Of fifteen options run through the loop model with each corner's measured parameters, R2 at 26.5 kΩ lowers the loaded second pole from 10.8 to 7.9 MHz and the modulator term from 0.82 to 0.62 ps with 58.1° at ss. Third poles reached only 56.1 to 56.7° for the same term. Cc is unchanged, so the trim wait and the lock timeout stay. With the oscillator's tail change and the pump's new DN reference the bandwidth at ss fell to 0.796 MHz, and the divider at the pump node went from 10 to 10.2 kΩ a side, which gives 0.808 MHz and 57.9° at ss (model bench at each corner on eddbd04).
      - model bench, rows bandwidth and phase_margin and the own goals of 57° and 0.8 to 1.2 MHz at every corner; loop bench at tt on the new filter; the options table in the README
    * - 28
      - The CI budget did not close on its own lines, and the ten-cycle runs cost 69 ms a time step, six times what their devices predict. The serial chain of a loop corner was 27.5 minutes, and benches started up to four ngspice processes on one core token, so CI ran 16 processes on 8 cores and lost benches to their time-outs.
