@@ -177,7 +177,7 @@ vpreset preset 0 0
 {bit_sources("trim", TRIM_CODE, 4, "{vdd}")}
 {reference(ref_delay)}
 
-xpath vdd 0 vbg ref fb en preset trim3 trim2 trim1 trim0 cp vtune_f vtune_c up dn vcp iref_v iref_s ref_in pump_path
+xpath vdd 0 vbg ref fb en preset trim3 trim2 trim1 trim0 cp vtune_f vtune_c up dn qu qd vcp iref_v iref_s ref_in pump_path
 rvref iref_v vdd 10k
 rsref iref_s vcp 10k
 

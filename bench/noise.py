@@ -339,7 +339,7 @@ def pfd_deck(name, pump_path, plan):
               f"vref_src ref_src 0 {clock(LOCK_PHASE_DEG / 360 * PERIOD)}",
               f"rfb fb_src fb_pin {SOURCE_OHMS}", f"rref ref_src ref_pin {SOURCE_OHMS}"]
     lines += [f"xrx_{net} {net}_pin 0 0 vcp vcp {net} {plan[net]['cell']}" for net in ("ref", "fb")]
-    lines += ["xpfd ref fb en up upb dn dnb vcp 0 pfd",
+    lines += ["xpfd ref fb en up upb dn dnb qu qd vcp 0 pfd",
               "xpair up upb dn dnb en trim3 trim2 trim1 trim0 iref_f iref_c cp cpc vcp 0 cp_pair",
               f"vhold_f cp 0 {FINE_LOCK_V}", f"vhold_c cpc 0 {COARSE_LOCK_V}"]
     for node, edge in plan.items():
@@ -409,7 +409,16 @@ def wire_load(lines, net):
     return total
 
 
-def _edge_cells(pump_path, pfd):
+def subckt_ports(text, name):
+    """Port names of one subcircuit in a netlist, lowercase."""
+    for line in text.lower().split("\n"):
+        words = line.split("$")[0].split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise SimulationFailed(f"subcircuit {name} not found")
+
+
+def _edge_cells(pump_path, pfd, pfd_ports=()):
     """Die net, cell, instance path in the PFD run and input node in that run of the receivers and PFD drivers."""
     cells = {}
     for node, lines, net in (("ref", pump_path, "ref_in"), ("fb", pump_path, "fb_in"),
@@ -417,6 +426,10 @@ def _edge_cells(pump_path, pfd):
         instance, source_net, cell = kit_driver(lines, net)
         if lines is pump_path:
             cells[node] = (net, cell, f"xrx_{node}", f"{node}_pin")
+        elif source_net in pfd_ports:
+            # qu and qd are ports of the PFD for the sensor, so ngspice names them after the
+            # PFD run's own nets, which pfd_deck gives the port names.
+            cells[node] = (net, cell, f"xpfd.{instance}", source_net)
         else:
             cells[node] = (net, cell, f"xpfd.{instance}", f"xpfd.{source_net}")
     return cells
@@ -429,7 +442,7 @@ def edge_plan(pump_path, pfd, netlist):
     edges deck, its input node in the PFD run).
     """
     plan = {}
-    for node, (net, cell, path, source_node) in _edge_cells(pump_path, pfd).items():
+    for node, (net, cell, path, source_node) in _edge_cells(pump_path, pfd, subckt_ports(netlist, "pfd")).items():
         stages = cell_stages(netlist, cell)
         output = list(stages)[-1]
         chain, before = [], (f"in_{node}", source_node)
@@ -470,7 +483,7 @@ def edges_deck(name, plan, pump_path, levels, vcp_v, loads):
     nodes = list(plan)
     lines = ["* edge noise of the receivers and PFD drivers", spice.preamble(), SOLVER,
              f"vcp vcp 0 {vcp_v:.6f}", "vpfd_en pfd_en 0 0",
-             "xpfd ref fb pfd_en up_free upb_free dn_free dnb_free vcp 0 pfd"]
+             "xpfd ref fb pfd_en up_free upb_free dn_free dnb_free qu_free qd_free vcp 0 pfd"]
     for node in nodes:
         lines += [f"vin_{node} in_{node} 0 {levels[node]:.7f} ac 1",
                   f"xedge_{node} in_{node} 0 0 vcp vcp {node} {plan[node]['cell']}"]

@@ -94,7 +94,7 @@ def _deck(name, coarse_hold, code=CODE, phases=PHASES, sensor=False, max_step=ST
     # The kit draws mismatch in instance order, so the sensor goes first here and in the trim
     # bench's sensor deck to keep the same devices in both. It loads the PFD outputs as on the die.
     if sensor:
-        lines.append("xsensor up dn ref 0 0 trip iref_s vcp 0 sensor")
+        lines.append("xsensor qu qd ref 0 0 trip iref_s vcp 0 sensor")
 
     # SUPPLIES
     lines += ["vsup vdd 0 {vdd}", "vref_bg vbg 0 {vbg}"]
@@ -122,7 +122,7 @@ def _deck(name, coarse_hold, code=CODE, phases=PHASES, sensor=False, max_step=ST
               "xbuf_ref ref_in 0 0 vcp vcp ref sky130_fd_sc_hd__buf_2"]
 
     # PFD AND PUMPS
-    lines += ["xpfd ref fb en up upb dn dnb vcp 0 pfd",
+    lines += ["xpfd ref fb en up upb dn dnb qu qd vcp 0 pfd",
               "xpair up upb dn dnb en trim3 trim2 trim1 trim0 iref_f iref_c cp_out cpc_out vcp 0 cp_pair",
               "vmeter_f cp_out cp 0",
               "vmeter_c cpc_out cpc 0"]

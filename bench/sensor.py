@@ -2,6 +2,7 @@ import sys
 
 import numpy as np
 
+import pump
 import spice
 from measure import cycle_means
 from spice import SimulationFailed, figure, folder, preamble, read_table, run
@@ -15,7 +16,7 @@ LEAD = 60          # cycles at the low end before each ramp
 LATENCY = 4e-9     # trip is read this long after the reference edge that decided it
 
 # name, (tap1, tap0), expected threshold in deg
-TAPS = (("low", (0, 1), 56.5), ("search", (0, 0), 62.5), ("high", (1, 0), 68.5))
+TAPS = (("low", (0, 1), 55.75), ("search", (0, 0), 61.75), ("high", (1, 0), 67.75))
 
 
 def phase_plan(centres=None, span=SPAN, rate=RATE):
@@ -71,10 +72,6 @@ def deck(phases, marks, name="sensor", die=False):
     # The kit draws mismatch in instance order, so the trim bench puts the sensor ahead of the
     # regulator and bias here and in its pump decks to give it the same devices in both.
     first, last = (instance + "\n", "") if die else ("", "\n" + instance)
-    probes, columns = "", ""
-    if die:
-        probes = "let upb_v = v(xsensor.upb_drive)\nlet dnb_v = v(xsensor.dnb_drive)\n"
-        columns = " upb_v dnb_v"
     return f"""static-phase sensor thresholds
 {preamble()}
 {first}
@@ -106,7 +103,9 @@ set wr_singlescale
 tran 0.1n {stop:.6e} 0 0.5n
 let trip_v = v(trip)
 let vcp_v = v(vcp)
-{probes}wrdata {folder() / (name + '_tran.txt')} trip_v vcp_v{columns}
+let upb_v = v(xsensor.upb_drive)
+let dnb_v = v(xsensor.dnb_drive)
+wrdata {folder() / (name + '_tran.txt')} trip_v vcp_v upb_v dnb_v
 .endc
 .end
 """
@@ -147,23 +146,18 @@ def seen_skew(table, phases, marks, cycles=20):
     return skews
 
 
-def trip_phases(centres=None, span=SPAN, rate=RATE, name="sensor", die=False):
-    """trip_phases(centres=None, span=4.0, rate=4.0, name="sensor", die=False) -> (trip_deg, lag_deg, cpu_s)
+def ramp_trips(centres=None, span=SPAN, rate=RATE, name="sensor", die=False):
+    """ramp_trips(centres=None, span=4.0, rate=4.0, name="sensor", die=False) -> (trip_deg, lag_deg, skew_deg, cpu_s)
 
-    trip_deg and lag_deg map "low", "search" and "high" to the DN phase (DN less UP) at which trip
-    flips with that tap and to the averager's lag on the ramp. Each tap's ramp runs span either side
-    of its centre, the expected threshold unless centres gives another. die=True puts the sensor
-    ahead of every other device, as the trim bench's pump decks do, and reads trip_deg at the
-    averager's inputs (DN less UP after the sensor's own input inverters) instead of at the sources.
+    trip_deg and lag_deg map "low", "search" and "high" to the DN phase of the ideal sources (DN
+    less UP) at which trip flips with that tap and to the averager's lag on the ramp. skew_deg is
+    what the sources' buffers and the sensor's input inverters add at the averager for each tap.
     """
     phases, marks = phase_plan(centres, span, rate)
     _, seconds = run(name, deck(phases, marks, name, die))
     table = read_table(folder() / f"{name}_tran.txt")
     decided = decisions(table, len(phases))
-    skews = seen_skew(table, phases, marks) if die else {tap: 0.0 for tap, _, _ in TAPS}
-    if die:
-        print("skew of this deck's drivers at the averager (deg): "
-              + ", ".join(f"{tap} {skew:.3f}" for tap, skew in skews.items()), file=sys.stderr)
+    skews = seen_skew(table, phases, marks)
 
     trips, lags = {}, {}
     for (tap, _, _), (start, turn, end) in zip(TAPS, marks):
@@ -173,17 +167,116 @@ def trip_phases(centres=None, span=SPAN, rate=RATE, name="sensor", die=False):
         falling = flip_phase(phases, decided, turn, end, False)
 
         # The averager lags the ramp by the same amount both ways, so the mean of the two flips drops it.
-        trips[tap] = (rising + falling) / 2 + skews[tap]
+        trips[tap] = (rising + falling) / 2
         lags[tap] = (rising - falling) / 2
+    return trips, lags, skews, seconds
+
+
+def trip_phases(centres=None, span=SPAN, rate=RATE, name="sensor", die=False):
+    """trip_phases(centres=None, span=4.0, rate=4.0, name="sensor", die=False) -> (trip_deg, lag_deg, cpu_s)
+
+    trip_deg and lag_deg map "low", "search" and "high" to the DN phase (DN less UP) at which trip
+    flips with that tap and to the averager's lag on the ramp. Each tap's ramp runs span either side
+    of its centre, the expected threshold unless centres gives another. die=True puts the sensor
+    ahead of every other device, as the trim bench's pump decks do, and reads trip_deg at the
+    averager's inputs (DN less UP after the sensor's own input inverters) instead of at the sources.
+    """
+    trips, lags, skews, seconds = ramp_trips(centres, span, rate, name, die)
+    if die:
+        print("skew of this deck's drivers at the averager (deg): "
+              + ", ".join(f"{tap} {skew:.3f}" for tap, skew in skews.items()), file=sys.stderr)
+        trips = {tap: trips[tap] + skews[tap] for tap in trips}
     return trips, lags, seconds
 
 
+# OFFSET FROM THE INPUT PHASE
+# The die's sensor reads DN and UP at the PFD's flip-flops, qu and qd. This run sets the phase
+# between ref and fb ahead of the receivers as the pump and trim benches do, and reads what reaches
+# the averager. The pump pair is left out because nothing of it loads qu or qd.
+
+OFFSET_PHASES = np.array([48.0, 54.0, 60.0])
+
+
+def offset_deck(phases=OFFSET_PHASES, name="sensor_offset"):
+    stop = pump.START + pump.cycle_count(phases) * pump.PERIOD
+    written = "v(xsensor.upb_drive) v(xsensor.dnb_drive) v(vcp)"
+    return f"""sensor offset from the input phase
+{preamble()}
+xsensor qu qd ref 0 0 trip iref_s vcp 0 sensor
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {{vdd}}
+vbg vbg 0 {{vbg}}
+xldo vdd vbg vcp 0 ldo
+xbias vcp vbg vcp vcp iref_s vdd 0 bias
+
+* CLOCKS AND PFD
+ven en 0 pwl(0 0 0.5n 0 0.6n {pump.LEVEL})
+vfb_src fb_src 0 {pump._clock(phases, lambda cycle: 0)}
+vref_src ref_src 0 {pump._clock(phases, lambda cycle: pump.phase_at(phases, cycle))}
+rfb fb_src fb_in {pump.SOURCE_OHMS}
+rref ref_src ref_in {pump.SOURCE_OHMS}
+xbuf_fb fb_in 0 0 vcp vcp fb sky130_fd_sc_hd__buf_2
+xbuf_ref ref_in 0 0 vcp vcp ref sky130_fd_sc_hd__buf_2
+xpfd ref fb en up upb dn dnb qu qd vcp 0 pfd
+ctrip trip 0 10f
+
+.save {written}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {pump.STEP:.3e} {stop:.6e}
+wrdata {folder() / (name + '.dat')} {written}
+.endc
+.end
+"""
+
+
+def input_offset(phases=OFFSET_PHASES, name="sensor_offset"):
+    """input_offset(phases) -> (offset at 0 deg, slope, offset at each phase, cpu_s)
+
+    The offset is the phase that the averager sees less the phase between ref and fb (deg).
+    """
+    phases = np.asarray(phases, dtype=float)
+    _, seconds = run(name, offset_deck(phases, name))
+    table = read_table(folder() / f"{name}.dat")
+    seen = table["v(xsensor.upb_drive)"] - table["v(xsensor.dnb_drive)"]
+    offsets = []
+    for step, phase in enumerate(phases):
+        start = pump.window_start(step)
+        difference = cycle_means(table["time"], seen, start, pump.PERIOD, pump.WINDOW)
+        supply = cycle_means(table["time"], table["v(vcp)"], start, pump.PERIOD, pump.WINDOW)
+        offsets.append(360 * np.mean(difference) / np.mean(supply) - phase)
+    offsets = np.array(offsets)
+    if not np.all(np.isfinite(offsets)):
+        raise SimulationFailed(f"offset run gave {offsets}")
+    slope, intercept = np.polyfit(phases, offsets, 1)
+    return float(intercept), float(slope), offsets, seconds
+
+
+def die_trips(trips, skews, offset, slope):
+    """Phase between ref and fb at which the die's sensor trips, from the bench's trips at the sources.
+
+    The averager trips at the source trip plus the source skew, and the die puts the phase plus
+    the PFD's offset, a line in the phase, on the averager.
+    """
+    return {tap: (trips[tap] + skews[tap] - offset) / (1 + slope) for tap in trips}
+
+
 def main():
-    trips, lags, seconds = trip_phases()
+    trips, lags, skews, seconds = ramp_trips()
+    offset, slope, offsets, offset_seconds = input_offset()
+    on_die = die_trips(trips, skews, offset, slope)
     for tap, _, _ in TAPS:
         figure(f"trip_{tap}_deg", trips[tap])
         figure(f"trip_{tap}_lag_deg", lags[tap])
-    figure("cpu_s", seconds, 3)
+        figure(f"source_skew_{tap}_deg", skews[tap])
+        figure(f"die_trip_{tap}_deg", on_die[tap])
+    for phase, value in zip(OFFSET_PHASES, offsets):
+        figure(f"offset_{phase:.0f}_deg", value)
+    figure("offset_slope", slope)
+    figure("cpu_s", seconds + offset_seconds, 3)
 
 
 if __name__ == "__main__":

@@ -56,7 +56,7 @@ rfb fb_src fb_in {pump.SOURCE_OHMS}
 rref ref_src ref_in {pump.SOURCE_OHMS}
 xbuf_fb fb_in 0 0 vcp vcp fb sky130_fd_sc_hd__buf_2
 xbuf_ref ref_in 0 0 vcp vcp ref sky130_fd_sc_hd__buf_2
-xpfd ref fb en up upb dn dnb vcp 0 pfd
+xpfd ref fb en up upb dn dnb qu qd vcp 0 pfd
 xpump up upb dn dnb en vcp 0 0 0 iref_f iref_c cp cpc vcp 0 cp_pair
 vcpc cpc 0 {CPC_LOCKED}
 xfilter cp vtune_f vcp 0 filter_fine

@@ -329,7 +329,7 @@ def closed_deck(zero_by_code, settle=CLOSED_SETTLE, step=CLOSED_STEP):
 
 * SENSOR
 * First, as in the trim bench's decks, so that the sample gives every block the same devices.
-xsensor up dn ref tap1 tap0 trip iref_s vcp 0 sensor
+xsensor qu qd ref tap1 tap0 trip iref_s vcp 0 sensor
 
 * SUPPLIES AND BIAS
 vsup vdd 0 {{vdd}}
@@ -356,7 +356,7 @@ xbuf_fb fb_in 0 0 vcp vcp fb sky130_fd_sc_hd__buf_2
 xbuf_ref ref_in 0 0 vcp vcp ref sky130_fd_sc_hd__buf_2
 
 * PFD AND PUMPS
-xpfd ref fb en up upb dn dnb vcp 0 pfd
+xpfd ref fb en up upb dn dnb qu qd vcp 0 pfd
 xpair up upb dn dnb en trim3 trim2 trim1 trim0 iref_f iref_c cp_out cpc_out vcp 0 cp_pair
 vmeter_f cp_out cp 0
 vmeter_c cpc_out cpc 0

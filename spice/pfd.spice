@@ -1,4 +1,4 @@
-.subckt pfd ref fb en up upb dn dnb vcp vss
+.subckt pfd ref fb en up upb dn dnb qu qd vcp vss
 
 * FLIP-FLOPS
 XFU ref vcp rstb vss vss vcp vcp qu sky130_fd_sc_hd__dfrtp_1 $ ref edge sets up

@@ -1,7 +1,7 @@
 .subckt pll_core vdd vss vbg ref en preset trim3 trim2 trim1 trim0 band3 band2 band1 band0 p3 p2 p1 p0 tap1 tap0 fb_logic trip clk_out cp vtune_f vtune_c
 
 * PUMP PATH ON VCP
-xpath vdd vss vbg ref fb en preset trim3 trim2 trim1 trim0 cp vtune_f vtune_c up dn vcp iref_v iref_s ref_in pump_path
+xpath vdd vss vbg ref fb en preset trim3 trim2 trim1 trim0 cp vtune_f vtune_c up dn qu qd vcp iref_v iref_s ref_in pump_path
 
 * OSCILLATOR
 xvco vtune_f vtune_c b3 b2 b1 b0 outp outn ct vcp vdd vss iref_v preset_vco vco
@@ -15,7 +15,7 @@ xout clk clk_out vdd vss outbuf
 * STATIC-PHASE SENSOR
 xbtp1 tap1 vss vss vcp vcp s1 sky130_fd_sc_hd__buf_2
 xbtp0 tap0 vss vss vcp vcp s0 sky130_fd_sc_hd__buf_2
-xsen up dn ref_in s1 s0 trip iref_s vcp vss sensor
+xsen qu qd ref_in s1 s0 trip iref_s vcp vss sensor
 
 * LOGIC BOUNDARY
 * Band and ratio bits arrive from the logic through kit buffers, and fb leaves through one.

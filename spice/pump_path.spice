@@ -1,4 +1,4 @@
-.subckt pump_path vdd vss vbg ref fb en preset trim3 trim2 trim1 trim0 cp vtune_f vtune_c up dn vcp iref_v iref_s ref_in
+.subckt pump_path vdd vss vbg ref fb en preset trim3 trim2 trim1 trim0 cp vtune_f vtune_c up dn qu qd vcp iref_v iref_s ref_in
 
 * REGULATOR AND BIAS
 xldo vdd vbg vcp vss ldo
@@ -16,7 +16,7 @@ xbt1 trim1 vss vss vcp vcp t1 sky130_fd_sc_hd__buf_2
 xbt0 trim0 vss vss vcp vcp t0 sky130_fd_sc_hd__buf_2
 
 * DETECTOR AND PUMPS
-xpfd ref_in fb_in en_in up upb dn dnb vcp vss pfd
+xpfd ref_in fb_in en_in up upb dn dnb qu qd vcp vss pfd
 xcp up upb dn dnb en_in t3 t2 t1 t0 iref_f iref_c cp cpc vcp vss cp_pair
 
 * FILTERS

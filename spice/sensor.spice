@@ -1,6 +1,7 @@
 .subckt sensor up dn clk tap1 tap0 trip iref vcp vss
 
 * INPUT DRIVERS
+* up and dn are the PFD's flip-flop outputs qu and qd, ahead of the drivers that the pump pair loads.
 * Both pulses pass through the same inverting cell, so their widths grow by the same amount and
 * the difference DN - UP keeps no cell skew.
 XDD dn vss vss vcp vcp dnb_drive sky130_fd_sc_hd__inv_2
@@ -8,16 +9,18 @@ XDU up vss vss vcp vcp upb_drive sky130_fd_sc_hd__inv_2
 XCK clk vss vss vcp vcp clock sky130_fd_sc_hd__buf_2
 
 * THRESHOLD LADDER
-* Units of 2k from vss: 24 to tap_base, then 18.83, 2 and 1.9 to the low, search and high taps, and 73.27 to vcp.
-* The taps sit 8.5 deg above 48, 54 and 60 deg of DN - UP. With the PFD's outputs loaded by the
-* extracted pump pair, DN - UP at the sensor's input drivers reads the die's phase plus 7.5 to 9 deg
-* over the corners (trim bench), while the pumps' own switching leaves their zero-current phase at the
-* offset ratio. XL2 and the step units are trimmed for the load of the two averagers.
+* Units of 2k from vss: 24 to tap_base, then 18.57, 2 and 1.9 to the low, search and high taps, and 73.53 to vcp.
+* The taps sit 7.75 deg above 48, 54 and 60 deg of DN - UP. The flip-flop outputs reach the
+* averager 5.3 to 5.9 deg wider in DN - UP than the phase between ref and fb at tt, ss and ff, and
+* 10.0 and 4.8 deg at the ss_cold and ff_hot crossings, because qu carries the larger driver load.
+* The trim settles up to one code (1.5 to 1.7 deg) below the phase at which the search tap trips.
+* The search tap trips near 56.0 deg at tt, 52.5 at ss_cold and 57.3 at ff_hot, which centres the
+* two crossings on 51 to 57 after that rounding. XL2 and the step units are trimmed for the load of the two averagers.
 XL1 vss tap_base vss sky130_fd_pr__res_high_po_0p35 l=47.27      $ 24 units
-XL2 tap_base tap_low vss sky130_fd_pr__res_high_po_0p35 l=35.51
+XL2 tap_base tap_low vss sky130_fd_pr__res_high_po_0p35 l=34.99      $ 0.52 um shorter than with the loaded drivers, moves every tap 0.75 deg down
 XL3 tap_low tap_search vss sky130_fd_pr__res_high_po_0p35 l=3.133
 XL4 tap_search tap_high vss sky130_fd_pr__res_high_po_0p35 l=2.968      $ 0.3 deg short of 2 units, centres the high tap over the crossings
-XL5 tap_high vcp vss sky130_fd_pr__res_high_po_0p35 l=146.265    $ 73.27 units, 6 uA in the ladder
+XL5 tap_high vcp vss sky130_fd_pr__res_high_po_0p35 l=146.785    $ 73.53 units, keeps 6 uA in the ladder
 
 * TAP SELECT
 * 00 and 11 pick the search tap, 01 the low tap and 10 the high tap.

@@ -233,6 +233,20 @@ def test_missing_subcircuit_fails():
         noise.subckt_lines(_netlist(), "pfd")
 
 
+def test_driver_input_on_a_pfd_port_is_probed_by_its_net():
+    pfd = """.subckt pfd ref fb en up upb dn dnb qu qd vcp vss
+xfu ref vcp rstb vss vss vcp vcp qu sky130_fd_sc_hd__dfrtp_1
+xup qu vss vss vcp vcp up sky130_fd_sc_hd__buf_8
+xdn qd vss vss vcp vcp dn sky130_fd_sc_hd__buf_8
+.ends pfd
+"""
+    pump_path = noise.subckt_lines(_netlist(), "pump_path")
+    cells = noise._edge_cells(pump_path, noise.subckt_lines(pfd, "pfd"), noise.subckt_ports(pfd, "pfd"))
+    assert cells["up"] == ("up", "sky130_fd_sc_hd__buf_8", "xpfd.xup", "qu")
+    assert cells["dn"][3] == "qd"
+    assert cells["ref"] == ("ref_in", "sky130_fd_sc_hd__buf_2", "xrx_ref", "ref_pin")
+
+
 def test_cell_stages_find_each_node_and_its_transistors():
     stages = noise.cell_stages(_netlist(), "sky130_fd_sc_hd__buf_2")
     assert list(stages) == ["a_27_47#", "x"]

@@ -211,3 +211,24 @@ def test_seen_skew_of_a_short_run_fails():
     short = {name: values[: len(values) // 4] for name, values in table.items()}
     with pytest.raises(ValueError, match="outside the waveform"):
         sensor.seen_skew(short, phases, marks)
+
+
+# OFFSET FROM THE INPUT PHASE
+
+def test_offset_deck_feeds_the_sensor_from_the_flip_flops(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    lines = [line for line in sensor.offset_deck().split("\n") if line.startswith("x")]
+    assert lines[0] == "xsensor qu qd ref 0 0 trip iref_s vcp 0 sensor"
+    assert "xpfd ref fb en up upb dn dnb qu qd vcp 0 pfd" in lines
+
+
+def test_die_trips_take_the_skew_and_the_offset_line():
+    trips = {"low": 55.7, "search": 61.7, "high": 67.4}
+    skews = {"low": 0.1, "search": 0.2, "high": 0.3}
+    found = sensor.die_trips(trips, skews, 5.0, 0.0)
+    assert found == pytest.approx({"low": 50.8, "search": 56.9, "high": 62.7})
+    # with a slope s the die trips where x + 5 + s x reaches the averager's trip
+    sloped = sensor.die_trips(trips, skews, 5.0, 0.01)
+    assert sloped["search"] * 1.01 + 5.0 == pytest.approx(61.9)

@@ -184,7 +184,7 @@ def rise_of(deck, source):
 def test_pfd_drives_the_pair(cells):
     deck = supply.pulsed_deck()
     assert "spice/pfd.spice" not in deck    # the bench lists pfd, so its cells file holds it
-    assert "xpfd ref fb en up upb dn dnb vcp 0 pfd" in deck
+    assert "xpfd ref fb en up upb dn dnb qu qd vcp 0 pfd" in deck
     assert "xpump up upb dn dnb en " in deck
     assert "buf_4" not in deck and "up_source" not in deck
 

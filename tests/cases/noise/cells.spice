@@ -21,7 +21,7 @@ X5 X a_2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 * RECEIVERS
 xbref ref vss vss vcp vcp ref_in sky130_fd_sc_hd__buf_2
 xbfb fb vss vss vcp vcp fb_in sky130_fd_sc_hd__buf_2
-xpfd ref_in fb_in en up upb dn dnb vcp vss pfd
+xpfd ref_in fb_in en up upb dn dnb qu qd vcp vss pfd
 cw_ref ref_in vss 12f
 cw_fb fb_in vss 12f
 cw_up up vss 3f                              $ 30 um from the PFD to the pair's edge
