@@ -1,6 +1,7 @@
 .subckt pfd ref fb en up upb dn dnb qu qd vcp vss
 
 * FLIP-FLOPS
+* qu and qd also leave as ports for the static-phase sensor, ahead of the loaded drivers.
 XFU ref vcp rstb vss vss vcp vcp qu sky130_fd_sc_hd__dfrtp_1 $ ref edge sets up
 XFD fb vcp rstb vss vss vcp vcp qd sky130_fd_sc_hd__dfrtp_1 $ fb edge sets dn
 

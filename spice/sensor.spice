@@ -11,11 +11,12 @@ XCK clk vss vss vcp vcp clock sky130_fd_sc_hd__buf_2
 * THRESHOLD LADDER
 * Units of 2k from vss: 24 to tap_base, then 18.57, 2 and 1.9 to the low, search and high taps, and 73.53 to vcp.
 * The taps sit 7.75 deg above 48, 54 and 60 deg of DN - UP. The flip-flop outputs reach the
-* averager 5.3 to 5.9 deg wider in DN - UP than the phase between ref and fb at tt, ss and ff, and
-* 10.0 and 4.8 deg at the ss_cold and ff_hot crossings, because qu carries the larger driver load.
-* The trim settles up to one code (1.5 to 1.7 deg) below the phase at which the search tap trips.
-* The search tap trips near 56.0 deg at tt, 52.5 at ss_cold and 57.3 at ff_hot, which centres the
-* two crossings on 51 to 57 after that rounding. XL2 and the step units are trimmed for the load of the two averagers.
+* averager 5.2 to 5.9 deg wider in DN - UP than the phase between ref and fb at tt, ss and ff, and
+* 9.4 and 4.9 deg at the ss_cold and ff_hot crossings, because qu carries the larger driver load.
+* The trim settles up to one code (1.5 to 1.7 deg) below the phase at which the search tap trips,
+* so the search tap trips at 55.8 to 56.3 deg at the corners, 52.6 at ss_cold and 56.6 at ff_hot.
+* That centres the two crossings on 51 to 57 deg after the rounding (doc/crossings.md).
+* XL2 and the step units are trimmed for the load of the two averagers.
 XL1 vss tap_base vss sky130_fd_pr__res_high_po_0p35 l=47.27      $ 24 units
 XL2 tap_base tap_low vss sky130_fd_pr__res_high_po_0p35 l=34.99      $ 0.52 um shorter than with the loaded drivers, moves every tap 0.75 deg down
 XL3 tap_low tap_search vss sky130_fd_pr__res_high_po_0p35 l=3.133

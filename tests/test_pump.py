@@ -42,13 +42,13 @@ def test_feed_follows_the_trimmed_offset(cells, code, scale):
     assert f"0.6n {pump.COARSE_OS * scale:.6e}" in feed
 
 
-def test_sensor_comes_first_on_the_pfd_outputs(cells):
+def test_sensor_comes_first_on_the_flip_flop_outputs(cells):
     plain = pump._deck("p", 0.75)
     with_sensor = pump._deck("p", 0.75, sensor=True)
     assert not lines_of(plain, "xsensor") and lines_of(plain, "vload_s")
     order = [line.split()[0] for line in with_sensor.split("\n") if line.startswith("x")]
     assert order[0] == "xsensor"
-    assert lines_of(with_sensor, "xsensor")[0].startswith("xsensor up dn ref ")
+    assert lines_of(with_sensor, "xsensor")[0].startswith("xsensor qu qd ref ")
     assert "v(xsensor.upb_drive) v(xsensor.dnb_drive) v(vcp)" in with_sensor and "xsensor." not in plain
     assert not lines_of(with_sensor, "vload_s")
 

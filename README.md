@@ -268,7 +268,7 @@ The figures come from the pump bench in the CI run of b60c63c (extracted pair, s
 
 ### Sensor taps
 
-The sensor's low and search taps sit 8.5° above 13.3 and 15 % of the period, and the high tap 8.2° above 16.7 %. With the PFD's outputs loaded by the extracted pair, DN - UP at the sensor's input drivers reads the die's phase plus 7.5 to 8.9° at the three corners (8.2° at tt, 14.2° at ss and -40 °C). The trim bench converts the trips to the die's phase with the skew that it measures. The high tap sits 0.3° lower than the others so that the slow, cold crossing stays inside its row.
+The sensor reads the PFD's flip-flop outputs qu and qd, ahead of the drivers that the pump pair loads. Its low and search taps sit 7.75° above 13.3 and 15 % of the period, and the high tap 7.45° above 16.7 %. DN - UP at the sensor's averager reads the phase between ref and fb plus 5.2 to 5.9° at the three corners, 9.4° at ss and -40 °C and 4.9° at ff, 125 °C and 1.71 V (doc/crossings.md). The trim bench converts the trips to the die's phase with the offset that it measures. The high tap sits 0.3° lower than the others so that the slow, cold crossing stays inside its row.
 
 ### Other figures
 

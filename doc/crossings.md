@@ -40,11 +40,40 @@ Both rows hold with margin. The slow, cold die has the lowest untrimmed static p
 | (early + late) / 2 of the fine node, drift predicted (mV) | +16.3, +2.4 | -0.3, +1.0 |
 | CPU (s) | 2505 | 2574 |
 
-Both crossings lock and meet the static-phase row. At ss_cold the trimmed phase is only 0.4° inside it, because the sensor sees DN - UP with 14.2° of PFD skew there, against 7.5 to 8.9° at the three signoff corners. The sensor's taps sit 8.5° above the die's targets, so the search tap trips on the die at about 48.3° and the trim stops at code 11 instead of about 14. No mismatch sample was run at the crossing. A sensor that takes DN and UP ahead of the pump pair's load, from the PFD's flip-flops, would remove most of this spread.
+Both crossings lock and meet the static-phase row. At ss_cold the trimmed phase is only 0.4° inside it, because the sensor sees DN - UP with 14.2° of PFD skew there, against 7.5 to 8.9° at the three signoff corners. The sensor's taps sit 8.5° above the die's targets, so the search tap trips on the die at about 48.3° and the trim stops at code 11 instead of about 14. No mismatch sample was run at the crossing. These loop runs predate the sensor on the PFD's flip-flop outputs, whose trim runs follow below.
 
 The ss_cold ten-cycle runs start 103 ppm off, over the aim of 50 ppm, and the common part of their fine-node moves (+16.3 mV) is well above the 2.4 mV that the start error predicts. The sign and count checks still pass.
 
 The first ss_cold loop run failed: the coarse pump's zero at code 15 lay below the sweep window that the trim steps centre on the nominal die (57 to 75°). The trim steps of the loop and trim benches now move the window to the zero of the line through a sweep that missed it, at most twice. The second run moved it once, to 45 to 63°.
+
+## Sensor on the flip-flop outputs
+
+The sensor now reads qu and qd, the PFD's flip-flop outputs, ahead of the drivers that the pump pair loads. Its ladder taps sit 7.75° above 48, 54 and 60° of ideal DN - UP, 0.75° lower than before. The offset in the table is the phase that the sensor's averager sees less the phase between ref and fb. qu carries the larger driver load (the upb inverter), so it rises later after ref than qd after fb, and the offset grows as the logic slows.
+
+The trim rounds down: it keeps the largest code whose phase lies below the search tap's trip, so the trimmed phase sits up to one code (1.5 to 1.7°) below that trip. We placed the search tap to centre the two crossings on 51 to 57° after this rounding, because their offsets (9.4 and 4.9°) span more than the three signoff corners do (5.2 to 5.9°).
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| offset from the input phase at 54° (deg) | 5.74 | 5.25 | 5.92 | 9.44 | 4.90 |
+| search tap trip, referred to the input phase (deg) | 55.90 | 56.32 | 55.78 | 52.63 | 56.58 |
+| static phase after trim (deg) | 52.05 to 56.61 | | | 52.36 | 55.43 |
+| trim code | 10 to 12 | | | 14 | 8 |
+| untrimmed, code 8 (deg) | 45.4 to 51.4 | | | 42.1 | 55.1 |
+| CPU (s) | 136 | 125 | 147 | 249 | 199 |
+
+All runs are on the schematic with the extracted pump pair (commit a1ebbe8), in /work/runs/sensor:
+
+- tt, ss and ff: the sensor bench (`signoff sim signoff/pll.toml sensor --corner X`, runs sensor_tt, sensor_ss and sensor_ff). It runs the receivers and PFD at 48, 54 and 60° for the offset and refers its ideal-source trips to the input phase with it. The sensor bench holds no pump pair, because nothing of it loads qu or qd.
+- tt trim: the trim bench's 8 mismatch samples (run trim_tt). The offset over the samples is 4.19 to 7.56°, and each sample took 171 to 196 CPU s.
+- ss_cold and ff_hot: `python3 bench/crossings.py /work/runs/sensor/cross trim CROSSING`, nominal dies. Offset and trip are the trim bench's own (`pfd_skew_deg` and `trip_search_deg`).
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| offset (deg) | 7.05 | 7.38 | 4.48 | 7.55 | 5.46 | 5.02 | 7.56 | 4.19 |
+| trim code | 10 | 11 | 11 | 12 | 11 | 12 | 12 | 12 |
+| static phase after trim (deg) | 52.32 | 52.05 | 56.61 | 53.16 | 55.75 | 56.00 | 52.05 | 55.62 |
+
+Every sample and both crossings trim inside 51 to 57°. The loop bench at tt (run loop_tt, 838 CPU s) trimmed to code 11 and 53.52° from 48.14° untrimmed, with a trim gain of 1.79° a code. The margins at the crossings are 1.36° at ss_cold and 1.57° at ff_hot. The trim bench was not run at ss or ff. The sensor bench was not rerun at the crossings with the new taps, so the sensor bench table below still holds the taps of the earlier sensor.
 
 ## Supply bench
 
