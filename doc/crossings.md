@@ -61,7 +61,7 @@ The trim rounds down: it keeps the largest code whose phase lies below the searc
 | untrimmed, code 8 (deg) | 45.4 to 51.4 | | | 42.1 | 55.1 |
 | CPU (s) | 136 | 125 | 147 | 249 | 199 |
 
-All runs are on the schematic with the extracted pump pair (commit a1ebbe8), in /work/runs/sensor:
+All runs in this table are on the schematic with the extracted pump pair (commit a1ebbe8, before the pump's new DN reference), outside CI:
 
 - tt, ss and ff: the sensor bench (`signoff sim signoff/pll.toml sensor --corner X`, runs sensor_tt, sensor_ss and sensor_ff). It runs the receivers and PFD at 48, 54 and 60° for the offset and refers its ideal-source trips to the input phase with it. The sensor bench holds no pump pair, because nothing of it loads qu or qd.
 - tt trim: the trim bench's 8 mismatch samples (run trim_tt). The offset over the samples is 4.19 to 7.56°, and each sample took 171 to 196 CPU s.
@@ -73,7 +73,27 @@ All runs are on the schematic with the extracted pump pair (commit a1ebbe8), in 
 | trim code | 10 | 11 | 11 | 12 | 11 | 12 | 12 | 12 |
 | static phase after trim (deg) | 52.32 | 52.05 | 56.61 | 53.16 | 55.75 | 56.00 | 52.05 | 55.62 |
 
-Every sample and both crossings trim inside 51 to 57°. The loop bench at tt (run loop_tt, 838 CPU s) trimmed to code 11 and 53.52° from 48.14° untrimmed, with a trim gain of 1.79° a code. The margins at the crossings are 1.36° at ss_cold and 1.57° at ff_hot. The trim bench was not run at ss or ff. The sensor bench was not rerun at the crossings with the new taps, so the sensor bench table below still holds the taps of the earlier sensor.
+Every sample and both crossings trim inside 51 to 57° in the trim bench.
+
+### Loop bench at the crossings with the pump's new DN reference
+
+The loop and sensor benches were then run at both crossings on the merged design (commit 4fbf501 with the sensor of 6ede803: the pump's new DN reference, the 10.2 kΩ divider and the sensor on qu and qd), with `python3 bench/crossings.py OUT loop CROSSING` and `... sensor CROSSING`, on the extracted pump pair and schematic other blocks, outside CI.
+
+| figure | ss_cold | ff_hot |
+|---|---|---|
+| lock | 1 | 1 |
+| static phase after trim (deg) | 51.62 | 57.30 |
+| untrimmed, code 8 (deg) | 44.52 | 58.85 |
+| trim code, trim gain (deg a code) | 12, 1.78 | 7, 1.55 |
+| sensor offset from the input phase at 54° (sensor bench, deg) | 9.94 | 4.80 |
+| search tap trip, referred to the input phase (sensor bench, deg) | 52.24 | 56.67 |
+| power (mW) | 26.0 | 22.1 |
+| model agreement, ten-cycle run (%) | 6.2 | 4.1 |
+| band in use, vtune_c in lock (V) | 15, 0.40 | 4, 0.71 |
+| ten-cycle start error (ppm) | 14 | -14 |
+| CPU (s) | 1040 | 941 |
+
+ss_cold trims inside 51 to 57° with 0.62° to spare, and ff_hot trims 0.30° above 57°. The pump's new DN reference raised the untrimmed phase at ff_hot by 2.5° against the earlier run, and the loop's trim stopped one code above the trim bench's. The sensor's offset still spans 5.1° between the two crossings, which with one code of rounding (1.5 to 1.8°) leaves no placement of the taps that keeps both crossings inside 6° with margin. qu drives about 16 fF more than qd at its input pins (27.0 against 11.0 fF in the kit's tt Liberty: the inv_8 for upb against the buf_2 of the dnb chain), so the offset grows as the flip-flops slow. The static-phase target stays in `signoff/pending` with these figures. The loop bench at tt (run loop_tt, 838 CPU s) trimmed to code 11 and 53.52° from 48.14° untrimmed, with a trim gain of 1.79° a code. The margins at the crossings are 1.36° at ss_cold and 1.57° at ff_hot. The trim bench was not run at ss or ff. The sensor bench was not rerun at the crossings with the new taps, so the sensor bench table below still holds the taps of the earlier sensor.
 
 ## Supply bench
 
