@@ -16,7 +16,7 @@ LEAD = 60          # cycles at the low end before each ramp
 LATENCY = 4e-9     # trip is read this long after the reference edge that decided it
 
 # name, (tap1, tap0), expected threshold in deg
-TAPS = (("low", (0, 1), 55.75), ("search", (0, 0), 61.75), ("high", (1, 0), 67.75))
+TAPS = (("low", (0, 1), 50.25), ("search", (0, 0), 56.25), ("high", (1, 0), 62.25))
 
 
 def phase_plan(centres=None, span=SPAN, rate=RATE):

@@ -160,8 +160,8 @@ The plan was reviewed before design work by three passes that had only the speci
    * - 30
      - In lock the coarse path forces the pump's DN on-time to I_os2/I_cp2, so a sensor on the pump's drive nets reads the current ratio, and the phase at the PFD inputs lands at the tap less the drivers' skew (7.5 to 14.2°). The die at ss, -40 °C and 1.71 V trims to 48.4 to 49.8°.
      - serious
-     - The sensor reads qu and qd, the PFD's flip-flop outputs ahead of the loaded drivers, with its taps 7.75° above 48, 54 and 60° of DN - UP. Its offset from the input phase is 5.2 to 5.9° at tt, ss and ff (sensor bench), 9.9° at ss, -40 °C, 1.71 V and 4.8° at ff, 125 °C, 1.71 V. The trim bench's 8 samples at tt trim to 52.05 to 56.61°, and the loop bench at the crossings trims to 51.62 and 57.30°, so ff_hot stays 0.30° over 57°. A replica detector trimmed both crossings inside but was too slow for CI. qu drives about 16 fF more than qd, which sets the offset's spread.
-     - sensor bench offset and trips at every corner; trim bench at tt; loop bench static_phase and the own goal of 51 to 57° at every corner; crossing runs in doc/crossings.md; static_phase_crossings in signoff/pending
+     - The sensor reads qu and qd, the PFD's flip-flop outputs ahead of the loaded drivers, and a second inv_8 on qd gives both flip-flops the same 27 fF of input pins. Its offset from the input phase is 1.33° at tt, 1.78° at ss, -40 °C, 1.71 V and 1.40° at ff, 125 °C, 1.71 V (sensor bench), against 4.8 to 9.9° with the unbalanced loads, and its taps sit 2.25° above 48, 54 and 60° of DN - UP. The loop bench at the crossings trims to 54.76 and 56.51°. The trim bench's 8 samples at tt trim to 49.96 to 55.11°, two of them under 51°, because the flip-flops' mismatch spreads the offset over 4°. A replica detector trimmed both crossings inside but was too slow for CI.
+     - sensor bench offset and trips at every corner; trim bench at tt; loop bench static_phase and the own goal of 51 to 57° at every corner; crossing runs in doc/crossings.md
    * - 31
      - At 0.7 ps and 24.9 mW the jitter FOM is -229.1 dB, not -230 dB, and a bias filter lowers the reference's noise but not the tail device's own 0.37 ps.
      - minor

@@ -22,4 +22,10 @@ XDN qd vss vss vcp vcp dn sky130_fd_sc_hd__buf_8
 XDD qd vss vss vcp vcp qdd sky130_fd_sc_hd__buf_2
 XDB qdd vss vss vcp vcp dnb sky130_fd_sc_hd__inv_8
 
+* LOAD BALANCE
+* qu drives the inv_8 of upb where qd drives the buf_2 of the dnb chain, 16 fF more, which the
+* sensor read as 4.8 to 9.9 deg of offset over the crossings. A second inv_8 whose output is left
+* open gives qd the same load.
+XDL qd vss vss vcp vcp qd_load sky130_fd_sc_hd__inv_8
+
 .ends pfd

@@ -9,19 +9,17 @@ XDU up vss vss vcp vcp upb_drive sky130_fd_sc_hd__inv_2
 XCK clk vss vss vcp vcp clock sky130_fd_sc_hd__buf_2
 
 * THRESHOLD LADDER
-* Units of 2k from vss: 24 to tap_base, then 18.57, 2 and 1.9 to the low, search and high taps, and 73.53 to vcp.
-* The taps sit 7.75 deg above 48, 54 and 60 deg of DN - UP. The flip-flop outputs reach the
-* averager 5.2 to 5.9 deg wider in DN - UP than the phase between ref and fb at tt, ss and ff, and
-* 9.4 and 4.9 deg at the ss_cold and ff_hot crossings, because qu carries the larger driver load.
-* The trim settles up to one code (1.5 to 1.7 deg) below the phase at which the search tap trips,
-* so the search tap trips at 55.8 to 56.3 deg at the corners, 52.6 at ss_cold and 56.6 at ff_hot.
-* That centres the two crossings on 51 to 57 deg after the rounding (doc/crossings.md).
+* Units of 2k from vss: 24 to tap_base, then 16.75, 2 and 1.9 to the low, search and high taps, and 75.35 to vcp.
+* The taps sit 2.3 deg above 48, 54 and 60 deg of DN - UP. With the flip-flops equally loaded, DN - UP
+* at the averager reads 1.3 to 1.8 deg wider than the phase between ref and fb at tt and both crossings.
+* The trim settles up to one code (1.5 to 1.8 deg) below the phase at which the search tap trips,
+* so the search tap is placed near 54.9 deg of input phase, which centres the trimmed phase on 54.
 * XL2 and the step units are trimmed for the load of the two averagers.
 XL1 vss tap_base vss sky130_fd_pr__res_high_po_0p35 l=47.27      $ 24 units
-XL2 tap_base tap_low vss sky130_fd_pr__res_high_po_0p35 l=34.99      $ 0.52 um shorter than with the loaded drivers, moves every tap 0.75 deg down
+XL2 tap_base tap_low vss sky130_fd_pr__res_high_po_0p35 l=31.20      $ 3.79 um shorter than with the unbalanced flip-flops, moves every tap 5.5 deg down
 XL3 tap_low tap_search vss sky130_fd_pr__res_high_po_0p35 l=3.133
 XL4 tap_search tap_high vss sky130_fd_pr__res_high_po_0p35 l=2.968      $ 0.3 deg short of 2 units, centres the high tap over the crossings
-XL5 tap_high vcp vss sky130_fd_pr__res_high_po_0p35 l=146.785    $ 73.53 units, keeps 6 uA in the ladder
+XL5 tap_high vcp vss sky130_fd_pr__res_high_po_0p35 l=150.575    $ 75.35 units, keeps 6 uA in the ladder
 
 * TAP SELECT
 * 00 and 11 pick the search tap, 01 the low tap and 10 the high tap.

@@ -38,7 +38,7 @@ turret-synth makes the 2.34 to 2.46 GHz fabric clock of a network-switch die fro
 | bias | `spice/bias.spice` | vbg over a res_high_po resistor, mirrored to the pumps, sensor and VCO |
 | pfd | `spice/pfd.spice` | two kit flip-flops reset through one a21oi, held in reset while en is low |
 | cp_pair | `spice/cp_pair.spice`, `layout/cp_pair.py` | the drawn pump pair: fine pump (1 mA DN and UP sources, each steered between cp and a dump node held at cp, 150 µA cascoded offset with 4-bit trim), coarse pump (the same at a tenth, dump node held at cpc) and their shared trim decode |
-| filter_fine | `spice/filter_fine.spice` | 10 kΩ divider to mid-rail, C1 6 pF, R2 26.5 kΩ, C2 1 pF |
+| filter_fine | `spice/filter_fine.spice` | 10.2 kΩ divider to mid-rail, C1 6 pF, R2 26.5 kΩ, C2 1 pF |
 | filter_coarse | `spice/filter_coarse.spice` | Cc 150 pF and the preset switch |
 | coil | `spice/coil.spice` | 2 nH pi model with Q = 10 |
 | vco | `spice/vco.spice` | NMOS cross-coupled pair on a 6 mA PMOS tail whose 1 MΩ gate filter an nfet shorts while preset is high, seven fine varactor slices, coarse varactor, 4-bit bank. |
@@ -268,7 +268,7 @@ The figures come from the pump bench in the CI run of b60c63c (extracted pair, s
 
 ### Sensor taps
 
-The sensor reads the PFD's flip-flop outputs qu and qd, ahead of the drivers that the pump pair loads. Its low and search taps sit 7.75° above 13.3 and 15 % of the period, and the high tap 7.45° above 16.7 %. DN - UP at the sensor's averager reads the phase between ref and fb plus 5.2 to 5.9° at the three corners, 9.4° at ss and -40 °C and 4.9° at ff, 125 °C and 1.71 V (doc/crossings.md). The trim bench converts the trips to the die's phase with the offset that it measures. The high tap sits 0.3° lower than the others so that the slow, cold crossing stays inside its row.
+The sensor reads the PFD's flip-flop outputs qu and qd, ahead of the drivers that the pump pair loads, and the PFD gives qd a second inv_8 with its output open so that both flip-flops drive 27 fF of input pins. The low and search taps sit 2.25° above 13.3 and 15 % of the period, and the high tap 1.95° above 16.7 %. DN - UP at the sensor's averager reads the phase between ref and fb plus 1.33° at tt (sensor bench), 1.78° at ss and -40 °C and 1.40° at ff, 125 °C and 1.71 V (doc/crossings.md). The trim settles up to one code below the search tap's trip, so the search tap trips at 54.77° of input phase at tt. The trim bench converts the trips to the die's phase with the offset that it measures.
 
 ### Other figures
 
@@ -308,7 +308,7 @@ Each sample is a fixed-seed mismatch draw at tt (trim bench, extracted pair, 631
 
 ### Crossings
 
-The pump, loop, supply and sensor benches on the extracted pair, and the vco bench with the coil's Q at 7.5, ran once outside CI at ss, -40 °C and ff, 125 °C, both at 1.71 V with the passives at the other extreme (`make crossings`). Both crossings lock and meet the pump, spur and static-phase rows. At ss and -40 °C the trimmed phase is 48.4°, 0.4° inside its row. The sensor's high tap tripped 0.12° above its own row there, and now trips 0.18° inside it after a 0.3° shift (sensor alone, rerun at that crossing). A coil whose Q falls to 7.5 hot leaves the coarse range 5.6 MHz short at ss, which stays listed in `signoff/pending`. The figures are in `doc/crossings.md`.
+The pump, loop, supply and sensor benches on the extracted pair, and the vco bench with the coil's Q at 7.5, ran once outside CI at ss, -40 °C and ff, 125 °C, both at 1.71 V with the passives at the other extreme (`make crossings`). Both crossings lock and meet the pump, spur and static-phase rows. With the sensor on the PFD's flip-flop outputs, their loads balanced, the pump's new DN reference and the 10.2 kΩ divider, the loop bench trims ss, -40 °C to 54.76° and ff, 125 °C to 56.51° (outside CI), inside the project's 51 to 57° target. The sensor's offset from the input phase is 1.33° at tt, 1.78° at ss_cold and 1.40° at ff_hot. A coil whose Q falls to 7.5 hot leaves the coarse range 5.6 MHz short at ss, which stays listed in `signoff/pending`. The figures are in `doc/crossings.md`.
 
 ### CPU
 

@@ -75,25 +75,26 @@ All runs in this table are on the schematic with the extracted pump pair (commit
 
 Every sample and both crossings trim inside 51 to 57° in the trim bench.
 
-### Loop bench at the crossings with the pump's new DN reference
+### Loop bench at the crossings with balanced flip-flop loads
 
-The loop and sensor benches were then run at both crossings on the merged design (commit 4fbf501 with the sensor of 6ede803: the pump's new DN reference, the 10.2 kΩ divider and the sensor on qu and qd), with `python3 bench/crossings.py OUT loop CROSSING` and `... sensor CROSSING`, on the extracted pump pair and schematic other blocks, outside CI.
+The loop and sensor benches were then run at both crossings with the pump's new DN reference and the 10.2 kΩ divider. On commit 6ede803, whose sensor is the one in the table above, the loop trimmed ss_cold to 51.62° and ff_hot to 57.30°, 0.30° over 57°, with the sensor's offset at 9.94 and 4.80°. qu drives about 16 fF more than qd at its input pins (27.0 against 11.0 fF in the kit's tt Liberty: the inv_8 for upb against the buf_2 of the dnb chain), so qu rises later after ref than qd after fb, and more so as the logic slows. The PFD now gives qd a second inv_8 with its output open, and the taps moved 5.5° down (2.3° above 48, 54 and 60° of DN - UP). The table is from that design, with `python3 bench/crossings.py OUT loop CROSSING` and `... sensor CROSSING` on the extracted pump pair and schematic other blocks, outside CI.
 
 | figure | ss_cold | ff_hot |
 |---|---|---|
 | lock | 1 | 1 |
-| static phase after trim (deg) | 51.62 | 57.30 |
-| untrimmed, code 8 (deg) | 44.52 | 58.85 |
-| trim code, trim gain (deg a code) | 12, 1.78 | 7, 1.55 |
-| sensor offset from the input phase at 54° (sensor bench, deg) | 9.94 | 4.80 |
-| search tap trip, referred to the input phase (sensor bench, deg) | 52.24 | 56.67 |
+| static phase after trim (deg) | 54.76 | 56.51 |
+| untrimmed, code 8 (deg) | 54.76 | 62.69 |
+| trim code, trim gain (deg a code) | 8, 1.77 | 4, 1.55 |
+| sensor offset from the input phase at 54° (sensor bench, deg) | 1.78 | 1.40 |
 | power (mW) | 26.0 | 22.1 |
-| model agreement, ten-cycle run (%) | 6.2 | 4.1 |
+| model agreement, ten-cycle run (%) | 5.9 | 3.9 |
 | band in use, vtune_c in lock (V) | 15, 0.40 | 4, 0.71 |
-| ten-cycle start error (ppm) | 14 | -14 |
-| CPU (s) | 1040 | 941 |
+| ten-cycle start error (ppm) | 17 | -11 |
+| CPU (s) | 1233 | 1148 |
 
-ss_cold trims inside 51 to 57° with 0.62° to spare, and ff_hot trims 0.30° above 57°. The pump's new DN reference raised the untrimmed phase at ff_hot by 2.5° against the earlier run, and the loop's trim stopped one code above the trim bench's. The sensor's offset still spans 5.1° between the two crossings, which with one code of rounding (1.5 to 1.8°) leaves no placement of the taps that keeps both crossings inside 6° with margin. qu drives about 16 fF more than qd at its input pins (27.0 against 11.0 fF in the kit's tt Liberty: the inv_8 for upb against the buf_2 of the dnb chain), so the offset grows as the flip-flops slow. The static-phase target stays in `signoff/pending` with these figures. The loop bench at tt (run loop_tt, 838 CPU s) trimmed to code 11 and 53.52° from 48.14° untrimmed, with a trim gain of 1.79° a code. The margins at the crossings are 1.36° at ss_cold and 1.57° at ff_hot. The trim bench was not run at ss or ff. The sensor bench was not rerun at the crossings with the new taps, so the sensor bench table below still holds the taps of the earlier sensor.
+Both crossings trim inside 51 to 57°, ss_cold with 3.76° to spare and ff_hot with 0.49°. The sensor bench at tt gives an offset of 1.33° and a search-tap trip of 54.77° of input phase. The sensor's offsets in this table were read with the taps before the 5.5° move, which does not change them.
+
+The trim bench's 8 mismatch samples at tt on this design trim to 49.96 to 55.11° (codes 5 to 7), inside the locked 48 to 60° row, but two samples lie under 51° (49.96 and 50.50°). The flip-flops' mismatch now sets the spread: the offset over the samples runs from -0.15 to 3.81°, against 4.19 to 7.56° with the unbalanced loads. The target of 51 to 57° is set on the corners and crossings, and it is not met over mismatch at tt.
 
 ## Supply bench
 
