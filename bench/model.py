@@ -47,11 +47,11 @@ PUMP_PHASES = (63, 54, 45)          # fb lead, degrees, either side of lock
 SWEEP_STEP = 9
 LEAD_IN = 2
 
-# The model bench's sweep at tt goes on to 0 deg for the curve that folds the modulator's noise,
-# because the detector phase visits the static phase +-47 deg at 24.6. It runs at the pump
-# bench's larger step for its curve, which cuts a quarter of the points and moves the gain by
-# under 0.1 %.
-CURVE_PHASES = tuple(range(99, -1, -SWEEP_STEP))
+# The model bench's sweep at tt spans 108 to 0 deg for the curve that folds the modulator's noise,
+# because the detector phase visits the static phase -29 to +45 deg at 24.6, and the static phase
+# at code 8 reaches 57.4 deg at tt. It runs at the pump bench's larger step for its curve, which
+# cuts a quarter of the points and moves the gain by under 0.1 %.
+CURVE_PHASES = tuple(range(108, -1, -SWEEP_STEP))
 PUMP_CODE = 8
 FIT_BAND_HZ = (10e3, 10e6)
 FIT_LIMIT = 0.02                    # largest error of a fitted impedance over FIT_BAND_HZ
@@ -407,7 +407,7 @@ def measure_parameters(clock=None, curve=False):
     """Block figures of this corner as the loop model and the real-number model take them.
 
     Measured: pump gains, currents and offsets (a sweep of three phases on transistors, with curve
-    part of the fine pump's curve from 99 to 0 deg), the fine pump's leak (its current against
+    part of the fine pump's curve from 108 to 0 deg), the fine pump's leak (its current against
     the node's voltage with DN held on and off), K_vf at the bands of both word ends, K_vc over
     0.3 to 1.2 V, the tuning-port loads, the preset voltage and the frequencies of bands 0 and 15
     and of the two in use. Fitted to the .ac run: R_th, C1, R2, C2, Cc, and the leak and the link's

@@ -399,6 +399,13 @@ def folded_current(params, deviation_deg):
     if visited.min() < phase[0] or visited.max() > phase[-1]:
         raise ValueError(f"the detector visits {visited.min():.1f} to {visited.max():.1f} deg, and the pump "
                          f"curve covers only {phase[0]:g} to {phase[-1]:g} deg")
+    # Fit only the points that bracket the visited phases, because the curve bends near 0 deg,
+    # where the detector never goes, and a cubic through that bend tilts the tangent at the static phase.
+    first = max(np.searchsorted(phase, visited.min(), side="right") - 1, 0)
+    last = min(np.searchsorted(phase, visited.max(), side="left") + 1, len(phase))
+    while last - first < FOLD_DEGREE + 3:
+        first, last = max(first - 1, 0), min(last + 1, len(phase))
+    phase, current = phase[first:last], current[first:last]
     curve = np.poly1d(np.polyfit(np.radians(phase - static), current, FOLD_DEGREE))
     x = np.radians(visited - static)
     return curve(x) - curve(0) - curve.deriv()(0) * x

@@ -525,7 +525,7 @@ def test_third_pole_steps_like_its_transfer():
 def test_sweep_leads_in_with_two_steps_above_the_kept_phases():
     assert bench.sweep_phases(bench.PUMP_PHASES).tolist() == [81, 72, 63, 54, 45]
     curve = bench.sweep_phases(bench.CURVE_PHASES)
-    assert curve[:3].tolist() == [117, 108, 99] and curve[-1] == 0
+    assert curve[:3].tolist() == [126, 117, 108] and curve[-1] == 0
 
 
 @pytest.mark.parametrize("kept", [[45, 54, 63], [63, 50, 45], [63]])

@@ -151,7 +151,7 @@ The own goals in `signoff/pll.toml` hold the jitter to 0.8 ps at tt and the jitt
 - **Pumps.** Each source of each pump comes from ngspice .noise into its output held at the lock voltage, with the switch it feeds on, the regulator and bias as transistors, split by device. A gated source counts d² of its density plus (d - d²) of the white density folded from above the reference frequency, where d is its on-time (0.157 for DN alone, where the coarse pump's currents balance, and 0.044 for the PFD's overlap). For white noise this is the plain on-time weighting. The fine DN source's reference mirror dominates. With plain on-time weighting at every offset the pumps and their bias would come to 2.1 ps, and the total would miss 1.5 ps.
 - **Oscillator.** 36 charge kicks of 0.33 % of q_max into outp, outn and the tail node in one transient give the impulse sensitivity function (Γ_rms 0.34 and 0.36 on the two sides, 0.69 differential). .noise at 12 bias points of the cycle, each weighted by Γ², gives the white part, and the baseband noise of the tail device, its diode, the gate filter and the bias reference enters through the slow mean of Γ from a DC current step into the tail node. The gate filter's pole near 9 kHz leaves the oscillator at 0.158 ps, of which the gate resistor and its switch give 0.094, the cross-coupled pair 0.092, the bias reference 0.070, the tank loss 0.038, the tail device 0.024 and its diode 0.018 (model bench at tt, run model_tt_vco on this revision, outside CI). The 210 kΩ filter before it gave 0.57 ps, with 0.35 ps from the resistor and 0.40 from the bias reference (commit 548847f). The switch shorts the resistor while preset is high, which the logic holds from reset through the 12 µs start-up wait and the band search. From a gate at vdd the bias current slews it in about 1 µs, and it is within 1 mV after 1.92 µs at ss. The switch's opening moves the gate by 0.035 mV and the tail by 1.3 µA, 1.3 kHz of f0 (vco bench at ss, run vco_ss_base). Free running, L is -92 dBc/Hz at 100 kHz, -123 at 1 MHz and -145 at 10 MHz. The regulator reaches the varactors through the coarse ladder.
 - **Modulator.** The MASH 1-1-1 quantisation, 2 (2π)² / (12 f_ref) (2 sin(π f / f_ref))⁴, through G / (1 + G). The modulator's real sequence at 23.4, dither on or off, agrees with it within 0.2 % (tests/test_budget.py). Above the bandwidth this noise passes the fine filter's skirt up to its second pole, so R2 went from 16.5 to 26.5 kΩ, which moves the loaded poles from 3.8 and 10.8 MHz to 3.2 and 7.9 MHz. The options below were compared in the loop model with each corner's parameters from the model bench runs at tt, ss and ff on the 16.5 kΩ filter (outside CI), and the modulator column is the larger of the two word ends. R2, R3 and the capacitors scale with each corner's fitted resistor and MIM values, and the oscillator's load moves onto C3 where there is one. ss has the lowest margin in every option.
-- **Folding.** The fine pump's curvature turns the modulator's high-frequency phase into noise near the carrier. The model bench at tt reads the fine pump's mean current on transistors at 12 phases from 99 to 0° (code 8, coarse node at 0.75 V), and the budget fits a cubic to it. The detector phase is the modulator's real sequence at the word (reset state, dither on) through the loop's error transfer 1 / (1 + G), which swings ±30° at 23.4 and -29 to +45° at 24.6 about the static phase. The current that the tangent at the static phase does not carry enters as a source at the fine pump. It comes to 0.026 ps. The cubic leaves 83 nA rms between the curve's points, about the scatter of a point, and fits of degree 2 to 5 to the same curve give 0.025 to 0.046 ps.
+- **Folding.** The fine pump's curvature turns the modulator's high-frequency phase into noise near the carrier. The model bench at tt reads the fine pump's mean current on transistors at 13 phases from 108 to 0° (code 8, coarse node at 0.75 V), and the budget fits a cubic to the points that bracket the phases the detector visits, because the curve bends below 18°, where the detector never goes. The detector phase is the modulator's real sequence at the word (reset state, dither on) through the loop's error transfer 1 / (1 + G), which swings ±30° at 23.4 and -29 to +45° at 24.6 about the static phase. The current that the tangent at the static phase does not carry enters as a source at the fine pump. It comes to 0.026 ps. The cubic leaves 83 nA rms between the curve's points, about the scatter of a point, and fits of degree 2 to 5 to the same curve give 0.025 to 0.046 ps.
 - **Integer-N.** With a zero fraction and dither off the logic clears the modulator, whose output is then constant. Its own term and the folding are zero, and the mode's jitter is that of the other sources at N = 24.0, 0.67 ps (jitter_integer_n_ps, CI run of fd6b24b).
 - **Edges.** The reference and fb receivers, the PFD's up and dn drivers and the output buffer, from .noise of each stage held at its threshold, referred to its input and divided by the slew.
 - **Not in the figure.** The divider chain's and the PFD flip-flops' own jitter (a regenerative latch has no operating point on its edge, and no kick run was built for them), the varactors' series resistance (noiseless in the kit's model, about 12 % of the tank loss, which is 0.04 ps), the reference clock and the bandgap, which lie outside the IP, and the coarse pump's curvature, which folds 0.009 ps through the coarse path (computed outside the bench from the coarse current of the same tt run). 100 fs rms of white jitter on every fb edge would add 19 fs through the same transfer (budget run on that one source).
