@@ -50,9 +50,9 @@ turret-synth makes the 2.34 to 2.46 GHz fabric clock of a network-switch die fro
 
 ## Results
 
-The rows table and the jitter table come from the CI run of `.ci/run` on a clean clone of commit fd6b24b. The fine pump's table and the CPU table come from the CI run of b60c63c, and the other tables from the CI run of eeb5b11, unless a row names another run. The pump pair is simulated from its Magic extraction (capacitance only) in every bench that holds it (pump, supply, trim, model and loop), and the other blocks from their schematics. Model figures come from the model with its parameters measured on those netlists. The benches run at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). `make datasheet` writes the table below and `doc/datasheet.md` from that run.
+The rows table, the jitter table, the fine pump's table and the pump pair's table come from the CI run of `.ci/run` on a clean clone of commit fb62412. The CPU table comes from the CI run of b60c63c, and the other tables from the CI run of eeb5b11, unless a row names another run. The pump pair is simulated from its Magic extraction (capacitance only) in every bench that holds it (pump, supply, trim, model and loop), and the other blocks from their schematics. Model figures come from the model with its parameters measured on those netlists. The benches run at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). `make datasheet` writes the table below and `doc/datasheet.md` from that run.
 
-The run of fd6b24b ended SIGNOFF PASS for the pump pair and SIGNOFF OPEN for the loop, so the loop is not signed off. Every row and own row was met, and the four planted faults of the loop configuration and the pair's layout fault were caught. The own goals on the model agreement, the phase margin and the bandwidth were met. The goals on the jitter (0.925 ps against 0.8) and the jitter FOM (-226.7 dB against -228) are open, and they are listed in `signoff/pending` with everything else that stays open.
+The run of fb62412 ended SIGNOFF PASS for both the loop and the pump pair. Every row and own row was met, and the four planted faults of the loop configuration and the pair's layout fault were caught. The own goals were met: the model agreement, the phase margin and the bandwidth at every corner, the jitter at tt (0.768 ps against 0.8), the jitter FOM (-228.2 dB against -228) and the trimmed static phase at every corner (52.28 to 53.90° against 51 to 57°). What stays open is listed in `signoff/pending`.
 
 ### Specification rows
 
@@ -61,23 +61,23 @@ The run of fd6b24b ended SIGNOFF PASS for the pump pair and SIGNOFF OPEN for the
 |---|---|---|---|---|---|---|---|
 | lock_typical (1) | tt |  | 1 |  |  | loop bench, schematic with extracted cp_pair | met |
 | lock (2) | tt, ss, ff | 1 | 1 | 1 |  | loop bench, schematic with extracted cp_pair | met |
-| static_phase (3) | tt, ss, ff | 52.35 | 52.63 | 52.79 | deg | loop bench, schematic with extracted cp_pair | met |
-| static_phase_untrimmed (4) | tt, ss, ff | 48.76 | 49.04 | 51.01 | deg | loop bench, schematic with extracted cp_pair | measured, stretch |
-| power (5) | tt |  | 24.93 |  | mW | loop bench, schematic with extracted cp_pair | met |
-| model_agreement (6) | tt, ss, ff | 5.098 | 5.098 | 5.58 | % | loop bench, schematic with extracted cp_pair | met |
-| static_phase_mismatch (7) | tt, 8 mismatch samples | 49.64 | 52.64 | 54.86 | deg | trim bench, schematic with extracted cp_pair | met |
-| psrr (8) | ss |  | 36.76 |  | dB | supply bench, schematic with extracted cp_pair | met |
-| ref_spur (9) | tt, ss, ff | -65.04 | -60.73 | -56.5 | dBc | pump bench, schematic with extracted cp_pair | met |
-| pump_linearity (10) | tt, ss, ff | 0.07894 | 0.07894 | 0.2991 | % | pump bench, schematic with extracted cp_pair | met |
+| static_phase (3) | tt, ss, ff | 52.28 | 52.28 | 53.9 | deg | loop bench, schematic with extracted cp_pair | met |
+| static_phase_untrimmed (4) | tt, ss, ff | 55.67 | 55.93 | 57.53 | deg | loop bench, schematic with extracted cp_pair | measured, stretch |
+| power (5) | tt |  | 25.74 |  | mW | loop bench, schematic with extracted cp_pair | met |
+| model_agreement (6) | tt, ss, ff | 3.949 | 4.146 | 4.301 | % | loop bench, schematic with extracted cp_pair | met |
+| static_phase_mismatch (7) | tt, 8 mismatch samples | 49.96 | 52.78 | 55.11 | deg | trim bench, schematic with extracted cp_pair | met |
+| psrr (8) | ss |  | 35.74 |  | dB | supply bench, schematic with extracted cp_pair | met |
+| ref_spur (9) | tt, ss, ff | -66.57 | -61.87 | -57.49 | dBc | pump bench, schematic with extracted cp_pair | met |
+| pump_linearity (10) | tt, ss, ff | 0.2458 | 0.2739 | 0.3233 | % | pump bench, schematic with extracted cp_pair | met |
 | band_low (11) | tt, ss, ff | 2.089 | 2.194 | 2.304 | GHz | vco bench, schematic | met |
 | band_high (12) | tt, ss, ff | 2.525 | 2.636 | 2.741 | GHz | vco bench, schematic | met |
 | band_overlap (13) | tt, ss, ff | 94.37 | 127.4 | 130.3 | % | vco bench, schematic | met |
-| bandwidth (14) | tt, ss, ff | 0.8067 | 0.9537 | 0.9537 | MHz | model from block simulations, extracted cp_pair | met |
-| phase_margin (15) | tt, ss, ff | 58.24 | 61.43 | 65.72 | deg | model from block simulations, extracted cp_pair | met |
-| jitter (16) | tt |  | 0.9248 |  | ps | model from block simulations, extracted cp_pair | met |
+| bandwidth (14) | tt, ss, ff | 0.8061 | 0.9606 | 0.9606 | MHz | model from block simulations, extracted cp_pair | met |
+| phase_margin (15) | tt, ss, ff | 57.99 | 61.07 | 65.37 | deg | model from block simulations, extracted cp_pair | met |
+| jitter (16) | tt |  | 0.7685 |  | ps | model from block simulations, extracted cp_pair | met |
 | cold_start (17) | tt, ss, ff | 43.16 | 43.16 | 43.16 | us | model from block simulations, extracted cp_pair | met, stretch |
-| frac_spur (18) | tt, ss, ff | -67.06 | -63.14 | -63.14 | dBc | model from block simulations, extracted cp_pair | met, stretch |
-| area (19) | tt, ss, ff | 0.415 | 0.415 | 0.415 | mm2 | model from block simulations, extracted cp_pair | measured, stretch |
+| frac_spur (18) | tt, ss, ff | -67.14 | -63.12 | -63.12 | dBc | model from block simulations, extracted cp_pair | met, stretch |
+| area (19) | tt, ss, ff | 0.4676 | 0.4676 | 0.4676 | mm2 | model from block simulations, extracted cp_pair | measured, stretch |
 | logic_bench (20) | tt |  | 0 |  |  | logic bench (Icarus) | met |
 | logic_reset (21) | tt |  | 0 |  |  | logic bench (Icarus) | met |
 | flow_setup (22) | tt |  | 0.3591 |  | ns | OpenROAD (routed logic) | met |
@@ -86,9 +86,9 @@ The run of fd6b24b ended SIGNOFF PASS for the pump pair and SIGNOFF OPEN for the
 | divider_count (25) | tt, ss, ff | 1 | 1 | 1 |  | divider bench, schematic | met |
 | coarse_margin (26) | tt, ss, ff | 4.686 | 11.64 | 11.64 | MHz | vco bench, schematic | met |
 | divider_overshoot (27) | tt, ss, ff | 0.245 | 0.2617 | 0.2671 | V | divider bench, schematic | met |
-| sensor_search (28) | tt, ss, ff | 62.56 | 62.56 | 62.64 | deg | sensor bench, schematic | met |
-| sensor_low (29) | tt, ss, ff | 56.62 | 56.62 | 56.78 | deg | sensor bench, schematic | met |
-| sensor_high (30) | tt, ss, ff | 67.8 | 68 | 68.32 | deg | sensor bench, schematic | met |
+| sensor_search (28) | tt, ss, ff | 56.25 | 56.25 | 56.35 | deg | sensor bench, schematic | met |
+| sensor_low (29) | tt, ss, ff | 50.25 | 50.25 | 50.41 | deg | sensor bench, schematic | met |
+| sensor_high (30) | tt, ss, ff | 61.57 | 61.71 | 62.05 | deg | sensor bench, schematic | met |
 
 1. 1 when the settling run settles and the ten-cycle transistor run counts right and corrects with the right sign. The limit is at least 1.
 2. 1 when the settling run settles and the ten-cycle transistor run counts right and corrects with the right sign. The limit is at least 1.
@@ -117,9 +117,9 @@ The run of fd6b24b ended SIGNOFF PASS for the pump pair and SIGNOFF OPEN for the
 25. 1 when every ratio of 20 to 28, both chain ends and the 23 to 24 change count right with the ratio bits arriving 2.0 ns after the fb edge (divider bench). The limit is at least 1.
 26. Coarse range on the shorter side of the preset, less 0.6 band step and the fixed-band drift over -40 to 125 C (vco bench). The limit is at least 0 MHz.
 27. Largest excursion of any divider node above vdd or below vss while it divides (divider bench). The limit is at most 0.3 V.
-28. DN - UP phase from ideal sources at which the sensor trips with the search tap: 15 % of the period plus 8.5 deg for the PFD's up and dn skew with the extracted pump pair (sensor bench). The limit is 61.5 to 63.5 deg.
-29. DN - UP phase from ideal sources at which the sensor trips with the lower verify tap: 13.3 % plus 8.5 deg for the PFD skew (sensor bench). The limit is 55.5 to 57.5 deg.
-30. DN - UP phase from ideal sources at which the sensor trips with the upper verify tap: 16.7 % plus 8.2 deg for the PFD skew, 0.3 deg less than the other taps to hold the crossings inside the row (sensor bench). The limit is 67.5 to 69.5 deg.
+28. DN - UP phase from ideal sources at which the sensor trips with the search tap: 15 % of the period plus 2.25 deg for the PFD flip-flops' offset from the input phase and the trim's rounding; the window moved 0.75 deg down with the taps when the sensor moved from the loaded drivers to the flip-flop outputs, and 5.5 deg down when the flip-flops' loads were balanced (sensor bench). The limit is 55.25 to 57.25 deg.
+29. DN - UP phase from ideal sources at which the sensor trips with the lower verify tap: 13.3 % plus 2.25 deg as the search tap, moved down with it (sensor bench). The limit is 49.25 to 51.25 deg.
+30. DN - UP phase from ideal sources at which the sensor trips with the upper verify tap: 16.7 % plus 1.95 deg, 0.3 deg less than the other taps to hold the crossings inside the row, moved down with the search tap (sensor bench). The limit is 61.25 to 63.25 deg.
 <!-- end of datasheet rows -->
 
 The trim logic chose codes 10, 9 and 10 at tt, ss and ff, and codes 9 to 11 over the mismatch samples, with cal_fail low everywhere. The untrimmed phase sits at 48.7 to 51.1°, because the reference and the offset legs of each pump are drawn as fingers of one width (see the failure note on model bins), and the trim lifts it by one to two codes. The model agreement is the worse of the settling run's recovery from its start and the ten-cycle runs' half difference of the fine node. The linear model steps the loop as a sampled system, in which each comparison's charge lands as one packet at the reference edge, and keeps the half-period lag only for the margins. It takes the settling oscillator's own fine gain, read back from the run's fb periods, the modulator's ratio steps, and the fine pump's leak at its node (8.1 µS at tt from a .dc sweep of the pair). Against the previous model that took the error from 15.1, 12.9 and 18.7 % to 3.6, 3.3 and 4.1 % at tt, ss and ff in loop bench runs alone on this revision, outside CI. The bandwidth fell by 3.5 % and the margin rose by about 1° with the leak. The ten-cycle runs put the routed fb to p delay of the logic (1.31 ns at the ss library) on the modulator's output, and count right at every corner. The fractional spur comes from the model with dither on, its reset value. Without dither the modulator's periodic sequence gave -49.8, -53.2 and -47.5 dBc in the previous revision.
@@ -134,25 +134,25 @@ The jitter row is an estimate. ngspice has no periodic noise analysis and its de
 
 | block | how its noise is made | jitter, ps rms | plan |
 |---|---|---|---|
-| pumps | .noise of each source at its on-state bias, gated by its on-time | 0.62 | 0.15 with the resistors |
-| modulator | quantisation of the MASH 1-1-1, computed | 0.64 | 0.6 |
+| pumps | .noise of each source at its on-state bias, gated by its on-time | 0.35 | 0.15 with the resistors |
+| modulator | quantisation of the MASH 1-1-1, computed | 0.63 | 0.6 |
 | oscillator | impulse sensitivity function from charge kicks, .noise at 12 bias points | 0.16 | 0.2 |
 | regulator | .noise of the regulator and bias through the pumps and the varactor ladder | 0.19 | 0.05 |
 | resistors | .noise of the fine filter's divider and R2, the coarse filter's link | 0.07 | with the pumps |
-| PFD | .noise of the up and dn drivers at their thresholds over the slew | 0.04 | 0.1 with the buffers and divider |
-| folding | the modulator's detector phase through the fine pump's measured curve, computed | 0.02 | 0.3 |
+| PFD | .noise of the up and dn drivers at their thresholds over the slew | 0.06 | 0.1 with the buffers and divider |
+| folding | the modulator's detector phase through the fine pump's measured curve, computed | 0.03 | 0.3 |
 | buffers | the reference and fb receivers and the output buffer, likewise | 0.02 | |
-| **total** | root of the summed squares of every source | **0.92** | 0.8 |
+| **total** | root of the summed squares of every source | **0.77** | 0.8 |
 
-The figures come from the model bench at tt in the CI run of fd6b24b (extracted pump pair, schematic other blocks), at the worse word end, 24.6. The oscillator term fell from 0.56 to 0.16 ps with its 1 MΩ gate filter, so the pumps and the modulator now set the figure. The goals on the jitter and the FOM stay open at 0.92 ps and -226.7 dB.
+The figures come from the model bench at tt in the CI run of fb62412 (extracted pump pair, schematic other blocks), at the worse word end, 24.6. The fine DN source's reference now carries half of its 1 mA at L = 4.5 µm, which took the fine DN source from 0.52 to 0.24 ps and the pumps from 0.62 to 0.35 ps. The largest sources are the modulator (0.63 ps), the fine DN source (0.24), the fine offset (0.19) and the regulator through the varactor ladder (0.17). Both goals are met, the jitter at 0.768 ps and the FOM at -228.2 dB.
 
-The own goals in `signoff/pll.toml` hold the jitter to 0.8 ps at tt and the jitter FOM, 10 log10((σ / 1 s)² · P / 1 mW), to -228 dB with the loop bench's power. A goal's formula has no logarithm, so that goal bounds σ² · P at 10^-22.8 s² mW, which at 24.9 mW is 0.798 ps. With 1.05 ps the FOM is -225.6 dB, and both goals are missed.
+The own goals in `signoff/pll.toml` hold the jitter to 0.8 ps at tt and the jitter FOM, 10 log10((σ / 1 s)² · P / 1 mW), to -228 dB with the loop bench's power. A goal's formula has no logarithm, so that goal bounds σ² · P at 10^-22.8 s² mW, which at the loop bench's 25.74 mW at tt is 0.785 ps. With 0.768 ps, σ² · P is 1.52 · 10⁻²³ s² mW, -228.2 dB.
 
 - **Pumps.** Each source of each pump comes from ngspice .noise into its output held at the lock voltage, with the switch it feeds on, the regulator and bias as transistors, split by device. A gated source counts d² of its density plus (d - d²) of the white density folded from above the reference frequency, where d is its on-time (0.157 for DN alone, where the coarse pump's currents balance, and 0.044 for the PFD's overlap). For white noise this is the plain on-time weighting. The fine DN source's reference mirror dominates. With plain on-time weighting at every offset the pumps and their bias would come to 2.1 ps, and the total would miss 1.5 ps.
 - **Oscillator.** 36 charge kicks of 0.33 % of q_max into outp, outn and the tail node in one transient give the impulse sensitivity function (Γ_rms 0.34 and 0.36 on the two sides, 0.69 differential). .noise at 12 bias points of the cycle, each weighted by Γ², gives the white part, and the baseband noise of the tail device, its diode, the gate filter and the bias reference enters through the slow mean of Γ from a DC current step into the tail node. The gate filter's pole near 9 kHz leaves the oscillator at 0.158 ps, of which the gate resistor and its switch give 0.094, the cross-coupled pair 0.092, the bias reference 0.070, the tank loss 0.038, the tail device 0.024 and its diode 0.018 (model bench at tt, run model_tt_vco on this revision, outside CI). The 210 kΩ filter before it gave 0.57 ps, with 0.35 ps from the resistor and 0.40 from the bias reference (commit 548847f). The switch shorts the resistor while preset is high, which the logic holds from reset through the 12 µs start-up wait and the band search. From a gate at vdd the bias current slews it in about 1 µs, and it is within 1 mV after 1.92 µs at ss. The switch's opening moves the gate by 0.035 mV and the tail by 1.3 µA, 1.3 kHz of f0 (vco bench at ss, run vco_ss_base). Free running, L is -92 dBc/Hz at 100 kHz, -123 at 1 MHz and -145 at 10 MHz. The regulator reaches the varactors through the coarse ladder.
 - **Modulator.** The MASH 1-1-1 quantisation, 2 (2π)² / (12 f_ref) (2 sin(π f / f_ref))⁴, through G / (1 + G). The modulator's real sequence at 23.4, dither on or off, agrees with it within 0.2 % (tests/test_budget.py). Above the bandwidth this noise passes the fine filter's skirt up to its second pole, so R2 went from 16.5 to 26.5 kΩ, which moves the loaded poles from 3.8 and 10.8 MHz to 3.2 and 7.9 MHz. The options below were compared in the loop model with each corner's parameters from the model bench runs at tt, ss and ff on the 16.5 kΩ filter (outside CI), and the modulator column is the larger of the two word ends. R2, R3 and the capacitors scale with each corner's fitted resistor and MIM values, and the oscillator's load moves onto C3 where there is one. ss has the lowest margin in every option.
-- **Folding.** The fine pump's curvature turns the modulator's high-frequency phase into noise near the carrier. The model bench at tt reads the fine pump's mean current on transistors at 13 phases from 108 to 0° (code 8, coarse node at 0.75 V), and the budget fits a cubic to the points that bracket the phases the detector visits, because the curve bends below 18°, where the detector never goes. The detector phase is the modulator's real sequence at the word (reset state, dither on) through the loop's error transfer 1 / (1 + G), which swings ±30° at 23.4 and -29 to +45° at 24.6 about the static phase. The current that the tangent at the static phase does not carry enters as a source at the fine pump. It comes to 0.026 ps. The cubic leaves 83 nA rms between the curve's points, about the scatter of a point, and fits of degree 2 to 5 to the same curve give 0.025 to 0.046 ps.
-- **Integer-N.** With a zero fraction and dither off the logic clears the modulator, whose output is then constant. Its own term and the folding are zero, and the mode's jitter is that of the other sources at N = 24.0, 0.67 ps (jitter_integer_n_ps, CI run of fd6b24b).
+- **Folding.** The fine pump's curvature turns the modulator's high-frequency phase into noise near the carrier. The model bench at tt reads the fine pump's mean current on transistors at 13 phases from 108 to 0° (code 8, coarse node at 0.75 V), and the budget fits a cubic to the points that bracket the phases the detector visits, because the curve bends below 18°, where the detector never goes. The detector phase is the modulator's real sequence at the word (reset state, dither on) through the loop's error transfer 1 / (1 + G), which swings ±30° at 23.4 and -29 to +45° at 24.6 about the static phase. The current that the tangent at the static phase does not carry enters as a source at the fine pump. It comes to 0.031 ps. In the CI run of fd6b24b the cubic left 83 nA rms between the curve's points, about the scatter of a point, and fits of degree 2 to 5 to the same curve give 0.025 to 0.046 ps.
+- **Integer-N.** With a zero fraction and dither off the logic clears the modulator, whose output is then constant. Its own term and the folding are zero, and the mode's jitter is that of the other sources at N = 24.0, 0.44 ps (jitter_integer_n_ps, CI run of fb62412).
 - **Edges.** The reference and fb receivers, the PFD's up and dn drivers and the output buffer, from .noise of each stage held at its threshold, referred to its input and divided by the slew.
 - **Not in the figure.** The divider chain's and the PFD flip-flops' own jitter (a regenerative latch has no operating point on its edge, and no kick run was built for them), the varactors' series resistance (noiseless in the kit's model, about 12 % of the tank loss, which is 0.04 ps), the reference clock and the bandgap, which lie outside the IP, and the coarse pump's curvature, which folds 0.009 ps through the coarse path (computed outside the bench from the coarse current of the same tt run). 100 fs rms of white jitter on every fb edge would add 19 fs through the same transfer (budget run on that one source).
 
@@ -231,15 +231,15 @@ The whole IP comes to 0.40 mm² (model bench, all three corners alike). The draw
 |---|---|---|
 | DRC, Magic full rules and the kit's KLayout deck | no violation | CI, `signoff/cp_pair.toml` |
 | LVS, netgen | match, 108 devices and 15 ports | CI |
-| area | 192.6 x 206.7 µm, 39800 µm² | CI |
-| wiring capacitance, all nets | 4328 fF | CI |
-| wiring capacitance on up, upb, dn, dnb | 49.7, 44.8, 33.4, 42.2 fF | extracted netlist, summed by net |
-| wiring capacitance on cp, cpc | 88.6, 134.2 fF | extracted netlist, summed by net |
+| area | 302.5 x 247.8 µm, 74981 µm² | CI |
+| wiring capacitance, all nets | 5268 fF | CI |
+| wiring capacitance on up, upb, dn, dnb | 41.1, 35.9, 51.6, 59.2 fF | extracted netlist, summed by net |
+| wiring capacitance on cp, cpc | 95.7, 126.3 fF | extracted netlist, summed by net |
 | planted layout fault (a missing via on the fine DN source's gate) | caught by lvs | CI |
 
 ![Pump pair layout](doc/cp_pair_layout.png)
 
-The pair is drawn by `layout/cp_pair.py` from the devices of `spice/cp_pair.spice`. The MIM capacitors of the two dump nodes, the coarse cascode bias and the Miller capacitors fill the lower half. Each pump's offset legs are drawn as unit fingers in one mirror-symmetric row around the unit leg at the centre, with the reference MPD split on both sides. In the fine pump MPN closes the same row, and in the coarse pump the rest of MPD and MPN fill a row above and a row below, all centred on one axis. Each DN source's reference MND is interleaved symmetrically among MDN's fingers in one diffusion.
+The pair is drawn by `layout/cp_pair.py` from the devices of `spice/cp_pair.spice`. The MIM capacitors of the two dump nodes, the coarse cascode bias and the Miller capacitors fill the lower half. Each pump's offset legs are drawn as unit fingers in one mirror-symmetric row around the unit leg at the centre, with the reference MPD split on both sides. In the fine pump MPN closes the same row, and in the coarse pump the rest of MPD and MPN fill a row above and a row below, all centred on one axis. Each DN source's reference MND is interleaved symmetrically among MDN's fingers in one diffusion. The table gives the CI run of fb62412. The fine DN row, 40 fingers of MDN with MND's 20 among them at 15 µm, is 303 µm long and sets the block's width, against 192.6 x 206.7 µm with the earlier 1:20 mirror.
 
 | figure, tt | schematic pair | extracted pair |
 |---|---|---|
@@ -258,17 +258,17 @@ Kucharski and Herzel compare their pumps in Table 1 of their paper (section 5.4)
 
 | figure | tt | ss | ff | paper, nMOS pump |
 |---|---|---|---|---|
-| β (1/rad) | 0.0070 | -0.0024 | 0.0112 | -6 · 10⁻⁵ |
-| noise FOM (A/Hz) | 3.42 · 10⁻¹⁸ | 3.79 · 10⁻¹⁸ | 3.30 · 10⁻¹⁸ | 9 · 10⁻²⁰ |
-| supply rejection at 1 MHz (dB) | 49.7 | 38.0 | 54.3 | 30 |
-| DC current of the pumps with bias and regulator (mA) | 1.86 | 1.57 | 2.24 | 2.9 at 4 mA peak |
-| I_CP (mA) and α | 1.00, 0.20 | 0.86, 0.22 | 1.17, 0.19 | 4, 0.15 |
+| β (1/rad) | 0.0031 | 0.0171 | 0.0056 | -6 · 10⁻⁵ |
+| noise FOM (A/Hz) | 1.14 · 10⁻¹⁸ | 1.43 · 10⁻¹⁸ | 0.98 · 10⁻¹⁸ | 9 · 10⁻²⁰ |
+| supply rejection at 1 MHz (dB) | 48.0 | 35.9 | 53.3 | 30 |
+| DC current of the pumps with bias and regulator (mA) | 2.32 | 1.97 | 2.79 | 2.9 at 4 mA peak |
+| I_CP (mA) and α | 0.99, 0.21 | 0.85, 0.22 | 1.17, 0.19 | 4, 0.15 |
 
-The figures come from the pump bench in the CI run of b60c63c (extracted pair, schematic other blocks), equal to every digit to those of 8486e44. The bend that β measures is a few nA over ±10°, against 30 to 80 nA of numerical error in each point, so β is resolved only to about ±0.003 /rad: positive at tt and ff and not resolved at ss. Our |β| is then some 100 times the paper's. The FOM is about 40 times the paper's, because at 1 MHz the DN source is still in its flicker region, from the 50 µA reference mirrored by 20 (82 % of S_CP at tt). The DC current is 1.9 times I_CP, against 0.73 in the paper, because both sources steer into the dump node between pulses instead of switching off.
+The figures come from the pump bench in the CI run of fb62412 (extracted pair, schematic other blocks). The bend that β measures is a few nA over ±10°, against 30 to 80 nA of numerical error in each point, so β is resolved only to about ±0.003 /rad, and our |β| is some 50 to 300 times the paper's. The FOM is 11 to 16 times the paper's, because at 1 MHz the DN source is still in its flicker region. Its reference now carries half of the DN source's 1 mA at L = 4.5 µm, where the 50 µA reference mirrored by 20 gave 3.3 to 3.8 · 10⁻¹⁸ A/Hz (CI run of b60c63c). The DC current is 2.3 times I_CP at tt, against 0.73 in the paper, because both sources steer into the dump node between pulses instead of switching off, and the fine DN reference takes another 0.5 mA.
 
 ### Sensor taps
 
-The sensor reads the PFD's flip-flop outputs qu and qd, ahead of the drivers that the pump pair loads, and the PFD gives qd a second inv_8 with its output open so that both flip-flops drive 27 fF of input pins. The low and search taps sit 2.25° above 13.3 and 15 % of the period, and the high tap 1.95° above 16.7 %. DN - UP at the sensor's averager reads the phase between ref and fb plus 1.33° at tt (sensor bench), 1.78° at ss and -40 °C and 1.40° at ff, 125 °C and 1.71 V (doc/crossings.md). The trim settles up to one code below the search tap's trip, so the search tap trips at 54.77° of input phase at tt. The trim bench converts the trips to the die's phase with the offset that it measures.
+The sensor reads the PFD's flip-flop outputs qu and qd, ahead of the drivers that the pump pair loads, and the PFD gives qd a second inv_8 with its output open so that both flip-flops drive 27 fF of input pins. The low and search taps sit 2.25° above 13.3 and 15 % of the period, and the high tap 1.95° above 16.7 %. DN - UP at the sensor's averager reads the phase between ref and fb plus 1.33, 1.55 and 1.08° at tt, ss and ff (sensor bench, CI run of fb62412), 1.78° at ss and -40 °C and 1.40° at ff, 125 °C and 1.71 V (doc/crossings.md). The trim settles up to one code below the search tap's trip, so the search tap trips at 54.77° of input phase at tt. The trim bench converts the trips to the die's phase with the offset that it measures.
 
 ### Other figures
 
@@ -299,12 +299,13 @@ Tuning curves of the transistor VCO at tt (vco bench cells, schematic), drawn by
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| untrimmed, code 8 (deg) | 49.7 | 49.8 | 49.4 | 51.4 | 48.5 | 50.6 | 48.4 | 52.0 |
-| search-tap trip on the die (deg) | 52.6 | 55.6 | 54.7 | 55.4 | 53.8 | 54.0 | 52.9 | 54.8 |
-| trim code | 9 | 11 | 10 | 10 | 10 | 9 | 10 | 9 |
-| static phase after trim (deg) | 51.4 | 55.1 | 53.0 | 54.8 | 51.9 | 52.3 | 51.8 | 53.7 |
+| untrimmed, code 8 (deg) | 56.1 | 53.5 | 58.1 | 53.8 | 57.9 | 58.8 | 54.5 | 56.8 |
+| offset of the sensor from the input phase (deg) | 3.27 | 3.81 | 0.15 | 3.06 | 1.29 | 0.79 | 2.66 | -0.15 |
+| search-tap trip on the die (deg) | 52.1 | 51.6 | 55.8 | 52.9 | 55.5 | 56.5 | 52.3 | 55.2 |
+| trim code | 5 | 6 | 6 | 7 | 6 | 6 | 6 | 7 |
+| static phase after trim (deg) | 50.5 | 50.0 | 54.5 | 52.0 | 54.2 | 55.0 | 51.0 | 55.1 |
 
-Each sample is a fixed-seed mismatch draw at tt (trim bench, extracted pair, 631 to 716 CPU s a sample). The successive approximation keeps the highest code at or below the search tap's trip, so the trimmed phase lands up to one step (1.8°) under the trip. The closed-loop trim (`make trim-closed`) was last run on the schematic pumps of the previous revision and is not repeated here.
+Each sample is a fixed-seed mismatch draw at tt (trim bench of the CI run of fb62412, extracted pair, 170 to 183 CPU s a sample). The successive approximation keeps the highest code at or below the search tap's trip, so the trimmed phase lands up to one step (1.8°) under the trip. Every sample meets the static_phase_mismatch row (48 to 60°), but two lie under the 51 to 57° that the own goal asks of the corners (49.96 and 50.50°). With the flip-flops' loads balanced, their mismatch sets the sensor's offset, which runs from -0.15 to 3.81° over the samples. The closed-loop trim (`make trim-closed`) was last run on the schematic pumps of the previous revision and is not repeated here.
 
 ### Crossings
 
