@@ -386,8 +386,7 @@ def kit_driver(lines, net):
 def cell_stages(text, cell):
     """Each switching node of a kit cell, output last, with the transistors whose drain or source is on it."""
     lines = subckt_lines(text, cell)
-    header = next(line for line in text.lower().split("\n") if line.split()[:2] == [".subckt", cell]).split()
-    ports = header[2:]
+    ports = subckt_ports(text, cell)
     devices = [words for words in lines if len(words) > 5 and "fet" in words[5]]
     inner = sorted({node for words in devices for node in (words[1], words[3]) if node not in ports})
     if len(inner) > 1:

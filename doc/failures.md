@@ -144,7 +144,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Time step at the 0.3 V coarse hold.** A build that kept the coarse DN source at 160 µm when its length went from 2 to 4 µm stopped in the pair bench's deck that holds cpc at 0.3 V, at the dn edge at 122.2 ns, at tt and ss ("trouble with node vhold_c#branch"). That source's Vdsat rose from 0.10 to 0.13 V, against the 0.15 V that the cascode replica leaves it. In hand decks on the extracted pair, the hold's current alternated between about +58 and -28 µA on successive steps from the 80 ns edge on while every node stood still, which is trapezoidal ringing, and the Newton iteration failed at the next dn edge. reltol 1e-4, trtol 1 or gear let the tt deck finish, but the fix is in the circuit. The coarse DN source is 320 µm wide at L = 4 µm, so it keeps its current density per square and its Vdsat of 0.10 V, and its reference is 128 µm (1:2.5). The ringing is then gone (under 0.3 µA), the deck runs to its end with no rejected step at tt, ss and ff, and the bench keeps its options.
 - **Gate filter counted as the tail.** The oscillator's tail group held the tail device, its diode and the 210 kΩ gate resistor. Split by device, the resistor's thermal noise gave 0.35 ps and the tail 0.03 ps, so a longer tail alone would not have helped. The gate resistor is now 1 MΩ, shorted while preset is high, and the tail device is at L = 1 µm.
 - **Sensor on the flip-flop outputs.** Taking the sensor's inputs from the PFD's flip-flop outputs instead of a replica detector brought its bench back to 215 CPU s at tt and a trim sample to 6 to 7 minutes. Its offset from the input phase was 4.2 to 7.6° over 8 trim samples at tt, the receivers' and flip-flops' own skew, so with the taps left at 48, 54 and 60° the samples trimmed to 44.84 to 49.75°. The change was reverted. The taps would have to move up by that offset, and its spread over corners is not measured.
-- **Bandwidth at ss under its goal.** With the pump's new DN reference the model bench at ss gave 0.796 MHz at N = 23.4 and the lowest K_vc, under the 0.8 MHz floor (0.807 in the CI run of fd6b24b). The loop's gain at ss is the lowest of the corners, because the fine pump gives 0.827 mA there and K_vf at the low word is 25.8 MHz/V, against 28.4 in the loop core of the CI run of b60c63c, before the oscillator's tail and gate filter changed. Both divider resistors at the pump node are now 10.2 kΩ, which raises the proportional gain by 2 % and gives 0.808 MHz and 57.9° at ss, 0.962 MHz and 61.0° at tt and 0.937 MHz and 65.3° at ff, with the jitter at tt 0.768 ps (model bench at each corner on the lead worktree, extracted pair, schematic other blocks).
+- **Bandwidth at ss under its goal.** With the pump's new DN reference the model bench at ss gave 0.796 MHz at N = 23.4 and the lowest K_vc, under the 0.8 MHz floor (0.807 in the CI run of fd6b24b). The loop's gain at ss is the lowest of the corners, because the fine pump gives 0.827 mA there and K_vf at the low word is 25.8 MHz/V, against 28.4 in the loop core of the CI run of b60c63c, before the oscillator's tail and gate filter changed. Both divider resistors at the pump node are now 10.2 kΩ, which raises the proportional gain by 2 % and gives 0.808 MHz and 57.9° at ss, 0.962 MHz and 61.0° at tt and 0.937 MHz and 65.3° at ff, with the jitter at tt 0.768 ps (model bench at each corner on the sources of eddbd04, outside CI, extracted pair, schematic other blocks).
 - **Flip-flop offset spreads over the crossings.** With the sensor on qu and qd again, the offset from the input phase is 5.2 to 5.9° at tt, ss and ff but 9.4° at ss_cold and 4.9° at ff_hot, because qu drives the upb inverter as well as the up buffer and rises late by an amount that follows the logic's speed. Taps centred on the three signoff corners alone would put the search tap's trip at ss_cold near 51.5°, and the rounding of the trim below it could leave that crossing under 51°. The ladder was re-sized so that the search tap trips 7.75° above 54° of ideal DN - UP, which trims ss_cold to 52.36°, ff_hot to 55.43° and the 8 samples at tt to 52.05 to 56.61° (doc/crossings.md).
 - **Unequal flip-flop loads in the sensor's offset.** With the sensor on qu and qd, its offset from the input phase ran from 4.8° at ff, 125 °C to 9.9° at ss, -40 °C (sensor bench at the crossings), and the loop trimmed ff_hot to 57.30°, over the 51 to 57° target, with ss_cold at 51.62°. qu drives the inv_8 of upb and qd the buf_2 of the dnb chain, 27.0 against 11.0 fF of input pins, so qu rises later after ref than qd after fb, and more so as the logic slows. A second inv_8 on qd with its output open balances the loads, which brought the offset to 1.31° at tt, 1.78° at ss_cold and 1.40° at ff_hot (sensor bench, commit f66b0b5 with that inverter). The taps moved 5.5° down with it.
 - **Folding curve short of the detector.** With the flip-flops' loads balanced, the static phase at code 8 rose to about 57.4° at tt, and at 24.6 the detector visits it -29 to +45°, up to 102.4°. The model bench's pump curve ended at 99°, so the budget stopped in the CI run of 8230725 and the jitter, bandwidth and phase margin at tt went unmeasured. The curve now spans 108 to 0°. With the point at 108° the cubic through the whole curve took the folding from 0.03 to 0.28 ps, because the curve bends between 0 and 18°, where the detector never goes (24.4 to 24.8 µA a step from 18 to 108°, 30.1 from 0 to 9°). The budget now fits only the points that bracket the visited phases, which gives 0.031 ps at a static phase of 57.3° and 0.029 ps at 54° (budget rerun on the model bench's tt output, outside CI).
