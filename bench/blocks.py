@@ -41,9 +41,9 @@ def nodesets(prefix):
     return ".nodeset " + " ".join(f"v({prefix}{name})={volts:.3g}" for name, volts in sorted(taps.items()))
 
 
-def oscillator_lines(band, fine, coarse, temperature=None, tail_a=0.0):
+def oscillator_lines(band, fine, coarse, temperature=None, tail_a=0.0, parents=()):
     level = vdd()
-    lines = [preamble()]
+    lines = [preamble(*parents)]
     if temperature is not None:
         lines.append(f".temp {temperature}")
 
@@ -81,9 +81,13 @@ def oscillator_lines(band, fine, coarse, temperature=None, tail_a=0.0):
     return lines
 
 
-def oscillator_deck(point, name):
-    """One deck for one point (band, fine, coarse) or (band, fine, coarse, temperature), writing name.dat."""
-    lines = ["* vco bench " + name] + oscillator_lines(*point)
+def oscillator_deck(point, name, parents=()):
+    """One deck for one point (band, fine, coarse) or (band, fine, coarse, temperature), writing name.dat.
+
+    parents names the project's subcircuits that the bench includes from spice/ because its
+    configuration does not list them as cells.
+    """
+    lines = ["* vco bench " + name] + oscillator_lines(*point, parents=parents)
     lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
               f"tran {STEP:g} {SETTLE + WINDOW:g} {SETTLE:g} {STEP:g}",
               f"wrdata {name}.dat {' '.join(OSCILLATOR_PROBES)}",
@@ -118,7 +122,7 @@ def oscillator_point(path):
     }
 
 
-def sweep(points, tag):
+def sweep(points, tag, parents=()):
     """Run points as oscillator_deck takes them, one process a point. Returns one dict a point.
 
     A point already run in this bench is not run again, because its deck would be the same.
@@ -129,10 +133,10 @@ def sweep(points, tag):
     # Each point gets its own process. ngspice, asked for a second operating point in one
     # session, can settle into a latched tank that has no DC meaning.
     for index, point in enumerate(points):
-        key = tuple(float(value) for value in point)
+        key = (tuple(parents), *(float(value) for value in point))
         if key not in _measured:
             name = f"{tag}{index}"
-            seconds += spice.run(name, oscillator_deck(point, name))[1]
+            seconds += spice.run(name, oscillator_deck(point, name, parents))[1]
             _measured[key] = oscillator_point(folder() / f"{name}.dat")
         found.append(dict(_measured[key]))
     print(f"{tag}: {len(points)} points, {seconds:.1f} CPU s", file=sys.stderr)
