@@ -63,61 +63,72 @@ JUNCTION = ("ad", "as", "pd", "ps")
 MISMATCH_MERGED = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
                    "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt")
 
+# The kit's varactors (c0 gate, c1 well, b substrate) are not symmetric, so only fingers on the
+# same three nets merge. They take m = count and not vm = count * vm, because the two 0.15 fF
+# terminal capacitors of the kit's subcircuit do not scale with vm. Their mismatch terms are
+# divided by sqrt(vm), which m does not reach, so they are merged only with mismatch off.
+VARACTOR = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__cap_var_[lh]vt)((?:\s+\w+=\S+)*)\s*$", re.I)
+
 
 def merge_parallel(text, kit_fingers=False, families=None):
-    """Netlist text with parallel MOSFETs of equal model, nets and size as one device each.
+    """Netlist text with parallel MOSFETs and varactors of equal model, nets and size as one device each.
 
     kit_fingers leaves the subcircuits of the kit's logic cells (sky130_fd_sc_*) as they are, and
     families, when given, names the only models whose fingers are merged.
     """
     lines, groups, kit = [], {}, False
     for line in text.split("\n"):
-        found = FET.match(line)
         tokens = line.split()
         if tokens and tokens[0].lower() in (".subckt", ".ends"):
             groups = {}
             kit = tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower().startswith("sky130_fd_sc_")
-        if not found or (kit and kit_fingers) or (families is not None and found.group(6).lower() not in families):
+        fet = FET.match(line)
+        found = fet or VARACTOR.match(line)
+        if not found or (kit and kit_fingers):
             lines.append(line)
             continue
-        name, drain, gate, source, bulk, model, words = found.groups()
+        name, *nets, model, words = found.groups()
         values = dict(word.split("=", 1) for word in words.split())
-        if {key.lower() for key in values} & {"m", "mult"}:
+        if (families is not None and model.lower() not in families) or {key.lower() for key in values} & {"m", "mult"}:
             lines.append(line)
             continue
-        given = bool({key.lower() for key in values} & set(JUNCTION))
-        junction = {key: float(values.pop(key, 0)) for key in JUNCTION}
-        if drain > source:
-            drain, source = source, drain
+
+        # Junctions of a MOSFET, counted from its drain, the lower of its two diffusion nets
+        given = bool({key.lower() for key in values} & set(JUNCTION)) if fet else False
+        junction = {key: float(values.pop(key, 0)) for key in JUNCTION} if fet else {}
+        if fet and nets[0] > nets[2]:
+            nets[0], nets[2] = nets[2], nets[0]
             junction = {"ad": junction["as"], "as": junction["ad"], "pd": junction["ps"], "ps": junction["pd"]}
-        key = (model.lower(), drain, gate, source, bulk, given, tuple(sorted(values.items())))
+
+        key = (model.lower(), *nets, given, tuple(sorted(values.items())))
         if key in groups:
             group = groups[key]
             group["count"] += 1
-            for part in JUNCTION:
+            for part in junction:
                 group[part] += junction[part]
             continue
-        groups[key] = group = {"count": 1, "given": given, **junction}
-        lines.append((name, drain, gate, source, bulk, model, values, group))
+        groups[key] = group = {"count": 1, "given": given, "mult": bool(fet), **junction}
+        lines.append((name, nets, model, values, group))
     text = []
     for line in lines:
         if isinstance(line, str):
             text.append(line)
             continue
-        name, drain, gate, source, bulk, model, values, group = line
+        name, nets, model, values, group = line
         count = group["count"]
         words = [f"{part}={group[part] / count:.6g}" for part in JUNCTION] if group["given"] else []
         words += [f"{key}={value}" for key, value in values.items()]
-        words += [f"m={count}", f"mult={count}"] if count > 1 else []
-        text.append(" ".join([name, drain, gate, source, bulk, model, *words]))
+        if count > 1:
+            words += [f"m={count}", f"mult={count}"] if group["mult"] else [f"m={count}"]
+        text.append(" ".join([name, *nets, model, *words]))
     return "\n".join(text)
 
 
 def merged_netlist(header, netlist, kit_fingers=False):
     """Path of the merged copy of the netlist in the bench folder, to include in its place.
 
-    With mismatch on, only the families of MISMATCH_MERGED are merged. A header or netlist that is
-    not there is left for ngspice's include to report.
+    With mismatch on, only the families of MISMATCH_MERGED are merged, and no varactor. A header or
+    netlist that is not there is left for ngspice's include to report.
     """
     if not (Path(header).is_file() and Path(netlist).is_file()):
         return netlist

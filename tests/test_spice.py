@@ -153,3 +153,51 @@ def test_kit_cells_keep_their_fingers_when_asked():
     assert spice.merge_parallel(kit, kit_fingers=True).split("\n")[:8] == kit.split("\n")[:8]
     assert "m=3" in spice.merge_parallel(kit)
     assert "m=3" in spice.merge_parallel(FINGERS, kit_fingers=True)
+
+
+VARACTORS = """.subckt tank g1 g2 tune vss
+X0 g1 tune vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5
+X1 g1 tune vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5
+X2 g1 tune vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5
+X3 tune g1 vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5
+X4 g2 tune vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5
+X5 g1 tune vss sky130_fd_pr__cap_var_lvt w=3 l=0.5
+X6 g1 tune vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
+X7 g1 tune vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
+X8 g1 tune vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
+X9 g1 tune vss sky130_fd_pr__cap_var_hvt w=3.4 l=0.5
+.ends tank
+"""
+
+
+def varactors(text):
+    return {line.split()[0]: line for line in text.split("\n") if spice.VARACTOR.match(line)}
+
+
+def test_varactor_fingers_merge_into_one_device():
+    merged = varactors(spice.merge_parallel(VARACTORS))
+    assert set(merged) == {"X0", "X3", "X4", "X5", "X6", "X8", "X9"}
+    assert merged["X0"] == "X0 g1 tune vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=3"
+    assert merged["X6"] == "X6 g1 tune vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2 m=2"
+
+
+def test_varactors_of_other_nets_sizes_and_models_stay_apart():
+    lines = VARACTORS.split("\n")
+    merged = varactors(spice.merge_parallel(VARACTORS))
+    # Gate and well are not interchangeable, so X3 is no finger of X0.
+    for name in ("X3", "X4", "X5", "X8", "X9"):
+        assert merged[name] == next(line for line in lines if line.startswith(name + " "))
+    assert "mult" not in spice.merge_parallel(VARACTORS)
+
+
+def test_varactors_keep_their_fingers_under_mismatch(tmp_path, monkeypatch):
+    assert merged_copy(tmp_path / "sample", monkeypatch, 1, VARACTORS) == VARACTORS
+    nominal = varactors(merged_copy(tmp_path / "nominal", monkeypatch, 0, VARACTORS))
+    assert len(nominal) == 7
+
+
+def test_varactors_and_transistors_merge_in_one_pass():
+    fingers = [line.replace("X", "XV", 1) for line in VARACTORS.split("\n")[1:3]]
+    merged = spice.merge_parallel(FINGERS.replace(".ends pair", "\n".join(fingers) + "\n.ends pair"))
+    assert (words(fets(merged)["X0"])["m"], words(fets(merged)["X0"])["mult"]) == ("3", "3")
+    assert "XV0 g1 tune vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2" in merged.split("\n")
