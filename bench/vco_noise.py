@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import spice  # noqa: E402
 from measure import crossings  # noqa: E402
+from noise import subckt_lines, subckt_ports  # noqa: E402
 from spice import SimulationFailed  # noqa: E402
 
 FINE_MID, COARSE_MID = 0.75, 0.75
@@ -53,6 +55,8 @@ JITTER_BAND_HZ = (10e3, 50e6)
 
 # Device groups by instance path. A group with a node carries flicker noise at baseband into that
 # node alone, which the ISF's mean turns into close-in phase noise. The others count at the carrier.
+# The bench groups the devices inside xvco by their nets instead (oscillator_groups), with the same
+# groups and nodes.
 GROUPS = (
     ("vco_pair", "vco", r"xvco\.xnp\.", "outp"),
     ("vco_pair", "vco", r"xvco\.xnn\.", "outn"),
@@ -66,6 +70,7 @@ GROUPS = (
     ("vco_bank", "vco", r"xvco\.x(sw|pd|ru)\d[pn]?\.", None),
     ("vco_buffer_kickback", "vco", r"x(vbuf|div)\.", None),
 )
+OTHER = ("vco_other", "vco", None)
 
 last_run = {}
 
@@ -218,11 +223,120 @@ def read_noise(path):
     return devices
 
 
-def group_of(device):
+def group_of(device, oscillator=None):
+    """Group, block and baseband node of one noise source by its instance path.
+
+    oscillator maps each instance inside xvco to its group, as oscillator_groups finds it. Without
+    it the schematic's instance names decide.
+    """
+    if oscillator is not None and device.startswith("xvco."):
+        return oscillator.get(device.split(".")[1], OTHER)
     for name, block, pattern, node in GROUPS:
         if re.match(pattern, device):
             return name, block, node
-    return "vco_other", "vco", None
+    return OTHER
+
+
+# OSCILLATOR DEVICES BY NETS
+# The drawn oscillator is simulated from Magic's extraction, whose devices are X0, X1, ... and
+# whose long resistors may come as series segments joined by nets of Magic's own naming. Inside
+# xvco the groups therefore follow each device's model and nets, which both netlists share.
+TIE_NET = re.compile(r"(fine|coarse)[pn]\d+|tap\d+|vcp")
+BANK_NET = re.compile(r"bank[pn]\d+")
+
+
+def _device(words):
+    """(model, nets) of one instance line split into words."""
+    plain = [word for word in words[1:] if "=" not in word]
+    return plain[-1], plain[:-1]
+
+
+def _resistor_chains(devices, ports):
+    """{instance: end nets of its chain} for every resistor.
+
+    Segments in series share a net that no port, no other device and no third segment touches.
+    """
+    touches = {}
+    for instance, (model, nets) in devices.items():
+        resistor = "__res_" in model
+        for index, net in enumerate(nets):
+            kind = "end" if resistor and index < 2 else "other"
+            touches.setdefault(net, []).append((instance, kind))
+    inner = {net for net, found in touches.items()
+             if net not in ports and len(found) == 2 and all(kind == "end" for _, kind in found)}
+
+    chains = {}
+    for instance, (model, nets) in devices.items():
+        if "__res_" not in model or instance in chains:
+            continue
+        members, waiting = set(), [instance]
+        while waiting:
+            member = waiting.pop()
+            if member in members:
+                continue
+            members.add(member)
+            for net in devices[member][1][:2]:
+                if net in inner:
+                    waiting += [other for other, _ in touches[net] if other != member]
+        ends = sorted({net for member in members for net in devices[member][1][:2] if net not in inner})
+        chains.update({member: ends for member in members})
+    return chains
+
+
+def _group_by_nets(model, nets, ends):
+    if "__res_" in model:
+        if set(ends) == {"ibias", "pgate"}:
+            return "vco_gate_filter", "vco", "ct"
+        if any(BANK_NET.fullmatch(net) for net in ends):
+            return "vco_bank", "vco", None
+        if any(TIE_NET.fullmatch(net) for net in ends):
+            return "vco_varactor_ties", "vco", None
+        return OTHER
+    fet = re.match(r"sky130_fd_pr__([np])fet_", model)
+    if not fet or len(nets) < 4:
+        return OTHER
+    drain, gate, source = nets[:3]
+    channel = {drain, source}
+    if fet.group(1) == "n":
+        for node, other in (("outp", "outn"), ("outn", "outp")):
+            if gate == other and node in channel:
+                return "vco_pair", "vco", node
+        if gate == "preset":
+            return "vco_gate_filter", "vco", "ct"
+    else:
+        if gate == "pgate" and "ct" in channel:
+            return "vco_tail", "vco", "ct"
+        if gate == "ibias" and "ibias" in channel:
+            return "vco_tail_diode", "vco", "ct"
+    if any(BANK_NET.fullmatch(net) for net in nets[:3]):
+        return "vco_bank", "vco", None
+    return OTHER
+
+
+def oscillator_groups(text, cell="vco"):
+    """{instance: (group, block, node)} of every device in the oscillator's subcircuit of a netlist.
+
+    Pair: nfet whose drain is one tank node and whose gate is the other. Tail: pfet from ct with
+    its gate on pgate. Tail diode: pfet with gate and drain on ibias. Gate filter: the resistor
+    chain from ibias to pgate and the nfet switched by preset. Varactor ties: resistor chains
+    ending on a varactor gate or the ladder (fine*, coarse*, tap*, vcp). Bank: transistors and
+    resistor chains on bank* nets. Every other device, capacitors and varactors among them, is
+    vco_other.
+    """
+    ports = set(subckt_ports(text, cell))
+    devices = {words[0]: _device(words) for words in subckt_lines(text, cell) if words[0].startswith("x")}
+    chains = _resistor_chains(devices, ports)
+    return {instance: _group_by_nets(model, nets, chains.get(instance, []))
+            for instance, (model, nets) in devices.items()}
+
+
+def netlist_groups():
+    """oscillator_groups of the netlist that the bench simulates, schematic or extraction."""
+    path = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not path.is_file():
+        raise SimulationFailed(f"SIGNOFF_NETLIST {str(path)!r} is not a file, "
+                               "so the oscillator's devices cannot be grouped")
+    return oscillator_groups(path.read_text())
 
 
 # DECKS
@@ -410,12 +524,12 @@ def _integral(offsets, density):
     return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2))
 
 
-def _sum_by_group(devices, weighted, carrier, baseband, gamma, baseband_gamma, q_max):
+def _sum_by_group(devices, weighted, carrier, baseband, gamma, baseband_gamma, q_max, oscillator=None):
     """S_phi of each group of devices, and the block of each group."""
     base_f = baseband[0]["frequency"]
     densities, blocks_of = {}, {}
     for device in devices:
-        name, block, node = group_of(device)
+        name, block, node = group_of(device, oscillator)
         white = np.array([run[device][0] ** 2 for run in weighted])
         if node is None:
             density = phase_density(OFFSETS_HZ, q_max, white)
@@ -473,7 +587,8 @@ def vco_sources(params, clock=None):
     slow_mean = 2 * np.pi * found["k_ct_hz_per_a"] * q_max
     baseband_gamma = {node: gamma[node] - found["fits"][node][0] + slow_mean for node in NODES}
     try:
-        densities, blocks_of = _sum_by_group(devices, weighted, carrier, baseband, gamma, baseband_gamma, q_max)
+        densities, blocks_of = _sum_by_group(devices, weighted, carrier, baseband, gamma, baseband_gamma, q_max,
+                                             netlist_groups())
     except ValueError as error:
         raise SimulationFailed(f"vco_noise: {error}") from None
 

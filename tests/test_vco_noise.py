@@ -1,5 +1,6 @@
 import shutil
 import sys
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -215,3 +216,102 @@ def test_sources_fail_without_the_kick_run(tmp_path, monkeypatch):
     params = {"band": 10, "band_hz": [2.33e9] * 16, "k_vc_hz_per_v": 7e7, "preset_v": 0.74}
     with pytest.raises(SimulationFailed, match="vco_kicks.dat was not written"):
         vco_noise.vco_sources(params)
+
+
+# OSCILLATOR GROUPS BY NETS
+
+SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "vco.spice"
+
+EXTRACTED = """* vco, extracted by Magic
+.subckt vco vtune_f vtune_c band3 band2 band1 band0 outp outn ct vcp vdd vss ibias preset
+X0 vss outn outp vss sky130_fd_pr__nfet_01v8 ad=0.435 pd=3.58 as=0.87 ps=7.16 w=3 l=0.15
+X1 outp outn vss vss sky130_fd_pr__nfet_01v8 ad=0.87 pd=7.16 as=0.435 ps=3.58 w=3 l=0.15
+X2 outn outp vss vss sky130_fd_pr__nfet_01v8 ad=0.87 pd=7.16 as=0.435 ps=3.58 w=3 l=0.15
+X3 ct pgate vdd vdd sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=1
+X4 vdd pgate ct vdd sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=1
+X5 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=1
+X6 ibias a_1210_n388# vss sky130_fd_pr__res_high_po_0p35 l=316.7
+X7 a_1530_n388# a_1210_n388# vss sky130_fd_pr__res_high_po_0p35 l=316.7
+X8 a_1530_n388# pgate vss sky130_fd_pr__res_high_po_0p35 l=316.7
+X9 ibias preset pgate vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X10 pgate vdd sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X11 finep1 a_310_52# vss sky130_fd_pr__res_high_po_0p35 l=4.5
+X12 a_310_52# tap4 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+X13 finep1 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5
+X14 finep1 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5
+X15 outp finep1 sky130_fd_pr__cap_mim_m3_1 l=8.5 w=8.5
+X16 tap1 vss vss sky130_fd_pr__res_high_po_1p41 l=1
+X17 tap2 tap1 vss sky130_fd_pr__res_high_po_1p41 l=1
+X18 bankp0 band0 bankn0 vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
+X19 bankp0 band0 vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X20 ct bankp0 vss sky130_fd_pr__res_high_po_0p35 l=22
+X21 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X22 ct a_90_700# vss sky130_fd_pr__res_high_po_0p35 l=5
+X23 a_90_700# vdd vss sky130_fd_pr__res_high_po_0p35 l=5
+C0 a_1210_n388# vss 0.21f
+C1 outp outn 1.9f
+.ends vco
+"""
+
+PAIR_P, PAIR_N = ("vco_pair", "vco", "outp"), ("vco_pair", "vco", "outn")
+TAIL, DIODE = ("vco_tail", "vco", "ct"), ("vco_tail_diode", "vco", "ct")
+FILTER, TIES, BANK = ("vco_gate_filter", "vco", "ct"), ("vco_varactor_ties", "vco", None), ("vco_bank", "vco", None)
+OTHER = ("vco_other", "vco", None)
+
+
+def test_schematic_groups_by_nets_as_by_names():
+    groups = vco_noise.oscillator_groups(SCHEMATIC.read_text())
+    assert len(groups) == 108
+    for instance, group in groups.items():
+        assert group == vco_noise.group_of(f"xvco.{instance}.msky130_fd_pr__nfet_01v8"), instance
+    assert {group for group in groups.values()} == {PAIR_P, PAIR_N, TAIL, DIODE, FILTER, TIES, BANK, OTHER}
+
+
+def test_extraction_groups_by_nets():
+    groups = vco_noise.oscillator_groups(EXTRACTED)
+    expected = {"x0": PAIR_P, "x1": PAIR_P, "x2": PAIR_N, "x3": TAIL, "x4": TAIL, "x5": DIODE,
+                "x6": FILTER, "x7": FILTER, "x8": FILTER, "x9": FILTER, "x10": OTHER,
+                "x11": TIES, "x12": TIES, "x13": OTHER, "x14": OTHER, "x15": OTHER, "x16": TIES, "x17": TIES,
+                "x18": BANK, "x19": BANK, "x20": BANK, "x21": OTHER, "x22": OTHER, "x23": OTHER}
+    assert groups == expected
+
+
+def test_noise_vectors_of_the_extraction_take_its_groups():
+    groups = vco_noise.oscillator_groups(EXTRACTED)
+    assert vco_noise.group_of("xvco.x0.msky130_fd_pr__nfet_01v8", groups) == PAIR_P
+    assert vco_noise.group_of("xvco.x7.x0.rbody", groups) == FILTER
+    assert vco_noise.group_of("xvco.x9.msky130_fd_pr__nfet_01v8", groups) == FILTER
+    assert vco_noise.group_of("xldo.xmp.msky130_fd_pr__pfet_01v8_lvt", groups) == ("regulator_through_vco_tail",
+                                                                                   "regulator", "ct")
+    assert vco_noise.group_of("xcoil.rhalfa", groups)[0] == "vco_tank_loss"
+
+
+def test_oscillator_devices_that_no_rule_claims_are_vco_other():
+    groups = vco_noise.oscillator_groups(EXTRACTED)
+    assert vco_noise.group_of("xvco.x21.msky130_fd_pr__nfet_01v8", groups) == OTHER
+    assert vco_noise.group_of("xvco.x23.x0.rbody", groups) == OTHER
+    assert vco_noise.group_of("xvco.x99.msky130_fd_pr__nfet_01v8", groups) == OTHER
+    # The schematic's names mean nothing in the extraction.
+    assert vco_noise.group_of("xvco.xnp.msky130_fd_pr__nfet_01v8", groups) == OTHER
+
+
+def test_merged_fingers_keep_their_groups():
+    merged = vco_noise.oscillator_groups(vco_noise.spice.merge_parallel(EXTRACTED))
+    whole = vco_noise.oscillator_groups(EXTRACTED)
+    assert set(merged) == set(whole) - {"x1", "x4", "x14"}
+    assert all(merged[instance] == whole[instance] for instance in merged)
+    counts = Counter(group[0] for group in merged.values())
+    assert counts == {"vco_pair": 2, "vco_tail": 1, "vco_tail_diode": 1, "vco_gate_filter": 4,
+                      "vco_varactor_ties": 4, "vco_bank": 3, "vco_other": 6}
+
+
+def test_groups_read_the_simulated_netlist(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(SimulationFailed, match="cannot be grouped"):
+        vco_noise.netlist_groups()
+    netlist.write_text(EXTRACTED.replace(".subckt vco ", ".subckt vco_buf ").replace(".ends vco", ".ends vco_buf"))
+    with pytest.raises(SimulationFailed, match="subcircuit vco not found"):
+        vco_noise.netlist_groups()
+    netlist.write_text(EXTRACTED)
+    assert vco_noise.netlist_groups() == vco_noise.oscillator_groups(EXTRACTED)
