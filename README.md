@@ -149,7 +149,7 @@ The figures come from the model bench at tt in the CI run of fb62412 (extracted 
 The own goals in `signoff/pll.toml` hold the jitter to 0.8 ps at tt and the jitter FOM, 10 log10((σ / 1 s)² · P / 1 mW), to -228 dB with the loop bench's power. A goal's formula has no logarithm, so that goal bounds σ² · P at 10^-22.8 s² mW, which at the loop bench's 25.74 mW at tt is 0.785 ps. With 0.768 ps, σ² · P is 1.52 · 10⁻²³ s² mW, -228.2 dB.
 
 - **Pumps.** Each source of each pump comes from ngspice .noise into its output held at the lock voltage, with the switch it feeds on, the regulator and bias as transistors, split by device. A gated source counts d² of its density plus (d - d²) of the white density folded from above the reference frequency, where d is its on-time (0.157 for DN alone, where the coarse pump's currents balance, and 0.044 for the PFD's overlap). For white noise this is the plain on-time weighting. The fine DN source's reference mirror dominates. With plain on-time weighting at every offset the pumps and their bias would come to 2.1 ps, and the total would miss 1.5 ps.
-- **Oscillator.** 36 charge kicks of 0.33 % of q_max into outp, outn and the tail node in one transient give the impulse sensitivity function (Γ_rms 0.34 and 0.36 on the two sides, 0.69 differential). .noise at 12 bias points of the cycle, each weighted by Γ², gives the white part, and the baseband noise of the tail device, its diode, the gate filter and the bias reference enters through the slow mean of Γ from a DC current step into the tail node. The gate filter's pole near 9 kHz leaves the oscillator at 0.158 ps, of which the gate resistor and its switch give 0.094, the cross-coupled pair 0.092, the bias reference 0.070, the tank loss 0.038, the tail device 0.024 and its diode 0.018 (model bench at tt, run model_tt_vco on this revision, outside CI). The 210 kΩ filter before it gave 0.57 ps, with 0.35 ps from the resistor and 0.40 from the bias reference (commit 548847f). The switch shorts the resistor while preset is high, which the logic holds from reset through the 12 µs start-up wait and the band search. From a gate at vdd the bias current slews it in about 1 µs, and it is within 1 mV after 1.92 µs at ss. The switch's opening moves the gate by 0.035 mV and the tail by 1.3 µA, 1.3 kHz of f0 (vco bench at ss, run vco_ss_base). Free running, L is -92 dBc/Hz at 100 kHz, -123 at 1 MHz and -145 at 10 MHz. The regulator reaches the varactors through the coarse ladder.
+- **Oscillator.** 36 charge kicks of 0.33 % of q_max into outp, outn and the tail node in one transient give the impulse sensitivity function (Γ_rms 0.34 and 0.36 on the two sides, 0.69 differential). .noise at 12 bias points of the cycle, each weighted by Γ², gives the white part, and the baseband noise of the tail device, its diode, the gate filter and the bias reference enters through the slow mean of Γ from a DC current step into the tail node. The gate filter's pole near 9 kHz leaves the oscillator at 0.158 ps, of which the gate resistor and its switch give 0.094, the cross-coupled pair 0.092, the bias reference 0.070, the tank loss 0.038, the tail device 0.024 and its diode 0.018 (model bench at tt, run model_tt_vco on this revision, outside CI). The 210 kΩ filter before it gave 0.57 ps, with 0.35 ps from the resistor and 0.40 from the bias reference (commit 548847f). The switch shorts the resistor while preset is high, which the logic holds from reset through the 12 µs start-up wait and the band search. From a gate at vdd the bias current slews it in about 1 µs, and it is within 1 mV after 1.92 µs at ss. The switch's opening moves the gate by 0.035 mV and the tail by 1.3 µA, 1.3 kHz of f0 (vco bench at ss, run vco_ss_base). Free running, L is -92 dBc/Hz at 100 kHz, -123 at 1 MHz and -145 at 10 MHz. The regulator reaches the varactors through the coarse ladder. Inside the oscillator the devices are grouped by model and nets, read from the netlist that the bench simulates, so the extraction's renumbered devices and its resistors drawn as series segments keep the schematic's groups. A device that no rule claims counts as vco_other.
 - **Modulator.** The MASH 1-1-1 quantisation, 2 (2π)² / (12 f_ref) (2 sin(π f / f_ref))⁴, through G / (1 + G). The modulator's real sequence at 23.4, dither on or off, agrees with it within 0.2 % (tests/test_budget.py). Above the bandwidth this noise passes the fine filter's skirt up to its second pole, so R2 went from 16.5 to 26.5 kΩ, which moves the loaded poles from 3.8 and 10.8 MHz to 3.2 and 7.9 MHz. The options below were compared in the loop model with each corner's parameters from the model bench runs at tt, ss and ff on the 16.5 kΩ filter (outside CI), and the modulator column is the larger of the two word ends. R2, R3 and the capacitors scale with each corner's fitted resistor and MIM values, and the oscillator's load moves onto C3 where there is one. ss has the lowest margin in every option.
 - **Folding.** The fine pump's curvature turns the modulator's high-frequency phase into noise near the carrier. The model bench at tt reads the fine pump's mean current on transistors at 13 phases from 108 to 0° (code 8, coarse node at 0.75 V), and the budget fits a cubic to the points that bracket the phases the detector visits, because the curve bends below 18°, where the detector never goes. The detector phase is the modulator's real sequence at the word (reset state, dither on) through the loop's error transfer 1 / (1 + G), which swings ±30° at 23.4 and -29 to +45° at 24.6 about the static phase. The current that the tangent at the static phase does not carry enters as a source at the fine pump. It comes to 0.031 ps. In the CI run of fd6b24b the cubic left 83 nA rms between the curve's points, about the scatter of a point, and fits of degree 2 to 5 to the same curve give 0.025 to 0.046 ps.
 - **Integer-N.** With a zero fraction and dither off the logic clears the modulator, whose output is then constant. Its own term and the folding are zero, and the mode's jitter is that of the other sources at N = 24.0, 0.44 ps (jitter_integer_n_ps, CI run of fb62412).
@@ -361,7 +361,7 @@ The two commands to run are:
 
 Both install the Python packages that they use. `make bench BLOCK=cp CORNER=ff` runs one block bench: cp (the pump bench), ldo (the supply bench), div (the divider bench), pair (the extracted pump pair alone), or any bench's own name (vco, pump, divider, supply, sensor, loop, model, trim, logic, flow). Each bench target builds only what its bench reads, so the vco bench on a fresh clone does not wait for the flow. `make model` runs the real-number model with its assertions, `make trim-closed` runs the trim with every decision taken by the transistor sensor (outside CI, about 50 CPU minutes), and `make plots` redraws `doc/tuning_tt.png` and `doc/lock_tt.png`. `make gds` draws the pump pair into `build/cp_pair.gds` with `$PYTHON_EXE` (a Python with the klayout module), and `make layout` then runs `signoff run signoff/cp_pair.toml` (DRC, LVS, extraction and the pair bench). `make crossings` runs the pump and loop benches on the extracted pair and the vco bench with the coil's Q at 7.5 at the crossings of `bench/crossings.py`, outside CI. `make flow` places and routes the control logic with the stock OpenROAD flow (`flow/run.sh`, part of `make build`, about 26 CPU minutes with 8 threads in CI), and the flow bench times the routed result. `make budget` runs the model bench at tt, which measures every noise source and computes the jitter, and draws `doc/phase_noise_tt.png`. `make datasheet` writes `doc/datasheet.md` and the rows table of this file from the last `signoff run` left in `build/`.
 
-Every bench runs one ngspice process at a time, because signoff gives each bench one core. Each bench folder gets `profile.txt`, one line a run with its CPU seconds and ngspice's own counts (time points, rejected steps, Newton iterations, load and factor time), and each bench prints `bench_cpu_s` and `bench_wall_s`. A deck that holds the drawn pair includes a copy of the extracted netlist in which parallel fingers of equal size are merged into one device of m = count with their junctions summed, as LVS merges them. The merged device also takes mult = count, and the kit divides every mismatch term of its core devices by sqrt(l·w·mult), so a run with mismatch on merges them too and draws each merged device with the spread of its fingers' total area.
+Every bench runs one ngspice process at a time, because signoff gives each bench one core. Each bench folder gets `profile.txt`, one line a run with its CPU seconds and ngspice's own counts (time points, rejected steps, Newton iterations, load and factor time), and each bench prints `bench_cpu_s` and `bench_wall_s`. A deck that holds the drawn pair includes a copy of the extracted netlist in which parallel fingers of equal size are merged into one device of m = count with their junctions summed, as LVS merges them. The merged device also takes mult = count, and the kit divides every mismatch term of its core devices by sqrt(l·w·mult), so a run with mismatch on merges them too and draws each merged device with the spread of its fingers' total area. Kit varactors on the same three nets and of equal size are merged into one device of m = count as well, but only with mismatch off, because the kit divides their mismatch terms by sqrt(vm), which m does not reach. A merged and an unmerged set gave the same .ac capacitance and the same oscillation frequency to 7 digits (21 fingers against 3 devices, outside CI).
 
 ## Registers
 
