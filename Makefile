@@ -8,17 +8,19 @@ RTL := $(wildcard rtl/*.sv)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 FLOW_RESULT := build/flow/orfs/results/sky130hd/pll_ctrl/base/6_final.odb
 COSIM := build/cosim/settle_divider.vvp build/cosim/mash_run.vvp
-GDS := build/cp_pair.gds
+PAIR_GDS := build/cp_pair.gds
+VCO_GDS := build/vco.gds
+GDS := $(PAIR_GDS) $(VCO_GDS)
 
 # BENCH INPUTS
 # Only the benches that list cp_pair extract its layout, and the modulator card of the loop and
 # the area of the model take the routed logic, so the other benches skip the flow.
-NEEDS_pump := $(GDS)
-NEEDS_supply := $(GDS)
-NEEDS_trim := $(GDS)
-NEEDS_pair := $(GDS)
-NEEDS_model := $(GDS) $(FLOW_RESULT)
-NEEDS_loop := $(COSIM) $(GDS) $(FLOW_RESULT)
+NEEDS_pump := $(PAIR_GDS)
+NEEDS_supply := $(PAIR_GDS)
+NEEDS_trim := $(PAIR_GDS)
+NEEDS_pair := $(PAIR_GDS)
+NEEDS_model := $(PAIR_GDS) $(FLOW_RESULT)
+NEEDS_loop := $(COSIM) $(PAIR_GDS) $(FLOW_RESULT)
 NEEDS_flow := $(FLOW_RESULT)
 NEEDS_cp := $(NEEDS_pump)
 NEEDS_ldo := $(NEEDS_supply)
@@ -94,12 +96,13 @@ model:
 
 gds: $(GDS)
 
-$(GDS): layout/cp_pair.py spice/cp_pair.spice
+build/%.gds: layout/%.py layout/devices.py spice/%.spice
 	mkdir -p $(@D)
-	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} layout/cp_pair.py $@
+	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} layout/$*.py $@
 
 layout: gds
 	signoff run signoff/cp_pair.toml
+	signoff run signoff/vco.toml
 
 crossings: build
 	python3 -m pip install --quiet --disable-pip-version-check numpy

@@ -279,9 +279,10 @@ def tap_ring(shapes, risers, right, top, kind, net):
     return outer
 
 
-def mos_row(fingers, kind):
+def mos_row(fingers, kind, islands=None):
+    """A row of fingers with its tap ring; islands, when given, are lists of (finger, (left, right))."""
     shapes, risers = Shapes(), []
-    islands = islands_of(fingers)
+    islands = islands or islands_of(fingers)
     x = 0.0
     spans = []
     for index, island in enumerate(islands):
@@ -374,38 +375,49 @@ def mim_unit(shapes, x, y, w, l):
 VAR_STRIP = 0.68         # licon with 0.255 to the gates on both sides (licon.10)
 VAR_END = 0.485          # tap beyond the outer gates
 VAR_HEAD = 0.44          # poly beyond the tap, for the gate contact
-VAR_WELL = 0.18
+VAR_WELL = 0.18           # the nwell also keeps 0.15 beyond the gate poly (varac.5)
 
 
-def varactor(shapes, x, y, device):
+def varactor(shapes, risers, x, y, device):
     """cap_var_lvt: m poly gates across one n+ tap in its own nwell, contacted at both ends.
 
-    Returns the gate bars (met1, below and above) and the well strips (met1, x centres)."""
+    The gate bars below and above the tap are joined on the left; every gate and every tap strip
+    gets a via1 and a riser."""
+    gate, well = device.nets[0], device.nets[1]
     w, l, m = device.w, device.l, device.m
     right = x + 2 * VAR_END + m * l + (m - 1) * VAR_STRIP
     shapes.add("tap", x, y, right, y + w)
     shapes.add("nsdm", x - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
-    shapes.add("nwell", x - VAR_WELL, y - VAR_HEAD - 0.05, right + VAR_WELL, y + w + VAR_HEAD + 0.05)
+    shapes.add("nwell", x - VAR_WELL, y - VAR_HEAD - 0.16, right + VAR_WELL, y + w + VAR_HEAD + 0.16)
     gates = [x + VAR_END + k * (l + VAR_STRIP) for k in range(m)]
+
+    # Gates
+    ends = (y - 0.36, y + w + 0.19)
     for gx in gates:
         shapes.add("poly", gx, y - VAR_HEAD, gx + l, y + w + VAR_HEAD)
-        for cy in (y - 0.36, y + w + 0.19):
+        for cy in ends:
             shapes.cut_array("licon", gx, cy, gx + l, cy + 0.17, 0.17, 0.17)
             shapes.cut_array("mcon", gx, cy, gx + l, cy + 0.17, 0.17, 0.19)
-    for cy in (y - 0.36, y + w + 0.19):
-        shapes.add("npc", gates[0] - 0.1 + l / 2 - 0.085, cy - 0.1, gates[-1] + l / 2 + 0.085 + 0.1, cy + 0.27)
+    for cy in ends:
+        shapes.add("npc", gates[0] + l / 2 - 0.185, cy - 0.1, gates[-1] + l / 2 + 0.185, cy + 0.27)
         shapes.add("li", gates[0], cy - 0.08, gates[-1] + l, cy + 0.25)
-    bars = [(gates[0], y - 0.41, gates[-1] + l, y - 0.11), (gates[0], y + w + 0.14, gates[-1] + l, y + w + 0.44)]
-    for bar in bars:
-        shapes.add("met1", *bar)
+        shapes.add("met1", x - 0.6, cy - 0.05, gates[-1] + l, cy + 0.25)
+    shapes.add("met1", x - 0.6, ends[0] - 0.05, x - 0.3, ends[1] + 0.25)
+    for gx in gates:
+        xc = gx + l / 2
+        shapes.add("via1", xc - 0.075, ends[1] + 0.025, xc + 0.075, ends[1] + 0.175)
+        risers.append((xc, ends[1] - 0.1, ends[1] + 0.25, gate))
 
+    # Tap strips
     strips = [x + 0.145] + [gx + l + VAR_STRIP / 2 for gx in gates[:-1]] + [right - 0.145]
     for sx in strips:
         shapes.cut_array("licon", sx - 0.085, y + 0.255, sx + 0.085, y + w - 0.255, 0.17, 0.17)
         shapes.add("li", sx - 0.085, y + 0.175, sx + 0.085, y + w - 0.175)
         shapes.cut_array("mcon", sx - 0.085, y + 0.255, sx + 0.085, y + w - 0.255, 0.17, 0.19)
         shapes.add("met1", sx - 0.145, y + 0.2, sx + 0.145, y + w - 0.2)
-    return bars, strips, (x - VAR_WELL, y - VAR_HEAD - 0.05, right + VAR_WELL, y + w + VAR_HEAD + 0.05)
+        shapes.cut_array("via1", sx - 0.075, y + 0.285, sx + 0.075, y + w - 0.285, 0.15, 0.49)
+        risers.append((sx, y + 0.2, y + w - 0.2, well))
+    return (x - 0.6, y - VAR_HEAD - 0.16, right + VAR_WELL, y + w + VAR_HEAD + 0.16)
 
 
 # GDS

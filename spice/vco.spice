@@ -19,10 +19,9 @@ xnp outp outn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.7
 xnn outn outp vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
 
 * FIXED CAPACITANCE
+* The bottom plate carries the substrate parasitic, so one unit each way keeps the two tank sides equal.
 xcfix1 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98                  $ 1.46 pF in two units, sets band 7 at 2.40 GHz
-xcfix2 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
-cwirep outp vss 30f                                                          $ wire load estimate, coil to pair, bank and varactors
-cwiren outn vss 30f                                                          $ wire load estimate
+xcfix2 outn outp sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
 
 * BAND BANK
 * A high bit switches its capacitors in, so the frequency falls as the code rises. An open
@@ -76,54 +75,56 @@ xlad9 tap9 tap8 vss sky130_fd_pr__res_high_po_1p41 l=1
 xlad10 vcp tap9 vss sky130_fd_pr__res_high_po_1p41 l=1
 
 * FINE VARACTOR
+* LVS does not apply the kit's vm, so the varactor fingers are given as m, which is the same
+* count of fingers in parallel for the nominal model.
 * Seven slices with gates 0.15 V apart keep the summed slope when the kit moves the C-V
 * curve by 112 mV. Gate to nwell stays under 1.4 V with vtune_f near 0.75 V.
 xvf1p outp finep1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5                    $ 150 fF, 5x the slice
 xvf1n outn finen1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xvv1p finep1 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2            $ narrow fingers keep the poly loss low
-xvv1n finen1 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
+xvv1p finep1 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2            $ narrow fingers keep the poly loss low
+xvv1n finen1 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
 xrf1p finep1 tap4 vss sky130_fd_pr__res_high_po_0p35 l=9                  $ 10 kohm, 2 ns with its gate
 xrf1n finen1 tap4 vss sky130_fd_pr__res_high_po_0p35 l=9
 
 xvf2p outp finep2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xvf2n outn finen2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xvv2p finep2 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
-xvv2n finen2 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
+xvv2p finep2 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
+xvv2n finen2 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
 xrf2p finep2 tap5 vss sky130_fd_pr__res_high_po_0p35 l=9
 xrf2n finen2 tap5 vss sky130_fd_pr__res_high_po_0p35 l=9
 
 xvf3p outp finep3 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xvf3n outn finen3 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xvv3p finep3 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
-xvv3n finen3 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
+xvv3p finep3 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
+xvv3n finen3 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
 xrf3p finep3 tap6 vss sky130_fd_pr__res_high_po_0p35 l=9
 xrf3n finen3 tap6 vss sky130_fd_pr__res_high_po_0p35 l=9
 
 xvf4p outp finep4 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xvf4n outn finen4 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xvv4p finep4 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
-xvv4n finen4 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
+xvv4p finep4 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
+xvv4n finen4 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
 xrf4p finep4 tap7 vss sky130_fd_pr__res_high_po_0p35 l=9
 xrf4n finen4 tap7 vss sky130_fd_pr__res_high_po_0p35 l=9
 
 xvf5p outp finep5 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xvf5n outn finen5 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xvv5p finep5 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
-xvv5n finen5 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
+xvv5p finep5 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
+xvv5n finen5 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
 xrf5p finep5 tap8 vss sky130_fd_pr__res_high_po_0p35 l=9
 xrf5n finen5 tap8 vss sky130_fd_pr__res_high_po_0p35 l=9
 
 xvf6p outp finep6 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xvf6n outn finen6 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xvv6p finep6 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
-xvv6n finen6 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
+xvv6p finep6 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
+xvv6n finen6 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
 xrf6p finep6 tap9 vss sky130_fd_pr__res_high_po_0p35 l=9
 xrf6n finen6 tap9 vss sky130_fd_pr__res_high_po_0p35 l=9
 
 xvf7p outp finep7 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xvf7n outn finen7 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xvv7p finep7 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
-xvv7n finen7 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 vm=2
+xvv7p finep7 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
+xvv7n finen7 vtune_f vss sky130_fd_pr__cap_var_lvt w=3.4 l=0.5 m=2
 xrf7p finep7 vcp vss sky130_fd_pr__res_high_po_0p35 l=9
 xrf7n finen7 vcp vss sky130_fd_pr__res_high_po_0p35 l=9
 
@@ -131,22 +132,22 @@ xrf7n finen7 vcp vss sky130_fd_pr__res_high_po_0p35 l=9
 * Three slices with gates 0.3 V apart spread K_vc over vtune_c from 0.3 to 1.2 V.
 xvc1p outp coarsep1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15                      $ 460 fF, 2.4x the slice at accumulation
 xvc1n outn coarsen1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xvw1p coarsep1 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14
-xvw1n coarsen1 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14
+xvw1p coarsep1 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
+xvw1n coarsen1 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
 xrc1p coarsep1 tap5 vss sky130_fd_pr__res_high_po_0p35 l=2.5                $ 3.5 kohm, 2 ns with its gate
 xrc1n coarsen1 tap5 vss sky130_fd_pr__res_high_po_0p35 l=2.5
 
 xvc2p outp coarsep2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvc2n outn coarsen2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xvw2p coarsep2 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14
-xvw2n coarsen2 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14
+xvw2p coarsep2 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
+xvw2n coarsen2 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
 xrc2p coarsep2 tap7 vss sky130_fd_pr__res_high_po_0p35 l=2.5
 xrc2n coarsen2 tap7 vss sky130_fd_pr__res_high_po_0p35 l=2.5
 
 xvc3p outp coarsep3 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvc3n outn coarsen3 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xvw3p coarsep3 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14
-xvw3n coarsen3 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14
+xvw3p coarsep3 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
+xvw3n coarsen3 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
 xrc3p coarsep3 tap9 vss sky130_fd_pr__res_high_po_0p35 l=2.5
 xrc3n coarsen3 tap9 vss sky130_fd_pr__res_high_po_0p35 l=2.5
 .ends vco
