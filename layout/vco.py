@@ -154,6 +154,8 @@ class Row:
         self.plates = []         # (x0, y0, x1, y1, top net) once placed
         self.mim_centre = None   # y of every MIM, where not the track of its bottom plate
         self.preset = False      # tracks drawn by the caller
+        self.guard = None        # net whose track also runs above the tank tracks
+        self.extra = []          # (net, y, half, x0, x1) of that second track
         self.devices = []
         self.low = 0.0
         self.high = 0.0
@@ -196,6 +198,7 @@ def slice_row(name, mim, twin, inner, centre, x_in):
                 (x_in, x_in + twin.w, twin.nets[0], twin.nets[1], twin)]
     if centre:
         row.place(centre, -width_of(centre) / 2)
+        row.guard = "vss"
     return row
 
 
@@ -231,6 +234,7 @@ def pair_row(left, right, x_in):
         island += [(Finger(device, width), (source, drain)), (Finger(device, width), (drain, source))]
     item = mos_item([f for f, _ in island], "nfet", [island])
     row = Row("pair")
+    row.guard = left.nets[2]
     row.place(item, -width_of(item) / 2)
     edge = x_in + SPINE_INSET + SPINE_W
     row.reach.update({"outp": -edge, "outn": edge})
@@ -324,14 +328,27 @@ def pack(row, trunks):
         if count.get(net, 0) < 2 and net not in trunks and net not in row.reach and net not in row.fixed:
             raise SystemExit(f"{row.name}: {net} reaches one terminal only")
 
+    # Twin tank tracks that share a span lie between the guard's two tracks, so that each has the
+    # same neighbours as its twin.
+    def group(net):
+        if net == row.guard:
+            return 0
+        return 1 if NODE.match(net) or net in ("outp", "outn") else 2
+
     y = row.top + 0.4
-    slots = []               # (y, width, end)
-    for net in sorted((n for n in spans if n not in row.fixed), key=lambda n: (-widths(n)[0], spans[n])):
+    slots = []               # [y, width, end, group]
+    for net in sorted((n for n in spans if n not in row.fixed), key=lambda n: (group(n), -widths(n)[0], spans[n])):
         width = widths(net)[0]
         x0, x1 = spans[net]
-        slot = next((k for k, s in enumerate(slots) if s[1] == width and s[2] + TRACK_SPACE + 0.1 <= x0), None)
+        if row.guard and group(net) == 2 and not row.extra:
+            guard = row.tracks[row.guard]
+            row.extra.append((row.guard, y + guard[1], guard[1], guard[2], guard[3]))
+            y += 2 * guard[1] + TRACK_SPACE
+            slots = []
+        slot = next((k for k, s in enumerate(slots) if s[1] == width and s[3] == group(net)
+                     and s[2] + TRACK_SPACE + 0.1 <= x0), None)
         if slot is None:
-            slots.append([y + width / 2, width, x1])
+            slots.append([y + width / 2, width, x1, group(net)])
             y += width + TRACK_SPACE
             slot = len(slots) - 1
         slots[slot][2] = x1
@@ -339,11 +356,11 @@ def pack(row, trunks):
     for net, (ty, half) in row.fixed.items():
         row.tracks[net] = (ty, half) + spans[net]
     row.low = min(0.0, min((t[0] - t[1] for t in row.tracks.values()), default=0.0))
-    row.high = max([row.top] + [t[0] + t[1] for t in row.tracks.values()])
+    row.high = max([row.top] + [t[0] + t[1] for t in row.tracks.values()] + [e[1] + e[2] for e in row.extra])
 
 
 def draw_row(shapes, row):
-    for net, (ty, half, x0, x1) in row.tracks.items():
+    for net, ty, half, x0, x1 in row.extra + [(n,) + t for n, t in row.tracks.items()]:
         shapes.add("met3", x0, row.y + ty - half, x1, row.y + ty + half)
     shapes.boxes += row.shapes.moved(0.0, row.y).boxes
     for x, y0, y1, net in row.risers:
@@ -482,6 +499,7 @@ def build(args):
     labels = []
     for net, (x0, x1) in trunks.items():
         ys = [(row.y + row.tracks[net][0], row.tracks[net][1]) for row in rows if net in row.tracks]
+        ys += [(row.y + e[1], e[2]) for row in rows for e in row.extra if e[0] == net]
         y0 = min(ty - half for ty, half in ys) - 0.3
         y1 = block_top if net in PORTS else max(ty + half for ty, half in ys) + 0.3
         shapes.add("met4", x0, y0, x1, y1)
