@@ -22,7 +22,7 @@ SPINE_W = 4.0
 SPINE_INSET = 0.5
 GATE_SEGMENT = 25.0      # longest straight piece of the gate resistor
 SEGMENT_PITCH = 1.0
-LADDER_GAP = 1.3        # rpm spacing of 0.84
+LADDER_GAP = 1.3         # rpm spacing of 0.84
 TAIL_PITCH = 1.5         # finger pitch of the l = 1 um tail
 
 # ROUTING (um)
@@ -276,7 +276,8 @@ def filter_row(cap_gate, resistor_gate, switch, cap_tail, x_in):
     for item in middle:
         x = row.place(item, x) + ITEM_GAP
     edge = max(span / 2, x_in - 6.0) + ITEM_GAP
-    row.place(mim_item(cap_gate), -edge - width_of(mim_item(cap_gate)))
+    gate_item = mim_item(cap_gate)
+    row.place(gate_item, -edge - width_of(gate_item))
     row.place(mim_item(cap_tail), edge)
     return row
 
