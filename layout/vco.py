@@ -156,6 +156,7 @@ class Row:
         self.preset = False      # tracks drawn by the caller
         self.guard = None        # net whose track also runs above the tank tracks
         self.extra = []          # (net, y, half, x0, x1) of that second track
+        self.even_risers = False
         self.devices = []
         self.low = 0.0
         self.high = 0.0
@@ -199,6 +200,7 @@ def slice_row(name, mim, twin, inner, centre, x_in):
     if centre:
         row.place(centre, -width_of(centre) / 2)
         row.guard = "vss"
+        row.even_risers = True
     return row
 
 
@@ -364,12 +366,17 @@ def draw_row(shapes, row):
     for net, ty, half, x0, x1 in row.extra + [(n,) + t for n, t in row.tracks.items()]:
         shapes.add("met3", x0, row.y + ty - half, x1, row.y + ty + half)
     shapes.boxes += row.shapes.moved(0.0, row.y).boxes
+
+    # In a bank row every node riser climbs to the upper node track, so both nodes get the same met2.
+    # The pair's risers stay short, because outp and outn gain more from each other than they lose.
+    twins = [t[0] + max(t[1], 0.185) for n, t in row.tracks.items() if row.even_risers and twin_net(n) != n]
     for x, y0, y1, net in row.risers:
         if net not in row.tracks:
             continue
         ty, half = row.tracks[net][:2]
         reach = max(half, 0.185)
-        shapes.add("met2", x - RISER_W / 2, row.y + min(y0, ty - reach), x + RISER_W / 2, row.y + max(y1, ty + reach))
+        top = max(twins) if twins and twin_net(net) != net else ty + reach
+        shapes.add("met2", x - RISER_W / 2, row.y + min(y0, ty - reach), x + RISER_W / 2, row.y + max(y1, top))
         shapes.cut_array("via2", x - 0.1, row.y + ty - half + 0.065, x + 0.1, row.y + ty + half - 0.065, 0.2, 0.2)
 
 
