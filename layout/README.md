@@ -103,10 +103,11 @@ The cell is mirrored about the tank's axis at x = 0. Every p-side device is draw
 - Pair: xnp and xnn are drawn in units of two fingers that share a drain. Going out from the axis, the p half takes the units in the order ABBA ABBA and the n half is its mirror image with the devices swapped, so both devices have their centroid on the axis.
 - Bank switch: two islands, the left one starting and ending with a bankp strip and the right one its mirror image with bankn, so both nodes have the same strips.
 - In the pair and bank rows the twin tank tracks span the same middle of the row and cannot share a height. They are stacked between two vss tracks, so each has the same neighbours as its twin. Before the guard, outn had 19.6 fF more than outp.
+- In a bank row every node riser climbs to the upper node track, vias only at its own, so bankp and bankn have the same met2. With risers of their own lengths, bankn3 had 11.5 fF more than bankp3. The pair's risers stay short, because extending them added 23.6 fF between outp and outn.
 
 ## Results
 
-The figures come from `signoff run signoff/vco.toml --only drc,lvs,pex,faults` on the 108-device netlist (commit 7a9a60d). A net's capacitance is the sum of the extracted wiring capacitors on it, to every other net.
+The figures come from `signoff run signoff/vco.toml --only drc,lvs,pex,faults` on the 108-device netlist (commit 3c55a79). A net's capacitance is the sum of the extracted wiring capacitors on it, to every other net.
 
 | figure | value |
 |---|---|
@@ -114,15 +115,15 @@ The figures come from `signoff run signoff/vco.toml --only drc,lvs,pex,faults` o
 | DRC, KLayout deck | no violation |
 | DRC, Magic full rules | 112 licon.16 marks, one on each varactor gate (see Checks) |
 | LVS | 108 devices and 14 ports match |
-| wiring capacitance, vco.wiring_fF | 4598 fF |
+| wiring capacitance, vco.wiring_fF | 4618 fF |
 | outp, outn | 418.0, 416.9 fF |
 | ct | 1159 fF |
 | vtune_f, vtune_c | 225.9, 218.0 fF |
-| bankp3, bankn3 | 134.8, 146.3 fF |
+| bankp3, bankn3 | 146.4, 146.4 fF |
 
 Of outp's 418 fF, 127 fF lie between outp and outn, 107 fF go to vss, and about 200 fF go to the bottom plates of its own MIMs. That last part is Magic's met3 to met4 overlap over each capm (0.0875 fF/µm², about 4.4 % of the MIM), so it adds to every tank capacitor in proportion and is trimmed out with the fixed capacitors. Most of ct's capacitance lies inside the tail rows, to vdd (633 fF) and pgate (295 fF), where it does no harm.
 
-The fine and coarse nodes match their twins exactly. A bank switch's bankn risers climb one track further than its bankp risers, which leaves bankn3 11.5 fF above bankp3 (1.4 fF at bank 0).
+outp and outn differ by 1.1 fF, and every bank, fine and coarse node is within 0.5 fF of its twin.
 
 ## Checks
 
