@@ -121,7 +121,7 @@ The figures come from `signoff run signoff/vco.toml --only drc,lvs,pex,faults` o
 | vtune_f, vtune_c | 225.9, 218.0 fF |
 | bankp3, bankn3 | 146.4, 146.4 fF |
 
-Of outp's 418 fF, 127 fF lie between outp and outn, 107 fF go to vss, and about 200 fF go to the bottom plates of its own MIMs. That last part is Magic's met3 to met4 overlap over each capm (0.0875 fF/µm², about 4.4 % of the MIM), so it adds to every tank capacitor in proportion and is trimmed out with the fixed capacitors. Most of ct's capacitance lies inside the tail rows, to vdd (633 fF) and pgate (295 fF), where it does no harm.
+Of outp's 418 fF, 127 fF lie between outp and outn, 107 fF go to vss and 174 fF to the bottom plates of its own bank, fine and coarse MIMs. The MIM parts, including about 63 fF of the outp to outn figure over the two fixed capacitors, are Magic's met3 to met4 overlap over each capm (0.0875 fF/µm², about 4.4 % of the MIM). They add to every tank capacitor in proportion and are trimmed out with the fixed capacitors. Most of ct's capacitance lies inside the tail rows, to vdd (633 fF) and pgate (295 fF), where it does no harm.
 
 outp and outn differ by 1.1 fF, and every bank, fine and coarse node is within 0.5 fF of its twin.
 
