@@ -13,14 +13,16 @@ VCO_GDS := build/vco.gds
 GDS := $(PAIR_GDS) $(VCO_GDS)
 
 # BENCH INPUTS
-# Only the benches that list cp_pair extract its layout, and the modulator card of the loop and
+# Only the benches that list a drawn cell extract its layout, and the modulator card of the loop and
 # the area of the model take the routed logic, so the other benches skip the flow.
-NEEDS_pump := $(PAIR_GDS)
+NEEDS_vco := $(VCO_GDS)
+NEEDS_pump := $(GDS)
 NEEDS_supply := $(PAIR_GDS)
 NEEDS_trim := $(PAIR_GDS)
 NEEDS_pair := $(PAIR_GDS)
-NEEDS_model := $(PAIR_GDS) $(FLOW_RESULT)
-NEEDS_loop := $(COSIM) $(PAIR_GDS) $(FLOW_RESULT)
+NEEDS_tank := $(VCO_GDS)
+NEEDS_model := $(GDS) $(FLOW_RESULT)
+NEEDS_loop := $(COSIM) $(GDS) $(FLOW_RESULT)
 NEEDS_flow := $(FLOW_RESULT)
 NEEDS_cp := $(NEEDS_pump)
 NEEDS_ldo := $(NEEDS_supply)
@@ -74,8 +76,9 @@ bench: $(NEEDS_$(BLOCK))
 	@config=$(CONFIG); case "$(BLOCK)" in \
 		cp) bench=pump ;; ldo) bench=supply ;; div) bench=divider ;; \
 		pair) bench=pair; config=signoff/cp_pair.toml ;; \
+		tank) bench=tank; config=signoff/vco.toml ;; \
 		vco|pump|divider|supply|sensor|loop|model|trim|logic|flow) bench=$(BLOCK) ;; \
-		*) echo "make bench: unknown BLOCK=$(BLOCK); use one of cp ldo div pair vco pump divider supply sensor loop model trim logic flow" >&2; exit 1 ;; \
+		*) echo "make bench: unknown BLOCK=$(BLOCK); use one of cp ldo div pair tank vco pump divider supply sensor loop model trim logic flow" >&2; exit 1 ;; \
 	esac; \
 	signoff sim $$config $$bench --corner $(CORNER)
 
@@ -107,6 +110,7 @@ layout: gds
 crossings: build
 	python3 -m pip install --quiet --disable-pip-version-check numpy
 	signoff extract signoff/cp_pair.toml cp_pair
+	signoff extract signoff/vco.toml vco
 	python3 bench/crossings.py build/crossings pump,loop ss_cold,ff_hot
 	python3 bench/crossings.py build/crossings vco ss_cold,ss_hot --coil-q 7.5
 

@@ -138,6 +138,16 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Long coarse mirror row.** With the coarse reference and the offset legs in unit fingers, one row made the block 287 µm wide. The legs sit between two quarters of MPD, and the rest of MPD and MPN fill mirrored rows above and below.
 - **Wide capacitor strip.** The fine dump buffer's two capacitor groups made the strip of MIM capacitors 243 µm wide. The capacitors are now stacked in columns with met4 riser lanes, and the block width is chosen for the smallest enclosing square (192.6 x 206.7 µm).
 
+## Oscillator layout
+
+- **Varactor well too small.** Magic's varac.5 asks for the nwell 0.15 µm beyond the gate poly, and a varactor drawn with the 0.015 µm that the kit's own Magic generator leaves failed it. The well now runs 0.16 µm past the poly ends.
+- **Varactor gates as uncontacted taps.** Magic's full rules mark the gate region of every cap_var_lvt as a tap without a contact (licon.16), 112 marks on the oscillator, and a varactor drawn by the kit's own Magic generator gets the same marks while the kit's KLayout deck passes both. It is a fault of the kit's Magic rules, listed in `signoff/pending` with a reason that starts with 'tool:', and the drawing is unchanged.
+- **MIM via3 under via4.** Magic clips a via3 that a via4 overlaps on a MIM top plate and reported the cap contact width. The MIM's via3 array now stays out of the met5 spine's strip, and the pair's via3 sits beside its via4.
+- **Ladder rpm spacing.** The ladder's resistors in a line with 0.6 µm between poly ends broke the 0.84 µm rpm spacing (rpm.2). The gap is now 1.3 µm.
+- **Via1 enclosure on the varactor gate riser.** The met2 riser enclosed via1 by 0.075 and 0.065 µm on adjacent sides. It now starts 0.1 µm lower.
+- **Lone MIM risers open.** xcgate and xcct, which sit alone in the gate filter row, got no via2 and no met2 pads and were open in LVS. The pads and vias are now drawn for them too.
+- **Unequal twin tracks.** outn carried 19.6 fF more than outp, because only the upper twin track lay next to the vss track, and bankn3 11.5 fF more than bankp3, because its risers climbed one track further. Twin tracks are now stacked between two vss tracks and every bank node's riser climbs to the upper node track, which leaves outp and outn within 1.1 fF and each bank, fine and coarse node within 0.5 fF of its twin.
+
 ## Jitter margins
 
 - **Long DN fingers and latch-up.** The fine DN source and its reference at 30 µm fingers and L = 4.5 µm put diffusion more than 15 µm from the tap ring, and Magic's DRC failed LU.2. Both are now drawn in 15 µm fingers (MND nf = 20, MDN nf = 40), which passes DRC and LVS. The fine DN row is 303 µm long and sets the block's width (302.5 x 247.8 µm, against 192.6 x 206.7 µm with the 1:20 mirror).
