@@ -29,8 +29,7 @@ CROSSINGS = {
 ORDINARY = ("ss_cold", "ff_hot")
 START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
             f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
-COIL_Q = 10.0
-COIL_LOSS = "1.508"                 # each half of the coil at Q = 10
+COIL_Q = "q=10"                     # default of the coil subcircuit's q parameter
 
 
 def header(crossing):
@@ -70,16 +69,17 @@ def cells(bench):
 
 
 def with_coil_q(netlist, q):
-    loss = f"{float(COIL_LOSS) * COIL_Q / q:.4g}"
+    """The netlist with the coil subcircuit's default Q set to q. An instance that sets its own q keeps it."""
     lines = netlist.split("\n")
     changed = 0
     for index, line in enumerate(lines):
         words = line.split()
-        if len(words) >= 4 and words[0] in ("rhalfa", "rhalfb") and words[3] == COIL_LOSS:
-            lines[index] = " ".join(words[:3] + [loss]) + f" $ Q = {q:g}"
+        if words[:2] == [".subckt", "coil"] and COIL_Q in words:
+            words[words.index(COIL_Q)] = f"q={q:g}"
+            lines[index] = " ".join(words)
             changed += 1
-    if changed != 2:
-        raise SystemExit("crossings: the coil's two loss resistors were not found")
+    if changed != 1:
+        raise SystemExit(f"crossings: no coil subcircuit with {COIL_Q} was found")
     return "\n".join(lines)
 
 
