@@ -32,16 +32,26 @@ _mid_band = {}
 _measured = {}
 
 
+LADDER_STEP = 0.15      # vcp / 10, one segment of the oscillator's bias ladder
+
+
+def gate_taps():
+    """Bias of every varactor gate in spice/vco.spice, read from the ladder tap that its resistor returns to."""
+    _, devices = subcircuit("vco")
+    taps = {}
+    for words in devices:
+        if re.fullmatch(r"xr[fc]\d+[pn]", words[0]):
+            gate, tap = words[1], words[2]
+            taps[gate] = 10 * LADDER_STEP if tap == "vcp" else LADDER_STEP * int(tap.removeprefix("tap"))
+    return taps
+
+
 def nodesets(prefix):
     """.nodeset line for the varactor gates of a vco instance, prefix being for example "xvco."."""
-    taps = {}
-    for side in "pn":
-        taps.update({f"fine{side}{k}": 0.45 + 0.15 * k for k in range(1, 8)})
-        taps.update({f"coarse{side}{k}": 0.45 + 0.3 * k for k in range(1, 4)})
-    return ".nodeset " + " ".join(f"v({prefix}{name})={volts:.3g}" for name, volts in sorted(taps.items()))
+    return ".nodeset " + " ".join(f"v({prefix}{name})={volts:.3g}" for name, volts in sorted(gate_taps().items()))
 
 
-def oscillator_lines(band, fine, coarse, temperature=None, tail_a=0.0):
+def oscillator_lines(band, fine, coarse, temperature=None, tail_a=0.0, coil_q=0.0):
     level = vdd()
     lines = [preamble()]
     if temperature is not None:
@@ -64,7 +74,7 @@ def oscillator_lines(band, fine, coarse, temperature=None, tail_a=0.0):
     # preset low, as after the band search, so the gate filter's switch is open.
     lines += ["vpreset preset 0 0",
               "xvco vtune_f vtune_c band3 band2 band1 band0 outp outn ct vcp vdd_vco 0 ibias preset vco",
-              "xcoil outp outn ct coil",
+              "xcoil outp outn ct coil" + (f" q={coil_q:g}" if coil_q else ""),
               "xvbuf outp outn clk vdd_buf 0 vco_buf",
               f"cwire clk 0 {CLOCK_WIRE}",
               f"cout clk 0 {OUTBUF_INPUT}",
@@ -82,7 +92,7 @@ def oscillator_lines(band, fine, coarse, temperature=None, tail_a=0.0):
 
 
 def oscillator_deck(point, name):
-    """One deck for one point (band, fine, coarse) or (band, fine, coarse, temperature), writing name.dat."""
+    """One deck for one point (band, fine, coarse[, temperature, tail_a, coil_q]), writing name.dat."""
     lines = ["* vco bench " + name] + oscillator_lines(*point)
     lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
               f"tran {STEP:g} {SETTLE + WINDOW:g} {SETTLE:g} {STEP:g}",

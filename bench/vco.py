@@ -9,6 +9,28 @@ import spice  # noqa: E402
 from blocks import COARSE_HIGH, COARSE_LOW, COARSE_MID, COARSE_VOLTS, FINE_MID, FINE_STEP, TARGET_HZ, sweep  # noqa: E402
 
 WINDOW_LOW_HZ, WINDOW_HIGH_HZ = 2.34e9, 2.46e9
+SEARCH_RESIDUE = 0.6    # of a band step, left by the band search
+HOT_COIL_Q = 7.5        # the coil's Q at 125 C from its metal loss; every corner keeps Q = 10
+
+
+def coarse_margins(low_hz, mid_hz, high_hz, step_hz, cold_hz, hot_hz, hot_coil_hz):
+    """Coarse side, drifts and margins in Hz for the centre band.
+
+    low, mid and high are taken at vtune_c of 0.3, 0.75 and 1.2 V, and cold, hot and hot_coil at mid-range
+    tuning at -40 C, 125 C and 125 C with the coil at HOT_COIL_Q. The hot coil's drift counts either way,
+    because a die calibrated hot drifts up as far as one calibrated cold drifts down.
+    """
+    values = np.array([low_hz, mid_hz, high_hz, step_hz, cold_hz, hot_hz, hot_coil_hz], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"coarse margin needs positive frequencies, got {values}")
+    if not low_hz < mid_hz < high_hz:
+        raise ValueError(f"frequency does not rise with vtune_c: {low_hz:.6g}, {mid_hz:.6g}, {high_hz:.6g} Hz")
+    side = min(mid_hz - low_hz, high_hz - mid_hz)
+    drift = abs(hot_hz - cold_hz)
+    drift_hot_coil = max(cold_hz - hot_coil_hz, hot_coil_hz - cold_hz)
+    residue = SEARCH_RESIDUE * step_hz
+    return {"side": side, "drift": drift, "drift_hot_coil": drift_hot_coil,
+            "margin": side - residue - drift, "margin_hot_coil": side - residue - drift_hot_coil}
 
 
 # FIGURES
@@ -55,7 +77,8 @@ def main():
     inner = [volts for volts in COARSE_VOLTS if volts not in (COARSE_LOW, COARSE_MID, COARSE_HIGH)]
     extra = [(band, FINE_MID - FINE_STEP, COARSE_MID), (band, FINE_MID + FINE_STEP, COARSE_MID)]
     extra += [(band, FINE_MID, volts) for volts in inner]
-    extra += [(band, FINE_MID, COARSE_MID, -40), (band, FINE_MID, COARSE_MID, 125)]
+    extra += [(band, FINE_MID, COARSE_MID, -40), (band, FINE_MID, COARSE_MID, 125),
+              (band, FINE_MID, COARSE_MID, 125, 0.0, HOT_COIL_Q)]
     found = [point["frequency_hz"] for point in sweep(extra, "gain")]
     coarse_hz = {COARSE_LOW: low[band], COARSE_MID: mid[band], COARSE_HIGH: high[band]}
     coarse_hz.update(zip(inner, found[2:2 + len(inner)]))
@@ -75,11 +98,14 @@ def main():
     # Either side of the preset, the coarse range must hold 0.6 step plus the drift over temperature.
     neighbours = [mid[order[index]] for index in (rank - 1, rank + 1) if 0 <= index < len(order)]
     local_step = np.mean([abs(mid[band] - hz) for hz in neighbours])
-    drift = abs(found[-1] - found[-2])
-    side = min(mid[band] - low[band], high[band] - mid[band])
+    cold, hot, hot_coil = found[-3:]
+    margins = coarse_margins(low[band], mid[band], high[band], local_step, cold, hot, hot_coil)
     spice.figure("band_step_mhz", local_step / 1e6)
-    spice.figure("drift_mhz", drift / 1e6)
-    spice.figure("coarse_margin_mhz", (side - 0.6 * local_step - drift) / 1e6)
+    spice.figure("coarse_side_mhz", margins["side"] / 1e6)
+    spice.figure("drift_mhz", margins["drift"] / 1e6)
+    spice.figure("coarse_margin_mhz", margins["margin"] / 1e6)
+    spice.figure("drift_hot_coil_mhz", margins["drift_hot_coil"] / 1e6)
+    spice.figure("coarse_margin_hot_coil_mhz", margins["margin_hot_coil"] / 1e6)
 
     # Gate filter: settling from a gate at vdd with the switch closed, then the step at its opening
     preset = blocks.preset_step(band, centre["frequency_hz"])

@@ -8,6 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import blocks  # noqa: E402
+import crossings  # noqa: E402
+import vco  # noqa: E402
 from spice import SimulationFailed  # noqa: E402
 
 F = 2.4e9
@@ -134,6 +136,66 @@ def test_gate_filter_settles_inside_the_start_up_wait():
 
 def test_nodesets_cover_both_sides():
     line = blocks.nodesets("xcore.xvco.")
-    assert "v(xcore.xvco.finep1)=0.6" in line
+    assert "v(xcore.xvco.finep1)=0.6" in line and "v(xcore.xvco.finen7)=1.5" in line
     assert "v(xcore.xvco.coarsen3)=1.35" in line
-    assert line.count("=") == 20
+    gates = [word for word in line.split()[1:] if word.startswith("v(xcore.xvco.coarse")]
+    assert len(gates) % 2 == 0 and line.count("=") == 14 + len(gates)
+
+
+# HOT COIL
+
+def test_oscillator_deck_sets_the_coil_q_only_when_asked(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    assert "xcoil outp outn ct coil" in blocks.oscillator_deck((7, 0.75, 0.75, 125), "gain0").split("\n")
+    hot = blocks.oscillator_deck((7, 0.75, 0.75, 125, 0.0, 7.5), "gain1").split("\n")
+    assert "xcoil outp outn ct coil q=7.5" in hot and ".temp 125" in hot
+
+
+def test_coil_q_rewrites_the_default_only():
+    netlist = (Path(__file__).resolve().parent.parent / "spice" / "coil.spice").read_text()
+    changed = crossings.with_coil_q(netlist, 7.5)
+    assert changed.split("\n")[0] == ".subckt coil a b ct ia=0 ib=0 q=7.5"
+    assert changed.count("{15.08/q}") == 2
+    with pytest.raises(SystemExit, match="no coil subcircuit"):
+        crossings.with_coil_q(changed, 7.5)
+
+
+# COARSE MARGIN
+# Centre band at vtune_c of 0.3, 0.75 and 1.2 V, then -40 C, 125 C and 125 C at Q = 7.5 (MHz)
+SS = (2380.0, 2405.0, 2431.0, 29.3, 2412.4, 2409.2, 2399.9)
+
+
+def mhz(margins):
+    return {name: round(value / 1e6, 6) for name, value in margins.items()}
+
+
+def test_margin_known_answer():
+    found = mhz(vco.coarse_margins(*(value * 1e6 for value in SS)))
+    assert found == {"side": 25.0, "drift": 3.2, "drift_hot_coil": 12.5,
+                     "margin": round(25 - 17.58 - 3.2, 6), "margin_hot_coil": round(25 - 17.58 - 12.5, 6)}
+
+
+@pytest.mark.parametrize("low, high, side", [(2385.0, 2440.0, 20.0), (2370.0, 2425.0, 20.0)])
+def test_margin_takes_the_shorter_side(low, high, side):
+    found = mhz(vco.coarse_margins(low * 1e6, 2405e6, high * 1e6, 20e6, 2405e6, 2404e6, 2403e6))
+    assert found["side"] == side
+    assert found["margin"] == side - 12 - 1 and found["margin_hot_coil"] == side - 12 - 2
+
+
+@pytest.mark.parametrize("hot_coil", [2399.9, 2424.9])
+def test_margin_hot_coil_drift_either_way(hot_coil):
+    found = mhz(vco.coarse_margins(*(value * 1e6 for value in SS[:-1] + (hot_coil,))))
+    assert found["drift_hot_coil"] == 12.5
+
+
+@pytest.mark.parametrize("values", [
+    (2405.0, 2380.0, 2431.0, 29.3, 2412.4, 2409.2, 2399.9),
+    (2380.0, 2405.0, 2405.0, 29.3, 2412.4, 2409.2, 2399.9),
+    (2380.0, 2405.0, 2431.0, 0.0, 2412.4, 2409.2, 2399.9),
+    (2380.0, 2405.0, 2431.0, 29.3, float("nan"), 2409.2, 2399.9),
+    (2380.0, 2405.0, 2431.0, 29.3, 2412.4, 2409.2, -2399.9),
+])
+def test_margin_garbled_input_raises(values):
+    with pytest.raises(ValueError):
+        vco.coarse_margins(*(value * 1e6 for value in values))
