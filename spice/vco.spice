@@ -20,8 +20,8 @@ xnn outn outp vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.7
 
 * FIXED CAPACITANCE
 * The bottom plate carries the substrate parasitic, so one unit each way keeps the two tank sides equal.
-xcfix1 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98                  $ 1.46 pF in two units, sets band 7 at 2.40 GHz
-xcfix2 outn outp sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
+xcfix1 outp outn sky130_fd_pr__cap_mim_m3_1 w=16.46 l=16.46                  $ 1.1 pF in two units, trimmed on the extraction so band 7 sits at 2.40 GHz
+xcfix2 outn outp sky130_fd_pr__cap_mim_m3_1 w=16.46 l=16.46
 
 * BAND BANK
 * A high bit switches its capacitors in, so the frequency falls as the code rises. An open
@@ -129,7 +129,8 @@ xrf7p finep7 vcp vss sky130_fd_pr__res_high_po_0p35 l=9
 xrf7n finen7 vcp vss sky130_fd_pr__res_high_po_0p35 l=9
 
 * COARSE VARACTOR
-* Three slices with gates 0.3 V apart spread K_vc over vtune_c from 0.3 to 1.2 V.
+* Four slices spread K_vc over vtune_c from 0.3 to 1.2 V. The slices at 0.9 and 1.5 V give the
+* range below the 0.75 V preset that a die calibrated cold needs once the coil's Q falls hot.
 xvc1p outp coarsep1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15                      $ 460 fF, 2.4x the slice at accumulation
 xvc1n outn coarsen1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvw1p coarsep1 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
@@ -141,8 +142,8 @@ xvc2p outp coarsep2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvc2n outn coarsen2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvw2p coarsep2 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
 xvw2n coarsen2 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
-xrc2p coarsep2 tap7 vss sky130_fd_pr__res_high_po_0p35 l=2.5
-xrc2n coarsen2 tap7 vss sky130_fd_pr__res_high_po_0p35 l=2.5
+xrc2p coarsep2 tap6 vss sky130_fd_pr__res_high_po_0p35 l=2.5
+xrc2n coarsen2 tap6 vss sky130_fd_pr__res_high_po_0p35 l=2.5
 
 xvc3p outp coarsep3 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvc3n outn coarsen3 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
@@ -150,4 +151,11 @@ xvw3p coarsep3 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
 xvw3n coarsen3 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
 xrc3p coarsep3 tap9 vss sky130_fd_pr__res_high_po_0p35 l=2.5
 xrc3n coarsen3 tap9 vss sky130_fd_pr__res_high_po_0p35 l=2.5
+
+xvc4p outp coarsep4 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xvc4n outn coarsen4 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xvw4p coarsep4 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
+xvw4n coarsen4 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 m=14
+xrc4p coarsep4 vcp vss sky130_fd_pr__res_high_po_0p35 l=2.5
+xrc4n coarsen4 vcp vss sky130_fd_pr__res_high_po_0p35 l=2.5
 .ends vco

@@ -46,7 +46,7 @@ def test_header_and_corner_rows(tmp_path):
     text = out.read_text()
     assert text.count(HEADER) == 2
     (rows, notes), _ = tables(text)
-    assert rows["band_low"][1:] == ["tt, ss, ff", "2.09", "2.2", "2.31", "GHz", "vco bench, schematic", "met"]
+    assert rows["band_low"][1:] == ["tt, ss, ff", "2.09", "2.2", "2.31", "GHz", "vco bench, schematic with extracted vco", "met"]
     assert rows["band_high"][1:5] == ["tt, ss, ff (ff missing)", "2.53", "2.64", "2.64"]
     assert rows["ref_spur"][-1] == "missed"
     assert rows["lock"][1:6] == ["tt, ss, ff", "1", "1", "1", ""]

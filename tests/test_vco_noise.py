@@ -261,7 +261,7 @@ OTHER = ("vco_other", "vco", None)
 
 def test_schematic_groups_by_nets_as_by_names():
     groups = vco_noise.oscillator_groups(SCHEMATIC.read_text())
-    assert len(groups) == 108
+    assert len(groups) == 114
     for instance, group in groups.items():
         assert group == vco_noise.group_of(f"xvco.{instance}.msky130_fd_pr__nfet_01v8"), instance
     assert {group for group in groups.values()} == {PAIR_P, PAIR_N, TAIL, DIODE, FILTER, TIES, BANK, OTHER}
