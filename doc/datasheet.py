@@ -164,12 +164,12 @@ def note_text(row):
 
 
 def source(row, benches, cells, kind):
-    """Where a row's figure comes from: the model, the schematic, or the extracted pair."""
+    """Where a row's figure comes from: the model, the schematic, or the extracted cells."""
     bench = row["figure"].split(".")[0]
-    if kind == "analog":
-        return f"{bench} bench, extracted pair"
     listed = benches.get(bench, {}).get("cell", [])
     drawn = [name for name in listed if "layout" in cells.get(name, {})]
+    if kind == "analog":
+        return f"{bench} bench, " + (f"extracted {', '.join(drawn)}" if drawn else "schematic")
     if bench == "model":
         return "model from block simulations" + (f", extracted {', '.join(drawn)}" if drawn else "")
     if bench == "logic":

@@ -72,10 +72,17 @@ def test_descriptions_are_numbered_notes(tmp_path):
     assert notes[rows["static_phase_mismatch"][0]].endswith("The limit is 48 to 60 deg.")
     assert notes[rows["cold_start"][0]].endswith("The stretch limit is at most 50 us.")
     assert pair_rows["pair_linearity"] == [1, "tt, ss, ff", "0.058", "0.075", "0.133", "%",
-                                           "pair bench, extracted pair", "met"]
+                                           "pair bench, extracted cp_pair", "met"]
     assert pair_notes[1].endswith("The limit is at most 1 %.")
     band_low = [line for line in out.read_text().split("\n") if line.startswith("| band_low")]
     assert len(band_low) == 1 and "lowest frequency" not in band_low[0].lower()
+
+
+def test_analog_rows_name_their_drawn_cells():
+    for path, label in (("signoff/cp_pair.toml", "pair bench, extracted cp_pair"),
+                        ("signoff/vco.toml", "tank bench, extracted vco")):
+        rows, benches, cells = datasheet.configuration(path)
+        assert [datasheet.source(row, benches, cells, "analog") for row in rows] == [label]
 
 
 def test_readme_gets_table_and_notes(tmp_path):
