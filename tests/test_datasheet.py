@@ -44,8 +44,8 @@ def test_header_and_corner_rows(tmp_path):
     code, out, _ = generate(tmp_path)
     assert code == 0
     text = out.read_text()
-    assert text.count(HEADER) == 2
-    (rows, notes), _ = tables(text)
+    assert text.count(HEADER) == 3
+    (rows, notes), *_ = tables(text)
     assert rows["band_low"][1:] == ["tt, ss, ff", "2.09", "2.2", "2.31", "GHz", "vco bench, schematic with extracted vco", "met"]
     assert rows["band_high"][1:5] == ["tt, ss, ff (ff missing)", "2.53", "2.64", "2.64"]
     assert rows["ref_spur"][-1] == "missed"
@@ -54,7 +54,7 @@ def test_header_and_corner_rows(tmp_path):
 
 def test_samples_single_corner_and_missing(tmp_path):
     _, out, _ = generate(tmp_path)
-    (rows, _), _ = tables(out.read_text())
+    (rows, _), *_ = tables(out.read_text())
     assert rows["static_phase_mismatch"][1:5] == ["tt, 8 mismatch samples", "51", "54.5", "58"]
     assert rows["psrr"][1:5] == ["ss", "", "38.8", ""]
     assert rows["jitter"][1:5] == ["tt", "", "missing", ""]
@@ -65,7 +65,7 @@ def test_samples_single_corner_and_missing(tmp_path):
 
 def test_descriptions_are_numbered_notes(tmp_path):
     _, out, path = generate(tmp_path)
-    (rows, notes), (pair_rows, pair_notes) = tables(out.read_text())
+    (rows, notes), (pair_rows, pair_notes), _ = tables(out.read_text())
     assert sorted(notes) == list(range(1, len(rows) + 1)) == sorted(row[0] for row in rows.values())
     assert notes[rows["band_low"][0]].startswith("Lowest frequency of the lowest band")
     assert notes[rows["band_low"][0]].endswith("The limit is at most 2.34 GHz.")
@@ -76,6 +76,20 @@ def test_descriptions_are_numbered_notes(tmp_path):
     assert pair_notes[1].endswith("The limit is at most 1 %.")
     band_low = [line for line in out.read_text().split("\n") if line.startswith("| band_low")]
     assert len(band_low) == 1 and "lowest frequency" not in band_low[0].lower()
+
+
+def test_oscillator_row_and_verdicts(tmp_path):
+    _, out, _ = generate(tmp_path)
+    text = out.read_text()
+    assert ("The loop's configuration ended SIGNOFF FAIL, the pump pair's SIGNOFF PASS and the oscillator "
+            "core's SIGNOFF OPEN.") in text
+    assert text.index("## Drawn pump pair") < text.index("## Drawn oscillator core")
+    section = text[text.index("## Drawn oscillator core"):text.index("## Fine pump beside the paper")]
+    [(rows, notes)] = tables(section)
+    assert rows == {"vco_coverage": [1, "tt, ss, ff", "22.7", "31.4", "38.2", "MHz", "tank bench, extracted vco",
+                                     "met"]}
+    assert notes[1].endswith("The limit is at least 20 MHz.")
+    assert "| area um2 | 62950 |" in section and "| wiring fF | 4618 |" in section
 
 
 def test_analog_rows_name_their_drawn_cells():
@@ -97,6 +111,16 @@ def test_readme_gets_table_and_notes(tmp_path):
 def test_no_run_fails(tmp_path):
     path = readme(tmp_path)
     assert datasheet.main(["--build", str(tmp_path), "--readme", str(path), "--out", str(tmp_path / "d.md")]) == 1
+
+
+def test_missing_oscillator_run_fails(tmp_path, capsys):
+    shutil.copytree(CASES / "datasheet", tmp_path / "run")
+    shutil.rmtree(tmp_path / "run" / "signoff" / "vco")
+    path, out = readme(tmp_path), tmp_path / "d.md"
+    assert datasheet.main(["--build", str(tmp_path / "run"), "--readme", str(path), "--out", str(out)]) == 1
+    assert not out.exists() and "old rows" in path.read_text()
+    report = tmp_path / "run" / "signoff" / "vco" / "report.json"
+    assert f"datasheet: {report} is missing: run signoff first" in capsys.readouterr().err
 
 
 def test_garbled_value_fails(tmp_path, capsys):
