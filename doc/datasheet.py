@@ -18,7 +18,9 @@ PLOTS = (("doc/tuning_tt.png", "Tuning curves of the transistor VCO at tt (vco b
                              "model's recovery dashed"),
          ("doc/phase_noise_tt.png", "Phase noise at tt by block, an estimate (model bench of the CI run of fb62412, "
                                     "noise budget on the extracted pump pair and schematic other blocks)"),
-         ("doc/cp_pair_layout.png", "Drawn pump pair (layout/cp_pair.py of commit eeb5b11, the layout that CI checked)"))
+         ("doc/cp_pair_layout.png", "Drawn pump pair (layout/cp_pair.py of commit eeb5b11, the layout that CI checked)"),
+         # Add the CI run to this caption when the picture is redrawn from one, as in the pair's.
+         ("doc/vco_layout.png", "Drawn oscillator core (layout/vco.py, the layout that CI checks)"))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 STRETCH = re.compile(r"^stretch row (\w+), (met|missed|measured)\b")
 

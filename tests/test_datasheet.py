@@ -92,6 +92,14 @@ def test_oscillator_row_and_verdicts(tmp_path):
     assert "| area um2 | 62950 |" in section and "| wiring fF | 4618 |" in section
 
 
+def test_oscillator_picture_follows_the_pair(tmp_path):
+    _, out, _ = generate(tmp_path)
+    text = out.read_text()
+    caption = "Drawn oscillator core (layout/vco.py, the layout that CI checks)"
+    assert f"![{caption}](vco_layout.png)\n\n{caption}.\n" in text
+    assert text.index("](cp_pair_layout.png)") < text.index("](vco_layout.png)") < text.index("## Open rows")
+
+
 def test_analog_rows_name_their_drawn_cells():
     for path, label in (("signoff/cp_pair.toml", "pair bench, extracted cp_pair"),
                         ("signoff/vco.toml", "tank bench, extracted vco")):
