@@ -477,7 +477,10 @@ def build(args):
     missing = [p for p in PORTS if p not in seen]
     if missing:
         raise SystemExit("ports that reach no device: " + " ".join(missing))
-    names = [n for n in PORTS if n not in ("outp", "outn")]
+    # preset runs between vcp and vdd, and ibias between vdd and vss, because preset's fall beside
+    # ibias or pgate left a 0.4 mV step on the tail gate.
+    names = [n for n in PORTS if n not in ("outp", "outn", "ibias", "preset")]
+    names[names.index("vdd"):names.index("vss")] = ["preset", "vdd", "ibias"]
     names += sorted(n for n, found in seen.items() if len(found) > 1 and n not in names and n not in ("outp", "outn"))
     total = sum(widths(n)[1] for n in names) + TRUNK_SPACE * (len(names) - 1)
     if total / 2 > x_in - 6.0:
