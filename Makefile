@@ -112,7 +112,7 @@ crossings: build
 	signoff extract signoff/cp_pair.toml cp_pair
 	signoff extract signoff/vco.toml vco
 	python3 bench/crossings.py build/crossings pump,loop ss_cold,ff_hot
-	python3 bench/crossings.py build/crossings vco ss_cold,ss_hot --coil-q 7.5
+	python3 bench/crossings.py build/crossings vco ss_cold,ff_hot
 
 budget: build
 	python3 -m pip install --quiet --disable-pip-version-check numpy matplotlib

@@ -41,8 +41,7 @@ TAIL_STEP_A = 60e-6             # 1 % of the tail current, into ct after the lad
 
 # Nodes that a capacitor couples to the tank. An operating point puts them at their DC level,
 # so the noise runs hold each at its sampled voltage through an inductor instead.
-COUPLED = ([f"xvco.fine{side}{k}" for side in "pn" for k in range(1, 8)]
-           + [f"xvco.coarse{side}{k}" for side in "pn" for k in range(1, 4)]
+COUPLED = ([f"xvco.{gate}" for gate in sorted(blocks.gate_taps())]
            + [f"xvco.bank{side}{bit}" for side in "pn" for bit in range(4)]
            + ["xvbuf.inp", "xvbuf.inn"])
 HOLD_HENRY = 1e3                # 15 Gohm at 2.4 GHz and 6 Mohm at 1 kHz
@@ -427,13 +426,14 @@ def _run_kicks(deck):
     """CPU seconds of the kick run, run again with the default solver if KLU stops it short.
 
     KLU has stopped oscillator decks at their first step with a cosh overflow in a varactor, and
-    the default solver ran the same decks through. The message leaves out ngspice's own words,
-    which signoff would read as a failed run.
+    the default solver ran the same decks through. ngspice reports the overflow or the time step
+    that it then gives up on, whichever the run meets first. The message leaves out ngspice's own
+    words, which signoff would read as a failed run.
     """
     try:
         return spice.run("vco_kicks", deck)[1]
     except SimulationFailed as error:
-        if "Timestep too small" not in str(error):
+        if "Timestep too small" not in str(error) and "out of range for cosh" not in str(error):
             raise
     print("vco_kicks: the run with KLU stopped short of its end; run again with the default solver", file=sys.stderr)
     return spice.run("vco_kicks", deck.replace("\n.option klu\n", "\n", 1))[1]

@@ -197,6 +197,26 @@ def test_kick_run_stopped_by_klu_runs_again_without_it(tmp_path, monkeypatch):
     assert decks[1] == "* kicks\nr1 a 0 1\n.control\n.endc\n.end"
 
 
+def test_kick_run_stopped_by_a_varactor_overflow_runs_again(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decks = []
+
+    def run(name, deck):
+        decks.append(deck)
+        if ".option klu" in deck.split("\n"):
+            raise SimulationFailed(f"{name}: ngspice exit 1: Error: -764.601 out of range for cosh")
+        return "", 5.0
+
+    monkeypatch.setattr(vco_noise.spice, "run", run)
+    assert vco_noise._run_kicks("* kicks\nr1 a 0 1\n.option klu\n.control\n.endc\n.end") == 5.0
+    assert len(decks) == 2 and ".option klu" not in decks[1]
+
+
+def test_coupled_nodes_hold_every_varactor_gate():
+    gates = [node for node in vco_noise.COUPLED if node.startswith(("xvco.fine", "xvco.coarse"))]
+    assert len(gates) == 2 * (7 + 4) and "xvco.coarsep4" in gates and "xvco.finen7" in gates
+
+
 def test_kick_run_failing_otherwise_raises(monkeypatch):
     def run(name, deck):
         raise SimulationFailed(f"{name}: ngspice exit 1: singular matrix")
