@@ -85,8 +85,9 @@ bench: $(NEEDS_$(BLOCK))
 signoff: build
 	signoff run $(CONFIG)
 
-plots: build
+plots: build $(VCO_GDS)
 	python3 -m pip install --quiet --disable-pip-version-check numpy matplotlib
+	signoff extract signoff/vco.toml vco
 	python3 bench/plot_tuning.py
 	python3 bench/plot_lock.py
 
