@@ -19,7 +19,7 @@ xnp outp outn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.7
 xnn outn outp vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
 
 * FIXED CAPACITANCE
-xcfix1 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98                  $ 1.46 pF in two units, sets band 7 at 2.40 GHz
+xcfix1 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98                  $ 1.46 pF in two units, band 7 at 2.37 GHz until trimmed for the drawn wiring
 xcfix2 outp outn sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
 cwirep outp vss 30f                                                          $ wire load estimate, coil to pair, bank and varactors
 cwiren outn vss 30f                                                          $ wire load estimate
@@ -128,7 +128,10 @@ xrf7p finep7 vcp vss sky130_fd_pr__res_high_po_0p35 l=9
 xrf7n finen7 vcp vss sky130_fd_pr__res_high_po_0p35 l=9
 
 * COARSE VARACTOR
-* Three slices with gates 0.3 V apart spread K_vc over vtune_c from 0.3 to 1.2 V.
+* Slices 1 and 2 (gates at 0.75 and 0.9 V) carry the range below the 0.75 V preset, and slices 3
+* and 4 (1.35 V and vcp) the range above it. Under the tank's swing each slice turns over about
+* 0.4 V below its gate at ss and 0.15 V below it at ff, so each pair keeps its own side at both
+* corners. Slice 4 sees up to 1.7 V from gate to well (ff, band 0, vtune_c at 0.3 V).
 xvc1p outp coarsep1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15                      $ 460 fF, 2.4x the slice at accumulation
 xvc1n outn coarsen1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvw1p coarsep1 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14
@@ -140,8 +143,8 @@ xvc2p outp coarsep2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvc2n outn coarsen2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvw2p coarsep2 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14
 xvw2n coarsen2 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14
-xrc2p coarsep2 tap7 vss sky130_fd_pr__res_high_po_0p35 l=2.5
-xrc2n coarsen2 tap7 vss sky130_fd_pr__res_high_po_0p35 l=2.5
+xrc2p coarsep2 tap6 vss sky130_fd_pr__res_high_po_0p35 l=2.5
+xrc2n coarsen2 tap6 vss sky130_fd_pr__res_high_po_0p35 l=2.5
 
 xvc3p outp coarsep3 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xvc3n outn coarsen3 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
@@ -149,4 +152,11 @@ xvw3p coarsep3 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14
 xvw3n coarsen3 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14
 xrc3p coarsep3 tap9 vss sky130_fd_pr__res_high_po_0p35 l=2.5
 xrc3n coarsen3 tap9 vss sky130_fd_pr__res_high_po_0p35 l=2.5
+
+xvc4p outp coarsep4 sky130_fd_pr__cap_mim_m3_1 w=15 l=15                      $ as slice 1; the four slices keep K_vc under 92 MHz/V
+xvc4n outn coarsen4 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xvw4p coarsep4 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14          $ a full slice, for the hot coil's 12 MHz of drift at ss
+xvw4n coarsen4 vtune_c vss sky130_fd_pr__cap_var_lvt w=3 l=0.5 vm=14
+xrc4p coarsep4 vcp vss sky130_fd_pr__res_high_po_0p35 l=2.5                 $ vcp, one step above the ladder's last tap
+xrc4n coarsen4 vcp vss sky130_fd_pr__res_high_po_0p35 l=2.5
 .ends vco
