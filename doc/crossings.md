@@ -8,7 +8,7 @@ signoff's corners move the passives with the transistors: ss runs at 1.71 V and 
 | ff_hot | ff | 125 °C | 1.71 V | high |
 | ss_hot | ss | 125 °C | 1.71 V | high (signoff's ss corner, used for the hot coil only) |
 
-The runner writes a model header in the form of signoff's, takes the bench's cells as `signoff/pll.toml` lists them, the pump pair from its Magic extraction (`signoff extract signoff/cp_pair.toml cp_pair`), and gives ngspice signoff's start-up lines. A figure here is a crossing figure and never stands in for a signoff one. The pump, loop, supply and sensor runs below are on the extracted pump pair of commit e52538e with the other blocks as schematics. The vco runs are schematic, with the coil's loss resistors scaled to Q = 7.5.
+The runner writes a model header in the form of signoff's, takes the bench's cells as `signoff/pll.toml` lists them, the pump pair from its Magic extraction (`signoff extract signoff/cp_pair.toml cp_pair`), and gives ngspice signoff's start-up lines. A figure here is a crossing figure and never stands in for a signoff one. The pump, loop, supply and sensor runs below are on the extracted pump pair of commit e52538e with the other blocks as schematics. The vco runs are schematic, with the coil's q set to 7.5.
 
 ## Pump bench
 
@@ -123,16 +123,30 @@ The step from the search tap to the high tap is now 1.9 units of the ladder inst
 
 ## Oscillator with the coil's Q at 7.5
 
+The coil's Q falls as it heats, so the case that matters is a die calibrated cold at Q = 10 that then runs hot at Q = 7.5. The vco bench measures it at every corner. It runs the centre band at mid-range tuning at 125 °C with the coil's `q` at 7.5 and compares it with the same band at -40 °C and Q = 10. The goal on coarse_margin_hot_coil_mhz asks for at least 0 MHz.
+
+| figure, vco bench | tt | ss | ff |
+|---|---|---|---|
+| centre band at -40 °C and Q = 10 (MHz) | 2396.1 | 2409.3 | 2399.1 |
+| the same band at 125 °C, Q = 10 and Q = 7.5 (MHz) | 2394.0, 2386.2 | 2406.3, 2397.5 | 2398.3, 2393.5 |
+| drift_hot_coil (MHz) | 9.9 | 11.8 | 5.5 |
+| shorter coarse side, band step (MHz) | 33.7, 25.6 | 36.3, 29.9 | 28.0, 22.2 |
+| coarse_margin_hot_coil (MHz) | 8.4 | 6.5 | 9.1 |
+
+These are runs of the four-slice coarse varactor (commit 08c717f, `signoff sim` outside CI). The coil's series loss alone lowers the resonance by 1/(2 Q²), 9.3 MHz between Q = 10 and 7.5, and the smaller swing gives back 0.6 MHz of it at ss, 1.4 at tt and 4.5 at ff. The three-slice varactor had 25.4 MHz above the preset at ss and missed by 3.8 MHz in the same bench. The 5.6 MHz short that was reported before came from the runs of ce77cf7.
+
+The runs below put Q = 7.5 on every point of the bench (`python3 bench/crossings.py OUT vco ss_cold,ss_hot --coil-q 7.5`, schematic, commit 08c717f), so their drift is taken at Q = 7.5 at both temperatures.
+
 | figure | ss_cold | ss_hot |
 |---|---|---|
-| band_low, band_high (GHz) | 2.333, 2.791 | 2.075, 2.523 |
-| overlap (% of a step) | 140 | 105 |
-| centre band, band step (MHz) | 13, 21.9 | 3, 29.5 |
-| tank swing (V), VCO current (mA) | 1.01, 7.10 | 0.66, 5.06 |
-| drift over -40 to 125 °C at Q = 7.5 (MHz) | 9.0 | 6.4 |
-| coarse_margin at Q = 7.5 (MHz) | 4.1 | 2.4 |
+| band_low, band_high (GHz) | 2.300, 2.759 | 2.052, 2.500 |
+| overlap (% of a step) | 188 | 154 |
+| centre band, band step (MHz) | 12, 22.4 | 2, 29.8 |
+| tank swing (V), VCO current (mA) | 1.00, 7.18 | 0.64, 5.05 |
+| drift over -40 to 125 °C at Q = 7.5 (MHz) | 6.2 | 4.7 |
+| coarse_margin at Q = 7.5 (MHz) | 12.6 | 15.1 |
 
-The coil's Q falls as it heats, so the case that matters is a die calibrated cold at Q = 10 that then runs hot at Q = 7.5. At ss the centre band runs at 2412.4 MHz at -40 °C with Q = 10 and at 2399.9 MHz at 125 °C with Q = 7.5, against 2409.2 MHz hot at Q = 10 (the CI run of ce77cf7). The lower Q moves the band 9.4 MHz down, the drift becomes 12.5 MHz, and the 7.0 MHz of coarse range beyond 0.6 step leaves it 5.6 MHz short. The case stays in `signoff/pending` as coarse_margin_hot_coil.
+Band 15 at ss_hot still starts with the coil at Q = 7.5, with 0.35 V of tank swing at vtune_c = 0.3 V.
 
 ## Oscillator with the gate filter
 
