@@ -15,7 +15,7 @@ xcgate pgate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                           
 xnshort ibias preset pgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ small, so the charge left on the gate when it opens moves f0 by kHz
 
 * CROSS-COUPLED PAIR
-xnp outp outn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9      $ starts band 15 at ss, 125 C with 0.6 V of swing
+xnp outp outn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9      $ starts band 15 at ss, 125 C with 0.57 V of swing
 xnn outn outp vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
 
 * FIXED CAPACITANCE
