@@ -85,8 +85,8 @@ The plan was reviewed before design work by three passes that had only the speci
    * - 15
      - At ss the coarse range after the search may leave about 1 MHz, while the fixed-band drift as the die heats (coil Q 10 to 7.5) is about 9.4 MHz. The fine path then shifts the static phase toward the dead zone and no search runs.
      - serious
-     - The coarse range on each side of the preset must cover 0.6 step plus the fixed-band drift over -40 to 125 °C at every corner.
-     - vco bench, own row coarse_margin at every corner. Its drift holds the coil at Q = 10, as the specification fixes the coil model, so the drop of Q to 7.5 when hot is not in it. The vco bench at ss with Q = 7.5, run outside CI (doc/crossings.md), moves the centre band 9.4 MHz down at 125 °C, so a die calibrated cold at Q = 10 drifts 12.5 MHz against 7.0 MHz of coarse range beyond 0.6 step. The case is 5.6 MHz short and stays pending.
+     - The coarse range on each side of the preset must cover 0.6 step plus the fixed-band drift over -40 to 125 °C at every corner, and the drift with the coil's Q fallen to 7.5 hot as well.
+     - vco bench, own rows coarse_margin and coarse_margin_hot_coil at every corner. The second takes the drift of a die calibrated cold at Q = 10 that runs at 125 °C with the coil's Q at 7.5, from one more point of the bench. The three-slice coarse varactor missed it by 3.8 MHz at ss. A fourth slice with its gate on vcp and the second slice moved to 0.9 V give the range above the preset that ss lacked, and the extracted oscillator meets it at every corner (vco bench on the drawn core; doc/crossings.md)
    * - 16
      - Nothing bounds the arrival of p at the divider. At a change from 23 to 24 a late p3 with the new lower bits makes the chain divide by 16.
      - serious

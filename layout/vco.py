@@ -477,8 +477,7 @@ def build(args):
     missing = [p for p in PORTS if p not in seen]
     if missing:
         raise SystemExit("ports that reach no device: " + " ".join(missing))
-    # preset runs between vcp and vdd, and ibias between vdd and vss, because preset's fall beside
-    # ibias or pgate left a 0.4 mV step on the tail gate.
+    # preset runs between vcp and vdd, and ibias between vdd and vss. Side by side they coupled 32 fF.
     names = [n for n in PORTS if n not in ("outp", "outn", "ibias", "preset")]
     names[names.index("vdd"):names.index("vss")] = ["preset", "vdd", "ibias"]
     names += sorted(n for n, found in seen.items() if len(found) > 1 and n not in names and n not in ("outp", "outn"))

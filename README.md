@@ -5,7 +5,7 @@ turret-synth makes the 2.34 to 2.46 GHz fabric clock of a network-switch die fro
 ```
  ref ─►┌─────┐ up,dn ┌─────────────┐ cp  ┌───────────────┐ vtune_f ┌──────────────┐ outp,outn ┌─────────┐ clk ┌────────┐
        │ pfd ├──────►│ cp_pair     ├────►│ filter_fine   ├────────►│ vco + coil   ├──────────►│ vco_buf ├────►│ outbuf ├─► clk_out
- fb ──►│     │       │ (drawn)     │     └───────────────┘         │ band[3:0]    │           └────┬────┘     └────────┘
+ fb ──►│     │       │ (drawn)     │     └───────────────┘         │ (vco drawn)  │           └────┬────┘     └────────┘
        └─────┘       │ fine pump   │ cpc ┌───────────────┐         │              │                │
           ▲          │ coarse pump ├────►│ filter_coarse ├────────►│ vtune_c      │                ▼
           │          └─────────────┘     └───────────────┘         └──────────────┘   ┌──────────────────────────┐
@@ -41,7 +41,7 @@ turret-synth makes the 2.34 to 2.46 GHz fabric clock of a network-switch die fro
 | filter_fine | `spice/filter_fine.spice` | 10.2 kΩ divider to mid-rail, C1 6 pF, R2 26.5 kΩ, C2 1 pF |
 | filter_coarse | `spice/filter_coarse.spice` | Cc 150 pF and the preset switch |
 | coil | `spice/coil.spice` | 2 nH pi model with Q = 10 |
-| vco | `spice/vco.spice` | NMOS cross-coupled pair on a 6 mA PMOS tail whose 1 MΩ gate filter an nfet shorts while preset is high, seven fine varactor slices, coarse varactor, 4-bit bank. |
+| vco | `spice/vco.spice`, `layout/vco.py` | the drawn oscillator core: NMOS cross-coupled pair on a 6 mA PMOS tail whose 1 MΩ gate filter an nfet shorts while preset is high, seven fine varactor slices, four coarse slices, 4-bit bank and the fixed capacitors |
 | vco_buf | `spice/vco_buf.spice` | AC-coupled self-biased inverters |
 | div23_tspc, div23 | `spice/div23_tspc.spice`, `spice/div23.spice` | 2/3 cells, TSPC first, chained in `spice/divider.spice` for 16 to 31 |
 | outbuf | `spice/outbuf.spice` | tapered inverters into the spine |
@@ -350,7 +350,9 @@ Rows not yet met or not yet built are listed in `signoff/pending` with their rea
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. It judges every row of the specification from `signoff/pll.toml`, which includes the locked limits in `signoff/pll.limits.toml`, and the drawn pump pair from `signoff/cp_pair.toml`, which includes `signoff/cp_pair.limits.toml` and checks the pair's DRC, LVS, extraction and pair bench. The last line of a run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. `.ci/run` builds everything and runs `signoff run` on each configuration in `signoff/`. The routed logic is the one long build step and only the loop configuration reads it, so `make check` and the pump pair's configuration run while the flow routes, and `.ci/run` then prints `signoff/pending` and runs the loop configuration on every core.
+The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. It judges every row of the specification from `signoff/pll.toml`, which includes the locked limits in `signoff/pll.limits.toml`. Each drawn cell has a configuration of its own that includes its locked limits and checks the cell's DRC, LVS, extraction and its bench on the cell alone: `signoff/cp_pair.toml` for the pump pair (pair bench) and `signoff/vco.toml` for the oscillator core (tank bench). The last line of a run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. `.ci/run` builds everything and runs `signoff run` on each configuration in `signoff/`. The routed logic is the one long build step and only the loop configuration reads it, so `make check` and the drawn cells' configurations run while the flow routes, and `.ci/run` then prints `signoff/pending` and runs the loop configuration on every core.
+
+Magic's full rules mark the gate of every kit varactor (cap_var_lvt) as a tap without a contact (licon.16), one mark a finger, and a varactor that the kit's own Magic generator draws is marked the same way, while the kit's KLayout deck passes both. This is a fault of the kit's rule deck, so that one rule on the oscillator core stays listed in `signoff/pending` with a reason that starts with 'tool:', and the oscillator's configuration ends SIGNOFF OPEN rather than PASS while it does. Every other rule of both decks is clean.
 
 ## Use
 
@@ -359,7 +361,7 @@ The two commands to run are:
 - `make check`: the pytest tests of the bench measurements and models, the modulator's testbench, the lock-detect and trim testbench, synthesis of the logic with Yosys (no latch, no warning), the reset test and the model's assertions (`make model`).
 - `make loop` (or `make loop CORNER=ss`): the loop bench at one corner. The settling run keeps the regulator, bias, PFD, pumps and filters as transistors with the oscillator and divider fitted to their own benches at that corner. Its modulator runs with dither on, as the product resets. A first pass of the core, the model's parameters and the trim figures follow it, one run at a time, and two ten-cycle runs of the whole core on transistors then start in lock, 10° early and 10° late, at the trim code that the logic chooses.
 
-Both install the Python packages that they use. `make bench BLOCK=cp CORNER=ff` runs one block bench: cp (the pump bench), ldo (the supply bench), div (the divider bench), pair (the extracted pump pair alone), or any bench's own name (vco, pump, divider, supply, sensor, loop, model, trim, logic, flow). Each bench target builds only what its bench reads, so the vco bench on a fresh clone does not wait for the flow. `make model` runs the real-number model with its assertions, `make trim-closed` runs the trim with every decision taken by the transistor sensor (outside CI, about 50 CPU minutes), and `make plots` redraws `doc/tuning_tt.png` and `doc/lock_tt.png`. `make gds` draws the pump pair into `build/cp_pair.gds` with `$PYTHON_EXE` (a Python with the klayout module), and `make layout` then runs `signoff run signoff/cp_pair.toml` (DRC, LVS, extraction and the pair bench). `make crossings` runs the pump and loop benches on the extracted pair and the vco bench with the coil's Q at 7.5 at the crossings of `bench/crossings.py`, outside CI. `make flow` places and routes the control logic with the stock OpenROAD flow (`flow/run.sh`, part of `make build`, about 26 CPU minutes with 8 threads in CI), and the flow bench times the routed result. `make budget` runs the model bench at tt, which measures every noise source and computes the jitter, and draws `doc/phase_noise_tt.png`. `make datasheet` writes `doc/datasheet.md` and the rows table of this file from the last `signoff run` left in `build/`.
+Both install the Python packages that they use. `make bench BLOCK=cp CORNER=ff` runs one block bench: cp (the pump bench), ldo (the supply bench), div (the divider bench), pair (the extracted pump pair alone), tank (the extracted oscillator core alone), or any bench's own name (vco, pump, divider, supply, sensor, loop, model, trim, logic, flow). Each bench target builds only what its bench reads, so the vco bench on a fresh clone does not wait for the flow. `make model` runs the real-number model with its assertions, `make trim-closed` runs the trim with every decision taken by the transistor sensor (outside CI, about 50 CPU minutes), and `make plots` redraws `doc/tuning_tt.png` and `doc/lock_tt.png`. `make gds` draws the pump pair and the oscillator core into `build/cp_pair.gds` and `build/vco.gds` with `$PYTHON_EXE` (a Python with the klayout module), and `make layout` then runs `signoff run` on `signoff/cp_pair.toml` and `signoff/vco.toml` (DRC, LVS, extraction and the cell's own bench). `make crossings` runs the pump and loop benches on the extracted pair and the vco bench with the coil's Q at 7.5 at the crossings of `bench/crossings.py`, outside CI. `make flow` places and routes the control logic with the stock OpenROAD flow (`flow/run.sh`, part of `make build`, about 26 CPU minutes with 8 threads in CI), and the flow bench times the routed result. `make budget` runs the model bench at tt, which measures every noise source and computes the jitter, and draws `doc/phase_noise_tt.png`. `make datasheet` writes `doc/datasheet.md` and the rows table of this file from the last `signoff run` left in `build/`.
 
 Every bench runs one ngspice process at a time, because signoff gives each bench one core. Each bench folder gets `profile.txt`, one line a run with its CPU seconds and ngspice's own counts (time points, rejected steps, Newton iterations, load and factor time), and each bench prints `bench_cpu_s` and `bench_wall_s`. A deck that holds the drawn pair includes a copy of the extracted netlist in which parallel fingers of equal size are merged into one device of m = count with their junctions summed, as LVS merges them. The merged device also takes mult = count, and the kit divides every mismatch term of its core devices by sqrt(l·w·mult), so a run with mismatch on merges them too and draws each merged device with the spread of its fingers' total area. Kit varactors on the same three nets and of equal size are merged into one device of m = count as well, but only with mismatch off, because the kit divides their mismatch terms by sqrt(vm), which m does not reach. A merged and an unmerged set gave the same .ac capacitance and the same oscillation frequency to 7 digits (21 fingers against 3 devices, outside CI).
 
@@ -380,11 +382,11 @@ The states are idle 0, wait 1, search 2, locking 3, trim 4, track 5 and failed 6
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, plus the parents `divider`, `pump_path` and `pll_core` |
-| `layout/` | `cp_pair.py`, the klayout.db script that draws the pump pair from its schematic's devices |
+| `layout/` | `cp_pair.py` and `vco.py`, the klayout.db scripts that draw the pump pair and the oscillator core from their schematics' devices, and `devices.py`, their drawing of single kit devices and the netlist reader |
 | `rtl/` | the control logic, one module a file, with the modulator `mash111.sv` |
 | `flow/` | `synth.ys`, the Yosys check of the logic, and `run.sh`, `config.mk`, `constraint.sdc`, `post_cts.tcl` and `fastroute.tcl`, which take it through the stock OpenROAD flow (see `flow/README.md`) |
 | `model/` | `loop.py`, the linear loop, `budget.py`, the noise budget, `area.py`, the area estimate, and `rnm/` with `rnm.py`, the real-number model around the real logic |
 | `bench/` | bench scripts run by `signoff`, their measurement code (`measure.py`, `spice.py`, `blocks.py`), the noise runs (`noise.py`, `vco_noise.py`), the flow bench (`flow.py`) and the co-simulation tops in `bench/cosim/` |
 | `tests/` | pytest tests, the logic testbenches, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the configurations (`pll.toml` for the loop, `cp_pair.toml` for the drawn pair), the locked limits and the pending list |
+| `signoff/` | the configurations (`pll.toml` for the loop, `cp_pair.toml` for the drawn pair, `vco.toml` for the drawn oscillator core), the locked limits and the pending list |
 | `doc/` | the datasheet and its generator `datasheet.py`, the design review table, the design failures, the crossing runs and the plots |
