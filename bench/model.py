@@ -466,12 +466,11 @@ def _plain(value):
 
 
 def ip_area():
-    """Estimated area of the whole IP from the drawn pair, the routed logic and the other blocks' devices."""
+    """Estimated area of the whole IP from the drawn cells, the routed logic and the other blocks' devices."""
     import flow
 
     try:
-        drawn = area.drawn_area_um2(ROOT / "build" / "cp_pair.gds")
-        return area.estimate(drawn, flow.die_area_um2())
+        return area.estimate(area.drawn_areas(), flow.die_area_um2())
     except area.AreaFailed as error:
         raise SimulationFailed(f"area: {error}") from None
 

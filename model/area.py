@@ -3,13 +3,14 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "pll_core"
-DRAWN = "cp_pair"
+CONFIG = ROOT / "signoff" / "pll.toml"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 # Allowances around a device's own size, in um: source and drain contacts of a MOSFET, the
@@ -114,7 +115,7 @@ def _device_um2(model, values, cell_areas):
     return None
 
 
-def block_footprints(circuits, cell_areas, top=TOP, whole=(DRAWN,)):
+def block_footprints(circuits, cell_areas, top=TOP, whole=()):
     """{block: (instances under top, [MIM, other] footprint of one)} for every block with devices of its own.
 
     A block named in whole is one entry with its subcircuits' devices folded in.
@@ -212,12 +213,16 @@ def coil_area_um2():
 def estimate(drawn_um2, logic_um2, spice_dir=ROOT / "spice", liberty=None):
     """Area of the IP in mm2, with each block's share in um2.
 
-    The drawn pair counts at its drawn size. In every other block the MIM capacitors count at
-    their plates' pitch, and the other devices at their footprints times the pair's overhead (its
-    drawn area less its MIM plates, over its other devices' footprints). The coil is a square
-    spiral sized for its inductance, and the logic counts at its routed die area.
+    drawn_um2 maps each drawn cell to the area of one copy. A drawn cell counts at its drawn size.
+    In every other block the MIM capacitors count at their plates' pitch, and the other devices at
+    their footprints times the overhead of the drawn cells together (their drawn area less their MIM
+    plates, over their other devices' footprints). The coil is a square spiral sized for its
+    inductance, and the logic counts at its routed die area.
     """
-    for name, value in (("drawn_um2", drawn_um2), ("logic_um2", logic_um2)):
+    if not isinstance(drawn_um2, dict) or not drawn_um2:
+        raise AreaFailed(f"drawn_um2 must map at least one drawn cell to its area, got {drawn_um2!r}")
+    named = [(f"drawn_um2[{cell!r}]", value) for cell, value in drawn_um2.items()]
+    for name, value in named + [("logic_um2", logic_um2)]:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise AreaFailed(f"{name} must be a positive area, got {value!r}")
     texts = [path.read_text() for path in sorted(Path(spice_dir).glob("*.spice"))]
@@ -229,20 +234,64 @@ def estimate(drawn_um2, logic_um2, spice_dir=ROOT / "spice", liberty=None):
     liberty = liberty or Path(os.environ.get("PDK_ROOT", "/opt/pdk"), LIBERTY)
     cell_areas = liberty_areas(liberty, kit_cells) if kit_cells else {}
 
-    blocks = block_footprints(circuits, cell_areas)
-    if DRAWN not in blocks:
-        raise AreaFailed(f"{DRAWN} is not under {TOP}")
-    mim, other = blocks[DRAWN][1]
-    if drawn_um2 <= mim or other <= 0:
-        raise AreaFailed(f"the drawn {DRAWN} ({drawn_um2:.0f} um2) is no larger than its MIM plates ({mim:.0f} um2)")
-    overhead = (drawn_um2 - mim) / other
-    by_block = {name: count * (each[0] + overhead * each[1]) for name, (count, each) in blocks.items()
-                if name != DRAWN}
-    by_block[DRAWN] = float(drawn_um2)
+    # OVERHEAD OF THE DRAWN CELLS
+    # Sorted, so the sums and the result do not depend on the order the cells arrive in.
+    drawn = sorted(drawn_um2)
+    blocks = block_footprints(circuits, cell_areas, whole=tuple(drawn))
+    outside = [cell for cell in drawn if cell not in blocks]
+    if outside:
+        raise AreaFailed(f"no devices of the drawn {', '.join(outside)} under {TOP}")
+    devices = spare = 0.0
+    for cell in drawn:
+        mim, other = blocks[cell][1]
+        if drawn_um2[cell] <= mim:
+            raise AreaFailed(f"the drawn {cell} ({drawn_um2[cell]:.0f} um2) is no larger than its MIM plates "
+                             f"({mim:.0f} um2)")
+        devices += other
+        spare += drawn_um2[cell] - mim
+    if devices <= 0:
+        raise AreaFailed(f"the drawn {', '.join(drawn)} hold no devices besides MIM plates")
+    overhead = spare / devices
+
+    # BLOCKS
+    by_block = {}
+    for name, (count, each) in blocks.items():
+        if name in drawn_um2:
+            by_block[name] = count * float(drawn_um2[name])
+        else:
+            by_block[name] = count * (each[0] + overhead * each[1])
     by_block["coil"] = coil_area_um2()
     by_block["pll_ctrl"] = float(logic_um2)
     return {"area_mm2": sum(by_block.values()) / 1e6, "overhead": overhead,
-            "by_block_um2": dict(sorted(by_block.items(), key=lambda item: -item[1]))}
+            "by_block_um2": dict(sorted(by_block.items(), key=lambda item: (-item[1], item[0])))}
+
+
+# DRAWN CELLS
+
+def drawn_cells(config=CONFIG, root=ROOT):
+    """{cell: GDS path} of every cell that the configuration lists with a layout, in its order."""
+    try:
+        entries = tomllib.loads(Path(config).read_text()).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise AreaFailed(f"{config}: {error}") from None
+    cells = {}
+    for entry in entries:
+        if "layout" not in entry:
+            continue
+        name, layout = entry.get("name"), entry["layout"]
+        if not isinstance(name, str) or not name or not isinstance(layout, str) or not layout:
+            raise AreaFailed(f"{config}: a drawn cell needs a name and a layout path, got {entry!r}")
+        if name in cells:
+            raise AreaFailed(f"{config}: {name} is listed twice")
+        cells[name] = Path(root) / layout
+    if not cells:
+        raise AreaFailed(f"{config}: no cell has a layout")
+    return cells
+
+
+def drawn_areas(config=CONFIG, root=ROOT):
+    """{cell: drawn area in um2} of every drawn cell in the configuration."""
+    return {name: drawn_area_um2(gds) for name, gds in drawn_cells(config, root).items()}
 
 
 def drawn_area_um2(gds):
