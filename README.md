@@ -209,7 +209,7 @@ Figures from the flow bench of the clean-clone CI run of 574685f, whose flow is 
 
 ### Area
 
-The whole IP comes to 0.40 mm² (model bench, all three corners alike). The drawn pump pair counts at its drawn size and the logic at its routed die. In every other block the MIM capacitors count at their plates' pitch and the other devices at their footprints times the pair's own ratio of drawn area to device footprint (3.58). The coil, which stays a pi model, is a two-turn square spiral of 10 µm top metal sized by the modified Wheeler expression for 2 nH (239 µm outside) with a 20 µm keep-out. `model/area.py` holds the rule.
+The whole IP comes to 0.40 mm² (model bench, all three corners alike). Every cell with a layout in `signoff/pll.toml` (now the pump pair and the oscillator core) counts at its drawn size, and the logic counts at its routed die. In every other block the MIM capacitors count at their plates' pitch and the other devices at their footprints times the ratio of the drawn cells taken together, which is their drawn area less their MIM plates over the footprints of their other devices (5.27). The coil, which stays a pi model, is a two-turn square spiral of 10 µm top metal sized by the modified Wheeler expression for 2 nH (239 µm outside) with a 20 µm keep-out. `model/area.py` holds the rule.
 
 | block | area (µm²) |
 |---|---|
