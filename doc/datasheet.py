@@ -364,9 +364,10 @@ def build(build_dir, readme_path, out_path, run_name=None):
         missing(figure_table(model_tt, "area_", "area by block (model bench at tt)",
                              labels={"area_mm2": "whole IP mm2"}), "area figure"),
         "",
-        "The drawn pump pair counts at its drawn size and the logic at its routed die area. In every other block "
-        "the MIM capacitors count at their plates' pitch and the other devices at their footprints times the "
-        "pair's own ratio of drawn area to device footprint. The coil is a two-turn square spiral sized by the "
+        "The drawn cells (the pump pair and the oscillator core) count at their drawn size and the logic at its "
+        "routed die area. In every other block the MIM capacitors count at their plates' pitch and the other "
+        "devices at their footprints times the drawn cells' pooled ratio of drawn area to device footprint. The "
+        "coil is a two-turn square spiral sized by the "
         "modified Wheeler expression for 2 nH with a 20 µm keep-out.",
         "",
         "## Plots",
