@@ -95,7 +95,7 @@ def test_oscillator_row_and_verdicts(tmp_path):
 def test_oscillator_picture_follows_the_pair(tmp_path):
     _, out, _ = generate(tmp_path)
     text = out.read_text()
-    caption = "Drawn oscillator core (layout/vco.py, the layout that CI checks)"
+    caption = "Drawn oscillator core (layout/vco.py of commit 081abea, the layout that CI checked)"
     assert f"![{caption}](vco_layout.png)\n\n{caption}.\n" in text
     assert text.index("](cp_pair_layout.png)") < text.index("](vco_layout.png)") < text.index("## Open rows")
 

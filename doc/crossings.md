@@ -121,6 +121,35 @@ The sensor is a schematic in these runs, driven by ideal DN and UP as in its ben
 
 The step from the search tap to the high tap is now 1.9 units of the ladder instead of 2, which lowers the high tap by about 0.3°. Rerun once at ss_cold (`python3 bench/crossings.py OUT sensor ss_cold`, schematic sensor), the taps trip at 57.14, 63.36 and 69.32°, all inside their rows, and the sensor bench at tt reads 56.58, 62.56 and 68.08°. ff_hot was not rerun.
 
+## Drawn oscillator core
+
+The loop and vco benches ran once at both crossings with the oscillator core from its Magic extraction (`signoff extract signoff/vco.toml vco`) and the pump pair from its own, the other blocks as schematics, on the sources of 081abea (`python3 bench/crossings.py OUT loop CROSSING` and `... vco CROSSING`, outside CI). The vco bench's hot-coil point runs the centre band at 125 °C with the coil's Q at 7.5, so no `--coil-q` is given.
+
+| figure, loop bench | ss_cold | ff_hot |
+|---|---|---|
+| lock | 1 | 1 |
+| static phase after trim (deg) | 54.61 | 57.65 |
+| untrimmed, code 8 (deg) | 54.61 | 63.83 |
+| trim code, trim gain (deg a code) | 8, 1.77 | 4, 1.55 |
+| power (mW) | 26.3 | 22.2 |
+| model agreement (%) | 5.8 | 9.8 |
+| band in use, vtune_c in lock (V) | 15, 0.33 | 5, 0.90 |
+| ten-cycle start error (ppm) | +78 | -118 |
+| (late - early) / 2 and (early + late) / 2 of the fine node, drift predicted (mV) | 92.2, -7.4, -1.6 | 78.5, -4.5, +1.5 |
+| CPU (s) | 1473 | 1410 |
+
+| figure, vco bench | ss_cold | ff_hot |
+|---|---|---|
+| band_low, band_high (GHz) | 2.338, 2.730 | 2.094, 2.498 |
+| overlap (% of a step) | 155 | 150 |
+| centre band, band step (MHz) | 13, 18.2 | 2, 25.2 |
+| K_vf (MHz/V), K_vc over 0.3 to 1.2 V (MHz/V) | 25.6, 57 to 75 | 33.2, 64 to 90 |
+| tank swing (V), VCO current (mA) | 1.24, 7.37 | 0.82, 5.05 |
+| coarse_margin, coarse_margin_hot_coil (MHz) | 15.0, 7.3 | 18.8, 10.9 |
+| tail gate step and oscillator step when preset opens (mV, kHz) | -0.40, +21.9 | -0.41, -12.9 |
+
+Both crossings lock, and the hot coil keeps its coarse margin at both. ff_hot trims to 57.65°, inside the 48 to 60° row but 0.65° over the project's 51 to 57° target, against 56.51° with the schematic oscillator. Its untrimmed phase rose from 62.7 to 63.8°, and the trim chose code 4. ss_cold is the one case that needs band 15 at the bottom of its coarse range: band_low reaches 2.338 GHz, 2 MHz under 2.34 GHz, and the loop holds 23.4 with vtune_c at 0.33 V. The signoff corners' coverage row (at least 20 MHz below 2.34 GHz, tank bench) is met at tt, ss and ff, but at this crossing the bands would cover a word of 23.4 with only 2 MHz to spare.
+
 ## Oscillator with the coil's Q at 7.5
 
 The coil's Q falls as it heats, so the case that matters is a die calibrated cold at Q = 10 that then runs hot at Q = 7.5. The vco bench measures it at every corner. It runs the centre band at mid-range tuning at 125 °C with the coil's `q` at 7.5 and compares it with the same band at -40 °C and Q = 10. The own row coarse_margin_hot_coil in `signoff/pll.toml` asks for at least 0 MHz at every corner.

@@ -148,6 +148,10 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Lone MIM risers open.** xcgate and xcct, which sit alone in the gate filter row, got no via2 and no met2 pads and were open in LVS. The pads and vias are now drawn for them too.
 - **Unequal twin tracks.** outn carried 19.6 fF more than outp, because only the upper twin track lay next to the vss track, and bankn3 11.5 fF more than bankp3, because its risers climbed one track further. Twin tracks are now stacked between two vss tracks and every bank node's riser climbs to the upper node track, which leaves outp and outn within 1.1 fF and each bank, fine and coarse node within 0.5 fF of its twin.
 
+- **Tank 8 % slow on the first extraction.** With the fourth coarse slice and the fixed capacitors at 1.46 pF, the first extraction put band 7 at 2.217 GHz against 2.37 GHz on the schematic with its 30 fF wire estimates, and the tank bench's coverage at tt fell to -52 MHz. The drawn tank carries 112 fF between outp and outn, 107 fF from each side to vss, and Magic's met3 to met4 overlap over every MIM (about 4.4 % of each plate), about 0.4 pF of differential capacitance in all. The fixed capacitors were trimmed on the extraction from 18.98 to 16.46 µm squares (1.1 pF), which puts band 7 at 2.400 GHz at tt.
+- **Phase margin under the goal with the drawn oscillator.** The model bench at ss on the extraction gave 56.99° against the 57° goal, with 0.434 pF at vtune_f where the schematic gave 0.206 pF. The varactors' wells and the vtune_f wiring load C2 through R2 and lower the filter's poles. C2 in the fine filter is now 0.78 pF, so the node holds what it held before, and the model bench at ss gives 59.35° and 0.812 MHz.
+- **Varactor overflow in the kick run.** On the extraction the model bench at tt stopped in the oscillator's kick run with "-764.601 out of range for cosh" after the transient had started, and the retry without KLU did not run, because it looked only for the time-step message. The kick run now retries without KLU on either message, and the noise runs hold every varactor gate that the netlist has, the fourth coarse slice included, instead of a list written out by hand.
+
 ## Jitter margins
 
 - **Long DN fingers and latch-up.** The fine DN source and its reference at 30 µm fingers and L = 4.5 µm put diffusion more than 15 µm from the tap ring, and Magic's DRC failed LU.2. Both are now drawn in 15 µm fingers (MND nf = 20, MDN nf = 40), which passes DRC and LVS. The fine DN row is 303 µm long and sets the block's width (302.5 x 247.8 µm, against 192.6 x 206.7 µm with the 1:20 mirror).
