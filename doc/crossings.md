@@ -150,6 +150,20 @@ The loop and vco benches ran once at both crossings with the oscillator core fro
 
 Both crossings lock, and the hot coil keeps its coarse margin at both. ff_hot trims to 57.65°, inside the 48 to 60° row but 0.65° over the project's 51 to 57° target, against 56.51° with the schematic oscillator. Its untrimmed phase rose from 62.7 to 63.8°, and the trim chose code 4. ss_cold is the one case that needs band 15 at the bottom of its coarse range: band_low reaches 2.338 GHz, 2 MHz under 2.34 GHz, and the loop holds 23.4 with vtune_c at 0.33 V. The signoff corners' coverage row (at least 20 MHz below 2.34 GHz, tank bench) is met at tt, ss and ff, but at this crossing the bands would cover a word of 23.4 with only 2 MHz to spare.
 
+### Other words and starts
+
+The loop bench ran once more on patched copies of 081abea whose bench/loop.py takes another word, start error or dither (not committed), with the drawn oscillator core, outside CI. CI runs 23.4 with dither on and a +20° start.
+
+| run | word, dither, start | lock, counts, signs | static phase after trim (deg), code | model agreement (%) | band, vtune_c in lock (V) | start error (ppm) |
+|---|---|---|---|---|---|---|
+| tt | 24.5, on, -15° | 1, 1, 1 | 52.27, 6 | 4.66 | 5, 0.81 | +33 |
+| ff_hot | 24.6, on, +20° | 1, 1, 1 | 57.66, 4 | 9.94 | 0, 0.81 | -131 |
+| ff_hot | 23.9, on, -20° | 1, 1, 1 | 58.31, 4 | 6.50 | 3, 0.89 | -192 |
+| ss_cold | 24.2, off, -20° | 1, 1, 1 | 55.34, 8 | 6.78 | 12, 0.79 | +12 |
+| ss_cold | 24.6, on, +15° | 1, 1, 1 | 54.07, 8 | 6.86 | 10, 0.77 | -78 |
+
+Every run locks, counts right and corrects with the right sign, and every static phase lies inside the 48 to 60° row. ff_hot trims to 57.66 to 58.31° on every word tried, over the project's 51 to 57° target, as it did at 23.4 (57.65°).
+
 ## Oscillator with the coil's Q at 7.5
 
 The coil's Q falls as it heats, so the case that matters is a die calibrated cold at Q = 10 that then runs hot at Q = 7.5. The vco bench measures it at every corner. It runs the centre band at mid-range tuning at 125 °C with the coil's `q` at 7.5 and compares it with the same band at -40 °C and Q = 10. The own row coarse_margin_hot_coil in `signoff/pll.toml` asks for at least 0 MHz at every corner.
