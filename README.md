@@ -353,7 +353,7 @@ Each sample is a fixed-seed mismatch draw at tt (trim bench of the CI run of fb6
 
 ### Crossings
 
-The pump, loop, supply and sensor benches on the extracted pair, and the vco bench with the coil's Q at 7.5, ran once outside CI at ss, -40 °C and ff, 125 °C, both at 1.71 V with the passives at the other extreme (`make crossings`). Both crossings lock and meet the pump, spur and static-phase rows. With the sensor on the PFD's flip-flop outputs, their loads balanced, the pump's new DN reference and the 10.2 kΩ divider, the loop bench trims ss, -40 °C to 54.76° and ff, 125 °C to 56.51° (outside CI), inside the project's 51 to 57° target. The sensor's offset from the input phase is 1.33° at tt, 1.78° at ss_cold and 1.40° at ff_hot. The loop and vco benches ran again at both crossings on the extracted oscillator core (081abea, outside CI): both lock, ss_cold trims to 54.61° and ff_hot to 57.65°, 0.65° over the project's 57° target but inside the 48 to 60° row, and the coarse margin with the hot coil is 7.3 and 10.9 MHz there. The coil's fall to Q = 7.5 hot is now a figure of the vco bench at every corner, with its own row coarse_margin_hot_coil. The figures are in `doc/crossings.md`.
+The pump, loop, supply and sensor benches on the extracted pair, and the vco bench with the coil's Q at 7.5, ran once outside CI at ss, -40 °C and ff, 125 °C, both at 1.71 V with the passives at the other extreme (`make crossings`). Both crossings lock and meet the pump, spur and static-phase rows. With the sensor on the PFD's flip-flop outputs, their loads balanced, the pump's new DN reference and the 10.2 kΩ divider, the loop bench trims ss, -40 °C to 54.76° and ff, 125 °C to 56.51° (outside CI), inside the project's 51 to 57° target. The sensor's offset from the input phase is 1.33° at tt, 1.78° at ss_cold and 1.40° at ff_hot. The loop and vco benches ran again at both crossings on the extracted oscillator core (081abea, outside CI): both lock, ss_cold trims to 54.61° and ff_hot to 57.65°, 0.65° over the project's 57° target but inside the 48 to 60° row (57.66 and 58.31° on two other words there), and the coarse margin with the hot coil is 7.3 and 10.9 MHz there. The coil's fall to Q = 7.5 hot is now a figure of the vco bench at every corner, with its own row coarse_margin_hot_coil. The figures are in `doc/crossings.md`.
 
 ### CPU
 
